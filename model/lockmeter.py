@@ -49,6 +49,17 @@ def phase_errors(time, tank, ref, vdd):
     return edges, vco[nearest] - edges
 
 
+def feedback_error(time, fbk, ref, vdd, start=0.0):
+    """First feedback rising edge after start minus the reference rising edge nearest it, in seconds."""
+    edges = crossings(time, ref, vdd / 2)
+    feedback = crossings(time, fbk, vdd / 2)
+    feedback = feedback[feedback > start]
+    if edges.size == 0 or feedback.size == 0:
+        raise MeasureError(f"too few edges: {edges.size} reference, {feedback.size} feedback")
+    first = feedback[0]
+    return first - edges[np.argmin(np.abs(edges - first))]
+
+
 def mean_vco_period(time, tank, start, stop):
     vco = crossings(time, tank, 0.0, rising=True)
     vco = vco[(vco >= start) & (vco <= stop)]

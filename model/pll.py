@@ -26,15 +26,19 @@ BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 F_TARGET = 6.4e9
 VCO_PERIOD = lockmeter.VCO_PERIOD
 REF_PERIOD = lockmeter.REF_PERIOD
-REF_DELAY = 3e-9
+REF_DELAY = 6e-9
 MAX_STEP = VCO_PERIOD / 50
 MID_DAC = 32
+CODE_STEP = 24e6
+
+# The PFD leaves reset this long before the first reference edge, so no feedback edge reaches it alone
+RESET_LEAD = 1.5e-9
 
 # Start phase: the VCO crossing is placed this far behind the first sampling instant
 START_OFFSET = 35e-12
 
 # Tank kick at t = 0, so the measured and the locked runs share one start-up
-TANK_KICK = {"tkp": 0.9, "tkn": 0.3}
+TANK_KICK = {"tkp": 0.51, "tkn": 0.39}
 
 
 class BenchError(RuntimeError):
@@ -71,11 +75,13 @@ def top_deck(env, name, code, vctrl, state, ref_delay, stop, sampling, save):
     dac = [high if MID_DAC >> bit & 1 else low for bit in (5, 4, 3, 2, 1, 0)]
     enable = high if sampling else low
     ports = (["ref", "outp", "outn"] + bits + dac
-             + [enable, enable, high if sampling else low, low, low, low, low, "hi", "lo", "far", "act"])
+             + [enable, enable, high if sampling else low, low, "rst", low, low, "hi", "lo", "far", "act"])
+    release = ref_delay - RESET_LEAD
 
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl}
     ic |= {f"xpll.{net}": value for net, value in TANK_KICK.items()}
-    ic |= divstate.preset(state, vdd)
+    ic |= env["vco_nodes"]
+    ic |= divstate.preset(state, vdd, env["vclock"], TANK_KICK["tkp"] - TANK_KICK["tkn"])
 
     return f"""* coatrap {name} {env['corner']}
 .include {env['header']}
@@ -94,6 +100,10 @@ rref    ref_src ref 50
 * ---------------------------------------------------------------- bench logic levels
 xtiehi  tie_hi  vdd_lg 0 sg13g2_tiehi
 xtielo  tie_lo  vdd_lg 0 sg13g2_tielo
+
+* PFD reset as the sequencer drives it: held until just before the first reference edge
+vrst    rst_in  0  pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)
+xrst    rst     rst_in vdd_lg 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- PLL
 xpll    vdd_ip 0 {' '.join(ports)} coatrap
@@ -147,9 +157,62 @@ def simulate(env, name, deck):
     return rawfile.read(folder / f"{name}.raw"), cpu
 
 
+# ---------------------------------------------------------------- VCO steady state
+
+# Slow VCO nodes: the drain supply behind its current source and the core gate bias settle over
+# 100 to 200 ns after start-up, so every deck presets them from this run.
+SLOW_NODES = ["vdc", "vg"]
+SETTLE_STOP = 250e-9
+
+
+def settle_deck(env, code, vctrl):
+    vdd = env["vdd"]
+    bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
+    nodes = " ".join(f"v(xvco.{node})" for node in SLOW_NODES)
+    return f"""* coatrap VCO steady state {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+
+vdd     vdd 0 {vdd}
+vctl    vctrl 0 {vctrl}
+{bands}
+xvco    vdd 0 tkp tkn vctrl vtrk b4 b3 b2 b1 b0 vbn vco
+xdac    vdd 0 vdd 0 0 0 0 0 vtrk vlo vhi dac
+xbias   vdd 0 0 vbn ibp_ss ibp_dz ibn_div ibn_buf bias
+vdiv    ibn_div 0 0.7
+vbuf    ibn_buf 0 0.7
+vss_ss  vdd ibp_ss 0
+vss_dz  vdd ibp_dz 0
+
+* Tank readers (sspd, buf, div2) and route as capacitance
+ctkp    tkp 0 80f
+ctkn    tkn 0 80f
+
+.ic v(tkp)={TANK_KICK['tkp']} v(tkn)={TANK_KICK['tkn']}
+.options method=trap
+
+.control
+set num_threads=1
+set filetype=binary
+save {nodes}
+tran {MAX_STEP:.6e} {SETTLE_STOP:.6e} 0 {MAX_STEP:.6e}
+write settle_c{code}.raw {nodes}
+.endc
+.end
+"""
+
+
+def vco_steady_state(env, code, vctrl):
+    """Mean of the slow VCO nodes over the last 20 ns of a long start-up at one code and vctrl."""
+    vectors, cpu = simulate(env, f"settle_c{code}", settle_deck(env, code, vctrl))
+    window = vectors["time"] > SETTLE_STOP - 20e-9
+    return {f"xpll.xvco.{node}": float(vectors[f"v(xvco.{node})"][window].mean()) for node in SLOW_NODES}, cpu
+
+
 # ---------------------------------------------------------------- open-loop measurement
 
-OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xsspd.track)"]
+OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xsspd.track)", "v(xpll.ibn_div)",
+             "v(xpll.vctrl)"]
 
 
 def open_loop(env, code, vctrl, state, label):
@@ -157,10 +220,11 @@ def open_loop(env, code, vctrl, state, label):
     stop = REF_DELAY + 3 * REF_PERIOD
     deck = top_deck(env, f"open_{label}", code, vctrl, state, REF_DELAY, stop, sampling=False, save=OPEN_SAVE)
     vectors, cpu = simulate(env, f"open_{label}", deck)
+    env["vclock"] = float(vectors["v(xpll.ibn_div)"][-1])
     time = vectors["time"]
     tank = vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"]
     rising = lockmeter.crossings(time, tank, 0.0)
-    settled = rising[rising > REF_DELAY - 1e-9]
+    settled = rising[rising > REF_DELAY]
     if settled.size < 20:
         raise BenchError(f"open_{label}: the VCO did not oscillate ({rising.size} crossings)")
     frequency = (settled.size - 1) / (settled[-1] - settled[0])
@@ -174,6 +238,9 @@ def open_loop(env, code, vctrl, state, label):
     first_sample = edges[0] + sample_delay
     vco_offset = rising[np.argmin(np.abs(rising - first_sample))] - first_sample
     fbk_error = (fbk[-1] - edges[np.argmin(np.abs(edges - fbk[-1]))])
+    drift = float(vectors["v(xpll.vctrl)"][-1] - vectors["v(xpll.vctrl)"][0])
+    if abs(drift) > 2e-3:
+        raise BenchError(f"open_{label}: vctrl drifted {drift * 1e3:.1f} mV with both pumps off")
     return {"f": frequency, "sample_delay": sample_delay, "vco_offset": vco_offset, "fbk_error": fbk_error,
             "rising": rising, "cpu": cpu}
 
@@ -181,7 +248,7 @@ def open_loop(env, code, vctrl, state, label):
 def find_lock_point(env):
     """Band code, vctrl for 6.4 GHz, and the open-loop record nearest it."""
     cpu = 0.0
-    code, runs = 16, []
+    code, runs, seen = 16, [], {}
     for attempt in range(4):
         low = open_loop(env, code, 0.55, 0, f"c{code}_a")
         high = open_loop(env, code, 0.65, 0, f"c{code}_b")
@@ -193,12 +260,22 @@ def find_lock_point(env):
         runs = [low, high]
         if 0.45 <= vctrl <= 0.75:
             break
-        step = max(abs(gain) * 0.2, 5e6)
-        code = int(np.clip(code + np.round((low["f"] - F_TARGET) / step / 2), 0, 31))
+
+        # Next code from the code step measured so far (about 24 MHz before two codes are known)
+        seen[code] = low["f"] + gain * (0.60 - 0.55)
+        step = CODE_STEP
+        if len(seen) > 1:
+            (c1, f1), (c2, f2) = sorted(seen.items())[:2]
+            step = max((f1 - f2) / (c2 - c1), 1e6)
+        code = int(np.clip(code + np.round((seen[code] - F_TARGET) / step), 0, 31))
+        if code in seen:
+            raise BenchError(f"band search returned to code {code}")
     else:
         raise BenchError("no band code puts 6.4 GHz inside the window")
 
-    # Secant refinement to about 1 mV
+    # Slow VCO nodes at this code's own steady state, then secant refinement to about 1 mV
+    env["vco_nodes"], cpu_settle = vco_steady_state(env, code, vctrl)
+    cpu += cpu_settle
     points = [(0.55, runs[0]["f"]), (0.65, runs[1]["f"])]
     for turn in range(2):
         probe = open_loop(env, code, vctrl, 1 if turn == 0 else 0, f"c{code}_s{turn}")
@@ -247,6 +324,8 @@ def corner_environment():
     for key in ("header", "netlist"):
         if not env[key].is_file():
             raise BenchError(f"{env[key]} is missing")
+    # Divider clock-gate bias until the first open-loop run measures it
+    env["vclock"] = 0.69
     kit = env["dir"] / "bench_cells.spice"
     kit.write_text(kit_cells(defined_subcircuits(env["netlist"])))
     env["kit"] = kit
@@ -275,12 +354,14 @@ def plot_lock(path, state, vectors, corner, vctrl="v(xpll.vctrl)"):
 
 def loop(arguments):
     env = corner_environment()
+    env["vco_nodes"], cpu_settle = vco_steady_state(env, 16, 0.60)
     code, vctrl, runs, cpu_presets = find_lock_point(env)
+    cpu_presets += cpu_settle
 
     # Start phase: shift the reference so the VCO lags the first sample by START_OFFSET
     shift = (runs[-1]["vco_offset"] - START_OFFSET) % VCO_PERIOD
     ref_delay = REF_DELAY + shift
-    state, fbk_error = choose_state(runs, shift)
+    state, predicted = choose_state(runs, shift)
 
     stop = arguments.stop
     deck = top_deck(env, "loop", code, vctrl, state, ref_delay, stop, sampling=True, save=LOOP_SAVE)
@@ -289,6 +370,8 @@ def loop(arguments):
     tank = vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"]
     result = lockmeter.lock_state(time, tank, vectors["v(ref)"], env["vdd"])
     edges = result["edges"]
+    fbk_error = lockmeter.feedback_error(time, vectors["v(xpll.fbk)"], vectors["v(ref)"], env["vdd"],
+                                         ref_delay - RESET_LEAD)
     power = lockmeter.mean_power(time, -vectors["i(vdda)"], env["vdd"], edges[-lockmeter.LOCK_CYCLES], edges[-1])
     plot_lock(env["dir"] / "lock_transient.png", result, vectors, env["corner"])
 
@@ -304,6 +387,7 @@ def loop(arguments):
         "vctrl_preset_v": vctrl,
         "divider_state": state,
         "fbk_start_error_ps": fbk_error * 1e12,
+        "fbk_predicted_error_ps": predicted * 1e12,
         "run_ns": stop * 1e9,
         "steps": steps,
         "cpu_s": cpu_loop,

@@ -99,3 +99,19 @@ def test_mean_power_of_a_square_current():
     current = np.where(time % 2e-9 < 1e-9, 30e-3, 10e-3)
     assert lockmeter.mean_power(time, current, 1.2, 0, 10e-9) == pytest.approx(24e-3, rel=1e-3)
     assert lockmeter.mean_power(time, current, 1.2, 0, 1e-9) == pytest.approx(36e-3, rel=1e-3)
+
+
+# ---------------------------------------------------------------- feedback edge
+
+@pytest.mark.parametrize("skew", [-300e-12, 120e-12])
+def test_feedback_error_has_value_and_sign(skew):
+    time, _, ref = waveforms(0.0, stop=30e-9)
+    _, _, fbk = waveforms(0.0, stop=30e-9, ref_delay=1.0e-9 + skew)
+    assert lockmeter.feedback_error(time, fbk, ref, VDD) == pytest.approx(skew, abs=0.2e-12)
+    assert lockmeter.feedback_error(time, fbk, ref, VDD, start=7e-9) == pytest.approx(skew, abs=0.2e-12)
+
+
+def test_feedback_error_without_edges_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(lockmeter.MeasureError):
+        lockmeter.feedback_error(time, np.zeros_like(time), np.zeros_like(time), VDD)

@@ -1,0 +1,87 @@
+# Coatrap
+
+Coatrap is a 6.4 GHz integer-N sub-sampling PLL IP in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, 0 to 110 °C). It
+multiplies a 200 MHz reference by 32 to clock the PHY of a wide stacked-memory interface. In lock the reference
+samples the VCO directly, so the divider is out of the phase path. A frequency-locked helper loop sets the frequency
+at start-up and stays connected, silent inside a wide dead zone.
+
+The oscillator is a series-tuned differential Colpitts VCO whose tails are lumped stand-ins for shorted quarter-wave
+lines (the trap tail): a coil in parallel with a MIM capacitor, resonant at f0, in series with a second coil that
+resonates the rest at 2f0. The tail is a dc short, a high impedance at f0 and nearly a short at 2f0, so
+second-harmonic device noise is shunted away from the tank.
+
+## 1 Block diagram
+
+The blocks and their connections are shown below. Every analog block is one hand-written SPICE subcircuit in
+circuits/, and circuits/coatrap.sp connects them.
+
+```
+                 band4..0        d5..d0
+                    |               |
+                    v               v
+ vctrl +-------->+------+  vtrk  +-----+  vlo, vhi  +------+
+       |         | vco  |<-------| dac |----------->| vwin |--> hi, lo
+       |         +------+        +-----+            +------+
+       |          tkp/tkn  ---------+-------------+--------------+
+       |            |               |             |              |
+       |            v               v             v              v
+       |        +------+        +------+      +------+       +------+
+       |        | buf  |        | sspd |<-ref | div2 |------>| div2 |
+       |        +------+        +------+      +------+       +------+
+       |         outp/outn        |  far                         |
+       |                          | pump                         v
+       |        +------+          |           +------+       +------+
+       +--------| lpf  |<---------+-----------| dzcp |<------| pfd  |<-- ref
+                +------+     vctrl            +------+ up/dn +------+
+                   ^ pre                       act ^            ^  fbk
+                                                                |
+                                                            +------+
+                                                            | div8 |<-- div2
+                                                            +------+
+   bias: vbn (vco), ibp_ss (sspd), ibp_dz (dzcp), ibn_div (div2 x2), ibn_buf (buf)
+```
+
+## 2 Results
+
+Every figure below names the run that made it. Figures marked schematic come from transistor-level simulation of
+the hand-written netlists with estimated wire loads (no layout is drawn yet); no figure here comes from the model,
+which is not built yet.
+
+RESULTS_TABLE
+
+Rows of the specification that are not met, or whose bench, model, logic or layout is not built yet, are listed with
+their reasons in signoff/pending, which CI prints.
+
+## 3 Commands
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the whole transistor loop at the typical corner through `signoff sim`, prints its figures and writes the lock transient plot to doc/plots/lock_typ.png |
+| `make test` | The test command: unit tests (pytest), the loop-filter preset check at the slow corner (bound 5 mV after 0.2 µs), and `signoff run` whole on each configuration in signoff/ |
+| `make vco CORNER=slow` | The VCO bench at one corner |
+| `make blocks CORNER=typ` | Every block testbench in benches/blocks/ at one corner (development, outside sign-off) |
+
+CI (.ci/run) installs the Python packages, runs `make test`, prints signoff/pending and prints the CPU minutes that
+each bench run reported.
+
+## 4 Tools
+
+The project needs these tools:
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
+| ngspice 45 | Every simulation, with the kit's OSDI models (PSP 103, R3 CMC) |
+| IHP SG13G2 PDK | Device models and standard cells under $PDK_ROOT/ihp-sg13g2 |
+| Python 3.11 | model/pll.py and the measurement scripts, with numpy, scipy, matplotlib and pytest (installed by .ci/run) |
+
+## 5 Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One subcircuit a block, the coil pi model and the top level |
+| benches/ | The VCO bench deck and its figure script, block testbenches (benches/blocks/), the behavioural development deck (benches/dev/) |
+| model/ | model/pll.py (command benches), the phase-error and lock measurement, the raw-file reader, the divider presets |
+| signoff/ | The sign-off configuration, the copy of the specification's limits, and the list of open items |
+| doc/ | Datasheet, design review table, design-failure notes and plots |
+| tests/ | Unit tests of the measurement code |
