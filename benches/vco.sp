@@ -74,13 +74,48 @@ cld2n   div2n   0       40f
 clop    outp    0       120f
 clon    outn    0       120f
 
-* Tank kick. The coil is a dc short, so the 120 mV step starts about 20 mA in
-* it, which rings the tank up to near its final amplitude.
-.ic v(tkp)=0.51 v(tkn)=0.39
+* ---------------------------------------------------------------- start-up presets
+* The tank common mode and the drain supply vdc settle over about 50 ns
+* from a cold start, so each point starts near its own steady state. The kick
+* is centred on the core gate bias, and its coil current rings the tank up to
+* the expected amplitude, which is about the kick times coil_q.
+.param tcm=0.45 kamp=0.6 vdcp=0.26
+.ic v(tkp)={tcm+kamp/(2*coil_q)} v(tkn)={tcm-kamp/(2*coil_q)} v(xvco.vdc)={vdcp}
 
 .control
 set num_threads=1
+
+* Every run is given a 1 ps print step, which sets a first step of 10 fs. With
+* the 31 fs first step of a 3.1 ps print step, the tracking varactor (rfmode=1)
+* failed to converge on its second step at vtrk near 0.214 V at the fast corner.
 echo "code vctrl dac f_hz amp_v idd_a" > vco_points.txt
+
+* ---------------------------------------------------------------- gate bias
+* The tank settles to the core gate bias, since its bias resistors carry no
+* dc current.
+op
+let vgate = v(xvco.vg)
+alterparam tcm = $&vgate
+destroy all
+
+* ---------------------------------------------------------------- settling table
+* Steady amplitude and vdc at five codes, mid vctrl and DAC, each run
+* started from the previous one. Points in between are interpolated.
+foreach code 16 8 0 24 31
+  alterparam bcode = $code
+  alterparam vc = 0.60
+  alterparam dcode = 32
+  reset
+  tran 1p 20n 0 3.1p
+  let vd = v(tkp) - v(tkn)
+  meas tran vsettle avg v(xvco.vdc) from=18n to=20n
+  meas tran asettle max vd from=18n to=20n
+  set vdc_$code = "$&vsettle"
+  set amp_$code = "$&asettle"
+  alterparam vdcp = $&vsettle
+  alterparam kamp = $&asettle
+  destroy all
+end
 
 * ---------------------------------------------------------------- point list
 set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
@@ -90,17 +125,42 @@ set dacs = ( 0 8 16 24 40 48 56 63 )
 
 * ---------------------------------------------------------------- sweep
 foreach code $codes
+  if $code < 8
+    let weight = $code/8
+    let vpreset = $vdc_0 + weight*($vdc_8 - $vdc_0)
+    let apreset = $amp_0 + weight*($amp_8 - $amp_0)
+  else
+    if $code < 16
+      let weight = ($code - 8)/8
+      let vpreset = $vdc_8 + weight*($vdc_16 - $vdc_8)
+      let apreset = $amp_8 + weight*($amp_16 - $amp_8)
+    else
+      if $code < 24
+        let weight = ($code - 16)/8
+        let vpreset = $vdc_16 + weight*($vdc_24 - $vdc_16)
+        let apreset = $amp_16 + weight*($amp_24 - $amp_16)
+      else
+        let weight = ($code - 24)/7
+        let vpreset = $vdc_24 + weight*($vdc_31 - $vdc_24)
+        let apreset = $amp_24 + weight*($amp_31 - $amp_24)
+      end
+    end
+  end
+  set vpreset = "$&vpreset"
+  set apreset = "$&apreset"
   foreach vc $hold
     alterparam bcode = $code
     alterparam vc = $vc
     alterparam dcode = 32
+    alterparam vdcp = $vpreset
+    alterparam kamp = $apreset
     reset
-    tran 3.1p 6.5n 0 3.1p
+    tran 1p 6n 0 3.1p
     let vd = v(tkp) - v(tkn)
-    meas tran ta when vd=0 rise=6
-    meas tran tb when vd=0 rise=36
-    meas tran amp max vd from=4.5n to=6.5n
-    meas tran idd avg i(vvco) from=4.5n to=6.5n
+    meas tran ta when vd=0 rise=4
+    meas tran tb when vd=0 rise=34
+    meas tran amp max vd from=4n to=6n
+    meas tran idd avg i(vvco) from=4n to=6n
     let f = 30/(tb - ta)
     let ia = -idd
     echo "$code $vc 32 $&f $&amp $&ia" >> vco_points.txt
@@ -112,13 +172,15 @@ foreach vc $slope
   alterparam bcode = 16
   alterparam vc = $vc
   alterparam dcode = 32
+  alterparam vdcp = $vdc_16
+  alterparam kamp = $amp_16
   reset
-  tran 3.1p 6.5n 0 3.1p
+  tran 1p 6n 0 3.1p
   let vd = v(tkp) - v(tkn)
-  meas tran ta when vd=0 rise=6
-  meas tran tb when vd=0 rise=36
-  meas tran amp max vd from=4.5n to=6.5n
-  meas tran idd avg i(vvco) from=4.5n to=6.5n
+  meas tran ta when vd=0 rise=4
+  meas tran tb when vd=0 rise=34
+  meas tran amp max vd from=4n to=6n
+  meas tran idd avg i(vvco) from=4n to=6n
   let f = 30/(tb - ta)
   let ia = -idd
   echo "16 $vc 32 $&f $&amp $&ia" >> vco_points.txt
@@ -129,13 +191,15 @@ foreach dac $dacs
   alterparam bcode = 16
   alterparam vc = 0.60
   alterparam dcode = $dac
+  alterparam vdcp = $vdc_16
+  alterparam kamp = $amp_16
   reset
-  tran 3.1p 6.5n 0 3.1p
+  tran 1p 6n 0 3.1p
   let vd = v(tkp) - v(tkn)
-  meas tran ta when vd=0 rise=6
-  meas tran tb when vd=0 rise=36
-  meas tran amp max vd from=4.5n to=6.5n
-  meas tran idd avg i(vvco) from=4.5n to=6.5n
+  meas tran ta when vd=0 rise=4
+  meas tran tb when vd=0 rise=34
+  meas tran amp max vd from=4n to=6n
+  meas tran idd avg i(vvco) from=4n to=6n
   let f = 30/(tb - ta)
   let ia = -idd
   echo "16 0.60 $dac $&f $&amp $&ia" >> vco_points.txt

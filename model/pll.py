@@ -27,6 +27,7 @@ F_TARGET = 6.4e9
 VCO_PERIOD = lockmeter.VCO_PERIOD
 REF_PERIOD = lockmeter.REF_PERIOD
 REF_DELAY = 6e-9
+OPEN_SPAN = 3 * REF_PERIOD
 MAX_STEP = VCO_PERIOD / 50
 MID_DAC = 32
 CODE_STEP = 24e6
@@ -34,7 +35,7 @@ CODE_STEP = 24e6
 # The PFD leaves reset this long before the first reference edge, so no feedback edge reaches it alone
 RESET_LEAD = 1.5e-9
 
-# Start phase: the VCO crossing is placed this far behind the first sampling instant
+# Start phase: the VCO crossing is placed this far from the first sampling instant
 START_OFFSET = 35e-12
 
 # Tank kick at t = 0, so the measured and the locked runs share one start-up
@@ -165,11 +166,13 @@ SLOW_NODES = ["vdc", "vg"]
 SETTLE_STOP = 250e-9
 
 
-def settle_deck(env, code, vctrl):
+def settle_deck(env, name, code, vctrl, presets):
     vdd = env["vdd"]
+    ic = {"tkp": TANK_KICK["tkp"], "tkn": TANK_KICK["tkn"]}
+    ic |= {node.removeprefix("xpll."): value for node, value in presets.items()}
     bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
-    nodes = " ".join(f"v(xvco.{node})" for node in SLOW_NODES)
-    return f"""* coatrap VCO steady state {env['corner']}
+    nodes = " ".join(["v(tkp)", "v(tkn)"] + [f"v(xvco.{node})" for node in SLOW_NODES])
+    return f"""* coatrap VCO start-up {env['corner']}
 .include {env['header']}
 .include {env['netlist']}
 
@@ -188,7 +191,7 @@ vss_dz  vdd ibp_dz 0
 ctkp    tkp 0 80f
 ctkn    tkn 0 80f
 
-.ic v(tkp)={TANK_KICK['tkp']} v(tkn)={TANK_KICK['tkn']}
+.ic {' '.join(f'v({node})={value:.6g}' for node, value in ic.items())}
 .options method=trap
 
 .control
@@ -196,7 +199,7 @@ set num_threads=1
 set filetype=binary
 save {nodes}
 tran {MAX_STEP:.6e} {SETTLE_STOP:.6e} 0 {MAX_STEP:.6e}
-write settle_c{code}.raw {nodes}
+write {name}.raw {nodes}
 .endc
 .end
 """
@@ -204,9 +207,22 @@ write settle_c{code}.raw {nodes}
 
 def vco_steady_state(env, code, vctrl):
     """Mean of the slow VCO nodes over the last 20 ns of a long start-up at one code and vctrl."""
-    vectors, cpu = simulate(env, f"settle_c{code}", settle_deck(env, code, vctrl))
+    vectors, cpu = simulate(env, f"settle_c{code}", settle_deck(env, f"settle_c{code}", code, vctrl, {}))
     window = vectors["time"] > SETTLE_STOP - 20e-9
     return {f"xpll.xvco.{node}": float(vectors[f"v(xvco.{node})"][window].mean()) for node in SLOW_NODES}, cpu
+
+
+def vco_drift(env, code, vctrl):
+    """Frequency after the VCO has settled less that in the open-loop window, from presets as the loop uses."""
+    name = f"drift_c{code}"
+    vectors, cpu = simulate(env, name, settle_deck(env, name, code, vctrl, env["vco_nodes"]))
+    rising = lockmeter.crossings(vectors["time"], vectors["v(tkp)"] - vectors["v(tkn)"], 0.0)
+    early = rising[(rising > REF_DELAY) & (rising < REF_DELAY + OPEN_SPAN)]
+    late = rising[rising > SETTLE_STOP - 20e-9]
+    if early.size < 20 or late.size < 20:
+        raise BenchError(f"{name}: the VCO did not oscillate through the start-up run")
+    frequency = lambda crossings: (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return frequency(late) - frequency(early), cpu
 
 
 # ---------------------------------------------------------------- open-loop measurement
@@ -217,7 +233,7 @@ OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xssp
 
 def open_loop(env, code, vctrl, state, label):
     """Frequency, sampling delay and feedback-edge error of the VCO at one code and vctrl, pumps off."""
-    stop = REF_DELAY + 3 * REF_PERIOD
+    stop = REF_DELAY + OPEN_SPAN
     deck = top_deck(env, f"open_{label}", code, vctrl, state, REF_DELAY, stop, sampling=False, save=OPEN_SAVE)
     vectors, cpu = simulate(env, f"open_{label}", deck)
     env["vclock"] = float(vectors["v(xpll.ibn_div)"][-1])
@@ -273,9 +289,7 @@ def find_lock_point(env):
     else:
         raise BenchError("no band code puts 6.4 GHz inside the window")
 
-    # Slow VCO nodes at this code's own steady state, then secant refinement to about 1 mV
-    env["vco_nodes"], cpu_settle = vco_steady_state(env, code, vctrl)
-    cpu += cpu_settle
+    # Secant refinement to about 1 mV
     points = [(0.55, runs[0]["f"]), (0.65, runs[1]["f"])]
     for turn in range(2):
         probe = open_loop(env, code, vctrl, 1 if turn == 0 else 0, f"c{code}_s{turn}")
@@ -286,7 +300,12 @@ def find_lock_point(env):
         if abs(f2 - F_TARGET) < 0.05e6 or f2 == f1:
             break
         vctrl = v2 + (F_TARGET - f2) * (v2 - v1) / (f2 - f1)
-    return code, vctrl, runs, cpu
+
+    # The open-loop runs are short, and the VCO's amplitude keeps settling for about 200 ns, so the preset
+    # aims at the settled frequency.
+    drift, cpu_drift = vco_drift(env, code, vctrl)
+    cpu += cpu_drift
+    return code, vctrl - drift / gain, drift, runs, cpu
 
 
 def choose_state(runs, ref_shift):
@@ -355,11 +374,13 @@ def plot_lock(path, state, vectors, corner, vctrl="v(xpll.vctrl)"):
 def loop(arguments):
     env = corner_environment()
     env["vco_nodes"], cpu_settle = vco_steady_state(env, 16, 0.60)
-    code, vctrl, runs, cpu_presets = find_lock_point(env)
+    code, vctrl, drift, runs, cpu_presets = find_lock_point(env)
     cpu_presets += cpu_settle
 
-    # Start phase: shift the reference so the VCO lags the first sample by START_OFFSET
-    shift = (runs[-1]["vco_offset"] - START_OFFSET) % VCO_PERIOD
+    # Start phase: the VCO starts off its settled frequency by -drift, so it starts on the side of the lock
+    # point that this drift carries it away from.
+    offset = -START_OFFSET if drift > 0 else START_OFFSET
+    shift = (runs[-1]["vco_offset"] - offset) % VCO_PERIOD
     ref_delay = REF_DELAY + shift
     state, predicted = choose_state(runs, shift)
 
@@ -385,6 +406,7 @@ def loop(arguments):
         "final_error_ps": result["final_error_ps"],
         "band_code": code,
         "vctrl_preset_v": vctrl,
+        "vco_drift_mhz": drift / 1e6,
         "divider_state": state,
         "fbk_start_error_ps": fbk_error * 1e12,
         "fbk_predicted_error_ps": predicted * 1e12,

@@ -63,7 +63,81 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 
 ## 4 Block characteristics
 
-BLOCK_TABLES
+Each table below comes from the block's own testbench in benches/blocks/, run with benches/run_block.sh at each
+corner on the schematic. The VCO figures come from the VCO bench (section 5).
+
+### 4.1 Bias
+
+The bias outputs were measured into their receiving diodes (benches/blocks/bias.sp).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ibn_div into two diodes (µA) | 196.8 | 226.4 | 215.8 |
+| ibn_buf (µA) | 98.4 | 113.2 | 107.9 |
+| ibp_ss, ibp_dz (µA) | 19.9 | 22.2 | 22.3 |
+| vbn (V) | 0.693 | 0.741 | 0.659 |
+| gm·R of the core device | 0.875 | 0.848 | 0.904 |
+| Start-up from pd falling to 90 % of ibn_div (ns) | 135 | 178 | 100 |
+| Power (mW) | 0.55 | 0.60 | 0.64 |
+
+### 4.2 DAC and window comparators
+
+The DAC string spans vss to vdd, so its outputs scale with the supply (benches/blocks/dac.sp, benches/blocks/vwin.sp).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| vtrk at codes 0, 32, 63 (V) | 0.203, 0.598, 0.982 | 0.194, 0.568, 0.931 | 0.213, 0.629, 1.032 |
+| Largest and smallest step (mV) | 12.66, 11.98 | 12.23, 11.40 | 13.47, 12.45 |
+| vlo, vhi (V) | 0.400, 0.800 | 0.380, 0.760 | 0.420, 0.840 |
+| Settling of a one-LSB step to 0.1 LSB (ns) | 205 | 302 | 139 |
+| hi trip against vhi, rising and falling ramp (mV) | +2.1, -1.4 | +2.6, -1.8 | +1.9, -1.0 |
+| lo trip against vlo (mV) | -2.4, +1.2 | -3.1, +1.3 | -2.0, +1.0 |
+| Comparator response to a 30 mV step (ns) | 100 to 125 | 125 to 158 | 81 to 99 |
+
+### 4.3 Dividers and output buffer
+
+The dividers were driven by a 6.4 GHz sinusoid through 50 Ω and the buffer drove its modelled next stage
+(benches/blocks/div2.sp, benches/blocks/divchain.sp, benches/blocks/buf.sp).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| div2 input range, 0.3 V peak (GHz) | 1.2 to 10.4 | 1.2 to 7.6 | 1.2 to 11.6 |
+| First and second div2 power (mW) | 2.61, 2.20 | 2.03, 1.74 | 3.11, 2.61 |
+| Tank crossing to fbk edge delay (ps) | 657 | 856 | 525 |
+| buf swing at the load, peak differential (mV) | 467 | 408 | 475 |
+| buf power (mW) | 7.06 | 5.89 | 8.08 |
+| buf duty cycle, no mismatch (%) | 49.97 | 49.95 | 49.98 |
+
+### 4.4 PFD and helper pump
+
+The PFD and pump were measured together (benches/blocks/pfd.sp, benches/blocks/dzcp.sp).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| PFD minimum up and dn pulse (ps) | 390 | 549 | 289 |
+| Search dead zone (ps) | under 5 | under 5 | under 5 |
+| Search current up, dn at 0.6 V (µA) | 409, 422 | 406, 406 | 415, 441 |
+| Tracking dead zone, positive and negative (ps) | 587, 602 | 974, 961 | 397, 448 |
+| Tracking current (µA) | 105, 107 | 109, 109 | 108, 112 |
+| Tracking mismatch at vctrl 0.25, 0.6, 0.95 V (%) | +7.2, -3.6, -11.6 | +10.3, -0.6, -11.8 | +5.8, -6.7, -14.7 |
+
+### 4.5 Sampling path and loop filter
+
+The sampler was driven by a 6.4 GHz sinusoid of 0.45 V peak per side and fed the loop filter with vctrl held at
+0.6 V (benches/blocks/sspd.sp). The preset was run from 0 V and from vdd (benches/blocks/lpf_preset.sp).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Kd near lock (µA/rad) | 6.28 | 3.92 | 8.09 |
+| Zero-current point against the track edge (ps) | +0.5 | +7.6 | -0.9 |
+| sspd power (mW) | 1.20 | 0.99 | 1.55 |
+| C1 residual after a 0.2 µs preset, from 0 V and from vdd (mV) | 0.07, 0.08 | 1.63, 1.78 | 0.0001, 0.0004 |
+| Preset value (V) | 0.611 | 0.586 | 0.641 |
+
+The pump runs while the reference is high, so Tp is half the reference period and Kd moves with the reference's
+duty cycle (±10 % for 45 to 55 %). Kd still spreads from 0.62 to 1.29 of its typical value over the corners, which
+is well outside the ±8 % share that the loop-gain window allows, so the bandwidth row is expected to need a second
+pass on the sampler.
 
 ## 5 Loop
 
