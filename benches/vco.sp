@@ -106,10 +106,10 @@ foreach code 16 8 0 24 31
   alterparam vc = 0.60
   alterparam dcode = 32
   reset
-  tran 1p 20n 0 3.1p
+  tran 1p 12n 0 3.1p
   let vd = v(tkp) - v(tkn)
-  meas tran vsettle avg v(xvco.vdc) from=18n to=20n
-  meas tran asettle max vd from=18n to=20n
+  meas tran vsettle avg v(xvco.vdc) from=10n to=12n
+  meas tran asettle max vd from=10n to=12n
   set vdc_$code = "$&vsettle"
   set amp_$code = "$&asettle"
   alterparam vdcp = $&vsettle

@@ -59,8 +59,8 @@ xrvp    vb    vp    vss   rppd   w=0.5u  l=40u   b=0
 xrvn    vb    vn    vss   rppd   w=0.5u  l=40u   b=0
 xvlp    vctrl vp    vctrl vss    sg13_lv_nmos w=8u    l=0.5u  ng=2   rfmode=1 ad=1.36p  as=1.36p  pd=9.36u ps=9.36u
 xvln    vctrl vn    vctrl vss    sg13_lv_nmos w=8u    l=0.5u  ng=2   rfmode=1 ad=1.36p  as=1.36p  pd=9.36u ps=9.36u
-xvtp    vtrk  vp    vtrk  vss    sg13_lv_nmos w=3u    l=0.5u  ng=1   rfmode=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u
-xvtn    vtrk  vn    vtrk  vss    sg13_lv_nmos w=3u    l=0.5u  ng=1   rfmode=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u
+xvtp    vtrk  vp    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
+xvtn    vtrk  vn    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
 cwvp    vp    vss   3f
 cwvn    vn    vss   3f
 cwctl   vctrl vss   20f
