@@ -7,7 +7,7 @@
 .subckt vco vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0 vbn
 
 * ---------------------------------------------------------------- tank
-xltank  tkp   tkn   vss   coil   l=1.53n
+xltank  tkp   tkn   vss   coil   l=1.505n
 xrgp    vg    tkp   vss   rppd   w=0.5u  l=40u   b=0
 xrgn    vg    tkn   vss   rppd   w=0.5u  l=40u   b=0
 

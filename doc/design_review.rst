@@ -35,7 +35,7 @@ that covers it with its present state (run and met, run and missed, or not built
      - Blocks lock_time.
      - pre connects vctrl and the top plate of C1 to a gated divider inside lpf.
      - Preset check of lpf at the slow corner from 0 V and from vdd, bound 5 mV after 0.2 us, run by the unit
-       tests. State: PRESET_STATE. Model cold start from a railed vctrl: not built yet.
+       tests. State: run and met (1.63 mV from 0 V and 1.78 mV from vdd, benches/blocks/lpf_preset.sp at slow, schematic). Model cold start from a railed vctrl: not built yet.
    * - R3
      - A dead-zone loop parks at the edge of its dead zone, so after handover the helper fires every cycle, act
        stays set and lock is never declared. Divider and PFD delay also drift by about 100 ps over temperature.
@@ -43,7 +43,7 @@ that covers it with its present state (run and met, run and missed, or not built
      - Search dead zone of at most 60 ps, tracking dead zone of 350 ps to 1 ns, act cleared 1 us after handover,
        divider delay fitted at 0, 55 and 110 C in the ramp model.
      - Model handover cases at the dead-zone edge and the ramp bench's act count. Not built yet. The tracking dead
-       zone of the transistor dzcp is measured by its block testbench (DZCP_STATE).
+       zone of the transistor dzcp is measured by its block testbench (587 and 602 ps at typ, 974 and 961 ps at slow, 397 and 448 ps at fast, benches/blocks/dzcp.sp, schematic).
    * - R4
      - With rppd and cap_cmim at their corners the loop-gain window is only 0.80 to 1.19 of nominal, and a pulse
        width from a gate delay moves 1.8:1 across corners.
@@ -79,5 +79,5 @@ that covers it with its present state (run and met, run and missed, or not built
      - Blocks lock_corners and CI time.
      - vctrl and C1 preset to about 2 mV, divider latches preset inside the tracking dead zone, 500 ns at typical,
        CPU time measured and printed.
-     - Loop bench at typ: LOOP_STATE. CPU minutes printed by CI for every bench run. Slow-corner runs with
+     - Loop bench at typ: run and met (locked from a 27.5 ps start, 7.3 CPU-minutes for 161,220 steps in the session build of ngspice, schematic). Slow and fast: run and missed. CPU minutes printed by CI for every bench run. Slow-corner runs with
        preset errors of 0, 10 and 20 mV and divider states 0, 8 and 16: not run yet.

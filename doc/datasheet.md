@@ -141,7 +141,29 @@ pass on the sampler.
 
 ## 5 Loop
 
-LOOP_SECTION
+The whole loop runs as one transistor deck (model/pll.py loop, run by signoff at each corner): every block of
+circuits/ in circuits/coatrap.sp, the reference from a 50 Ω source with 30 ps edges, logic levels from kit tie
+cells, the PFD reset from a kit buffer, and the output buffer into its modelled next stage. Before the loop
+transient the bench measures the VCO in the same deck with both pumps off, picks the band code, presets vctrl and
+C1 to the vctrl that gives 6.4 GHz once the VCO has settled, presets the divider chain so that the feedback edge
+lies inside the tracking dead zone, and places the reference so that the VCO starts 35 ps from its first sampling
+instant. The helper runs in tracking mode and the sampling path is enabled. The run uses trap integration with
+steps of at most 3.125 ps (T/50) for 500 ns.
+
+Lock is declared when, over the last 16 reference cycles, the reference-to-VCO phase error spans under 2 ps and the
+mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (schematic, this machine's session
+build of ngspice).
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| Locked | 1 | 0 | 0 |
+| Start phase error against the final phase (ps) | 27.5 | 71.1 | 62.6 |
+| Phase-error span, last 16 cycles (ps) | 0.80 | 111 | 9.6 |
+| Mean VCO period error (ppm) | 11 | 1480 | 127 |
+| Supply power (mW) | 22.2 | 20.4 | 27.4 |
+
+The lock transient at typ is shown in doc/plots/lock_typ.png. At slow the loop slipped through the whole run, and
+at fast it was still pulling in at 500 ns. Both stay open in signoff/pending.
 
 ## 6 Verification status
 
