@@ -38,8 +38,9 @@ RESET_LEAD = 1.5e-9
 # Start phase: the VCO crossing is placed this far from the first sampling instant
 START_OFFSET = 35e-12
 
-# Tank kick at t = 0, so the measured and the locked runs share one start-up
-TANK_KICK = {"tkp": 0.51, "tkn": 0.39}
+# Tank kick at t = 0, so the measured and the locked runs share one start-up. It is centred on the core gate
+# bias, where the tank settles, and carries about the steady tank energy (amplitude over coil Q).
+KICK = 0.06
 
 
 class BenchError(RuntimeError):
@@ -47,6 +48,11 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- decks
+
+def tank_kick(env):
+    centre = env["vco_nodes"].get("xpll.xvco.vg", 0.57)
+    return {"tkp": centre + KICK / 2, "tkn": centre - KICK / 2}
+
 
 def kit_cells(defined):
     """Bench kit cells not already in the signoff netlist, copied from the kit's SPICE."""
@@ -80,9 +86,9 @@ def top_deck(env, name, code, vctrl, state, ref_delay, stop, sampling, save):
     release = ref_delay - RESET_LEAD
 
     ic = {"xpll.vctrl": vctrl, "xpll.xlpf.c1top": vctrl}
-    ic |= {f"xpll.{net}": value for net, value in TANK_KICK.items()}
+    ic |= {f"xpll.{net}": value for net, value in tank_kick(env).items()}
     ic |= env["vco_nodes"]
-    ic |= divstate.preset(state, vdd, env["vclock"], TANK_KICK["tkp"] - TANK_KICK["tkn"])
+    ic |= divstate.preset(state, vdd, env["vclock"], KICK)
 
     return f"""* coatrap {name} {env['corner']}
 .include {env['header']}
@@ -168,7 +174,7 @@ SETTLE_STOP = 250e-9
 
 def settle_deck(env, name, code, vctrl, presets):
     vdd = env["vdd"]
-    ic = {"tkp": TANK_KICK["tkp"], "tkn": TANK_KICK["tkn"]}
+    ic = tank_kick(env)
     ic |= {node.removeprefix("xpll."): value for node, value in presets.items()}
     bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
     nodes = " ".join(["v(tkp)", "v(tkn)"] + [f"v(xvco.{node})" for node in SLOW_NODES])
@@ -207,6 +213,7 @@ write {name}.raw {nodes}
 
 def vco_steady_state(env, code, vctrl):
     """Mean of the slow VCO nodes over the last 20 ns of a long start-up at one code and vctrl."""
+    env["vco_nodes"] = {}
     vectors, cpu = simulate(env, f"settle_c{code}", settle_deck(env, f"settle_c{code}", code, vctrl, {}))
     window = vectors["time"] > SETTLE_STOP - 20e-9
     return {f"xpll.xvco.{node}": float(vectors[f"v(xvco.{node})"][window].mean()) for node in SLOW_NODES}, cpu

@@ -31,7 +31,8 @@ The loop parameters of the design are listed below.
 The reference design uses a shorted quarter-wave microstrip line as each tail current source ("Sub-1V Series-Tuned
 Differential Colpitts VCO with Quarter-Wavelength Microstrip Line Current Sources", section III). At 6.4 GHz a
 quarter wave is millimetres of line, too long for the die, so each tail here is a lumped trap that keeps the line's
-properties where they matter. Coil L1 (2 nH) in parallel with a MIM capacitor Ct (310 fF) resonates at f0, which
+properties where they matter. Coil L1 (2 nH) in parallel with a MIM capacitor Ct resonates at f0 (Ct is 290 fF, and the coils' oxide capacitance
+of 10 fF per nH at each end makes up the planned 310 fF), which
 gives a high impedance there. Coil L2 (0.67 nH, L1/3) in series resonates the remaining capacitance at 2f0, where
 the tail is nearly a short, so second-harmonic device noise is shunted away from the tank. The tail is a dc short,
 like the line. What changed against the line is bandwidth: the lumped trap is narrower, so its impedance at f0
@@ -64,7 +65,7 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 ## 4 Block characteristics
 
 Each table below comes from the block's own testbench in benches/blocks/, run with benches/run_block.sh at each
-corner on the schematic. The VCO figures come from the VCO bench (section 5).
+corner on the schematic. The VCO figures come from the sign-off VCO bench.
 
 ### 4.1 Bias
 
@@ -138,6 +139,29 @@ The pump runs while the reference is high, so Tp is half the reference period an
 duty cycle (±10 % for 45 to 55 %). Kd still spreads from 0.62 to 1.29 of its typical value over the corners, which
 is well outside the ±8 % share that the loop-gain window allows, so the bandwidth row is expected to need a second
 pass on the sampler.
+
+### 4.6 VCO
+
+The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2, bias and
+DAC and sweeps every code at the hold-range ends and the window edges, Kvco points at code 16 and DAC codes. Its
+figures are listed below.
+
+| Figure | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, code 31 at 0.25 V (GHz) | at most 6.24 | 6.066 | 5.976 | 6.208 | schematic |
+| Highest frequency, code 0 at 0.95 V (GHz) | at least 6.56 | 6.639 | 6.568 | 6.766 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 74.9 | 69.0 | 77.2 | schematic |
+| Largest DAC step (MHz) | at most 1 | 0.863 | 0.698 | 0.884 | schematic |
+| Largest code step (MHz) | at most 27 at slow | 20.2 | 22.8 | 20.2 | schematic |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 140 to 167 | 123 to 143 | 148 to 162 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 48, 116, 88, 20 | 66, 137, 42, 6 | 34, 77, 126, 66 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 2.52 | 1.94 | 2.77 | schematic |
+| Differential amplitude, code 16 (V) | | 0.62 | 0.57 | 0.73 | schematic |
+| VCO supply current (mA) | 4.2 (budget) | 7.37 | 7.68 | 8.61 | schematic |
+| Bench CPU (s) | | 550 | 584 | 611 | session ngspice |
+
+Each point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
+frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp at typ and slow).
 
 ## 5 Loop
 
