@@ -47,25 +47,26 @@ Every figure below names the run that made it. Figures marked schematic come fro
 the hand-written netlists with estimated wire loads (no layout is drawn yet); no figure here comes from the model,
 which is not built yet.
 
-The loop figures come from `make` (`signoff sim signoff/coatrap.toml loop --corner typ`, model/pll.py loop) on
-this project's netlists, in this machine's session build of ngspice 45. CI uses the stock build, which ran about
-3.6 times slower on a test deck.
+The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/pll.py loop, which
+`make` runs at typ) on this project's netlists, in this machine's session build of ngspice 45. CI uses the stock
+build, which took 42 to 46 CPU-minutes for the same bench.
 
-| Figure | typ | slow | fast | Run | Source |
-|---|---|---|---|---|---|
-| Locked (architecture section 6 test) | 1 | 0 | 0 | loop bench, 500 ns | schematic |
-| Start phase error against the final phase (ps) | 27.5 | 71.1 | 62.6 | loop bench | schematic |
-| Phase-error span, last 16 reference cycles (ps) | 0.80 | 111 | 9.6 | loop bench | schematic |
-| Mean VCO period error, last 16 cycles (ppm) | 11 | 1480 | 127 | loop bench | schematic |
-| Supply power of the IP (mW) | 22.2 | 20.4 | 27.4 | loop bench, last 16 cycles | schematic |
-| Band code and vctrl preset (V) | 9, 0.566 | 5, 0.554 | 16, 0.584 | loop bench presets | schematic |
-| CPU of the loop transient (s), steps | 440, 161,220 | 426, 161,220 | 398, 161,220 | loop bench | session ngspice |
-| CPU of the preset runs (s) | 277 | 300 | 239 | loop bench | session ngspice |
+| Figure | typ | slow | fast | Source |
+|---|---|---|---|---|
+| Locked (architecture section 6 test) | 1 | 1 | 1 | schematic |
+| Start phase error against the final phase (ps) | 35.4 | 43.2 | 41.0 | schematic |
+| Phase-error span, last 16 reference cycles (ps) | 0.36 | 1.00 | 1.10 | schematic |
+| Mean VCO period error, last 16 cycles (ppm) | 5.4 | -12.8 | 15.3 | schematic |
+| Supply power of the IP (mW) | 22.1 | 20.4 | 27.4 | schematic |
+| Band code, vctrl preset (V) | 11, 0.492 | 7, 0.553 | 18, 0.416 | schematic |
+| First feedback edge against its reference edge (ps) | -27 | -35 | -15 | schematic |
+| CPU of the 500 ns loop transient (s) | 300 | 308 | 311 | session ngspice |
+| Steps, steps per CPU second | 161,220, 538 | 161,210, 523 | 161,220, 519 | session ngspice |
+| CPU of the preset runs (s) | 222 | 190 | 169 | session ngspice |
 
-At typ the loop ran 161,220 steps at 366 steps per CPU second, 7.3 CPU-minutes for the transient and 12 minutes
-with its preset runs. The slow and fast corners run and are printed but are not closed yet: at slow the loop kept
-slipping (1480 ppm), and at fast it was still pulling in after 500 ns. The lock transient at typ is shown in
-doc/plots/lock_typ.png.
+The whole loop takes about 9 CPU-minutes a corner in the session build and 42 to 46 in CI's stock build, over the
+plan's 20 CPU-minutes, so the split runs that the plan allows for such corners stay open. The lock transient at typ
+is shown in doc/plots/lock_typ.png.
 
 The sampling loop was first closed with behavioural stand-ins (benches/dev/loop_behavioural.sp, outside
 sign-off), which locked from a 35.7 ps start to a span of 0.16 ps in 500 ns.

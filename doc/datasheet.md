@@ -2,7 +2,7 @@
 
 Coatrap is a 6.4 GHz integer-N sub-sampling PLL in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, 0 to 110 °C). The
 reference is 200 MHz and N is 32. This edition covers the first transistor loop: every analog block exists as a
-first-cut circuit, and the whole loop has been closed at the typical corner. The logic, the real-number models, the
+first-cut circuit, and the whole loop has been closed at the typical, slow and fast corners. The logic, the real-number models, the
 noise budget and the sampler layout are not built yet. Every figure names its run and says whether it comes from
 the schematic (hand-written netlists with estimated wire loads), the model or an extracted layout. No figure here
 comes from the model or from a layout.
@@ -180,14 +180,14 @@ build of ngspice).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Locked | 1 | 0 | 0 |
-| Start phase error against the final phase (ps) | 27.5 | 71.1 | 62.6 |
-| Phase-error span, last 16 cycles (ps) | 0.80 | 111 | 9.6 |
-| Mean VCO period error (ppm) | 11 | 1480 | 127 |
-| Supply power (mW) | 22.2 | 20.4 | 27.4 |
+| Locked | 1 | 1 | 1 |
+| Start phase error against the final phase (ps) | 35.4 | 43.2 | 41.0 |
+| Phase-error span, last 16 cycles (ps) | 0.36 | 1.00 | 1.10 |
+| Mean VCO period error (ppm) | 5.4 | -12.8 | 15.3 |
+| Supply power (mW) | 22.1 | 20.4 | 27.4 |
 
-The lock transient at typ is shown in doc/plots/lock_typ.png. At slow the loop slipped through the whole run, and
-at fast it was still pulling in at 500 ns. Both stay open in signoff/pending.
+The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
+error of the last 16 cycles, which also holds the sampler's static offset (30 to 65 ps from the reference pin).
 
 ## 6 Verification status
 
