@@ -80,7 +80,7 @@ that covers it with its present state (run and met, run and missed, or not built
      - vctrl and C1 preset to about 2 mV, divider latches preset inside the tracking dead zone, 500 ns at typical,
        CPU time measured and printed.
      - Loop bench: run and met at typ, slow and fast (locked from starts of 35.4, 43.2 and 41.0 ps, schematic).
-       CPU minutes printed by CI for every bench run: run and missed, because the loop takes 42 to 46 CPU-minutes
-       a corner in CI's stock ngspice (about 9 in the session build), over the 20 that call for split runs, and
-       CI as a whole took about 227 CPU-minutes against 200. Slow-corner runs with
+       CPU minutes printed by CI for every bench run: run, and CI as a whole took about 162 minutes of single-thread
+       time against 200, but the loop takes 32 to 33 CPU-minutes a corner in CI's stock ngspice (about 9 in the
+       session build), over the 20 that call for split runs, which are not built yet. Slow-corner runs with
        preset errors of 0, 10 and 20 mV and divider states 0, 8 and 16: not run yet.

@@ -49,7 +49,7 @@ which is not built yet.
 
 The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/pll.py loop, which
 `make` runs at typ) on this project's netlists, in this machine's session build of ngspice 45. CI uses the stock
-build, which took 42 to 46 CPU-minutes for the same bench.
+build, which took 32 to 33 CPU-minutes for the same bench.
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ build, which took 42 to 46 CPU-minutes for the same bench.
 | Steps, steps per CPU second | 161,220, 538 | 161,210, 523 | 161,220, 519 | session ngspice |
 | CPU of the preset runs (s) | 222 | 190 | 169 | session ngspice |
 
-The whole loop takes about 9 CPU-minutes a corner in the session build and 42 to 46 in CI's stock build, over the
+The whole loop takes about 9 CPU-minutes a corner in the session build and 32 to 33 in CI's stock build, over the
 plan's 20 CPU-minutes, so the split runs that the plan allows for such corners stay open. The lock transient at typ
 is shown in doc/plots/lock_typ.png.
 
