@@ -33,6 +33,10 @@ xbb3    band3   a3      vdd  0  sg13g2_buf_1
 xbb2    band2   a2      vdd  0  sg13g2_buf_1
 xbb1    band1   a1      vdd  0  sg13g2_buf_1
 xbb0    band0   a0      vdd  0  sg13g2_buf_1
+xba3    amp3    vdd     vdd  0  sg13g2_buf_1
+xba2    amp2    0       vdd  0  sg13g2_buf_1
+xba1    amp1    0       vdd  0  sg13g2_buf_1
+xba0    amp0    0       vdd  0  sg13g2_buf_1
 
 vd5     e5      0       {vdd*d5}
 vd4     e4      0       {vdd*d4}
@@ -53,7 +57,7 @@ xben    ssen    zero    vdd  0  sg13g2_buf_1
 xbpd    pd      zero    vdd  0  sg13g2_buf_1
 
 * ---------------------------------------------------------------- oscillator and its readers
-xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  vbn   vco
+xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
 xsspd   vdd     0  ref  tkp  tkn    ssen  vctrl far  ibp_ss                    sspd
 xbuf    vdd     0  tkp  tkn  outp   outn  ibn_buf                              buf
 xdiv2a  vdd     0  tkp  tkn  div2p  div2n ibn_div                              div2

@@ -4,11 +4,12 @@
 * Included by decks after the block netlists; never listed as a cell.
 
 .subckt coatrap vdd vss ref outp outn
-+ band4 band3 band2 band1 band0 d5 d4 d3 d2 d1 d0
++ band4 band3 band2 band1 band0 d5 d4 d3 d2 d1 d0 amp3 amp2 amp1 amp0
 + ss_en fll_en trk pre rst clr pd hi lo far act
 
 * ---------------------------------------------------------------- oscillator
-xvco    vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0 vbn  vco
+xvco    vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0
++       amp3 amp2 amp1 amp0 vbn                                      vco
 xbuf    vdd vss tkp tkn outp outn ibn_buf                             buf
 
 * ---------------------------------------------------------------- sampling path

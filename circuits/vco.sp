@@ -4,7 +4,7 @@
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.subckt vco vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0 vbn
+.subckt vco vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 vbn
 
 * ---------------------------------------------------------------- tank
 xltank  tkp   tkn   vss   coil   l=1.505n

@@ -30,6 +30,7 @@ REF_DELAY = 6e-9
 OPEN_SPAN = 3 * REF_PERIOD
 MAX_STEP = VCO_PERIOD / 50
 MID_DAC = 32
+MID_AMP = 8
 CODE_STEP = 24e6
 
 # The PFD leaves reset this long before the first reference edge, so no feedback edge reaches it alone
@@ -81,7 +82,8 @@ def top_deck(env, name, code, vctrl, state, ref_delay, stop, sampling, save):
     bits = [high if code >> bit & 1 else low for bit in (4, 3, 2, 1, 0)]
     dac = [high if MID_DAC >> bit & 1 else low for bit in (5, 4, 3, 2, 1, 0)]
     enable = high if sampling else low
-    ports = (["ref", "outp", "outn"] + bits + dac
+    amp = [high if MID_AMP >> bit & 1 else low for bit in (3, 2, 1, 0)]
+    ports = (["ref", "outp", "outn"] + bits + dac + amp
              + [enable, enable, high if sampling else low, low, "rst", low, low, "hi", "lo", "far", "act"])
     release = ref_delay - RESET_LEAD
 
@@ -177,6 +179,7 @@ def settle_deck(env, name, code, vctrl, presets):
     ic = tank_kick(env)
     ic |= {node.removeprefix("xpll."): value for node, value in presets.items()}
     bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
+    bands += "\n" + "\n".join(f"va{bit}     a{bit} 0 {vdd * (MID_AMP >> bit & 1):.4g}" for bit in (3, 2, 1, 0))
     nodes = " ".join(["v(tkp)", "v(tkn)"] + [f"v(xvco.{node})" for node in SLOW_NODES])
     return f"""* coatrap VCO start-up {env['corner']}
 .include {env['header']}
@@ -185,7 +188,7 @@ def settle_deck(env, name, code, vctrl, presets):
 vdd     vdd 0 {vdd}
 vctl    vctrl 0 {vctrl}
 {bands}
-xvco    vdd 0 tkp tkn vctrl vtrk b4 b3 b2 b1 b0 vbn vco
+xvco    vdd 0 tkp tkn vctrl vtrk b4 b3 b2 b1 b0 a3 a2 a1 a0 vbn vco
 xdac    vdd 0 vdd 0 0 0 0 0 vtrk vlo vhi dac
 xbias   vdd 0 0 vbn ibp_ss ibp_dz ibn_div ibn_buf bias
 vdiv    ibn_div 0 0.7

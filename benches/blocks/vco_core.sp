@@ -36,9 +36,13 @@ xbb3    band3   a3      vdd  0  sg13g2_buf_1
 xbb2    band2   a2      vdd  0  sg13g2_buf_1
 xbb1    band1   a1      vdd  0  sg13g2_buf_1
 xbb0    band0   a0      vdd  0  sg13g2_buf_1
+xba3    amp3    vdd     vdd  0  sg13g2_buf_1
+xba2    amp2    0       vdd  0  sg13g2_buf_1
+xba1    amp1    0       vdd  0  sg13g2_buf_1
+xba0    amp0    0       vdd  0  sg13g2_buf_1
 
 * ---------------------------------------------------------------- oscillator
-xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  vbn   vco
+xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
 
 * Three readers of about 25 fF each plus the tank route
 cldp    tkp     0       99f
