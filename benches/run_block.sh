@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run_block.sh    Run a block testbench at one corner
 # ----------------------------------------------------------------------------
-# usage: benches/run_block.sh DECK [typ|slow|fast] [RUNDIR]
+# usage: benches/run_block.sh DECK [typ|slow|fast|slow_cold|fast_hot|slow_bcs|fast_wcs] [RUNDIR]
 set -eu
 deck=$1
 corner=${2:-typ}
@@ -13,11 +13,18 @@ models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 mkdir -p "$run"
 
 case $corner in
-  typ)  mos=tt; pas=typ; dio=tt; temp=27;  vdd=1.2;  q=11 ;;
-  slow) mos=ss; pas=wcs; dio=ss; temp=110; vdd=1.14; q=10 ;;
-  fast) mos=ff; pas=bcs; dio=ff; temp=0;   vdd=1.26; q=12 ;;
+  typ)       mos=tt; pas=typ; dio=tt; temp=27;  vdd=1.2;  q=11 ;;
+  slow)      mos=ss; pas=wcs; dio=ss; temp=110; vdd=1.14; q=10 ;;
+  fast)      mos=ff; pas=bcs; dio=ff; temp=0;   vdd=1.26; q=12 ;;
+  slow_cold) mos=ss; pas=wcs; dio=ss; temp=0;   vdd=1.14; q=10 ;;
+  fast_hot)  mos=ff; pas=bcs; dio=ff; temp=110; vdd=1.14; q=12 ;;
+  slow_bcs)  mos=ss; pas=bcs; dio=ss; temp=0;   vdd=1.14; q=12 ;;
+  fast_wcs)  mos=ff; pas=wcs; dio=ff; temp=110; vdd=1.14; q=10 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
+
+# Temperature sweeps of one corner
+temp=${BLOCK_TEMP:-$temp}
 
 cat > "$run/corner.spice" <<END
 * $corner corner
