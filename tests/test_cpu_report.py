@@ -8,8 +8,8 @@ import pytest
 import cpu_report
 
 
-def command_run(root, bench, corner, text):
-    folder = root / "coatrap" / "spec" / bench / corner
+def command_run(root, bench, corner, text, base="coatrap/spec"):
+    folder = root / base / bench / corner
     folder.mkdir(parents=True)
     (folder / "command.log").write_text(text)
     return folder
@@ -25,32 +25,68 @@ def deck_run(root, bench, corner, seconds):
     return folder
 
 
-def test_command_cpu_figures_add_up(tmp_path):
-    command_run(tmp_path, "loop", "typ", "locked = 1\ncpu_s = 420\npreset_cpu_s = 180\n")
+def test_command_and_deck_runs_add_up(tmp_path):
+    command_run(tmp_path, "loop", "typ", "locked = 1\nopen_cpu_s = 180\ncpu_s = 600\n")
     deck_run(tmp_path, "vco", "slow", 90)
-    lines, errors = cpu_report.report(tmp_path)
+    lines, errors, total = cpu_report.report(tmp_path)
     assert errors == []
     text = "\n".join(lines)
-    assert "loop     typ       10.00 cpu" in text
-    assert "vco      slow       1.50 wall" in text
-    assert "11.50" in lines[-1]
+    assert "loop     typ          10.00 cpu" in text
+    assert "vco      slow          1.50 wall" in text
+    assert total == pytest.approx(11.5)
+    assert "11.50 minutes" in lines[-1]
+
+
+def test_over_budget_run_is_flagged(tmp_path):
+    command_run(tmp_path, "loop", "slow", "cpu_s = 1800\n")
+    command_run(tmp_path, "model", "slow", "cpu_s = 60\n")
+    lines, _, _ = cpu_report.report(tmp_path)
+    loop = next(line for line in lines if "loop" in line)
+    model = next(line for line in lines if "model" in line)
+    assert loop.endswith("OVER") and not model.endswith("OVER")
+
+
+def test_fault_reruns_count_against_their_share(tmp_path):
+    command_run(tmp_path, "logic", "typ", "cpu_s = 120\n")
+    command_run(tmp_path, "logic", "typ", "cpu_s = 1500\n", base="coatrap/faults/band_search/run/spec")
+    lines, errors, total = cpu_report.report(tmp_path)
+    assert errors == []
+    assert total == pytest.approx(27.0)
+    faults = next(line for line in lines if line.strip().startswith("faults in all"))
+    digital = next(line for line in lines if line.strip().startswith("digital in all"))
+    assert "25.00" in faults and faults.endswith("OVER")
+    assert "2.00" in digital and not digital.endswith("OVER")
+
+
+def test_total_over_budget_is_flagged(tmp_path):
+    for corner in ("typ", "slow", "fast"):
+        command_run(tmp_path, "loop", corner, "cpu_s = 4500\n")
+    lines, _, total = cpu_report.report(tmp_path)
+    assert total == pytest.approx(225.0)
+    assert lines[-1].endswith("OVER")
 
 
 def test_command_log_without_cpu_is_an_error(tmp_path):
     command_run(tmp_path, "loop", "fast", "locked = 1\n")
-    lines, errors = cpu_report.report(tmp_path)
-    assert len(errors) == 1 and "no cpu_s" in errors[0]
+    _, errors, _ = cpu_report.report(tmp_path)
+    assert len(errors) == 1 and "0 cpu_s" in errors[0]
+
+
+def test_two_cpu_figures_are_an_error(tmp_path):
+    command_run(tmp_path, "spur", "fast", "cpu_s = 10\ncpu_s = 20\n")
+    _, errors, _ = cpu_report.report(tmp_path)
+    assert len(errors) == 1 and "2 cpu_s" in errors[0]
 
 
 def test_garbled_cpu_figure_is_an_error(tmp_path):
     command_run(tmp_path, "loop", "fast", "cpu_s = fast\n")
-    _, errors = cpu_report.report(tmp_path)
+    _, errors, _ = cpu_report.report(tmp_path)
     assert errors
 
 
 def test_missing_run_folder_contents_is_an_error(tmp_path):
     (tmp_path / "coatrap" / "spec" / "vco" / "typ").mkdir(parents=True)
-    _, errors = cpu_report.report(tmp_path)
+    _, errors, _ = cpu_report.report(tmp_path)
     assert errors
 
 
