@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockmeter  # noqa: E402
 import rawfile  # noqa: E402
+import spur_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -461,7 +462,10 @@ def main(argv=None):
     measure_parser.add_argument("--vdd", type=float, default=1.2)
     measure_parser.add_argument("--plot", type=Path)
     measure_parser.add_argument("--label", default="behavioural stand-ins")
+    commands.add_parser("spur", help="reference spur of the closed sampling loop at the signoff corner")
     arguments = parser.parse_args(argv)
+    if arguments.command == "spur":
+        return spur_bench.main()
     try:
         if arguments.command == "measure":
             return measure(arguments)

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_spur_bench.py    Spur bench stimuli, raw files and environment
+# ----------------------------------------------------------------------------
+import struct
+
+import numpy as np
+import pytest
+
+import rawfile
+import spur_bench
+
+VDD = 1.2
+T_REF = spur_bench.REF_PERIOD
+
+
+def write_raw(path, names, table):
+    """A binary raw file as ngspice writes it, with time first."""
+    header = ["Title: spur test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in table)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def crossing(times, values, level, rising=True):
+    """First time a piecewise-linear waveform passes level in one direction."""
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+    raise AssertionError("no crossing")
+
+
+def pwl_points(text):
+    numbers = [float(value) for value in text.removeprefix("pwl(").removesuffix(")").replace("\n+", " ").split()]
+    return numbers[0::2], numbers[1::2]
+
+
+# ---------------------------------------------------------------- reference
+
+@pytest.mark.parametrize("duty", [0.45, 0.50, 0.55])
+def test_pulse_puts_its_edges_at_mid_swing(duty):
+    low, high, delay, rise, fall, width, period, count = spur_bench.pulse(VDD, 12e-9, duty, 7)
+    assert (low, high, period, count) == (0, VDD, T_REF, 7)
+    assert delay + rise / 2 == pytest.approx(12e-9)
+    assert rise + width == pytest.approx(duty * T_REF)
+    assert rise == fall == pytest.approx(30e-12)
+
+
+def test_reference_pwl_crosses_mid_swing_at_each_edge():
+    edges = [(3e-9, 5.25e-9), (8.04e-9, 10.79e-9)]
+    times, values = pwl_points(spur_bench.reference_pwl(edges, VDD))
+    assert np.all(np.diff(times) > 0)
+    assert values[0] == 0
+    assert crossing(times, values, VDD / 2) == pytest.approx(3e-9)
+    assert crossing(times, values, VDD / 2, rising=False) == pytest.approx(5.25e-9)
+    later = [value for time, value in zip(times, values) if time > 6e-9]
+    assert crossing([t for t in times if t > 6e-9], later, VDD / 2) == pytest.approx(8.04e-9)
+
+
+def test_band_levels_drive_each_bit():
+    levels = spur_bench.band_levels(13, VDD)
+    assert levels == {"vband0": VDD, "vband1": 0, "vband2": VDD, "vband3": VDD, "vband4": 0}
+
+
+# ---------------------------------------------------------------- raw files
+
+def test_raw_file_with_every_vector_is_read(tmp_path):
+    path = tmp_path / "good.raw"
+    write_raw(path, ["time", "v(tkp)", "v(tkn)"], [(0, 0.6, 0.6), (1e-12, 0.61, 0.59), (2e-12, 0.62, 0.58)])
+    vectors = spur_bench.read_vectors(path, ["v(tkp)", "v(tkn)"])
+    assert vectors["v(tkp)"] == pytest.approx([0.6, 0.61, 0.62])
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        spur_bench.read_vectors(tmp_path / "none.raw", ["v(tkp)"])
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(tkp)"], [(0, 0.6), (1e-12, 0.61), (2e-12, 0.62)])
+    path.write_bytes(path.read_bytes()[:-5])
+    with pytest.raises(rawfile.RawFileError):
+        spur_bench.read_vectors(path, ["v(tkp)"])
+    path.write_bytes(b"Title: nothing here\n")
+    with pytest.raises(rawfile.RawFileError):
+        spur_bench.read_vectors(path, ["v(tkp)"])
+
+
+def test_raw_file_without_a_vector_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    write_raw(path, ["time", "v(tkp)"], [(0, 0.6), (1e-12, 0.61)])
+    with pytest.raises(spur_bench.BenchError):
+        spur_bench.read_vectors(path, ["v(tkp)", "v(vctrl)"])
+
+
+def test_tank_that_does_not_swing_is_refused():
+    time = np.linspace(0, 10e-9, 3201)
+    vectors = {"time": time, "v(tkp)": 0.6 + 0.05 * np.sin(2 * np.pi * 6.4e9 * time), "v(tkn)": np.full(3201, 0.6)}
+    with pytest.raises(spur_bench.BenchError):
+        spur_bench.oscillation(vectors, 2e-9, 7e-9, "test")
+    vectors["v(tkp)"] = 0.6 + 0.4 * np.sin(2 * np.pi * 6.4e9 * time)
+    assert spur_bench.oscillation(vectors, 2e-9, 7e-9, "test") == pytest.approx(6.4e9, rel=1e-5)
+
+
+# ---------------------------------------------------------------- environment
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert spur_bench.main() == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert spur_bench.main() == 1
+    assert "cells.spice is missing" in capsys.readouterr().err
