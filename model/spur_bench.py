@@ -409,10 +409,10 @@ def fit(env, searched):
         else:
             raise BenchError("fit: no band code puts 6.4 GHz inside the window")
 
-        # Gain about the lock point and back to the last level, which gives the drift
-        sweep_start = cycle - 1
-        levels = [level, estimate - FIT_STEP, estimate + FIT_STEP, level]
-        frequencies = [reached] + [measure(level=value) for value in levels[1:]]
+        # Gain about the lock point, then back to it for the drift
+        sweep_start = cycle
+        levels = [estimate, estimate - FIT_STEP, estimate + FIT_STEP, estimate]
+        frequencies = [measure(level=value) for value in levels]
         vectors = session.close()
     except BaseException:
         session.abort()

@@ -206,6 +206,10 @@ def fit_gain(levels, frequencies, target=VCO_FREQUENCY):
     mean = np.array([corrected[1:][levels[1:] == level].mean() for level in unique])
     if np.any(np.diff(mean) <= 0):
         raise SpurError("frequency does not rise with vctrl across the fit levels")
+    chords = np.diff(mean) / np.diff(unique)
+    if chords.max() > 2 * chords.min():
+        raise SpurError(f"the gain between fit levels runs from {chords.min() / 1e6:.0f} to "
+                        f"{chords.max() / 1e6:.0f} MHz/V, too far apart for a parabola")
     curve = np.polynomial.Polynomial.fit(unique, mean, 2)
     roots = [root.real for root in (curve - target).roots() if abs(root.imag) < 1e-9 * max(1.0, abs(root.real))]
     span = unique[-1] - unique[0]

@@ -208,6 +208,14 @@ def test_gain_fit_refuses_a_falling_curve():
         spurmeter.fit_gain(levels, [-curve(level) + 2 * F_VCO for level in levels])
 
 
+def test_gain_fit_refuses_levels_off_a_smooth_curve():
+    # Two levels 2 mV apart whose drift-corrected frequencies differ by 1 MHz read as 500 MHz/V
+    levels = [0.679, 0.577, 0.677, 0.679]
+    frequencies = [6406.76e6, 6388.98e6, 6405.63e6, 6406.76e6]
+    with pytest.raises(spurmeter.SpurError):
+        spurmeter.fit_gain(levels, frequencies)
+
+
 def test_gain_fit_refuses_a_lock_far_from_its_levels():
     levels = [0.30, 0.25, 0.35, 0.30]
     with pytest.raises(spurmeter.SpurError):
