@@ -9,7 +9,6 @@ import lockmeter
 
 REF_FREQUENCY = 200e6
 VCO_FREQUENCY = 6.4e9
-DIVIDE = 32
 
 
 class SpurError(ValueError):
@@ -109,6 +108,7 @@ def spur_terms(ripple, tank, kvco, frequency=REF_FREQUENCY):
     The ripple term is the phase modulation that the ripple gives through Kvco. The kickback term is what the
     tank shows beyond it. The two come from different charges (pump into the filter, sampler into the tank)
     whose relative phase moves with duty, corner and layout, so they are added by magnitude as a worst case.
+    The tank's own modulation (spur_tank_dbc) is their sum at the phase simulated, which the worst case bounds.
     """
     if not np.isfinite(kvco) or kvco <= 0:
         raise SpurError(f"Kvco {kvco} is not a positive number")
