@@ -40,3 +40,29 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 blocks:
 	for deck in $(BLOCK_DECKS); do benches/run_block.sh $$deck $(CORNER) || exit 1; done
+
+# ---------------------------------------------------------------- logic and real-number plant
+LOGIC_DIR := build/logic
+RTL       := rtl/coatrap_sync.sv rtl/coatrap_regs.sv rtl/coatrap_band.sv rtl/coatrap_ampcal.sv \
+             rtl/coatrap_lockdet.sv rtl/coatrap_track.sv rtl/coatrap_seq.sv rtl/coatrap_ctrl.sv
+PLANT     := model/plant_params.sv model/vco_model.sv model/filter_model.sv model/sampler_model.sv \
+             model/helper_model.sv model/divider_model.sv model/coatrap_plant.sv
+VERILATE  := verilator --binary --timing -j 1 -Wno-fatal -Wno-WIDTHEXPAND -Wno-ZERODLY -CFLAGS -O1
+
+.PHONY: logic-bench reset-test plant-run
+
+logic-bench:
+	$(PYTHON) tb/logic_params.py $(LOGIC_DIR)/params
+	$(VERILATE) --Mdir $(LOGIC_DIR)/obj --top-module logic_tb -o logic_tb $(PLANT) $(RTL) tb/logic_tb.sv >$(LOGIC_DIR)/build.log 2>&1 \
+	    || { tail -40 $(LOGIC_DIR)/build.log; exit 1; }
+	$(LOGIC_DIR)/obj/logic_tb +verilator+quiet +paramdir=$(LOGIC_DIR)/params
+
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -o build/reset/reset_test.vvp $(RTL) tb/reset_test.sv
+	vvp -n build/reset/reset_test.vvp
+
+plant-run:
+	mkdir -p build/plant
+	$(VERILATE) --Mdir build/plant/obj --top-module plant_run -o plant_run $(PLANT) tb/plant_run.sv >build/plant/build.log 2>&1 \
+	    || { tail -40 build/plant/build.log; exit 1; }

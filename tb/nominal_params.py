@@ -51,7 +51,7 @@ KD = 6e-6                # A per rad, averaged over the reference period
 ISAMP_SAT = 10e-6
 SLOW_PASSIVES = 1.10     # rppd and cap_cmim at wcs
 HANDOVER_EDGE_DZ = 60e-12
-HANDOVER_PULL = 75e-12
+HANDOVER_PULL = 70e-12
 TEMP_REF = 27.0
 
 
@@ -162,7 +162,7 @@ def parse(argv):
     parser.add_argument("--dz-track-s", type=float)
     parser.add_argument("--div-delay-s", type=float)
     parser.add_argument("--handover-edge", choices=["plus", "minus"],
-                        help="60 ps search dead zone and a divider delay that puts the sampler 75 ps outward")
+                        help="60 ps search dead zone and a divider delay that puts the sampler 70 ps outward")
     args = parser.parse_args(argv)
     args.options = " ".join(a for a in (sys.argv[1:] if argv is None else argv) if a != args.out)
     if not 0 <= args.position <= BANDS - 1:
