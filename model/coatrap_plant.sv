@@ -66,8 +66,13 @@ module coatrap_plant #(
 
   // ---------------------------------------------------------------- parameters and state
 
-  // A bench may call load() at any time to change the parameters; the loop then restarts from 0 V.
-  function automatic void load(string file0, string file1 = "", string file2 = "");
+  // A bench changes the parameters by setting file0 to file2 and reload; they are read at the start of the
+  // next reference period and the loop restarts from 0 V. load() has one caller, because Verilator copies a
+  // function into every place that calls it.
+  string file0 = "", file1 = "", file2 = "";
+  bit    reload = 0;
+
+  function automatic void load();
     params.read(file0, file1, file2);
     params.interpolate(temp_c);
     configure();
@@ -256,8 +261,7 @@ module coatrap_plant #(
   // ---------------------------------------------------------------- clocks and windows
 
   initial begin
-    string file0, file1, file2;
-    real   period_ps;
+    real period_ps;
 
     loaded = 0;
     ref_cycles = 0;
@@ -271,18 +275,20 @@ module coatrap_plant #(
     amplitude_v = 0.0;
     fbk_error_s = 0.0;
 
-    file1 = "";
-    file2 = "";
     if ($value$plusargs("params0=%s", file0)) begin
       void'($value$plusargs("params1=%s", file1));
       void'($value$plusargs("params2=%s", file2));
-      load(file0, file1, file2);
+      reload = 1;
     end
-    wait (loaded);
 
     // The window runs from the reference's nominal rising edge less T/4, so the logic's new controls are
     // settled when it starts and its outputs appear when it ends.
     forever begin
+      wait (reload || loaded);
+      if (reload) begin
+        load();
+        reload = 0;
+      end
       publish();
       run_window();
       ref_cycles++;

@@ -337,17 +337,11 @@ module plant_params;
   // ---------------------------------------------------------------- files and temperature
 
   function automatic void read(string file0, string file1, string file2);
-    files = 1;
-    read_file(0, file0);
-    if (file1 != "") begin
-      read_file(1, file1);
-      files = 2;
-    end
-    if (file2 != "") begin
-      if (files < 2) $fatal(1, "plant parameters: a third file needs a second");
-      read_file(2, file2);
-      files = 3;
-    end
+    if (file1 == "" && file2 != "") $fatal(1, "plant parameters: a third file needs a second");
+    files = (file2 != "") ? 3 : (file1 != "") ? 2 : 1;
+
+    // one call of read_file, because Verilator copies a function into every place that calls it
+    for (int slot = 0; slot < files; slot++) read_file(slot, (slot == 0) ? file0 : (slot == 1) ? file1 : file2);
 
     for (int k = 0; k < files; k++) begin
       file_temp_c[k] = read_scalar(k, plant_sizes::TEMP_C);
