@@ -337,11 +337,18 @@ module plant_params;
   // ---------------------------------------------------------------- files and temperature
 
   function automatic void read(string file0, string file1, string file2);
+    string path;
+
     if (file1 == "" && file2 != "") $fatal(1, "plant parameters: a third file needs a second");
     files = (file2 != "") ? 3 : (file1 != "") ? 2 : 1;
 
     // one call of read_file, because Verilator copies a function into every place that calls it
-    for (int slot = 0; slot < files; slot++) read_file(slot, (slot == 0) ? file0 : (slot == 1) ? file1 : file2);
+    for (int slot = 0; slot < files; slot++) begin
+      if (slot == 0) path = file0;
+      else if (slot == 1) path = file1;
+      else path = file2;
+      read_file(slot, path);
+    end
 
     for (int k = 0; k < files; k++) begin
       file_temp_c[k] = read_scalar(k, plant_sizes::TEMP_C);

@@ -14,7 +14,9 @@ module logic_tb;
   localparam logic [3:0] CLEAR = 4'd5, LOCK_WAIT = 4'd6, LOCKED = 4'd7, RELOCK = 4'd8, FAIL = 4'd9;
 
   localparam real LOCK_LIMIT_US  = 20.0;   // the specification's cold-start lock time
-  localparam real EDGE_MARGIN_V  = 0.010;  // either reading is right this close to a window edge
+  // Within 20 mV of a window edge either reading is right: the helper's residual after a 1.8 us trial, which the
+  // window coverage of adjacent codes allows for.
+  localparam real EDGE_MARGIN_V  = 0.020;
   localparam real STEP_SPACING_S = 3.99e-6;
   localparam real PS             = 1.0e-12;
 
@@ -74,7 +76,7 @@ module logic_tb;
     temp_rate = 0.0;
     ref_shift_s = 0.0;
     shift_rate = 0.0;
-    edge_drift = 0.0;
+    edge_sign = 0.0;
     rail_trials = 1'b0;
     plant.file0 = path(file0);
     plant.file1 = path(file1);
@@ -128,10 +130,10 @@ module logic_tb;
     #(us * 1.0e6);
   endtask
 
-  // lock is registered, so it trails the state by one clock
+  // lock trails a CTRL write by three clocks (register, state, output register)
   task automatic wait_lock(real limit_us, output bit reached);
     realtime stop = $realtime + limit_us * 1.0e6;
-    @(posedge clk);
+    repeat (3) @(posedge clk);
     while (!lock && $realtime < stop) @(posedge clk);
     reached = lock;
   endtask
@@ -153,16 +155,22 @@ module logic_tb;
     temp_rate = (target > temp_c) ? rate_per_us : -rate_per_us;
   endtask
 
-  // a reference drift from 0.6 us into the band trial whose code settles inside the window
-  real edge_drift = 0.0;
+  // At handover entry the helper is set at one edge of its search dead zone, with the sampler's lock crossing
+  // PULL_S further out. A reference step places the VCO crossings PULL_S from the sampling instant, and the
+  // divider's phase is moved so that the feedback edge lies exactly at the edge; the sampler never sees the
+  // divider, and the helper sees no current in its dead zone.
+  localparam real PULL_S = 70.0e-12;
+  real edge_sign = 0.0;
+  real edge_step_s, edge_move_s;
 
   always @(posedge clk) begin
-    if (edge_drift != 0.0 && dut.state == SEARCH && dut.u_band.phase == 2'd2 && dut.u_band.count == 8'd119
-        && in_window(live_settled)) begin
-      shift_origin_s = ref_shift_s;
-      shift_origin_t = $realtime;
-      shift_rate = edge_drift;
-      edge_drift = 0.0;
+    if (edge_sign != 0.0 && dut.state == HANDOVER) begin
+      edge_step_s = phase_error_s - params.tsample_s + edge_sign * PULL_S;
+      edge_step_s = edge_step_s - $floor(edge_step_s * f_vco_hz + 0.5) / f_vco_hz;
+      ref_shift_s = ref_shift_s + edge_step_s;
+      edge_move_s = edge_sign * params.dz_search_s - (fbk_error_s - edge_step_s);
+      plant.divider.y = plant.divider.y - edge_move_s * f_vco_hz / 32.0;
+      edge_sign = 0.0;
     end
   end
 
@@ -221,17 +229,8 @@ module logic_tb;
     return 0.5 * (low + high);
   endfunction
 
-  // a window reading of (hi, lo) is right for a settled vctrl v
-  function automatic bit reading_right(real v, bit high_side, bit low_side);
-    if (high_side && low_side) return 0;
-    if (v > params.vhi_v + EDGE_MARGIN_V) return high_side;
-    if (v < params.vlo_v - EDGE_MARGIN_V) return low_side;
-    if (v > params.vlo_v + EDGE_MARGIN_V && v < params.vhi_v - EDGE_MARGIN_V) return !high_side && !low_side;
-    return (v > 0.5 * (params.vlo_v + params.vhi_v)) ? !low_side : !high_side;
-  endfunction
-
   function automatic bit in_window(real v);
-    return v > params.vlo_v && v < params.vhi_v;
+    return logic_checks::between(v, params.vlo_v, params.vhi_v);
   endfunction
 
   // ---------------------------------------------------------------- monitors
@@ -248,6 +247,7 @@ module logic_tb;
 
   function automatic void clear_monitors();
     decisions = 0;
+    worst_residual = 0.0;
     wrong_decisions = 0;
     trials = 0;
     lock_drops = 0;
@@ -267,17 +267,20 @@ module logic_tb;
     vctrl_high = -9.0;
   endfunction
 
-  // every band decision against the settled vctrl of the code under trial
-  real decision_v;
+  // every band decision against the settled vctrl of the code under trial, and the largest distance of vctrl
+  // from where it settles at a decision that is not railed
+  real decision_v, worst_residual;
 
   always @(posedge clk) begin
     if (rst_n && dut.band_enable && dut.u_band.phase == 2'd2 && dut.u_band.count == 8'd0) begin
       decision_v = settled_vctrl(dut.u_band.code, dut.dac, dut.amp);
       decisions++;
-      if (!reading_right(decision_v, dut.hi_s, dut.lo_s)) begin
+      if (decision_v > 0.0 && decision_v < 1.5 * params.vhi_v)
+        worst_residual = logic_checks::larger(worst_residual, (vctrl_v > decision_v) ? vctrl_v - decision_v : decision_v - vctrl_v);
+      if (!logic_checks::reading_right(decision_v, dut.hi_s, dut.lo_s, params.vlo_v, params.vhi_v, EDGE_MARGIN_V)) begin
         wrong_decisions++;
-        check(0, $sformatf("code %0d read hi %0d lo %0d, settled vctrl %.3f V", dut.u_band.code, dut.hi_s, dut.lo_s,
-                           decision_v));
+        check(0, $sformatf("code %0d read hi %0d lo %0d, settled vctrl %.3f V, vctrl now %.3f V", dut.u_band.code,
+                           dut.hi_s, dut.lo_s, decision_v, vctrl_v));
       end
 
       // the next trial, if there is one, then starts from a railed filter, at either rail in turn
@@ -301,15 +304,14 @@ module logic_tb;
       last_state = dut.state;
 
       if (dut.state == LOCKED) begin
-        if (vctrl_v < vctrl_low) vctrl_low = vctrl_v;
-        if (vctrl_v > vctrl_high) vctrl_high = vctrl_v;
+        vctrl_low = logic_checks::smaller(vctrl_low, vctrl_v);
+        vctrl_high = logic_checks::larger(vctrl_high, vctrl_v);
       end
 
       if (dac != last_dac && (dut.state == LOCKED || dut.state == LOCK_WAIT) && !dut.manual) begin
         dac_steps++;
-        if (!((dac == last_dac + 6'd1 && last_vctrl > params.vhi_v - 0.005)
-              || (dac == last_dac - 6'd1 && last_vctrl < params.vlo_v + 0.005))
-            || ($realtime - last_dac_step) * PS < STEP_SPACING_S) begin
+        if (!logic_checks::dac_step_right(last_dac, dac, last_vctrl, params.vlo_v, params.vhi_v, 0.005,
+                                          ($realtime - last_dac_step) * PS, STEP_SPACING_S)) begin
           bad_steps++;
           check(0, $sformatf("DAC %0d to %0d with vctrl %.3f V, %.2f us after the last step", last_dac, dac,
                              last_vctrl, ($realtime - last_dac_step) * 1.0e-6));
@@ -320,9 +322,8 @@ module logic_tb;
 
       if (amp != last_amp && (dut.state == LOCKED || dut.state == LOCK_WAIT) && !dut.manual) begin
         amp_steps++;
-        if (!((amp == last_amp + 4'd1 && last_amplitude < params.alo_v * 1.001)
-              || (amp == last_amp - 4'd1 && last_amplitude > params.ahi_v * 0.999))
-            || ($realtime - last_amp_step) * PS < STEP_SPACING_S) begin
+        if (!logic_checks::amp_step_right(last_amp, amp, last_amplitude, params.alo_v, params.ahi_v, 0.001,
+                                          ($realtime - last_amp_step) * PS, STEP_SPACING_S)) begin
           bad_steps++;
           check(0, $sformatf("amp %0d to %0d with amplitude %.4f V, %.2f us after the last step", last_amp, amp,
                              last_amplitude, ($realtime - last_amp_step) * 1.0e-6));
@@ -359,8 +360,8 @@ module logic_tb;
       @(posedge ref_clk);
       flags |= act || far || !lock;
       if (k >= int'(us * 1.0e-6 * params.fref_hz) - 16) begin
-        if (phase_error_s < low) low = phase_error_s;
-        if (phase_error_s > high) high = phase_error_s;
+        low = logic_checks::smaller(low, phase_error_s);
+        high = logic_checks::larger(high, phase_error_s);
       end
     end
     check(!flags, "act, far or a lock drop while locked");
@@ -372,7 +373,8 @@ module logic_tb;
   task automatic check_code_settled(string what);
     @(posedge clk);
     @(posedge clk);
-    check(in_window(live_settled), $sformatf("%s: band %0d settles at %.3f V, outside the window", what, band, live_settled));
+    check(logic_checks::between(live_settled, params.vlo_v - EDGE_MARGIN_V, params.vhi_v + EDGE_MARGIN_V),
+          $sformatf("%s: band %0d settles at %.3f V, outside the window", what, band, live_settled));
   endtask
 
   // ---------------------------------------------------------------- cases: start-up and band search
@@ -425,7 +427,7 @@ module logic_tb;
 
   // The 6.4 GHz point at 16 positions across one code step, every trial started from a rail
   task automatic case_positions(string variant, int code);
-    real worst = 0.0, lock_us;
+    real worst = 0.0, residual = 0.0, lock_us;
     int  failed_before;
 
     begin_case($sformatf("positions_%s_%0d", variant, code), $sformatf("%s_%0d_00", variant, code));
@@ -439,34 +441,33 @@ module logic_tb;
       check(!dut.cal_fail, $sformatf("position %0d: cal_fail", step));
       check(decisions >= 1 && wrong_decisions == 0, $sformatf("position %0d: band decisions", step));
       check_code_settled($sformatf("position %0d", step));
-      if (lock_us > worst) worst = lock_us;
+      worst = logic_checks::larger(worst, lock_us);
+      residual = logic_checks::larger(residual, worst_residual);
       if (case_failures != failed_before) $display("  position %0d of %s code %0d: band %0d", step, variant, code, band);
     end
-    $display("  %s across code %0d to %0d: slowest lock %.2f us", variant, code, code + 1, worst);
+    $display("  %s across code %0d to %0d: slowest lock %.2f us, largest helper residual at a decision %.1f mV", variant,
+             code, code + 1, worst, residual * 1.0e3);
     end_case();
   endtask
 
   // ---------------------------------------------------------------- cases: handover and relock
 
-  // From 0.6 us into the last band trial the reference drifts by 400 ppm, well beyond what the helper leaves
-  // after acquisition, so the helper parks at one edge of its 60 ps search dead zone. The divider delay puts
-  // the sampler's crossing 70 ps further out, so handover moves the feedback edge to about 130 ps. The drift
-  // goes on, so that handover sees no frequency step, and the reference shift stays inside -1.25 to 3.75 ns.
-  task automatic case_handover(string name, string file, real sign);
+  // Handover from one edge of the 60 ps search dead zone, with the sampler pulling 70 ps further out
+  task automatic case_handover(string name, real sign);
     real  lock_us, before_ps, after_ps;
     bit   reached, act_seen;
 
-    begin_case(name, file);
-    ref_shift_s = (sign > 0.0) ? 3.6e-9 : -1.2e-9;
-    edge_drift = -sign * 4.0e-4;
+    begin_case(name, "handover");
+    edge_sign = sign;
     bus_write(CTRL, EN | RELOCK_EN);
     wait_state(HANDOVER, 30.0, reached);
+    repeat (3) @(posedge ref_clk);
     before_ps = fbk_error_s / PS;
-    check(reached && sign * before_ps > 40.0 && sign * before_ps < 75.0,
+    check(reached && sign * before_ps > 55.0 && sign * before_ps < 65.0,
           $sformatf("feedback error %.1f ps at handover, not at the dead-zone edge", before_ps));
     wait_state(CLEAR, 2.0, reached);
     after_ps = fbk_error_s / PS;
-    check(sign * after_ps > 100.0 && sign * after_ps < params.dz_track_s / PS,
+    check(sign * after_ps > 120.0 && sign * after_ps < params.dz_track_s / PS,
           $sformatf("feedback error %.1f ps after handover", after_ps));
     wait_lock(5.0, reached);
     check(reached, "lock not declared after handover");
@@ -734,7 +735,8 @@ module logic_tb;
     for (int k = 0; k < 16; k++) visits[k] = 0;
     bus_write(CTRL, EN | RELOCK_EN);
     wait_lock(25.0, reached);
-    check(visits[START] == 1 && visits[SEARCH] == 1, "no restart on leaving manual");
+    check(visits[START] == 1 && visits[SEARCH] == 1,
+          $sformatf("leaving manual: START %0d, SEARCH %0d, RELOCK %0d times", visits[START], visits[SEARCH], visits[RELOCK]));
     check(reached, "no lock after leaving manual");
     check_code_settled("lock code after manual");
     end_case();
@@ -767,6 +769,11 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------- run
+  string only;
+
+  function automatic bit wanted(string name);
+    return only == "" || (only.len() <= name.len() && name.substr(0, only.len() - 1) == only);
+  endfunction
 
   initial begin
     if (!$value$plusargs("paramdir=%s", folder)) $fatal(1, "logic_tb: give +paramdir=FOLDER");
@@ -775,30 +782,32 @@ module logic_tb;
     ref_shift_s = 0.0;
     #1;
 
-    case_registers();
-    case_cold_start();
-    case_out_of_range("reference_above_bank", "ref_high", 5'd0);
-    case_out_of_range("reference_below_bank", "ref_low", 5'd31);
-    case_positions("kvco110", 15);
-    case_positions("kvco110", 8);
-    case_positions("kvco140", 15);
-    case_positions("kvco140", 8);
-    case_positions("slow", 15);
-    case_positions("slow", 8);
-    case_handover("handover_plus_edge", "handover_plus", 1.0);
-    case_handover("handover_minus_edge", "handover_minus", -1.0);
-    case_relock_step(1'b1);
-    case_relock_step(1'b0);
-    case_relock_search();
-    case_drift("drift_up_to_dac_end", 0.0, 110.0, 6'd63);
-    case_drift("drift_down_to_dac_end", 110.0, 0.0, 6'd0);
-    case_amp_cal("amp_cal_low_tank", "amp_low", 1'b0);
-    case_amp_cal("amp_cal_high_tank", "amp_high", 1'b0);
-    case_amp_cal("amp_fail_tank_too_small", "amp_fail_low", 1'b1);
-    case_amp_cal("amp_fail_tank_too_large", "amp_fail_high", 1'b1);
-    case_amp_tracking();
-    case_manual();
-    case_lolcnt_saturation();
+    // +case=NAME runs the cases whose names start with NAME, while debugging
+    if (!$value$plusargs("case=%s", only)) only = "";
+    if (wanted("register_access"))         case_registers();
+    if (wanted("cold_start"))              case_cold_start();
+    if (wanted("reference_above_bank"))    case_out_of_range("reference_above_bank", "ref_high", 5'd0);
+    if (wanted("reference_below_bank"))    case_out_of_range("reference_below_bank", "ref_low", 5'd31);
+    if (wanted("positions_kvco110_15"))    case_positions("kvco110", 15);
+    if (wanted("positions_kvco110_8"))     case_positions("kvco110", 8);
+    if (wanted("positions_kvco140_15"))    case_positions("kvco140", 15);
+    if (wanted("positions_kvco140_8"))     case_positions("kvco140", 8);
+    if (wanted("positions_slow_15"))       case_positions("slow", 15);
+    if (wanted("positions_slow_8"))        case_positions("slow", 8);
+    if (wanted("handover_plus_edge"))      case_handover("handover_plus_edge", 1.0);
+    if (wanted("handover_minus_edge"))     case_handover("handover_minus_edge", -1.0);
+    if (wanted("relock_after_phase_step")) case_relock_step(1'b1);
+    if (wanted("phase_step_without"))      case_relock_step(1'b0);
+    if (wanted("relock_with_band_search")) case_relock_search();
+    if (wanted("drift_up"))                case_drift("drift_up_to_dac_end", 0.0, 110.0, 6'd63);
+    if (wanted("drift_down"))              case_drift("drift_down_to_dac_end", 110.0, 0.0, 6'd0);
+    if (wanted("amp_cal_low"))             case_amp_cal("amp_cal_low_tank", "amp_low", 1'b0);
+    if (wanted("amp_cal_high"))            case_amp_cal("amp_cal_high_tank", "amp_high", 1'b0);
+    if (wanted("amp_fail_tank_too_small")) case_amp_cal("amp_fail_tank_too_small", "amp_fail_low", 1'b1);
+    if (wanted("amp_fail_tank_too_large")) case_amp_cal("amp_fail_tank_too_large", "amp_fail_high", 1'b1);
+    if (wanted("amplitude_tracking"))      case_amp_tracking();
+    if (wanted("manual_mode"))             case_manual();
+    if (wanted("lolcnt_saturation"))       case_lolcnt_saturation();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

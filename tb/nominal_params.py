@@ -50,8 +50,6 @@ AMP_WINDOW = 0.04
 KD = 6e-6                # A per rad, averaged over the reference period
 ISAMP_SAT = 10e-6
 SLOW_PASSIVES = 1.10     # rppd and cap_cmim at wcs
-HANDOVER_EDGE_DZ = 60e-12
-HANDOVER_PULL = 70e-12
 TEMP_REF = 27.0
 
 
@@ -74,20 +72,13 @@ def code_centres(position):
 def varactor(vctrl, vdd, kvco):
     """Frequency offset from mid-window; the mean slope over the window vdd/3 to 2vdd/3 is kvco."""
     half = vdd / 6
-    swing = kvco * 2 * half / math.tanh(half / VARACTOR_WIDTH)
+    swing = kvco * half / math.tanh(half / VARACTOR_WIDTH)
     return swing * math.tanh((vctrl - vdd / 2) / VARACTOR_WIDTH)
 
 
 def sampler_current(error_s, tp_s, tref_s):
     peak = KD * tref_s / tp_s
     return ISAMP_SAT * math.tanh(peak * math.sin(2 * math.pi * error_s * F_TARGET) / ISAMP_SAT)
-
-
-def handover_delay(edge, tsample_s):
-    """Divider delay that puts the sampler's crossing HANDOVER_PULL outward of a helper parked at the edge."""
-    period = 1 / F_TARGET
-    target = edge * (HANDOVER_EDGE_DZ + HANDOVER_PULL) - tsample_s
-    return target % period + 4 * period
 
 
 # ---------------------------------------------------------------- file
@@ -101,10 +92,6 @@ def build(args):
     if args.slow_passives:
         for name in ("r_ohm", "c1_f", "c2_f"):
             values[name] *= SLOW_PASSIVES
-    if args.handover_edge:
-        edge = 1 if args.handover_edge == "plus" else -1
-        values["dz_search_s"] = HANDOVER_EDGE_DZ
-        values["div_delay_s"] = handover_delay(edge, values["tsample_s"])
     tref = 1 / values["fref_hz"]
     values["tp_s"] = values["duty"] * tref
 
@@ -161,8 +148,6 @@ def parse(argv):
     parser.add_argument("--dz-search-s", type=float)
     parser.add_argument("--dz-track-s", type=float)
     parser.add_argument("--div-delay-s", type=float)
-    parser.add_argument("--handover-edge", choices=["plus", "minus"],
-                        help="60 ps search dead zone and a divider delay that puts the sampler 70 ps outward")
     args = parser.parse_args(argv)
     args.options = " ".join(a for a in (sys.argv[1:] if argv is None else argv) if a != args.out)
     if not 0 <= args.position <= BANDS - 1:

@@ -80,7 +80,7 @@ module reset_test;
 
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs != 0) $fatal(1, "reset test: outputs unknown after reset");
-    $finish;
+    $finish(0);
   end
 
 endmodule
