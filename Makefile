@@ -52,17 +52,17 @@ VERILATE  := verilator --binary --timing -j 1 -Wno-fatal -Wno-WIDTHEXPAND -Wno-Z
 .PHONY: logic-bench reset-test plant-run
 
 logic-bench:
-	$(PYTHON) tb/logic_params.py $(LOGIC_DIR)/params
-	$(VERILATE) --Mdir $(LOGIC_DIR)/obj --top-module logic_tb -o logic_tb $(PLANT) $(RTL) tb/logic_checks.sv tb/logic_tb.sv >$(LOGIC_DIR)/build.log 2>&1 \
+	@$(PYTHON) tb/logic_params.py $(LOGIC_DIR)/params
+	@$(VERILATE) --Mdir $(LOGIC_DIR)/obj --top-module logic_tb -o logic_tb $(PLANT) $(RTL) tb/logic_checks.sv tb/logic_tb.sv >$(LOGIC_DIR)/build.log 2>&1 \
 	    || { tail -40 $(LOGIC_DIR)/build.log; exit 1; }
 	@# Verilator prints its own line after $$finish; it is held back so that the figures end the output
-	$(LOGIC_DIR)/obj/logic_tb +verilator+quiet +paramdir=$(LOGIC_DIR)/params >$(LOGIC_DIR)/run.log 2>&1; \
+	@$(LOGIC_DIR)/obj/logic_tb +verilator+quiet +paramdir=$(LOGIC_DIR)/params >$(LOGIC_DIR)/run.log 2>&1; \
 	    status=$$?; grep -v 'Verilog [$$]finish' $(LOGIC_DIR)/run.log; exit $$status
 
 reset-test:
-	mkdir -p build/reset
-	iverilog -g2012 -o build/reset/reset_test.vvp $(RTL) tb/reset_test.sv
-	vvp -n build/reset/reset_test.vvp
+	@mkdir -p build/reset
+	@iverilog -g2012 -o build/reset/reset_test.vvp $(RTL) tb/reset_test.sv
+	@vvp -n build/reset/reset_test.vvp
 
 plant-run:
 	mkdir -p build/plant

@@ -75,7 +75,6 @@ module logic_tb;
     temp_c = temp;
     temp_rate = 0.0;
     ref_shift_s = 0.0;
-    shift_rate = 0.0;
     edge_sign = 0.0;
     rail_trials = 1'b0;
     plant.file0 = path(file0);
@@ -146,10 +145,8 @@ module logic_tb;
 
   // ---------------------------------------------------------------- slow stimuli
   real temp_rate = 0.0, temp_target = 27.0;
-  real shift_rate = 0.0, shift_origin_s = 0.0;
-  realtime shift_origin_t = 0.0;
 
-  // temperature in degrees C per microsecond, applied every clock
+  // temperature ramp in degrees C per microsecond, applied every clock of two reference periods
   task automatic ramp_temp(real target, real rate_per_us);
     temp_target = target;
     temp_rate = (target > temp_c) ? rate_per_us : -rate_per_us;
@@ -176,13 +173,12 @@ module logic_tb;
 
   always @(posedge clk) begin
     if (temp_rate != 0.0) begin
-      temp_c = temp_c + temp_rate * 0.01 * 1.0e8 / params.fref_hz;
+      temp_c = temp_c + temp_rate * 2.0e6 / params.fref_hz;
       if ((temp_rate > 0.0 && temp_c >= temp_target) || (temp_rate < 0.0 && temp_c <= temp_target)) begin
         temp_c = temp_target;
         temp_rate = 0.0;
       end
     end
-    if (shift_rate != 0.0) ref_shift_s = shift_origin_s + shift_rate * ($realtime - shift_origin_t) * PS;
   end
 
   // ---------------------------------------------------------------- what the loop should do
@@ -268,14 +264,14 @@ module logic_tb;
   endfunction
 
   // every band decision against the settled vctrl of the code under trial, and the largest distance of vctrl
-  // from where it settles at a decision that is not railed
+  // from where it settles at a decision whose settled vctrl lies within 50 mV of the window
   real decision_v, worst_residual;
 
   always @(posedge clk) begin
     if (rst_n && dut.band_enable && dut.u_band.phase == 2'd2 && dut.u_band.count == 8'd0) begin
       decision_v = settled_vctrl(dut.u_band.code, dut.dac, dut.amp);
       decisions++;
-      if (decision_v > 0.0 && decision_v < 1.5 * params.vhi_v)
+      if (logic_checks::between(decision_v, params.vlo_v - 0.05, params.vhi_v + 0.05))
         worst_residual = logic_checks::larger(worst_residual, (vctrl_v > decision_v) ? vctrl_v - decision_v : decision_v - vctrl_v);
       if (!logic_checks::reading_right(decision_v, dut.hi_s, dut.lo_s, params.vlo_v, params.vhi_v, EDGE_MARGIN_V)) begin
         wrong_decisions++;
@@ -380,12 +376,11 @@ module logic_tb;
   // ---------------------------------------------------------------- cases: start-up and band search
 
   task automatic case_cold_start();
-    real             lock_us, t_en;
-    logic [15:0]     data;
+    real         lock_us;
+    logic [15:0] data;
 
     begin_case("cold_start", "nominal");
     rail_trials = 1'b1;
-    t_en = $realtime;
     cold_start(EN | RELOCK_EN, lock_us);
     check(lock_us > 0.0 && lock_us <= LOCK_LIMIT_US, $sformatf("lock after %.2f us", lock_us));
     check(decisions >= 1 && wrong_decisions == 0, "band decisions");
@@ -445,7 +440,7 @@ module logic_tb;
       residual = logic_checks::larger(residual, worst_residual);
       if (case_failures != failed_before) $display("  position %0d of %s code %0d: band %0d", step, variant, code, band);
     end
-    $display("  %s across code %0d to %0d: slowest lock %.2f us, largest helper residual at a decision %.1f mV", variant,
+    $display("  %s across code %0d to %0d: slowest lock %.2f us, largest helper residual near the window %.1f mV", variant,
              code, code + 1, worst, residual * 1.0e3);
     end_case();
   endtask
