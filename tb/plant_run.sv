@@ -3,9 +3,6 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-// Modes (+mode=): open (filter held at its preset, both pumps off), search (helper alone),
-// lock (helper search, then handover to the sampling path in tracking mode).
-
 module plant_run;
   logic [4:0] band;
   logic [5:0] dac;
@@ -23,6 +20,7 @@ module plant_run;
     int    code, cycles, search_cycles, lock_slips;
     real   temp_start, temp_rate, peak_error, time_s;
 
+    // open: filter held at its preset, both pumps off; search: helper alone; lock: helper, then handover
     if (!$value$plusargs("mode=%s", mode)) mode = "lock";
     if (!$value$plusargs("band=%d", code)) code = 11;
     band = code[4:0];
