@@ -461,7 +461,12 @@ def main(argv=None):
     measure_parser.add_argument("--vdd", type=float, default=1.2)
     measure_parser.add_argument("--plot", type=Path)
     measure_parser.add_argument("--label", default="behavioural stand-ins")
+    commands.add_parser("model", help="cold start, bandwidth and peaking of the fitted model")
+    commands.add_parser("ramp", help="0 to 110 C ramps of the fitted model in lock")
     arguments = parser.parse_args(argv)
+    if arguments.command in ("model", "ramp"):
+        import figures
+        return figures.main(__import__(f"{arguments.command}_bench").run)
     try:
         if arguments.command == "measure":
             return measure(arguments)

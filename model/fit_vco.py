@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------------
+# fit_vco.py    VCO frequency table, gains, amplitude and start-up
+# ----------------------------------------------------------------------------
+"""Fits the VCO model to stepped runs of the transistor VCO. The tank sets f = 1 / (2 pi sqrt(L C)), so the
+fit works in u = (6.4 GHz / f)^2, which is proportional to the tank's capacitance and adds up: fixed and bank
+capacitance per code, varactor capacitance against vctrl, tracking capacitance per DAC code. The varactor
+curve is measured at the lock code and carried to the other codes with a bank offset and a slope correction
+(the band-weighted varactor slices), each measured at a few scan codes and interpolated in code."""
+
+import numpy as np
+
+import fit_deck
+import vco_deck
+from vco_deck import Point, Run
+
+F_TARGET = fit_deck.F_TARGET
+BANDS = 32
+AMP_CODES = 16
+AMP_REF = 8
+MID_DAC = 32
+DAC_STEP_CODES = 8
+V_MID = 0.6
+GRID = np.round(np.linspace(0.15, 1.05, 19), 3)
+SCAN_CODES = (0, 16, 31)
+SCAN_VCTRL = (0.45, 0.75)
+SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.7, 0.8, 0.95)
+SHAPE_HELD = 0.5
+BOLTZMANN = 1.380649e-23
+KICK_CHARGE = 2e-3 * 30e-12
+
+
+class VcoError(fit_deck.FitError):
+    pass
+
+
+def u_of(f):
+    return (F_TARGET / np.asarray(f, float)) ** 2
+
+
+def f_of(u):
+    u = np.asarray(u, float)
+    if np.any(u <= 0):
+        raise VcoError("tank model gives a capacitance of zero or less")
+    return F_TARGET / np.sqrt(u)
+
+
+# ---------------------------------------------------------------- varactor curve
+
+def shape_basis(v, centre, width):
+    v = np.asarray(v, float)
+    return np.column_stack([np.ones_like(v), np.tanh((v - centre) / width), v - V_MID])
+
+
+def fit_shape(v, u):
+    """u(v) = a + b tanh((v - centre) / width) + c (v - 0.6): a MOS varactor's step in capacitance over a
+    linear part, with centre and width found by grid search and a, b, c by least squares."""
+    v, u = np.asarray(v, float), np.asarray(u, float)
+    if v.size < 5:
+        raise VcoError(f"{v.size} points on the varactor curve, at least 5 needed")
+    best = None
+    for centre in np.linspace(v.min(), v.max(), 57):
+        for width in np.geomspace(0.05, 1.5, 45):
+            matrix = shape_basis(v, centre, width)
+            coefficients, *_ = np.linalg.lstsq(matrix, u, rcond=None)
+            residual = float(np.sum((matrix @ coefficients - u) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, centre, width, coefficients)
+    return {"centre": best[1], "width": best[2], "coefficients": best[3]}
+
+
+def shape_value(shape, v):
+    return shape_basis(np.atleast_1d(v), shape["centre"], shape["width"]) @ shape["coefficients"]
+
+
+# ---------------------------------------------------------------- bank offsets and slopes
+
+def code_offset(shape, v, u):
+    """Offset B and slope correction D of another code: u = shape(v) + B + D (v - 0.6)."""
+    v, u = np.asarray(v, float), np.asarray(u, float)
+    matrix = np.column_stack([np.ones_like(v), v - V_MID])
+    (offset, slope), *_ = np.linalg.lstsq(matrix, u - shape_value(shape, v), rcond=None)
+    return float(offset), float(slope)
+
+
+class Tank:
+    """u(code, v) = shape(v) + B(code) + D(code) (v - 0.6), B and D interpolated between measured codes."""
+
+    def __init__(self, shape, offsets):
+        self.shape = shape
+        self.codes = np.array(sorted(offsets), float)
+        if self.codes.size < 2:
+            raise VcoError("the bank needs at least two measured codes")
+        self.offset = np.array([offsets[code][0] for code in sorted(offsets)])
+        self.slope = np.array([offsets[code][1] for code in sorted(offsets)])
+
+    def u(self, code, v):
+        v = np.asarray(v, float)
+        offset = np.interp(code, self.codes, self.offset)
+        slope = np.interp(code, self.codes, self.slope)
+        return shape_value(self.shape, v) + offset + slope * (v - V_MID)
+
+    def frequency(self, code, v):
+        return f_of(self.u(code, v))
+
+    def kvco(self, code, v, step=5e-3):
+        return float((self.frequency(code, v + step) - self.frequency(code, v - step))[0] / (2 * step))
+
+    def table(self, grid=GRID):
+        return np.array([self.frequency(code, grid) for code in range(BANDS)])
+
+
+def lock_code(scans, target=F_TARGET):
+    """Code whose frequency at mid-window lies nearest the target, from the scan runs alone: u at 0.6 V from
+    a line through each scan code's points, interpolated in code."""
+    codes, middle = [], []
+    for run in sorted(scans, key=lambda run: run.code):
+        fitted = [point for point in run.points if point.role != "held"]
+        v = [point.readout["vctrl"] for point in fitted]
+        line = np.polyfit(v, u_of([point.readout["f"] for point in fitted]), 1)
+        codes.append(run.code)
+        middle.append(np.polyval(line, V_MID))
+    candidates = np.arange(BANDS)
+    frequencies = f_of(np.interp(candidates, codes, middle))
+    return int(candidates[np.argmin(np.abs(frequencies - target))])
+
+
+# ---------------------------------------------------------------- drift through a run
+
+def drift_corrected(points):
+    """Frequency and amplitude of each point referred to the run's end, using the repeated reference point
+    (role 'ref') at its start and end; returns the frequency drift over the run."""
+    refs = [point for point in points if point.role == "ref"]
+    if len(refs) < 2:
+        for point in points:
+            point.readout["f_fixed"] = point.readout["f"]
+            point.readout["amp_fixed"] = point.readout["amplitude"]
+        return 0.0, 0.0
+    times = np.array([point.readout["t"] for point in refs])
+    frequency = np.array([point.readout["f"] for point in refs])
+    amplitude = np.array([point.readout["amplitude"] for point in refs])
+    for point in points:
+        t = point.readout["t"]
+        point.readout["f_fixed"] = point.readout["f"] + frequency[-1] - np.interp(t, times, frequency)
+        point.readout["amp_fixed"] = point.readout["amplitude"] * amplitude[-1] / np.interp(t, times, amplitude)
+    return float(frequency[-1] - frequency[0]), float(amplitude[-1] / amplitude[0] - 1.0)
+
+
+# ---------------------------------------------------------------- runs
+
+def scan_run(code, temp=None, held=None, vctrl=SCAN_VCTRL):
+    points = [Point(v) for v in vctrl]
+    if held is not None:
+        points.append(Point(held, role="held"))
+    return Run(code, points, temp=temp, name=f"vco_scan_c{code}" + ("" if temp is None else f"_t{temp:g}"))
+
+
+def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF - 4, AMP_REF + 4)):
+    """Reference point, varactor curve, DAC step, amp codes, reference point again."""
+    points = [Point(V_MID, role="ref")]
+    points += [Point(v, role="held" if v == SHAPE_HELD else "shape") for v in shape]
+    points.append(Point(V_MID, vtrk=vtrk_step, role="dac"))
+    points += [Point(V_MID, amp=amp, role="amp") for amp in amp_codes]
+    points.append(Point(V_MID, role="ref"))
+    return Run(code, points, temp=temp, name=f"vco_lock_c{code}" + ("" if temp is None else f"_t{temp:g}"))
+
+
+def simulate(corner, run, vtrk_mid, vdd):
+    """Runs one VCO deck and reads its points; returns the raw sampler samples as well."""
+    import fit_sampler
+
+    vectors = fit_deck.run(corner, run.name, vco_deck.deck(corner, run, vtrk_mid))
+    rising, peaks = vco_deck.read_points(vectors, run)
+    windows = [(point.stop - fit_deck.REF_PERIOD, point.stop) for point in run.points]
+    run.samples = fit_sampler.read_samples(vectors, windows, vdd, rising, peaks)
+    return run
+
+
+# ---------------------------------------------------------------- gains and amplitude
+
+def scaled(gain_at_lock, f_lock, frequencies):
+    """A constant capacitance step moves f by a share that goes as f cubed."""
+    return gain_at_lock * (np.asarray(frequencies, float) / f_lock) ** 3
+
+
+def amplitude_table(codes, amplitudes):
+    """Amplitude per amp code: a line through the measured codes (a quadratic with three), kept positive."""
+    codes, amplitudes = np.asarray(codes, float), np.asarray(amplitudes, float)
+    degree = min(2, codes.size - 1)
+    if degree < 1:
+        raise VcoError("amplitude needs at least two amp codes")
+    fit = np.polyfit(codes, amplitudes, degree)
+    table = np.polyval(fit, np.arange(AMP_CODES))
+    return np.maximum(table, 0.05 * amplitudes.max())
+
+
+def start_time(start_up, amplitude, bias_start):
+    """Time from pd falling to a steady tank: bias start, growth from the tank's thermal noise to the kick's
+    level at the measured growth rate, then the kicked run's time to 90 % amplitude."""
+    kick, tau, t90 = start_up["kick"], start_up["tau"], start_up["t90"]
+    if not (kick > 0 and tau > 0 and t90 > 0):
+        raise VcoError(f"start-up not measured (kick {kick}, growth {tau}, t90 {t90})")
+    capacitance = KICK_CHARGE / kick
+    noise = np.sqrt(2 * BOLTZMANN * 300.0 / capacitance)
+    return bias_start + tau * np.log(max(kick / noise, 1.0)) + t90, capacitance
+
+
+def relative_shape(shape, v, u):
+    """A varactor curve from another temperature, moved by an offset and a slope fitted to a few points."""
+    v, u = np.asarray(v, float), np.asarray(u, float)
+    matrix = np.column_stack([np.ones_like(v), v - V_MID])
+    (offset, slope), *_ = np.linalg.lstsq(matrix, u - shape_value(shape, v), rcond=None)
+    moved = dict(shape)
+    moved["coefficients"] = np.asarray(shape["coefficients"], float) + np.array([offset, 0.0, slope])
+    return moved
+
+
+# ---------------------------------------------------------------- the whole fit
+
+def fit_runs(scans, lock, offsets=None, reference_shape=None):
+    """VCO parameters from scan runs and the lock-code run. offsets (code: (B, D)) and a reference varactor
+    curve from another temperature stand in for scan runs and a full curve."""
+    drift, amplitude_drift = drift_corrected(lock.points)
+    shape_points = [point for point in lock.points if point.role in ("ref", "shape") and point.readout]
+    v = [point.readout["vctrl"] for point in shape_points]
+    u = u_of([point.readout["f_fixed"] for point in shape_points])
+    shape = fit_shape(v, u) if reference_shape is None else relative_shape(reference_shape, v, u)
+
+    offsets, checks = dict(offsets or {}), []
+    offsets[lock.code] = (0.0, 0.0)
+    for run in scans:
+        fitted = [point for point in run.points if point.role != "held"]
+        offsets[run.code] = code_offset(shape, [p.readout["vctrl"] for p in fitted],
+                                        u_of([p.readout["f"] for p in fitted]))
+        checks += [(run.code, point) for point in run.points if point.role == "held"]
+    checks += [(lock.code, point) for point in lock.points if point.role == "held"]
+
+    tank = Tank(shape, offsets)
+    held = []
+    for code, point in checks:
+        measured = point.readout["f_fixed"] if "f_fixed" in point.readout else point.readout["f"]
+        held.append(float(tank.frequency(code, point.readout["vctrl"])[0] - measured))
+
+    # bank interpolation checked at the lock code before the lock code joins it
+    scan_only = {code: value for code, value in offsets.items() if code != lock.code}
+    bank_check = np.nan
+    if lock.code not in scan_only and len(scan_only) >= 2:
+        bank_check = float(Tank(shape, scan_only).frequency(lock.code, V_MID)[0] - tank.frequency(lock.code, V_MID)[0])
+
+    reference = [point for point in lock.points if point.role == "ref"][-1]
+    f_lock = reference.readout["f_fixed"]
+    dac_point = next(point for point in lock.points if point.role == "dac")
+    dac_gain = (dac_point.readout["f_fixed"] - f_lock) / DAC_STEP_CODES
+
+    amp_points = [point for point in lock.points if point.role == "amp"]
+    amp_codes = [AMP_REF] + [point.amp for point in amp_points]
+    amp_values = [reference.readout["amplitude"]] + [point.readout["amp_fixed"] for point in amp_points]
+    amp_f = [f_lock] + [point.readout["f_fixed"] for point in amp_points]
+    amp_gain = float(np.polyfit(amp_codes, amp_f, 1)[0])
+
+    frequencies = tank.table()
+    mids = np.array([tank.frequency(code, V_MID)[0] for code in range(BANDS)])
+    return {
+        "tank": tank, "shape": shape, "offsets": offsets, "f_hz": frequencies,
+        "fdac_hz": scaled(dac_gain, f_lock, mids), "famp_hz": scaled(amp_gain, f_lock, mids),
+        "amp_v": amplitude_table(amp_codes, amp_values), "amp_ref": AMP_REF,
+        "lock_code": lock.code, "drift_hz": drift, "amplitude_drift": amplitude_drift,
+        "held_error_hz": held, "bank_check_hz": bank_check, "dac_gain_hz": dac_gain, "amp_gain_hz": amp_gain,
+        "amplitude": reference.readout["amplitude"],
+    }

@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------------
+# ramp_bench.py    Temperature ramps of the model in lock
+# ----------------------------------------------------------------------------
+"""The ramp bench: the VCO, sampler and divider are fitted at 0, 55 and 110 C around the lock code, the rest
+once at the corner, and the plant interpolates the three files in temperature. Each run starts with a cold
+start at its first temperature; the VCO table of all three files is then moved by one offset so that a
+second cold start locks at the same code with vctrl just inside the chosen window edge, which is where a
+part whose VCO sits that far off would lock. The ramp then runs 22 ms at 5 C/ms with drift and amplitude
+tracking on, and the far end's bandwidth is measured in manual mode."""
+
+import numpy as np
+
+import fit_deck
+import fit_divider
+import fit_plant
+import fit_sampler
+import fit_vco
+import figures
+import loop_response
+import model_bench
+import plant_file
+import verilate
+
+TEMPS = (0.0, 55.0, 110.0)
+MIDDLE = 55.0
+RATE = 5.0
+MARGIN = 0.015
+SCAN_VCTRL = (fit_vco.V_MID,)
+SIDE_SHAPE = (0.4, 0.8)
+RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0.0, "vhi"))
+
+
+# ---------------------------------------------------------------- fits at three temperatures
+
+def fit_temperatures(fits):
+    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it."""
+    scans = fit_plant.scan(fits, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
+    code = fit_vco.lock_code(scans)
+    middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE,
+                                       amp_codes=(fit_vco.AMP_REF + 4,))
+    result = {MIDDLE: middle}
+    for temp in TEMPS:
+        if temp == MIDDLE:
+            continue
+        result[temp] = fit_plant.fit_temperature(
+            fits, code, temp=temp, shape=SIDE_SHAPE, offsets=middle.vco["offsets"],
+            known_delay=middle.divider["div_delay_s"], amp_codes=(fit_vco.AMP_REF + 4,),
+            reference_shape=middle.vco["shape"], reference_curve=middle.sampler["curve"])
+    return code, result
+
+
+def interpolated(tables, temps, temp):
+    """Lagrange interpolation in temperature, as the plant does it."""
+    weights = []
+    for k, tk in enumerate(temps):
+        weight = 1.0
+        for m, tm in enumerate(temps):
+            if m != k:
+                weight *= (temp - tm) / (tk - tm)
+        weights.append(weight)
+    return sum(weight * np.asarray(table, float) for weight, table in zip(weights, tables))
+
+
+def shifted_files(folder, sets, offset, label):
+    return [plant_file.write(folder / f"ramp_{label}_{int(params['temp_c'])}.txt",
+                             plant_file.shifted(params, offset),
+                             [f"ramp bench at {params['temp_c']:g} C, VCO table moved by {offset / 1e6:.3f} MHz"])
+            for params in sets]
+
+
+def frequency_at(sets, temp, code, vctrl):
+    table = interpolated([params["f_hz"] for params in sets], TEMPS, temp)
+    return model_bench.table_frequency(dict(sets[0], f_hz=table), code, vctrl)
+
+
+# ---------------------------------------------------------------- one ramp
+
+def start_in_lock(executable, folder, ledger, sets, start, edge, label):
+    """Cold start, then the table offset that puts vctrl just inside the edge; returns it and the lock."""
+    files = shifted_files(folder, sets, 0.0, f"{label}_probe")
+    plusargs = {f"params{k}": path for k, path in enumerate(files)} | {"mode": "cold", "temp_start": start}
+    probe = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}_probe")
+    if probe.get("locked") != 1:
+        raise fit_deck.FitError(f"ramp {label}: no lock from cold start at {start:g} C")
+    code = int(probe["lock_band"])
+    window = sets[0]["vlo_v"], sets[0]["vhi_v"]
+    target = window[0] + MARGIN if edge == "vlo" else window[1] - MARGIN
+    offset = frequency_at(sets, start, code, probe["lock_vctrl_v"]) - frequency_at(sets, start, code, target)
+    return offset, code, target
+
+
+def outward(sets, code, start, end, edge, vctrl, margin):
+    """Whether the VCO's drift over the ramp carries vctrl past the edge it started near."""
+    drift = frequency_at(sets, end, code, vctrl) - frequency_at(sets, start, code, vctrl)
+    kvco = model_bench.table_kvco(dict(sets[0], f_hz=interpolated([p["f_hz"] for p in sets], TEMPS, start)),
+                                  code, vctrl)
+    move = -drift / kvco
+    return (move > margin) if edge == "vhi" else (move < -margin), move
+
+
+def ramp(executable, folder, ledger, sets, start, end, edge, label):
+    offset, code, target = start_in_lock(executable, folder, ledger, sets, start, edge, label)
+    files = shifted_files(folder, sets, offset, label)
+    plan = loop_response.tone_plan()
+    tones = loop_response.write_tones(folder / "ramp_tones.txt", plan)
+    trace = folder / f"ramp_{label}_far.txt"
+    plusargs = {f"params{k}": path for k, path in enumerate(files)}
+    plusargs |= {"mode": "ramp", "temp_start": start, "temp_end": end, "rate": RATE, "tones": tones,
+                 "trace": trace}
+    result = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}")
+    if result.get("locked") != 1:
+        raise fit_deck.FitError(f"ramp {label}: no lock from cold start with the moved table")
+    if int(result["lock_band"]) != code:
+        raise fit_deck.FitError(f"ramp {label}: the moved table locked at code {int(result['lock_band'])}, not {code}")
+    far = np.array([row for row in loop_response.read_trace(trace, columns=6) if row[0] == 0])
+    cycles, shift, error = far[:, 1], far[:, 2], far[:, 3]
+    response = loop_response.figures(cycles, shift, error, plan)
+    status = int(result["end_status"])
+    lol_flags = max(int(result["lock_drops"]), int(result["end_lolcnt"]), (status >> 4) & 1)
+    going_out, move = outward(sets, code, start, end, edge, result["start_vctrl_v"], MARGIN)
+    return {
+        "label": label, "code": code, "offset_hz": offset, "target_v": target,
+        "start_vctrl_v": result["start_vctrl_v"], "slips": result["slips"], "lol_flags": lol_flags,
+        "peak_phase_ps": result["peak_phase_ps"], "dac_steps": result["dac_steps"], "amp_steps": result["amp_steps"],
+        "far_cycles": result["far_cycles"], "act_cycles": result["act_cycles"],
+        "vctrl_low_v": result["vctrl_low_v"], "vctrl_high_v": result["vctrl_high_v"],
+        "dac_low": result["dac_low"], "dac_high": result["dac_high"],
+        "bandwidth_far_mhz": response["bandwidth_hz"] / 1e6, "peaking_far_db": response["peaking_db"],
+        "outward": going_out, "drift_move_v": move,
+    }
+
+
+# ---------------------------------------------------------------- bench
+
+def run(print_figure):
+    corner = fit_deck.Corner.from_environment()
+    fits = fit_plant.Fits(corner)
+    code, by_temp = fit_temperatures(fits)
+    sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
+    folder = corner.folder
+    executable = verilate.build(folder, "bench_top", corner.ledger)
+
+    results = []
+    for start, end, edge in RUNS:
+        label = f"{'up' if end > start else 'down'}_{edge}"
+        results.append(ramp(executable, folder, corner.ledger, sets, start, end, edge, label))
+
+    worst = loop_response.worst
+    print_figure("slips", worst([r["slips"] for r in results]))
+    print_figure("lol_flags", worst([r["lol_flags"] for r in results]))
+    print_figure("peak_phase_ps", worst([r["peak_phase_ps"] for r in results]))
+    print_figure("dac_steps", worst([r["dac_steps"] for r in results]))
+    print_figure("amp_steps", worst([r["amp_steps"] for r in results]))
+    print_figure("bandwidth_far_mhz", worst([r["bandwidth_far_mhz"] for r in results], larger_is_worse=False))
+    for r in results:
+        for key in ("start_vctrl_v", "slips", "lol_flags", "peak_phase_ps", "dac_steps", "amp_steps", "far_cycles",
+                    "act_cycles", "vctrl_low_v", "vctrl_high_v", "dac_low", "dac_high", "bandwidth_far_mhz",
+                    "peaking_far_db", "drift_move_v"):
+            print_figure(f"{r['label']}_{key}", r[key])
+        print_figure(f"{r['label']}_table_offset_mhz", r["offset_hz"] / 1e6)
+    print_figure("lock_code", code)
+    for temp in TEMPS:
+        for name, value in fit_plant.report(fits, by_temp[temp], prefix=f"t{int(temp)}_"):
+            print_figure(name, value)
+    for name, value in fit_plant.corner_report(fits):
+        print_figure(name, value)
+    if not fits.ampdet["fitted"]:
+        print("note: ahi_v and alo_v are design values, not fitted (the amplitude detector is not built)")
+    print_figure("cpu_ngspice_s", corner.ledger.total("ngspice"))
+    print_figure("cpu_verilator_s", corner.ledger.total("verilator"))
+    print_figure("cpu_s", corner.ledger.total())
+    (folder / "cpu.txt").write_text("\n".join(corner.ledger.lines()) + "\n")
+
+    stuck = [r["label"] for r in results if r["outward"] and r["dac_steps"] == 0]
+    if stuck:
+        raise figures.FigureError(f"drift carried vctrl outward and the DAC never stepped: {', '.join(stuck)}")
+    return 0
