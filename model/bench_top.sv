@@ -3,7 +3,9 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 
-module bench_top;
+module bench_top #(
+  parameter int SUBSTEPS = 20
+);
   localparam int CTRL = 0, STATUS = 1, BAND = 2, DAC = 3, AMP = 4, LOLCNT = 5;
   localparam int EN = 1, MANUAL = 2, RELOCK = 4;
   localparam int MAX_TONES = 64;
@@ -20,7 +22,7 @@ module bench_top;
   logic [2:0]  paddr;
   logic [15:0] pwdata, prdata;
 
-  coatrap_plant plant (
+  coatrap_plant #(.SUBSTEPS(SUBSTEPS)) plant (
     .band(band), .dac(dac), .amp(amp), .ss_en(ss_en), .fll_en(fll_en), .trk(trk), .pre(pre),
     .pfd_rst(pfd_rst), .clr(clr), .pd(pd), .det_en(det_en), .ref_clk(ref_clk), .clk(clk), .hi(hi), .lo(lo),
     .far(far), .act(act), .ahi(ahi), .alo(alo), .temp_c(temp_c), .ref_shift_s(ref_shift_s), .vctrl_v(vctrl_v),
@@ -207,7 +209,8 @@ module bench_top;
   initial begin
     string mode, trace_name, tone_name;
     real   temp_start, temp_end, rate, preroll_us, window_us, move_us, settle_us, timeout_us;
-    int    points, log_every, start_slips, start_cycles;
+    int    points, log_every, start_slips, start_cycles, ramp_cycles;
+    real   span_ms;
     bit    locked;
 
     rst_n = 0; psel = 0; penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
@@ -268,12 +271,12 @@ module bench_top;
       start_slips = slips;
       start_cycles = ref_cycles;
       ramping = 1;
+      span_ms = (temp_end - temp_start) / rate;
+      ramp_cycles = int'((span_ms < 0 ? -span_ms : span_ms) * 200000.0);
       begin
-        real span_ms = (temp_end - temp_start) / rate;
-        int  cycles = int'((span_ms < 0 ? -span_ms : span_ms) * 200000.0);
-        for (int k = 1; k <= cycles; k++) begin
+        for (int k = 1; k <= ramp_cycles; k++) begin
           @(posedge ref_clk);
-          if (k % 20 == 0) temp_c = temp_start + (temp_end - temp_start) * k / cycles;
+          if (k % 20 == 0) temp_c = temp_start + (temp_end - temp_start) * k / ramp_cycles;
           if (trace != 0 && k % log_every == 0)
             $fdisplay(trace, "%.6e %.4f %.6f %0d %0d %.4f %0d", $realtime * 1e-12, temp_c, vctrl_v, dac, amp,
                       phase_error_s * 1e12, lock);

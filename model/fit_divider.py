@@ -12,7 +12,7 @@ import lockmeter
 
 F_DRIVE = 6.4e9
 PERIOD = 1 / F_DRIVE
-STOP = 8e-9
+STOP = 7e-9
 SETTLED = 4e-9
 SOURCE = 50
 DRIVE = 200

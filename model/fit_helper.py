@@ -16,8 +16,8 @@ PRESET_END = 4e-9
 RESET_END = 8e-9
 FIRST_EDGE = 10e-9
 MAX_STEP = 50e-12
-SEARCH_OFFSETS = (0.0, 100e-12, -100e-12, 250e-12, -250e-12, 400e-12, -400e-12)
-TRACK_OFFSETS = (1000e-12, -1000e-12, 1400e-12, -1400e-12, 1800e-12, -1800e-12)
+SEARCH_OFFSETS = (0.0, 150e-12, -150e-12, 400e-12, -400e-12)
+TRACK_OFFSETS = (1100e-12, -1100e-12, 1700e-12, -1700e-12)
 BEYOND = 0.1
 
 # Feedback pulses are kept short so that offsets of opposite sign in adjacent cycles never overlap; the PFD
@@ -167,11 +167,8 @@ rpd     pd_src  pd  {DRIVE}
 xbias   vdd 0 pd vbn ibp_ss ibp_dz ibn_div ibn_buf bias
 
 * ---------------------------------------------------------------- the bias's loads, idle
-vtank   tank    0   {vdd / 2:.4f}
-rtkp    tank    tkp 200
-rtkn    tank    tkn 200
-xsspd   vdd 0 0 tkp tkn 0 filt far ibp_ss sspd
-cfilt   filt    0   4p
+* The sampler's bias input is its mirror diode
+xssd    ibp_ss  ibp_ss vdd vdd sg13_lv_pmos w=3.9u l=0.5u ad=1.33p as=1.33p pd=8.48u ps=8.48u
 xdzcp   vdd 0 0 0 0 0 vctrl act 0 ibp_dz dzcp
 cctl    vctrl   0   4p
 xdiv    ibn_div ibn_div 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -53,16 +53,16 @@ def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=31, vctrl=fit_vco.
             for code in codes]
 
 
-def fit_temperature(fits, code, scans=(), temp=None, shape=fit_vco.SHAPE_VCTRL, offsets=None, known_delay=None,
-                    amp_codes=(fit_vco.AMP_REF - 4, fit_vco.AMP_REF + 4), reference_shape=None,
-                    reference_curve=None):
-    """Lock-code run at one temperature, then the VCO, sampler and divider fits. Bank offsets, a varactor
-    curve and a pump curve from another temperature stand in for scan runs and full curves."""
-    vtrk_step = fits.vtrk(fit_vco.MID_DAC + fit_vco.DAC_STEP_CODES)
-    lock = run_vco(fits, fit_vco.lock_run(code, vtrk_step, temp, shape, amp_codes))
-    vco = fit_vco.fit_runs(list(scans), lock, offsets, reference_shape)
+def fit_temperature(fits, code, scans=(), temp=None, shape=fit_vco.SHAPE_VCTRL, known_delay=None,
+                    amp_codes=(fit_vco.AMP_REF - 4, fit_vco.AMP_REF + 4), dac=True, end=True, reference=None):
+    """Lock-code run at one temperature, then the VCO, sampler and divider fits. A fit from another
+    temperature (reference) stands in for scan runs, full curves and gains this run does not measure."""
+    vtrk_step = fits.vtrk(fit_vco.MID_DAC + fit_vco.DAC_STEP_CODES) if dac else None
+    lock = run_vco(fits, fit_vco.lock_run(code, vtrk_step, temp, shape, amp_codes, end))
+    vco = fit_vco.fit_runs(list(scans), lock, reference=None if reference is None else reference.vco)
     samples = [sample for run in list(scans) + [lock] for sample in run.samples]
-    sampler = fit_sampler.fit(samples, vco["amplitude"], reference=reference_curve)
+    sampler = fit_sampler.fit(samples, vco["amplitude"],
+                              reference=None if reference is None else reference.sampler)
     divider = fit_divider.fit_divider(fits.corner, vco["amplitude"], temp, known_delay)
     return VcoFit(vco, sampler, divider, list(scans) + [lock], temp)
 

@@ -109,23 +109,39 @@ def held(raw, periods, amplitudes, delay):
 # ---------------------------------------------------------------- pump curve
 
 def basis(x, scale):
-    return np.column_stack([np.ones_like(x), np.tanh(x / scale), x])
+    return np.column_stack([np.ones_like(x), np.tanh(x / scale)])
 
 
 def fit_curve(x, current):
-    """current = c0 + c1 tanh(x / s) + c2 x, with s found by a grid search (variable projection)."""
+    """current = c0 + c1 tanh(x / s), the transfer of a degenerated pair, with s found by a grid search and
+    refined by golden section in log s (variable projection); c0 and c1 by least squares."""
     x, current = np.asarray(x, float), np.asarray(current, float)
     if x.size < 5:
         raise SamplerError(f"{x.size} pump samples, at least 5 needed")
     span = np.abs(x).max()
-    best = None
-    for scale in span * np.geomspace(0.2, 20.0, 60):
-        matrix = basis(x, scale)
+
+    def residual(log_scale):
+        matrix = basis(x, np.exp(log_scale))
         coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
-        residual = float(np.sum((matrix @ coefficients - current) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, scale, coefficients)
-    return {"scale": best[1], "coefficients": best[2], "span": span}
+        return float(np.sum((matrix @ coefficients - current) ** 2)), coefficients
+
+    log_scale = refine(lambda value: residual(value)[0], np.log(span * np.geomspace(0.1, 20.0, 48)))
+    return {"scale": float(np.exp(log_scale)), "coefficients": residual(log_scale)[1], "span": span}
+
+
+def refine(cost, grid, turns=40):
+    """Minimum of cost over a grid, refined by golden section between the best point's neighbours."""
+    values = [cost(value) for value in grid]
+    best = int(np.nanargmin(values))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(turns):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(a) < cost(b):
+            high = b
+        else:
+            low = a
+    return 0.5 * (low + high)
 
 
 def curve_value(curve, x):
@@ -172,37 +188,37 @@ def sampling_delay(raw, periods, amplitudes, current, longest=0.6e-9, step=2e-12
     """Delay from the reference edge to the sampling instant: the delay at which the samples fold best onto
     one curve whose slope at zero held voltage is positive, so the loop's stable point is the tank's rising
     crossing at the sampling instant. Samples taken off 6.4 GHz tell whole VCO periods of delay apart."""
-    best = None
-    for delay in np.arange(0.0, longest, step):
+    def cost(delay):
         x, _ = held(raw, periods, amplitudes, delay)
         curve = fit_curve(x, current) if reference is None else scaled_curve(reference, x, current)
-        residual = float(np.sum((curve_value(curve, x) - current) ** 2))
-        if curve_slope(curve) > 0 and (best is None or residual < best[0]):
-            best = (residual, delay)
-    if best is None:
+        if curve_slope(curve) <= 0:
+            return np.inf
+        return float(np.sum((curve_value(curve, x) - current) ** 2))
+
+    grid = np.arange(0.0, longest, step)
+    if not np.any(np.isfinite([cost(delay) for delay in grid[::8]])):
         raise SamplerError("no sampling delay gives a pump curve of positive slope")
-    return best[1]
+    return float(refine(cost, grid, turns=24))
 
 
 def curve_slope(curve):
-    c0, c1, c2 = curve["coefficients"]
-    return c1 / curve["scale"] + c2
+    return curve["coefficients"][1] / curve["scale"]
 
 
 def scaled_curve(reference, x, current):
     """A pump curve from another temperature with its offset and gain refitted."""
-    shape = curve_value(reference, x) - reference["coefficients"][0]
-    matrix = np.column_stack([np.ones_like(x), shape])
-    (offset, gain), *_ = np.linalg.lstsq(matrix, current, rcond=None)
-    c0, c1, c2 = reference["coefficients"]
-    return {"scale": reference["scale"], "coefficients": np.array([offset, gain * c1, gain * c2]),
-            "span": float(np.abs(x).max())}
+    matrix = basis(np.asarray(x, float), reference["scale"])
+    coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    return {"scale": reference["scale"], "coefficients": coefficients, "span": float(np.abs(x).max())}
 
 
 def fit(records, amplitude, holdout_every=4, reference=None):
     """The whole sampler model from raw samples of every run; amplitude is the reference amplitude. With a
-    reference curve (another temperature's fit) only its offset, gain and the sampling delay are fitted."""
+    reference (another temperature's fit) only the curve's offset and gain and the sampling delay are
+    fitted, and the far threshold stays at the reference's held voltage unless this run's flags split
+    better elsewhere."""
     least = 6 if reference is None else 4
+    curve_reference = None if reference is None else reference["curve"]
     if len(records) < least:
         raise SamplerError(f"{len(records)} pump samples, at least {least} needed")
     if reference is not None:
@@ -215,13 +231,13 @@ def fit(records, amplitude, holdout_every=4, reference=None):
 
     held_out = np.arange(raw.size) % holdout_every == holdout_every - 1
     delay = sampling_delay(raw[~held_out], periods[~held_out], amplitudes[~held_out], current[~held_out],
-                           reference=reference)
+                           reference=curve_reference)
     x, _ = held(raw, periods, amplitudes, delay)
 
     if reference is None:
         curve = fit_curve(x[~held_out], current[~held_out])
     else:
-        curve = scaled_curve(reference, x, current)
+        curve = scaled_curve(curve_reference, x, current)
     check = current[held_out] - curve_value(curve, x[held_out])
     peak = np.abs(current).max()
 
@@ -231,7 +247,12 @@ def fit(records, amplitude, holdout_every=4, reference=None):
         flags = [record["far"][lag] for record in records]
         level, wrong = far_threshold(x, flags)
         choices.append((wrong, lag, level))
+        if reference is not None:
+            level = reference["far_held_v"]
+            misplaced = np.count_nonzero(np.asarray(flags) != (np.abs(x) >= level))
+            choices.append((misplaced, lag - 0.5, level))
     wrong, lag, level = min(choices)
+    lag = int(np.ceil(lag))
     if not 0 < level < amplitude:
         raise SamplerError(f"far threshold at {level:.3f} V of held swing lies outside the amplitude {amplitude:.3f} V")
     far_s = np.arcsin(level / amplitude) / (2 * np.pi * F_TARGET)

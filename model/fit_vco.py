@@ -75,8 +75,11 @@ def shape_value(shape, v):
 # ---------------------------------------------------------------- bank offsets and slopes
 
 def code_offset(shape, v, u):
-    """Offset B and slope correction D of another code: u = shape(v) + B + D (v - 0.6)."""
+    """Offset B and slope correction D of another code: u = shape(v) + B + D (v - 0.6); a single point
+    gives the offset alone."""
     v, u = np.asarray(v, float), np.asarray(u, float)
+    if v.size == 1:
+        return float(u[0] - shape_value(shape, v)[0]), 0.0
     matrix = np.column_stack([np.ones_like(v), v - V_MID])
     (offset, slope), *_ = np.linalg.lstsq(matrix, u - shape_value(shape, v), rcond=None)
     return float(offset), float(slope)
@@ -88,8 +91,8 @@ class Tank:
     def __init__(self, shape, offsets):
         self.shape = shape
         self.codes = np.array(sorted(offsets), float)
-        if self.codes.size < 2:
-            raise VcoError("the bank needs at least two measured codes")
+        if self.codes.size < 1:
+            raise VcoError("the bank needs a measured code")
         self.offset = np.array([offsets[code][0] for code in sorted(offsets)])
         self.slope = np.array([offsets[code][1] for code in sorted(offsets)])
 
@@ -116,9 +119,9 @@ def lock_code(scans, target=F_TARGET):
     for run in sorted(scans, key=lambda run: run.code):
         fitted = [point for point in run.points if point.role != "held"]
         v = [point.readout["vctrl"] for point in fitted]
-        line = np.polyfit(v, u_of([point.readout["f"] for point in fitted]), 1)
+        u = u_of([point.readout["f"] for point in fitted])
         codes.append(run.code)
-        middle.append(np.polyval(line, V_MID))
+        middle.append(np.polyval(np.polyfit(v, u, 1), V_MID) if len(v) > 1 else float(u[0]))
     candidates = np.arange(BANDS)
     frequencies = f_of(np.interp(candidates, codes, middle))
     return int(candidates[np.argmin(np.abs(frequencies - target))])
@@ -154,14 +157,18 @@ def scan_run(code, temp=None, held=None, vctrl=SCAN_VCTRL):
     return Run(code, points, temp=temp, name=f"vco_scan_c{code}" + ("" if temp is None else f"_t{temp:g}"))
 
 
-def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF - 4, AMP_REF + 4)):
-    """Reference point, varactor curve, DAC step, amp codes, reference point again."""
-    points = [Point(V_MID, role="ref")]
-    points += [Point(v, role="held" if v == SHAPE_HELD else "shape") for v in shape]
-    points.append(Point(V_MID, vtrk=vtrk_step, role="dac"))
-    points += [Point(V_MID, amp=amp, role="amp") for amp in amp_codes]
-    points.append(Point(V_MID, role="ref"))
-    return Run(code, points, temp=temp, name=f"vco_lock_c{code}" + ("" if temp is None else f"_t{temp:g}"))
+def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF - 4, AMP_REF + 4), end=True,
+             amp=AMP_REF, centre=V_MID, name="vco_lock"):
+    """Reference point, varactor curve, DAC step (where vtrk_step is given), amp codes and, with end, the
+    reference point again."""
+    points = [Point(centre, amp=amp, role="ref")]
+    points += [Point(v, amp=amp, role="held" if v == SHAPE_HELD else "shape") for v in shape]
+    if vtrk_step is not None:
+        points.append(Point(centre, amp=amp, vtrk=vtrk_step, role="dac"))
+    points += [Point(centre, amp=step, role="amp") for step in amp_codes]
+    if end:
+        points.append(Point(centre, amp=amp, role="ref"))
+    return Run(code, points, temp=temp, name=f"{name}_c{code}" + ("" if temp is None else f"_t{temp:g}"))
 
 
 def simulate(corner, run, vtrk_mid, vdd):
@@ -216,16 +223,18 @@ def relative_shape(shape, v, u):
 
 # ---------------------------------------------------------------- the whole fit
 
-def fit_runs(scans, lock, offsets=None, reference_shape=None):
-    """VCO parameters from scan runs and the lock-code run. offsets (code: (B, D)) and a reference varactor
-    curve from another temperature stand in for scan runs and a full curve."""
+def fit_runs(scans, lock, offsets=None, reference=None):
+    """VCO parameters from scan runs and the lock-code run. A fit from another temperature (reference)
+    lends its bank offsets, varactor curve and DAC and amp gains where this run did not measure them: the
+    curve is moved by an offset and slope, the gains scale as f cubed and the amplitudes with the
+    reference point's amplitude."""
     drift, amplitude_drift = drift_corrected(lock.points)
     shape_points = [point for point in lock.points if point.role in ("ref", "shape") and point.readout]
     v = [point.readout["vctrl"] for point in shape_points]
     u = u_of([point.readout["f_fixed"] for point in shape_points])
-    shape = fit_shape(v, u) if reference_shape is None else relative_shape(reference_shape, v, u)
+    shape = fit_shape(v, u) if reference is None else relative_shape(reference["shape"], v, u)
 
-    offsets, checks = dict(offsets or {}), []
+    offsets, checks = dict(offsets or (reference or {}).get("offsets", {})), []
     offsets[lock.code] = (0.0, 0.0)
     for run in scans:
         fitted = [point for point in run.points if point.role != "held"]
@@ -243,27 +252,37 @@ def fit_runs(scans, lock, offsets=None, reference_shape=None):
     # bank interpolation checked at the lock code before the lock code joins it
     scan_only = {code: value for code, value in offsets.items() if code != lock.code}
     bank_check = np.nan
-    if lock.code not in scan_only and len(scan_only) >= 2:
+    if scans and lock.code not in [run.code for run in scans] and len(scan_only) >= 2:
         bank_check = float(Tank(shape, scan_only).frequency(lock.code, V_MID)[0] - tank.frequency(lock.code, V_MID)[0])
 
-    reference = [point for point in lock.points if point.role == "ref"][-1]
-    f_lock = reference.readout["f_fixed"]
-    dac_point = next(point for point in lock.points if point.role == "dac")
-    dac_gain = (dac_point.readout["f_fixed"] - f_lock) / DAC_STEP_CODES
+    reference_point = [point for point in lock.points if point.role == "ref"][-1]
+    f_lock = reference_point.readout["f_fixed"]
+    amplitude = reference_point.readout["amp_fixed"]
+    dac_points = [point for point in lock.points if point.role == "dac"]
+    if dac_points:
+        dac_gain = (dac_points[0].readout["f_fixed"] - f_lock) / DAC_STEP_CODES
+    elif reference is not None:
+        dac_gain = reference["dac_gain_hz"] * (f_lock / reference["f_lock"]) ** 3
+    else:
+        dac_gain = np.nan
 
     amp_points = [point for point in lock.points if point.role == "amp"]
-    amp_codes = [AMP_REF] + [point.amp for point in amp_points]
-    amp_values = [reference.readout["amplitude"]] + [point.readout["amp_fixed"] for point in amp_points]
-    amp_f = [f_lock] + [point.readout["f_fixed"] for point in amp_points]
-    amp_gain = float(np.polyfit(amp_codes, amp_f, 1)[0])
+    amp_ref = reference_point.amp
+    if amp_points:
+        amp_codes = [amp_ref] + [point.amp for point in amp_points]
+        amp_gain = float(np.polyfit(amp_codes, [f_lock] + [p.readout["f_fixed"] for p in amp_points], 1)[0])
+        amp_table = amplitude_table(amp_codes, [amplitude] + [p.readout["amp_fixed"] for p in amp_points])
+    elif reference is not None:
+        amp_gain = reference["amp_gain_hz"] * (f_lock / reference["f_lock"]) ** 3
+        amp_table = np.asarray(reference["amp_v"], float) * amplitude / reference["amplitude"]
+    else:
+        amp_gain, amp_table = np.nan, np.full(AMP_CODES, amplitude)
 
-    frequencies = tank.table()
     mids = np.array([tank.frequency(code, V_MID)[0] for code in range(BANDS)])
     return {
-        "tank": tank, "shape": shape, "offsets": offsets, "f_hz": frequencies,
-        "fdac_hz": scaled(dac_gain, f_lock, mids), "famp_hz": scaled(amp_gain, f_lock, mids),
-        "amp_v": amplitude_table(amp_codes, amp_values), "amp_ref": AMP_REF,
-        "lock_code": lock.code, "drift_hz": drift, "amplitude_drift": amplitude_drift,
-        "held_error_hz": held, "bank_check_hz": bank_check, "dac_gain_hz": dac_gain, "amp_gain_hz": amp_gain,
-        "amplitude": reference.readout["amplitude"],
+        "tank": tank, "shape": shape, "offsets": offsets, "f_hz": tank.table(),
+        "fdac_hz": scaled(np.nan_to_num(dac_gain), f_lock, mids), "famp_hz": scaled(np.nan_to_num(amp_gain), f_lock, mids),
+        "amp_v": amp_table, "amp_ref": amp_ref, "lock_code": lock.code, "f_lock": f_lock,
+        "drift_hz": drift, "amplitude_drift": amplitude_drift, "held_error_hz": held, "bank_check_hz": bank_check,
+        "dac_gain_hz": dac_gain, "amp_gain_hz": amp_gain, "amplitude": amplitude,
     }

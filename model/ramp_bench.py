@@ -26,26 +26,28 @@ MIDDLE = 55.0
 RATE = 5.0
 MARGIN = 0.015
 SCAN_VCTRL = (fit_vco.V_MID,)
-SIDE_SHAPE = (0.4, 0.8)
+SCAN_CODES = (0, 31)
+SIDE_SHAPE = (0.4, 0.8, 0.6)
+SUBSTEPS = 10
 RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0.0, "vhi"))
 
 
 # ---------------------------------------------------------------- fits at three temperatures
 
 def fit_temperatures(fits):
-    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it."""
-    scans = fit_plant.scan(fits, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
+    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it. The
+    side temperatures measure the curve's offset and slope and the amplitude at the lock code; the DAC and
+    amp gains, the amplitude per code and the bank come from 55 C."""
+    scans = fit_plant.scan(fits, codes=SCAN_CODES, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
     code = fit_vco.lock_code(scans)
     middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE,
-                                       amp_codes=(fit_vco.AMP_REF + 4,))
+                                       amp_codes=(fit_vco.AMP_REF + 4,), end=False)
     result = {MIDDLE: middle}
     for temp in TEMPS:
-        if temp == MIDDLE:
-            continue
-        result[temp] = fit_plant.fit_temperature(
-            fits, code, temp=temp, shape=SIDE_SHAPE, offsets=middle.vco["offsets"],
-            known_delay=middle.divider["div_delay_s"], amp_codes=(fit_vco.AMP_REF + 4,),
-            reference_shape=middle.vco["shape"], reference_curve=middle.sampler["curve"])
+        if temp != MIDDLE:
+            result[temp] = fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, amp_codes=(),
+                                                     dac=False, end=False, reference=middle,
+                                                     known_delay=middle.divider["div_delay_s"])
     return code, result
 
 
@@ -138,7 +140,7 @@ def run(print_figure):
     code, by_temp = fit_temperatures(fits)
     sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
     folder = corner.folder
-    executable = verilate.build(folder, "bench_top", corner.ledger)
+    executable = verilate.build(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS})
 
     results = []
     for start, end, edge in RUNS:

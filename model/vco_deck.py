@@ -3,8 +3,8 @@
 # ----------------------------------------------------------------------------
 """One transient of the transistor VCO at one band code with its real readers (sspd sampling, buf, div2,
 ampdet where built), stepped through vctrl, DAC and amp points. Every point ends with a window of exactly one
-reference period, so the sampler's kickback averages out of the frequency and every window holds one
-reference edge, which gives one sample of the sampling pump."""
+reference period, so the sampler's kickback averages out of the frequency, and every window holds one
+reference edge, placed where the tank has settled, which gives one sample of the sampling pump."""
 
 from dataclasses import dataclass, field
 
@@ -17,7 +17,7 @@ REF_PERIOD = fit_deck.REF_PERIOD
 VCO_PERIOD = fit_deck.VCO_PERIOD
 START = 5e-9
 SETTLE = 1.25e-9
-FIRST_EDGE = 1.5e-9
+EDGE_IN_WINDOW = 1.35e-9
 GOLDEN = 0.6180339887
 TAIL = 0.3e-9
 DRIVE = 200
@@ -58,11 +58,14 @@ def schedule(points):
     return time
 
 
-def reference_edges(stop):
-    """Rising edges of the bench reference. Each is moved by a golden-ratio share of a VCO period, so the
-    sampling pump is read at phases spread over the whole VCO cycle."""
-    count = int(np.ceil((stop - FIRST_EDGE) / REF_PERIOD)) + 1
-    return [FIRST_EDGE + k * REF_PERIOD + (k * GOLDEN % 1.0) * VCO_PERIOD for k in range(count)]
+def reference_edges(points):
+    """Rising edges of the bench reference: one in each point's window, 1.35 ns into it, so the sampled
+    tank has settled from the step, and one during start-up. Each is moved by a golden-ratio share of a VCO
+    period, so the sampling pump is read at phases spread over the whole VCO cycle. The reference stays
+    high for half of 5 ns, as in the loop, so the pump's on-time is the loop's."""
+    times = [EDGE_IN_WINDOW] + [point.stop - k * REF_PERIOD + EDGE_IN_WINDOW
+                                for point in points for k in range(point.periods, 0, -1)]
+    return [time + (k * GOLDEN % 1.0) * VCO_PERIOD for k, time in enumerate(times)]
 
 
 def bits(value, count):
@@ -98,7 +101,7 @@ def deck(corner, run, vtrk_mid):
     lines.append(fit_deck.pwl("vtk", "vtrk_src", track))
 
     reference = [(0.0, 0.0)]
-    for edge in reference_edges(stop + TAIL):
+    for edge in reference_edges(points):
         reference += [(edge - 15e-12, 0.0), (edge + 15e-12, vdd),
                       (edge + REF_PERIOD / 2 - 15e-12, vdd), (edge + REF_PERIOD / 2 + 15e-12, 0.0)]
     lines.append(fit_deck.pwl("vrefs", "ref_src", reference))

@@ -43,11 +43,12 @@ def sources(top):
     return plant + logic + [TOPS[top]]
 
 
-def build(folder, top, ledger):
-    """Compiles the top into folder/obj_TOP and returns the executable."""
+def build(folder, top, ledger, parameters=None):
+    """Compiles the top, with its parameters set, into folder/obj_TOP and returns the executable."""
     folder = Path(folder)
     objects = folder / f"obj_{top}"
-    command = ["verilator", *FLAGS, "--top-module", top, "--Mdir", str(objects), "-o", top,
+    settings = [f"-G{name}={value}" for name, value in (parameters or {}).items()]
+    command = ["verilator", *FLAGS, *settings, "--top-module", top, "--Mdir", str(objects), "-o", top,
                *[str(path) for path in sources(top)]]
     code, _ = ledger.child("verilator", f"build {top}", command, folder, folder / f"build_{top}.log")
     executable = objects / top

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_compare.py    Model against the transistor loop's response
+# ----------------------------------------------------------------------------
+"""Runs the corner's fitted plant from the transistor loop's own start state and compares the two phase-error
+responses. The loop bench leaves loop_start.txt (the preset codes and voltages, the start error and the
+settled open-loop frequency) and loop_errors.txt (reference edge time and phase error, one line a cycle) in
+its folder. The plant runs without the logic, codes held, from the same preset, for the same number of
+reference cycles. Each response is taken against its own final value (the mean of its last 16 cycles), and
+model_error_pct is the largest difference between them as a share of the transistors' starting error."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import figures
+import fit_deck
+import fit_divider
+import fit_plant
+import fit_sampler
+import fit_vco
+import model_bench
+import plant_file
+import verilate
+
+START_NAMES = ("band", "dac", "amp", "vctrl_v", "c1_v", "start_error_s", "f_open_hz", "trk", "ss_en")
+FINAL_CYCLES = 16
+PRESET_CYCLES = 100
+SPAN = (-0.2, -0.1, -0.05, 0.1, 0.2)
+VCO_PERIOD = fit_deck.VCO_PERIOD
+TEMP = 27.0
+SHIFT_RANGE = (-1.2e-9, 3.7e-9)
+
+
+class CompareError(fit_deck.FitError):
+    pass
+
+
+# ---------------------------------------------------------------- the loop bench's files
+
+def read_start(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise CompareError(f"{path} line {number}: expected 'name value'")
+        try:
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise CompareError(f"{path} line {number}: {words[1]} is not a number") from None
+    missing = [name for name in START_NAMES if name not in values]
+    if missing:
+        raise CompareError(f"{path}: missing {', '.join(missing)}")
+    for name in ("band", "dac", "amp", "trk", "ss_en"):
+        if values[name] != int(values[name]):
+            raise CompareError(f"{path}: {name} = {values[name]} is not a whole number")
+        values[name] = int(values[name])
+    return values
+
+
+def read_errors(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CompareError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CompareError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < FINAL_CYCLES + 1:
+        raise CompareError(f"{path}: {table.shape} table, 2 columns and {FINAL_CYCLES + 1} rows needed")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise CompareError(f"{path}: edge times must rise and every value be finite")
+    return table[:, 0], table[:, 1]
+
+
+# ---------------------------------------------------------------- comparison
+
+def deviation(errors):
+    errors = np.asarray(errors, float)
+    return errors - errors[-FINAL_CYCLES:].mean()
+
+
+def model_error_pct(model, transistors):
+    """Largest |model - transistor| of the two responses, each from its own final value, in per cent of
+    the transistors' starting error."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if model.size != transistors.size:
+        raise CompareError(f"{model.size} model cycles against {transistors.size} transistor cycles")
+    reference = deviation(transistors)
+    if abs(reference[0]) <= 0:
+        raise CompareError("the transistor response has no starting error")
+    return float(np.max(np.abs(deviation(model) - reference)) / abs(reference[0]) * 100)
+
+
+# ---------------------------------------------------------------- model
+
+def fit(corner, start):
+    """The corner's fits with the VCO run at the loop's own codes around its preset vctrl."""
+    fits = fit_plant.Fits(corner)
+    centre = start["vctrl_v"]
+    shape = tuple(float(np.clip(centre + step, 0.2, 1.0)) for step in SPAN)
+    vtrk = fits.vtrk(start["dac"])
+    run = fit_vco.lock_run(start["band"], None, shape=shape, amp_codes=(), end=False, amp=start["amp"],
+                           centre=centre, name="vco_compare")
+    fit_vco.simulate(corner, run, vtrk, corner.vdd)
+    vco = fit_vco.fit_runs([], run)
+    sampler = fit_sampler.fit(run.samples, vco["amplitude"])
+    divider = fit_divider.fit_divider(corner, vco["amplitude"])
+    result = fit_plant.VcoFit(vco, sampler, divider, [run], None)
+    params = fit_plant.params(fits, result, corner.temp)
+
+    # the table moves so that the preset codes and vctrl give the loop's settled open-loop frequency
+    model = model_bench.table_frequency(params, start["band"], centre)
+    model += params["fdac_hz"][start["band"]] * (start["dac"] - fit_vco.MID_DAC)
+    params = plant_file.shifted(params, start["f_open_hz"] - model, temp_c=TEMP)
+    params["pre_v"] = centre
+    return fits, result, params
+
+
+def run_plant(executable, folder, ledger, params_path, start, cycles, shift, label):
+    trace = Path(folder) / f"{label}_trace.txt"
+    plusargs = {"params0": params_path, "band": start["band"], "dac": start["dac"], "amp": start["amp"],
+                "trk": start["trk"], "ss_en": start["ss_en"], "fll_en": 1, "preset": PRESET_CYCLES,
+                "cycles": cycles, "shift": f"{shift:.6e}", "temp": TEMP, "trace": trace}
+    figures = verilate.run(executable, plusargs, folder, ledger, label)
+    table = np.loadtxt(trace, ndmin=2)
+    first = int(figures["released_window"])
+    rows = table[table[:, 0] >= first][:cycles]
+    if rows.shape[0] != cycles:
+        raise CompareError(f"{label}: {rows.shape[0]} model cycles, {cycles} needed")
+    return {"errors": rows[:, 1], "act": int(rows[:, 3].max()), "slips": int(rows[-1, 5] - rows[0, 5])}
+
+
+def compare(folder, corner=None):
+    """model_error_pct and its details from the loop bench's files in folder."""
+    folder = Path(folder)
+    start = read_start(folder / "loop_start.txt")
+    times, transistors = read_errors(folder / "loop_errors.txt")
+    corner = corner or fit_deck.Corner.from_environment()
+    fits, result, params = fit(corner, start)
+    path = plant_file.write(corner.folder / "compare_params.txt", params, ["model against the transistor loop"])
+    executable = verilate.build(corner.folder, "plant_top", corner.ledger)
+
+    # The first pass gives the model's start and final error; its reference then moves so that the model
+    # starts as far from its final value as the transistors did, by whole VCO periods more where that keeps
+    # the helper's phase detector inside its dead zone.
+    cycles = transistors.size
+    wanted = deviation(transistors)[0]
+    first = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, 0.0, "compare_probe")
+    shift = deviation(first["errors"])[0] - wanted
+    chosen = None
+    for whole in sorted(range(-8, 24), key=abs):
+        candidate = shift + whole * VCO_PERIOD
+        if not SHIFT_RANGE[0] < candidate < SHIFT_RANGE[1]:
+            continue
+        trial = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, candidate, "compare_run")
+        if trial["act"] == 0 and trial["slips"] == 0:
+            chosen = (candidate, trial)
+            break
+    if chosen is None:
+        raise CompareError("no reference shift keeps the model's helper silent at the start")
+    candidate, trial = chosen
+    model = trial["errors"]
+    return {
+        "model_error_pct": model_error_pct(model, transistors),
+        "model_start_error_ps": deviation(model)[0] * 1e12,
+        "transistor_start_error_ps": wanted * 1e12,
+        "model_final_error_ps": model[-FINAL_CYCLES:].mean() * 1e12,
+        "transistor_final_error_ps": transistors[-FINAL_CYCLES:].mean() * 1e12,
+        "model_shift_ps": candidate * 1e12, "model_cycles": cycles,
+        "compare_kd_ua_per_rad": fit_plant.kd(result) * 1e6,
+        "compare_kvco_mhz_per_v": result.vco["tank"].kvco(start["band"], start["vctrl_v"]) / 1e6,
+        "cpu_compare_s": corner.ledger.total(),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_compare.py", description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path, nargs="?", help="the loop bench's folder (default SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    def run(print_figure):
+        folder = arguments.folder or fit_deck.Corner.from_environment().folder
+        for name, value in compare(folder).items():
+            print_figure(name, value)
+        return 0
+
+    return figures.main(run)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,132 @@
+# ----------------------------------------------------------------------------
+# test_fit_blocks.py    Helper, filter, window, divider and ampdet fits
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import fit_ampdet
+import fit_divider
+import fit_filter
+import fit_helper
+import fit_window
+
+CASES = Path(__file__).parent / "cases"
+
+
+# ---------------------------------------------------------------- helper pump
+
+@pytest.mark.parametrize("up, down", [((400e-6, 30e-12), (380e-6, 50e-12)), ((100e-6, 600e-12), (120e-6, 500e-12))])
+def test_dead_zone_and_current_of_each_side(up, down):
+    offsets = np.array([0, 0.7, -0.7, 1.2, -1.2, 1.8, -1.8]) * 1e-9
+    charge = np.where(offsets > 0, up[0] * np.maximum(offsets - up[1], 0),
+                      -down[0] * np.maximum(-offsets - down[1], 0))
+    sides = fit_helper.dead_zone(offsets, charge)
+    assert sides["up"]["current"] == pytest.approx(up[0], rel=1e-6)
+    assert sides["up"]["dead_zone"] == pytest.approx(up[1], abs=1e-15)
+    assert sides["down"]["current"] == pytest.approx(down[0], rel=1e-6)
+    assert sides["down"]["dead_zone"] == pytest.approx(down[1], abs=1e-15)
+
+
+def test_pump_of_wrong_sign_or_too_few_points_fails():
+    offsets = np.array([0.4, -0.4, 0.8, -0.8]) * 1e-9
+    with pytest.raises(fit_helper.HelperError):
+        fit_helper.dead_zone(offsets, -1e-4 * offsets)
+    with pytest.raises(fit_helper.HelperError):
+        fit_helper.dead_zone(offsets[:3], 1e-4 * offsets[:3])
+
+
+def test_pulse_widths_and_settling():
+    time = np.linspace(0, 10e-9, 10001)
+    signal = np.where((time > 2e-9) & (time < 2.4e-9), 1.2, 0.0)
+    assert fit_helper.pulse_widths(time, signal, 0.6, 1e-9, 3e-9) == pytest.approx([0.4e-9], abs=2e-12)
+    value = 1 - np.exp(-np.maximum(time - 1e-9, 0) / 1e-9)
+    assert fit_helper.settle_time(time, value, 1e-9) == pytest.approx(np.log(10) * 1e-9, rel=0.01)
+
+
+# ---------------------------------------------------------------- loop filter
+
+def test_filter_components_from_impedance():
+    f = fit_filter.FREQUENCIES
+    z = 1 / fit_filter.admittance(f, 4.2e3, 90e-12, 4e-12)
+    result = fit_filter.fit_rc(f, z)
+    assert result["r_ohm"] == pytest.approx(4.2e3, rel=0.01)
+    assert result["c1_f"] == pytest.approx(90e-12, rel=0.01)
+    assert result["c2_f"] == pytest.approx(4e-12, rel=0.01)
+    swapped = fit_filter.fit_rc(f, 1 / fit_filter.admittance(f, 2.1e3, 90e-12, 4e-12))
+    assert swapped["r_ohm"] == pytest.approx(2.1e3, rel=0.01)
+
+
+def test_impedance_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(fit_filter.FilterError):
+        fit_filter.read_impedance(tmp_path / "none.txt")
+    with pytest.raises(fit_filter.FilterError):
+        fit_filter.read_impedance(CASES / "impedance_garbled.txt")
+
+
+# ---------------------------------------------------------------- window comparators
+
+def test_lag_and_delay_from_ramp_and_step():
+    tau, delay = 100e-9, 15e-9
+    step_log = np.log(0.25 / 0.05)
+    assert fit_window.lag_from(tau + delay, tau * step_log + delay, step_log) == pytest.approx((tau, delay))
+    with pytest.raises(fit_window.WindowError):
+        fit_window.lag_from(tau + delay, tau + delay, 1.0)
+
+
+def test_trip_reads_vctrl_at_each_switching():
+    time = np.linspace(0, 1e-6, 10001)
+    vctrl = 0.2 + 0.8 * time / 1e-6
+    output = np.where(vctrl > 0.8, 1.2, 0.0)
+    edges, values = fit_window.trip(time, vctrl, output, 0.6, rising=True)
+    assert values == pytest.approx([0.8], abs=1e-3)
+
+
+# ---------------------------------------------------------------- divider
+
+def chain(delays, period=1 / 6.4e9, stop=8e-9, step=0.5e-12):
+    """Tank sine and the three stage outputs of an ideal divide-by-32 with the given stage delays."""
+    time = np.arange(0, stop, step)
+    tank = np.sin(2 * np.pi * time / period)
+    falls = np.arange(0.5, stop / period) * period
+    half_edges = falls + delays[0]
+    half = np.where(np.searchsorted(half_edges, time) % 2 == 1, 1.0, -1.0)
+    quarter_edges = half_edges[1::2] + delays[1]
+    quarter = np.where(np.searchsorted(quarter_edges, time) % 2 == 1, 1.0, -1.0)
+    feedback_edges = quarter_edges[7::8] + delays[2]
+    feedback = np.where((np.searchsorted(feedback_edges, time) % 2 == 1), 1.2, 0.0)
+    return time, tank, half, quarter, feedback
+
+
+def test_divider_delay_from_stage_delays():
+    delays = (40e-12, 45e-12, 220e-12)
+    modulo, total, stages = fit_divider.stage_delays(*chain(delays), 0.6)
+    period = 1 / 6.4e9
+    assert total == pytest.approx(sum(delays) + period / 2, abs=1e-12)
+    assert fit_divider.whole(modulo, total) == pytest.approx(total, abs=1e-12)
+    assert stages == pytest.approx(delays, abs=1e-12)
+
+
+def test_whole_periods_follow_a_known_delay():
+    period = 1 / 6.4e9
+    assert fit_divider.whole(20e-12, 500e-12, period) == pytest.approx(20e-12 + 3 * period)
+    assert fit_divider.whole(150e-12, 340e-12, period) == pytest.approx(150e-12 + period)
+
+
+# ---------------------------------------------------------------- amplitude detector
+
+def test_trip_levels_from_the_staircase():
+    levels = np.array([0.52, 0.54, 0.56, 0.58, 0.60, 0.62, 0.64, 0.66])
+    result = fit_ampdet.trip_levels(levels, levels > 0.63, levels < 0.57)
+    assert result["ahi_v"] == pytest.approx(0.63) and result["alo_v"] == pytest.approx(0.57)
+
+
+@pytest.mark.parametrize("high, low", [
+    ([0, 0, 1, 0], [1, 0, 0, 0]),     # ahi not monotone
+    ([0, 0, 0, 0], [1, 0, 0, 0]),     # ahi never sets
+    ([0, 0, 1, 1], [1, 1, 1, 1]),     # alo never clears
+])
+def test_staircase_that_misses_a_trip_fails(high, low):
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.trip_levels([0.55, 0.58, 0.61, 0.64], high, low)
