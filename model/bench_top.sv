@@ -207,7 +207,8 @@ module bench_top #(
   // ---------------------------------------------------------------- scenarios
 
   initial begin
-    string mode, trace_name, tone_name;
+    string mode, trace_name, tone_name, log_name;
+    int    ramp_log;
     real   temp_start, temp_end, rate, preroll_us, window_us, move_us, settle_us, timeout_us;
     int    points, log_every, start_slips, start_cycles, ramp_cycles;
     real   span_ms;
@@ -258,6 +259,11 @@ module bench_top #(
       if (!$value$plusargs("temp_end=%f", temp_end)) $fatal(1, "bench_top: +temp_end= is required");
       if (!$value$plusargs("rate=%f", rate)) $fatal(1, "bench_top: +rate= (degrees per ms) is required");
       if (!$value$plusargs("log_every=%d", log_every)) log_every = 2000;
+      ramp_log = 0;
+      if ($value$plusargs("ramp_log=%s", log_name)) begin
+        ramp_log = $fopen(log_name, "w");
+        if (ramp_log == 0) $fatal(1, "bench_top: cannot write %s", log_name);
+      end
       wait_us(settle_us);
       baseline = 0.0;
       repeat (200) begin
@@ -277,13 +283,14 @@ module bench_top #(
         for (int k = 1; k <= ramp_cycles; k++) begin
           @(posedge ref_clk);
           if (k % 20 == 0) temp_c = temp_start + (temp_end - temp_start) * k / ramp_cycles;
-          if (trace != 0 && k % log_every == 0)
-            $fdisplay(trace, "%.6e %.4f %.6f %0d %0d %.4f %0d", $realtime * 1e-12, temp_c, vctrl_v, dac, amp,
+          if (ramp_log != 0 && k % log_every == 0)
+            $fdisplay(ramp_log, "%.6e %.4f %.6f %0d %0d %.4f %0d", $realtime * 1e-12, temp_c, vctrl_v, dac, amp,
                       phase_error_s * 1e12, lock);
         end
       end
       temp_c = temp_end;
       ramping = 0;
+      if (ramp_log != 0) $fclose(ramp_log);
       $display("ramp_cycles = %0d", ref_cycles - start_cycles);
       $display("slips = %0d", slips - start_slips);
       $display("peak_phase_ps = %.4f", peak_error * 1e12);

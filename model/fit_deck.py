@@ -34,10 +34,13 @@ class FitError(RuntimeError):
 # ---------------------------------------------------------------- CPU ledger
 
 class Ledger:
-    """CPU seconds of every child process, by kind (ngspice, verilator, ...)."""
+    """CPU seconds of every child process, by kind (ngspice, verilator, ...), also kept in a file as they come."""
 
-    def __init__(self):
+    def __init__(self, path=None):
         self.entries = []
+        self.path = path
+        if path is not None:
+            Path(path).write_text("")
 
     def child(self, kind, label, command, cwd, log):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -47,6 +50,9 @@ class Ledger:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         self.entries.append((kind, label, cpu))
+        if self.path is not None:
+            with open(self.path, "a") as stream:
+                stream.write(self.lines()[-1] + "\n")
         return result.returncode, cpu
 
     def total(self, kind=None):
@@ -86,6 +92,7 @@ class Corner:
             if not path.is_file():
                 raise FitError(f"{path} is missing")
         corner.folder.mkdir(parents=True, exist_ok=True)
+        corner.ledger = Ledger(corner.folder / "cpu.txt")
         return corner
 
     def defines(self, subcircuit):

@@ -18,6 +18,9 @@ SOURCE = 50
 DRIVE = 200
 SAVE = ["v(tkp)", "v(tkn)", "v(div2p)", "v(div2n)", "v(div4p)", "v(div4n)", "v(fbk)"]
 
+# A delay, not a frequency, is read here; 25 steps a cycle moved it by 0.5 ps from 50 steps at typ.
+MAX_STEP = PERIOD / 25
+
 
 class DividerError(fit_deck.FitError):
     pass
@@ -58,7 +61,7 @@ cw_div4n div4n  0  10f
 cw_fbk  fbk     0  30f
 .ic v(div2p)={vdd:.4f} v(div2n)={vdd - 0.4:.4f} v(div4p)={vdd:.4f} v(div4n)={vdd - 0.4:.4f}
 .options method=trap
-""" + fit_deck.control(f"tran {fit_deck.MAX_STEP:.6e} {STOP:.6e} 0 {fit_deck.MAX_STEP:.6e}", SAVE, name)
+""" + fit_deck.control(f"tran {MAX_STEP:.6e} {STOP:.6e} 0 {MAX_STEP:.6e}", SAVE, name)
 
 
 def latest_before(events, times):

@@ -20,6 +20,10 @@ STRONG = 0.4
 # point's window (2.5 ns after the step).
 SETTLED = 1.25e-9
 
+# The pump runs while the reference is high, half of 5 ns; its charge is read to this share of 5 ns after
+# the edge, so the last point of a run keeps its sample.
+PULSE_END = 0.72
+
 
 class SamplerError(fit_deck.FitError):
     pass
@@ -31,7 +35,7 @@ def pulses(time, current, edges, period):
     """Charge, centroid and 50 % width of the pump pulse after each reference edge."""
     found = []
     for edge in edges:
-        window = (time >= edge - 0.1 * period) & (time < edge + 0.9 * period)
+        window = (time >= edge - 0.1 * period) & (time < edge + PULSE_END * period)
         if np.count_nonzero(window) < 20:
             continue
         t, i = time[window], current[window]
@@ -55,7 +59,7 @@ def read_samples(vectors, windows, vdd, rising, peaks):
     whose pump pulse ends inside the run."""
     time = vectors["time"]
     edges = lockmeter.crossings(time, vectors["v(ref)"], vdd / 2)
-    last = time[-1] - 0.9 * fit_deck.REF_PERIOD
+    last = time[-1] - PULSE_END * fit_deck.REF_PERIOD
     inside = [edge for edge in edges if edge <= last
               and any(begin + SETTLED <= edge <= end - 0.5e-9 for begin, end in windows)]
     records = pulses(time, vectors["i(vpump)"], np.array(inside), fit_deck.REF_PERIOD)
@@ -184,7 +188,7 @@ def far_threshold(x, flags):
     return float(candidates[best]), int(errors[best])
 
 
-def sampling_delay(raw, periods, amplitudes, current, longest=0.6e-9, step=2e-12, reference=None):
+def sampling_delay(raw, periods, amplitudes, current, longest=0.6e-9, step=2e-12, reference=None, near=None):
     """Delay from the reference edge to the sampling instant: the delay at which the samples fold best onto
     one curve whose slope at zero held voltage is positive, so the loop's stable point is the tank's rising
     crossing at the sampling instant. Samples taken off 6.4 GHz tell whole VCO periods of delay apart."""
@@ -196,6 +200,9 @@ def sampling_delay(raw, periods, amplitudes, current, longest=0.6e-9, step=2e-12
         return float(np.sum((curve_value(curve, x) - current) ** 2))
 
     grid = np.arange(0.0, longest, step)
+    if near is not None:
+        half = 0.5 / F_TARGET
+        grid = np.arange(near - half, near + half, step)
     if not np.any(np.isfinite([cost(delay) for delay in grid[::8]])):
         raise SamplerError("no sampling delay gives a pump curve of positive slope")
     return float(refine(cost, grid, turns=24))
@@ -230,8 +237,10 @@ def fit(records, amplitude, holdout_every=4, reference=None):
     current = np.array([record["charge"] for record in records]) / width
 
     held_out = np.arange(raw.size) % holdout_every == holdout_every - 1
+    # At other temperatures the instant stays within half a VCO period of the reference's, so the plant
+    # interpolates between instants that are one and the same sampling edge.
     delay = sampling_delay(raw[~held_out], periods[~held_out], amplitudes[~held_out], current[~held_out],
-                           reference=curve_reference)
+                           reference=curve_reference, near=None if reference is None else reference["tsample_s"])
     x, _ = held(raw, periods, amplitudes, delay)
 
     if reference is None:

@@ -159,13 +159,16 @@ def scan_run(code, temp=None, held=None, vctrl=SCAN_VCTRL):
 
 def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF - 4, AMP_REF + 4), end=True,
              amp=AMP_REF, centre=V_MID, name="vco_lock"):
-    """Reference point, varactor curve, DAC step (where vtrk_step is given), amp codes and, with end, the
-    reference point again."""
+    """Reference point, amp codes and the reference point again, so the tank's slow settling can be taken
+    out of the amplitude steps, then the varactor curve, the DAC step (where vtrk_step is given) and, with
+    end, the reference point a last time."""
     points = [Point(centre, amp=amp, role="ref")]
+    if amp_codes:
+        points += [Point(centre, amp=step, role="amp") for step in amp_codes]
+        points.append(Point(centre, amp=amp, role="ref"))
     points += [Point(v, amp=amp, role="held" if v == SHAPE_HELD else "shape") for v in shape]
     if vtrk_step is not None:
         points.append(Point(centre, amp=amp, vtrk=vtrk_step, role="dac"))
-    points += [Point(centre, amp=step, role="amp") for step in amp_codes]
     if end:
         points.append(Point(centre, amp=amp, role="ref"))
     return Run(code, points, temp=temp, name=f"{name}_c{code}" + ("" if temp is None else f"_t{temp:g}"))

@@ -127,5 +127,4 @@ def run(print_figure):
     print_figure("cpu_ngspice_s", corner.ledger.total("ngspice"))
     print_figure("cpu_verilator_s", corner.ledger.total("verilator"))
     print_figure("cpu_s", corner.ledger.total())
-    (folder / "cpu.txt").write_text("\n".join(corner.ledger.lines()) + "\n")
     return 0

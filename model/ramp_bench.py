@@ -27,7 +27,7 @@ RATE = 5.0
 MARGIN = 0.015
 SCAN_VCTRL = (fit_vco.V_MID,)
 SCAN_CODES = (0, 31)
-SIDE_SHAPE = (0.4, 0.8, 0.6)
+SIDE_SHAPE = (0.4, 0.8)
 SUBSTEPS = 10
 RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0.0, "vhi"))
 
@@ -46,7 +46,7 @@ def fit_temperatures(fits):
     for temp in TEMPS:
         if temp != MIDDLE:
             result[temp] = fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, amp_codes=(),
-                                                     dac=False, end=False, reference=middle,
+                                                     dac=False, reference=middle,
                                                      known_delay=middle.divider["div_delay_s"])
     return code, result
 
@@ -77,18 +77,24 @@ def frequency_at(sets, temp, code, vctrl):
 
 # ---------------------------------------------------------------- one ramp
 
-def start_in_lock(executable, folder, ledger, sets, start, edge, label):
-    """Cold start, then the table offset that puts vctrl just inside the edge; returns it and the lock."""
-    files = shifted_files(folder, sets, 0.0, f"{label}_probe")
-    plusargs = {f"params{k}": path for k, path in enumerate(files)} | {"mode": "cold", "temp_start": start}
-    probe = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}_probe")
-    if probe.get("locked") != 1:
-        raise fit_deck.FitError(f"ramp {label}: no lock from cold start at {start:g} C")
-    code = int(probe["lock_band"])
+def start_in_lock(executable, folder, ledger, sets, start, edge, label, turns=5, tolerance=3e-3):
+    """The table offset at which a cold start locks with vctrl just inside the edge. Band search may pick
+    another code once the table moves, so the offset is corrected from each cold start's own lock until
+    vctrl lands within tolerance of the target."""
     window = sets[0]["vlo_v"], sets[0]["vhi_v"]
     target = window[0] + MARGIN if edge == "vlo" else window[1] - MARGIN
-    offset = frequency_at(sets, start, code, probe["lock_vctrl_v"]) - frequency_at(sets, start, code, target)
-    return offset, code, target
+    offset = 0.0
+    for turn in range(turns):
+        files = shifted_files(folder, sets, offset, f"{label}_probe")
+        plusargs = {f"params{k}": path for k, path in enumerate(files)} | {"mode": "cold", "temp_start": start}
+        probe = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}_probe{turn}")
+        if probe.get("locked") != 1:
+            raise fit_deck.FitError(f"ramp {label}: no lock from cold start at {start:g} C")
+        code, vctrl = int(probe["lock_band"]), probe["lock_vctrl_v"]
+        if abs(vctrl - target) < tolerance:
+            return offset, code, target
+        offset += frequency_at(sets, start, code, vctrl) - frequency_at(sets, start, code, target)
+    raise fit_deck.FitError(f"ramp {label}: vctrl did not settle within {tolerance * 1e3:.0f} mV of {target:.3f} V")
 
 
 def outward(sets, code, start, end, edge, vctrl, margin):
@@ -108,14 +114,13 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
     trace = folder / f"ramp_{label}_far.txt"
     plusargs = {f"params{k}": path for k, path in enumerate(files)}
     plusargs |= {"mode": "ramp", "temp_start": start, "temp_end": end, "rate": RATE, "tones": tones,
-                 "trace": trace}
+                 "trace": trace, "ramp_log": folder / f"ramp_{label}_log.txt"}
     result = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}")
     if result.get("locked") != 1:
         raise fit_deck.FitError(f"ramp {label}: no lock from cold start with the moved table")
-    if int(result["lock_band"]) != code:
-        raise fit_deck.FitError(f"ramp {label}: the moved table locked at code {int(result['lock_band'])}, not {code}")
-    far = np.array([row for row in loop_response.read_trace(trace, columns=6) if row[0] == 0])
-    cycles, shift, error = far[:, 1], far[:, 2], far[:, 3]
+    if int(result["lock_band"]) != code or abs(result["lock_vctrl_v"] - target) > 3e-3:
+        raise fit_deck.FitError(f"ramp {label}: the cold start before the ramp did not repeat its probe")
+    cycles, shift, error, _, _ = loop_response.points(loop_response.read_trace(trace))[0]
     response = loop_response.figures(cycles, shift, error, plan)
     status = int(result["end_status"])
     lol_flags = max(int(result["lock_drops"]), int(result["end_lolcnt"]), (status >> 4) & 1)
@@ -171,7 +176,6 @@ def run(print_figure):
     print_figure("cpu_ngspice_s", corner.ledger.total("ngspice"))
     print_figure("cpu_verilator_s", corner.ledger.total("verilator"))
     print_figure("cpu_s", corner.ledger.total())
-    (folder / "cpu.txt").write_text("\n".join(corner.ledger.lines()) + "\n")
 
     stuck = [r["label"] for r in results if r["outward"] and r["dac_steps"] == 0]
     if stuck:

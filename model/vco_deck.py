@@ -15,7 +15,7 @@ import lockmeter
 
 REF_PERIOD = fit_deck.REF_PERIOD
 VCO_PERIOD = fit_deck.VCO_PERIOD
-START = 5e-9
+START = 4e-9
 SETTLE = 1.25e-9
 EDGE_IN_WINDOW = 1.35e-9
 GOLDEN = 0.6180339887
