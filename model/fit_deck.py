@@ -16,7 +16,7 @@ import rawfile
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                 "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-BENCH_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4"]
+BENCH_CELLS = ["sg13g2_buf_1"]
 
 F_TARGET = 6.4e9
 REF_PERIOD = 5e-9

@@ -1,9 +1,8 @@
 # ----------------------------------------------------------------------------
 # fit_helper.py    Helper pump, dead zones, PFD minimum pulse, bias start
 # ----------------------------------------------------------------------------
-"""One run of the PFD, dead-zone pump, loop filter and bias: the bias starts from pd, then the reference and
-feedback edges come at set offsets, first in search mode and then in tracking mode, and the charge into the
-filter is read each reference cycle."""
+"""Helper pump currents and dead zones from the charge the pump puts into the loop filter in each reference
+cycle, with the feedback edge set at known offsets from the reference, and the bias start-up time."""
 
 import numpy as np
 
@@ -17,7 +16,9 @@ RESET_END = 8e-9
 FIRST_EDGE = 10e-9
 MAX_STEP = 50e-12
 SEARCH_OFFSETS = (0.0, 150e-12, -150e-12, 400e-12, -400e-12)
-TRACK_OFFSETS = (1100e-12, -1100e-12, 1700e-12, -1700e-12)
+# Offsets of one sign run together with a zero between the signs, so that no two feedback edges come within
+# a pulse of each other even at 2.2 ns.
+TRACK_OFFSETS = (1200e-12, 1700e-12, 2200e-12, 0.0, -1200e-12, -1700e-12, -2200e-12)
 BEYOND = 0.1
 
 # Feedback pulses are kept short so that offsets of opposite sign in adjacent cycles never overlap; the PFD

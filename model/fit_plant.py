@@ -47,7 +47,7 @@ def run_vco(fits, run):
     return fit_vco.simulate(fits.corner, run, fits.vtrk(fit_vco.MID_DAC), fits.corner.vdd)
 
 
-def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=31, vctrl=fit_vco.SCAN_VCTRL):
+def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vco.SCAN_VCTRL):
     return [run_vco(fits, fit_vco.scan_run(code, temp, held=fit_vco.V_MID if code == held_code else None,
                                            vctrl=vctrl))
             for code in codes]

@@ -219,6 +219,16 @@ def scaled_curve(reference, x, current):
     return {"scale": reference["scale"], "coefficients": coefficients, "span": float(np.abs(x).max())}
 
 
+def far_time(level, amplitude):
+    """Time error at which far sets for a held-voltage threshold; a threshold that no sample reached, at or
+    above the amplitude, means far never sets, which the plant reads as half a VCO period."""
+    if level <= 0:
+        raise SamplerError("far is set on every sample, even at zero held voltage")
+    if level >= amplitude:
+        return 0.5 / F_TARGET
+    return float(np.arcsin(level / amplitude) / (2 * np.pi * F_TARGET))
+
+
 def fit(records, amplitude, holdout_every=4, reference=None):
     """The whole sampler model from raw samples of every run; amplitude is the reference amplitude. With a
     reference (another temperature's fit) only the curve's offset and gain and the sampling delay are
@@ -262,9 +272,7 @@ def fit(records, amplitude, holdout_every=4, reference=None):
             choices.append((misplaced, lag - 0.5, level))
     wrong, lag, level = min(choices)
     lag = int(np.ceil(lag))
-    if not 0 < level < amplitude:
-        raise SamplerError(f"far threshold at {level:.3f} V of held swing lies outside the amplitude {amplitude:.3f} V")
-    far_s = np.arcsin(level / amplitude) / (2 * np.pi * F_TARGET)
+    far_s = far_time(level, amplitude)
 
     table = pump_table(curve, amplitude)
     zero, slope = lock_slope(curve, amplitude)

@@ -10,6 +10,7 @@ curve is measured at the lock code and carried to the other codes with a bank of
 import numpy as np
 
 import fit_deck
+import fit_sampler
 import vco_deck
 from vco_deck import Point, Run
 
@@ -23,7 +24,7 @@ V_MID = 0.6
 GRID = np.round(np.linspace(0.15, 1.05, 19), 3)
 SCAN_CODES = (0, 16, 31)
 SCAN_VCTRL = (0.45, 0.75)
-SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.7, 0.8, 0.95)
+SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.8, 0.95)
 SHAPE_HELD = 0.5
 BOLTZMANN = 1.380649e-23
 KICK_CHARGE = 2e-3 * 30e-12
@@ -176,8 +177,6 @@ def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF -
 
 def simulate(corner, run, vtrk_mid, vdd):
     """Runs one VCO deck and reads its points; returns the raw sampler samples as well."""
-    import fit_sampler
-
     vectors = fit_deck.run(corner, run.name, vco_deck.deck(corner, run, vtrk_mid))
     rising, peaks = vco_deck.read_points(vectors, run)
     windows = [(point.stop - fit_deck.REF_PERIOD, point.stop) for point in run.points]

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
 # loop_response.py    Closed-loop response from reference phase modulation
 # ----------------------------------------------------------------------------
-"""The reference edges are moved by a sum of small sinusoids (ref_shift_s), and the VCO's own edge
-displacement is the phase error plus that shift. Each tone's complex amplitude is fitted in both over whole
-periods of the tone grid, and their ratio is H(f). Bandwidth is where |H| falls through -3 dB after its
-peak, and peaking is the largest |H| in dB."""
+"""Closed-loop response from reference phase modulation by a sum of small tones. The VCO's edge
+displacement is the phase error plus the reference shift, and H(f) is the ratio of their complex amplitudes
+at each tone."""
 
 from pathlib import Path
 

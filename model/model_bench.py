@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    Cold start, bandwidth and peaking of the model
 # ----------------------------------------------------------------------------
-"""The model bench: fit the plant at the corner, close the logic around it in Verilator, time the cold start
-from the write of CTRL.en to STATUS.lock, then hold the codes in manual mode and measure the closed loop at
-the lock point and at the corner's own window edges. The loop is moved to an edge by shifting the VCO table
-so that the locked frequency sits at that vctrl; the shift rides in on extra parameter files one degree
-apart, which the plant interpolates while temp_c moves."""
+"""Cold start and closed-loop response of the fitted model. The loop is moved to a window edge by shifting
+the VCO table so that the locked frequency sits at that vctrl, with the codes held in manual mode; the
+shifted tables come in as extra parameter files one degree apart, which the plant interpolates as temp_c
+moves."""
 
 import numpy as np
 

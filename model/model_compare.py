@@ -2,12 +2,9 @@
 # ----------------------------------------------------------------------------
 # model_compare.py    Model against the transistor loop's response
 # ----------------------------------------------------------------------------
-"""Runs the corner's fitted plant from the transistor loop's own start state and compares the two phase-error
-responses. The loop bench leaves loop_start.txt (the preset codes and voltages, the start error and the
-settled open-loop frequency) and loop_errors.txt (reference edge time and phase error, one line a cycle) in
-its folder. The plant runs without the logic, codes held, from the same preset, for the same number of
-reference cycles. Each response is taken against its own final value (the mean of its last 16 cycles), and
-model_error_pct is the largest difference between them as a share of the transistors' starting error."""
+"""The fitted plant against the transistor loop, from the same preset state. Each phase-error response is
+taken against its own final value (the mean of its last 16 cycles), so a difference in static offset, which
+another row covers, does not count here."""
 
 import argparse
 import sys

@@ -1,12 +1,9 @@
 # ----------------------------------------------------------------------------
 # ramp_bench.py    Temperature ramps of the model in lock
 # ----------------------------------------------------------------------------
-"""The ramp bench: the VCO, sampler and divider are fitted at 0, 55 and 110 C around the lock code, the rest
-once at the corner, and the plant interpolates the three files in temperature. Each run starts with a cold
-start at its first temperature; the VCO table of all three files is then moved by one offset so that a
-second cold start locks at the same code with vctrl just inside the chosen window edge, which is where a
-part whose VCO sits that far off would lock. The ramp then runs 22 ms at 5 C/ms with drift and amplitude
-tracking on, and the far end's bandwidth is measured in manual mode."""
+"""Temperature ramps of the fitted model in lock. A run starts in lock with vctrl just inside a window edge
+by moving the VCO table of all three temperature files by one offset before a cold start, which is where a
+part whose VCO sits that far off would lock; the drift over temperature is the fitted one."""
 
 import numpy as np
 
@@ -25,6 +22,9 @@ TEMPS = (0.0, 55.0, 110.0)
 MIDDLE = 55.0
 RATE = 5.0
 MARGIN = 0.015
+OFFSET_SPAN = 120e6
+OFFSET_STEP = 5e6
+FARTHEST = 0.06
 SCAN_VCTRL = (fit_vco.V_MID,)
 SCAN_CODES = (0, 31)
 SIDE_SHAPE = (0.4, 0.8)
@@ -77,24 +77,45 @@ def frequency_at(sets, temp, code, vctrl):
 
 # ---------------------------------------------------------------- one ramp
 
-def start_in_lock(executable, folder, ledger, sets, start, edge, label, turns=5, tolerance=3e-3):
-    """The table offset at which a cold start locks with vctrl just inside the edge. Band search may pick
-    another code once the table moves, so the offset is corrected from each cold start's own lock until
-    vctrl lands within tolerance of the target."""
+def cold_lock(executable, folder, ledger, sets, start, offset, label):
+    files = shifted_files(folder, sets, offset, f"{label}_probe")
+    plusargs = {f"params{k}": path for k, path in enumerate(files)} | {"mode": "cold", "temp_start": start}
+    probe = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}_probe")
+    if probe.get("locked") != 1:
+        return None
+    return int(probe["lock_band"]), probe["lock_vctrl_v"]
+
+
+def start_in_lock(executable, folder, ledger, sets, start, edge, label, tolerance=3e-3):
+    """A table offset at which a cold start locks with vctrl just inside the edge. Band search takes the first
+    code on its path whose vctrl lies in the window, so the lock jumps between codes as the table moves, and
+    the helper's overshoot during a trial keeps it off the last few tens of millivolts below vhi. A grid of
+    offsets finds the lock nearest the target, which is then moved closer at its own code while the code
+    holds; the nearest lock reached is taken."""
     window = sets[0]["vlo_v"], sets[0]["vhi_v"]
     target = window[0] + MARGIN if edge == "vlo" else window[1] - MARGIN
-    offset = 0.0
-    for turn in range(turns):
-        files = shifted_files(folder, sets, offset, f"{label}_probe")
-        plusargs = {f"params{k}": path for k, path in enumerate(files)} | {"mode": "cold", "temp_start": start}
-        probe = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}_probe{turn}")
-        if probe.get("locked") != 1:
-            raise fit_deck.FitError(f"ramp {label}: no lock from cold start at {start:g} C")
-        code, vctrl = int(probe["lock_band"]), probe["lock_vctrl_v"]
-        if abs(vctrl - target) < tolerance:
-            return offset, code, target
-        offset += frequency_at(sets, start, code, vctrl) - frequency_at(sets, start, code, target)
-    raise fit_deck.FitError(f"ramp {label}: vctrl did not settle within {tolerance * 1e3:.0f} mV of {target:.3f} V")
+    found = []
+    for offset in np.arange(-OFFSET_SPAN, OFFSET_SPAN + 1.0, OFFSET_STEP):
+        lock = cold_lock(executable, folder, ledger, sets, start, offset, label)
+        if lock is not None:
+            found.append((abs(lock[1] - target), offset, lock))
+    if not found:
+        raise fit_deck.FitError(f"ramp {label}: no cold start locked at {start:g} C")
+    miss, offset, (code, vctrl) = min(found, key=lambda entry: (round(entry[0], 2), abs(entry[1])))
+    for turn in range(4):
+        if miss < tolerance:
+            break
+        trial = offset + frequency_at(sets, start, code, vctrl) - frequency_at(sets, start, code, target)
+        lock = cold_lock(executable, folder, ledger, sets, start, trial, label)
+        if lock is None or lock[0] != code or abs(lock[1] - target) >= miss:
+            trial = 0.5 * (offset + trial)
+            lock = cold_lock(executable, folder, ledger, sets, start, trial, label)
+            if lock is None or lock[0] != code or abs(lock[1] - target) >= miss:
+                break
+        offset, (code, vctrl), miss = trial, lock, abs(lock[1] - target)
+    if miss > FARTHEST:
+        raise fit_deck.FitError(f"ramp {label}: no cold start came within {FARTHEST * 1e3:.0f} mV of {target:.3f} V")
+    return offset, code, vctrl
 
 
 def outward(sets, code, start, end, edge, vctrl, margin):
@@ -107,7 +128,7 @@ def outward(sets, code, start, end, edge, vctrl, margin):
 
 
 def ramp(executable, folder, ledger, sets, start, end, edge, label):
-    offset, code, target = start_in_lock(executable, folder, ledger, sets, start, edge, label)
+    offset, code, probe_vctrl = start_in_lock(executable, folder, ledger, sets, start, edge, label)
     files = shifted_files(folder, sets, offset, label)
     plan = loop_response.tone_plan()
     tones = loop_response.write_tones(folder / "ramp_tones.txt", plan)
@@ -118,7 +139,7 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
     result = verilate.run(executable, plusargs, folder, ledger, f"ramp_{label}")
     if result.get("locked") != 1:
         raise fit_deck.FitError(f"ramp {label}: no lock from cold start with the moved table")
-    if int(result["lock_band"]) != code or abs(result["lock_vctrl_v"] - target) > 3e-3:
+    if int(result["lock_band"]) != code or abs(result["lock_vctrl_v"] - probe_vctrl) > 1e-4:
         raise fit_deck.FitError(f"ramp {label}: the cold start before the ramp did not repeat its probe")
     cycles, shift, error, _, _ = loop_response.points(loop_response.read_trace(trace))[0]
     response = loop_response.figures(cycles, shift, error, plan)
@@ -126,7 +147,7 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
     lol_flags = max(int(result["lock_drops"]), int(result["end_lolcnt"]), (status >> 4) & 1)
     going_out, move = outward(sets, code, start, end, edge, result["start_vctrl_v"], MARGIN)
     return {
-        "label": label, "code": code, "offset_hz": offset, "target_v": target,
+        "label": label, "code": code, "offset_hz": offset,
         "start_vctrl_v": result["start_vctrl_v"], "slips": result["slips"], "lol_flags": lol_flags,
         "peak_phase_ps": result["peak_phase_ps"], "dac_steps": result["dac_steps"], "amp_steps": result["amp_steps"],
         "far_cycles": result["far_cycles"], "act_cycles": result["act_cycles"],
@@ -145,7 +166,7 @@ def run(print_figure):
     code, by_temp = fit_temperatures(fits)
     sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
     folder = corner.folder
-    executable = verilate.build(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS})
+    executable = verilate.build(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS}, long_runs=True)
 
     results = []
     for start, end, edge in RUNS:

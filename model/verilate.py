@@ -15,10 +15,12 @@ ROOT = fit_deck.ROOT
 TOPS = {"bench_top": ROOT / "model/bench_top.sv", "plant_top": ROOT / "model/plant_top.sv"}
 
 # Verilator unrolls the plant's constant loops over every band code and grid point into megabytes of C++
-# unless told not to, which costs minutes of compiler time and buys no speed.
+# unless told not to, which costs minutes of compiler time and buys no speed. Short runs build the model
+# code unoptimised, which saves about ten CPU-seconds of compilation and costs under one of run time.
 FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-INITIALDLY",
-         "--unroll-count", "1", "--unroll-stmts", "1",
-         "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"]
+         "--unroll-count", "1", "--unroll-stmts", "1"]
+OPTIMISED = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
+QUICK = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -43,13 +45,13 @@ def sources(top):
     return plant + logic + [TOPS[top]]
 
 
-def build(folder, top, ledger, parameters=None):
+def build(folder, top, ledger, parameters=None, long_runs=False):
     """Compiles the top, with its parameters set, into folder/obj_TOP and returns the executable."""
     folder = Path(folder)
     objects = folder / f"obj_{top}"
     settings = [f"-G{name}={value}" for name, value in (parameters or {}).items()]
-    command = ["verilator", *FLAGS, *settings, "--top-module", top, "--Mdir", str(objects), "-o", top,
-               *[str(path) for path in sources(top)]]
+    command = ["verilator", *FLAGS, "-MAKEFLAGS", OPTIMISED if long_runs else QUICK, *settings,
+               "--top-module", top, "--Mdir", str(objects), "-o", top, *[str(path) for path in sources(top)]]
     code, _ = ledger.child("verilator", f"build {top}", command, folder, folder / f"build_{top}.log")
     executable = objects / top
     if code != 0 or not executable.is_file():

@@ -90,3 +90,18 @@ def test_far_split_in_both_orders(flags):
     x = np.array([0.1, 0.2, 0.5, 0.6]) if flags[2] else np.array([0.5, 0.6, 0.1, 0.2])
     level, wrong = fs.far_threshold(x, flags)
     assert 0.2 < level < 0.5 and wrong == 0
+
+
+def test_far_time_of_known_threshold_and_of_none():
+    period = 1 / fs.F_TARGET
+    assert fs.far_time(0.3, 0.6) == pytest.approx(period / 12)
+    assert fs.far_time(0.7, 0.6) == pytest.approx(period / 2)
+    with pytest.raises(fs.SamplerError):
+        fs.far_time(0.0, 0.6)
+
+
+def test_far_that_never_sets_reads_half_a_period():
+    few = records()
+    for record in few:
+        record["far"] = [False, False]
+    assert fs.fit(few, 0.6)["far_s"] == pytest.approx(0.5 / fs.F_TARGET)
