@@ -11,6 +11,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,6 +123,23 @@ def kit_cells(defined):
             raise FitError(f"kit cell {name} is not in {STDCELLS}")
         blocks.append(match[0])
     return "\n".join(blocks) + "\n"
+
+
+# ---------------------------------------------------------------- one-dimensional search
+
+def refine(cost, grid, turns=40):
+    """Minimum of cost over a grid, refined by golden section between the best point's neighbours."""
+    values = [cost(value) for value in grid]
+    best = int(np.nanargmin(values))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(turns):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(a) < cost(b):
+            high = b
+        else:
+            low = a
+    return 0.5 * (low + high)
 
 
 # ---------------------------------------------------------------- decks

@@ -54,7 +54,7 @@ def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vc
 
 
 def fit_temperature(fits, code, scans=(), temp=None, shape=fit_vco.SHAPE_VCTRL, known_delay=None,
-                    amp_codes=(fit_vco.AMP_REF - 4, fit_vco.AMP_REF + 4), dac=True, end=True, reference=None):
+                    amp_codes=(fit_vco.AMP_REF + 4,), dac=True, end=True, reference=None):
     """Lock-code run at one temperature, then the VCO, sampler and divider fits. A fit from another
     temperature (reference) stands in for scan runs, full curves and gains this run does not measure."""
     vtrk_step = fits.vtrk(fit_vco.MID_DAC + fit_vco.DAC_STEP_CODES) if dac else None

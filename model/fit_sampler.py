@@ -129,23 +129,8 @@ def fit_curve(x, current):
         coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
         return float(np.sum((matrix @ coefficients - current) ** 2)), coefficients
 
-    log_scale = refine(lambda value: residual(value)[0], np.log(span * np.geomspace(0.1, 20.0, 48)))
+    log_scale = fit_deck.refine(lambda value: residual(value)[0], np.log(span * np.geomspace(0.1, 20.0, 48)))
     return {"scale": float(np.exp(log_scale)), "coefficients": residual(log_scale)[1], "span": span}
-
-
-def refine(cost, grid, turns=40):
-    """Minimum of cost over a grid, refined by golden section between the best point's neighbours."""
-    values = [cost(value) for value in grid]
-    best = int(np.nanargmin(values))
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    ratio = (np.sqrt(5) - 1) / 2
-    for _ in range(turns):
-        a, b = high - ratio * (high - low), low + ratio * (high - low)
-        if cost(a) < cost(b):
-            high = b
-        else:
-            low = a
-    return 0.5 * (low + high)
 
 
 def curve_value(curve, x):
@@ -205,7 +190,7 @@ def sampling_delay(raw, periods, amplitudes, current, longest=0.6e-9, step=2e-12
         grid = np.arange(near - half, near + half, step)
     if not np.any(np.isfinite([cost(delay) for delay in grid[::8]])):
         raise SamplerError("no sampling delay gives a pump curve of positive slope")
-    return float(refine(cost, grid, turns=24))
+    return float(fit_deck.refine(cost, grid, turns=24))
 
 
 def curve_slope(curve):

@@ -24,8 +24,12 @@ V_MID = 0.6
 GRID = np.round(np.linspace(0.15, 1.05, 19), 3)
 SCAN_CODES = (0, 16, 31)
 SCAN_VCTRL = (0.45, 0.75)
-SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.8, 0.95)
-SHAPE_HELD = 0.5
+SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.7, 0.8, 0.95)
+SHAPE_HELD = 0.7
+
+# The tank swings each varactor over a few hundred millivolts, which spreads its capacitance step; a fit
+# narrower than this found a step between two points where the held-out point showed none.
+MIN_WIDTH = 0.15
 BOLTZMANN = 1.380649e-23
 KICK_CHARGE = 2e-3 * 30e-12
 
@@ -54,19 +58,28 @@ def shape_basis(v, centre, width):
 
 def fit_shape(v, u):
     """u(v) = a + b tanh((v - centre) / width) + c (v - 0.6): a MOS varactor's step in capacitance over a
-    linear part, with centre and width found by grid search and a, b, c by least squares."""
+    linear part. Centre and width come from a grid search refined in turn by golden section, a, b, c by
+    least squares."""
     v, u = np.asarray(v, float), np.asarray(u, float)
     if v.size < 5:
         raise VcoError(f"{v.size} points on the varactor curve, at least 5 needed")
-    best = None
-    for centre in np.linspace(v.min(), v.max(), 57):
-        for width in np.geomspace(0.05, 1.5, 45):
-            matrix = shape_basis(v, centre, width)
-            coefficients, *_ = np.linalg.lstsq(matrix, u, rcond=None)
-            residual = float(np.sum((matrix @ coefficients - u) ** 2))
-            if best is None or residual < best[0]:
-                best = (residual, centre, width, coefficients)
-    return {"centre": best[1], "width": best[2], "coefficients": best[3]}
+
+    def residual(centre, log_width):
+        matrix = shape_basis(v, centre, np.exp(log_width))
+        coefficients, *_ = np.linalg.lstsq(matrix, u, rcond=None)
+        return float(np.sum((matrix @ coefficients - u) ** 2)), coefficients
+
+    centres = np.linspace(v.min(), v.max(), 57)
+    widths = np.log(np.geomspace(MIN_WIDTH, 1.5, 40))
+    table = np.array([[residual(c, w)[0] for w in widths] for c in centres])
+    i, j = np.unravel_index(np.argmin(table), table.shape)
+    centre, log_width = centres[i], widths[j]
+    for _ in range(3):
+        centre = fit_deck.refine(lambda c: residual(c, log_width)[0],
+                                 np.linspace(centre - 0.02, centre + 0.02, 5), turns=20)
+        log_width = fit_deck.refine(lambda w: residual(centre, w)[0] if w >= widths[0] else np.inf,
+                                    np.linspace(log_width - 0.1, log_width + 0.1, 5), turns=20)
+    return {"centre": centre, "width": float(np.exp(log_width)), "coefficients": residual(centre, log_width)[1]}
 
 
 def shape_value(shape, v):
