@@ -24,6 +24,8 @@ BEYOND = 0.1
 # Feedback pulses are kept short so that offsets of opposite sign in adjacent cycles never overlap; the PFD
 # reads only the rising edges.
 FEEDBACK_HIGH = 0.5e-9
+LEAD = 0.3e-9
+TAIL = 2.0e-9
 
 
 class HelperError(fit_deck.FitError):
@@ -91,9 +93,13 @@ cw_fbk  fbk     0  30f
 
 
 def charges(time, current, cycles):
-    return np.array([np.trapezoid(current[(time >= ref - 0.45 * REF_PERIOD) & (time < ref + 0.55 * REF_PERIOD)],
-                                  time[(time >= ref - 0.45 * REF_PERIOD) & (time < ref + 0.55 * REF_PERIOD)])
-                     for ref, _, _ in cycles])
+    """Charge of each cycle, from just before its first edge to 2 ns after its last, which holds the pump's
+    delayed turn-off; the cycles' windows never overlap because offsets of one sign run together."""
+    found = []
+    for ref, fbk, _ in cycles:
+        window = (time >= min(ref, fbk) - LEAD) & (time < max(ref, fbk) + TAIL)
+        found.append(np.trapezoid(current[window], time[window]))
+    return np.array(found)
 
 
 def dead_zone(offsets, charge):

@@ -23,14 +23,14 @@ RAMP_SHAPE = (0.3, 0.45, 0.75, 0.9)
 class Fits:
     """Fits of one corner that do not move with the ramp's temperature."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, detector=True):
         self.corner = corner
         self.filter = fit_filter.fit_filter(corner)
         self.dac = fit_window.fit_dac(corner)
         self.window = fit_window.fit_window(corner, self.dac)
         self.bias = fit_helper.fit_bias_start(corner)
         self.helper = fit_helper.fit_helper(corner)
-        self.ampdet = fit_ampdet.fit_ampdet(corner)
+        self.ampdet = fit_ampdet.fit_ampdet(corner) if detector else dict(fit_ampdet.DESIGN, fitted=False)
 
     def vtrk(self, code):
         return fit_window.vtrk_at(self.dac, code)

@@ -100,7 +100,8 @@ def model_error_pct(model, transistors):
 
 def fit(corner, start):
     """The corner's fits with the VCO run at the loop's own codes around its preset vctrl."""
-    fits = fit_plant.Fits(corner)
+    # Codes are held, so the amplitude detector is not read and keeps its design trip points
+    fits = fit_plant.Fits(corner, detector=False)
     centre = start["vctrl_v"]
     shape = tuple(float(np.clip(centre + step, 0.2, 1.0)) for step in SPAN)
     vtrk = fits.vtrk(start["dac"])
