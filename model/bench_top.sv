@@ -211,7 +211,7 @@ module bench_top #(
     int    ramp_log;
     real   temp_start, temp_end, rate, preroll_us, window_us, move_us, settle_us, timeout_us;
     int    points, log_every, start_slips, start_cycles, ramp_cycles;
-    real   span_ms;
+    real   span_ms, target;
     bit    locked;
 
     rst_n = 0; psel = 0; penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
@@ -224,7 +224,7 @@ module bench_top #(
     if (!$value$plusargs("settle_us=%f", settle_us)) settle_us = 10.0;
     if (!$value$plusargs("preroll_us=%f", preroll_us)) preroll_us = 8.0;
     if (!$value$plusargs("window_us=%f", window_us)) window_us = 8.0;
-    if (!$value$plusargs("move_us=%f", move_us)) move_us = 80.0;
+    if (!$value$plusargs("move_us=%f", move_us)) move_us = 150.0;
     if (!$value$plusargs("points=%d", points)) points = 0;
     if ($value$plusargs("tones=%s", tone_name)) read_tones(tone_name);
     if ($value$plusargs("trace=%s", trace_name)) begin
@@ -240,13 +240,17 @@ module bench_top #(
     report_codes("lock_");
     if (!locked) $finish;
 
-    // Operating points: the parameter files after the first move the VCO table, one a degree apart
+    // Operating points: each further parameter file moves the VCO table and carries its own temperature
+    // label (+tempK=), which temp_c is moved to at move_us a degree
     if (mode == "model") begin
       wait_us(settle_us);
       bus_write(CTRL, EN | MANUAL | RELOCK);
       start_slips = slips;
       for (int k = 0; k < points; k++) begin
-        if (k > 0) move_temp(temp_start + k, move_us);
+        if (k > 0) begin
+          if (!$value$plusargs($sformatf("temp%0d=%%f", k), target)) $fatal(1, "bench_top: +temp%0d= is required", k);
+          move_temp(target, move_us * (target > temp_c ? target - temp_c : temp_c - target));
+        end
         wait_us(settle_us);
         $display("point%0d_vctrl_v = %.6f", k, vctrl_v);
         measure(k, preroll_us, window_us);

@@ -51,16 +51,20 @@ def loop_gain(kd, kvco, r):
 
 
 def operating_files(folder, params, code, vctrl_lock, targets):
-    """Parameter files: the fit itself, then one a degree warmer for each target vctrl with the VCO table
-    moved so that the locked frequency sits at that target."""
+    """Parameter files: the fit itself, then one for each target vctrl with the VCO table moved so that the
+    locked frequency sits at that target. They are labelled a degree below and above the fit's own
+    temperature, so each move runs between the lock point and one edge."""
     files = [plant_file.write(folder / "model_params0.txt", params, ["model bench, fitted at the corner"])]
+    temps = [params["temp_c"]]
     f_lock = table_frequency(params, code, vctrl_lock)
     for k, target in enumerate(targets, start=1):
         offset = f_lock - table_frequency(params, code, target)
-        moved = plant_file.shifted(params, offset, params["temp_c"] + k)
+        temp = params["temp_c"] + (-1 if k % 2 else 1) * ((k + 1) // 2)
+        moved = plant_file.shifted(params, offset, temp)
         files.append(plant_file.write(folder / f"model_params{k}.txt", moved,
                                       [f"VCO table moved by {offset / 1e6:.3f} MHz to lock at {target:.4f} V"]))
-    return files
+        temps.append(temp)
+    return files, temps
 
 
 def run(print_figure):
@@ -79,11 +83,12 @@ def run(print_figure):
 
     # closed loop at the lock point and both window edges, in one run
     targets = [params["vlo_v"], params["vhi_v"]]
-    files = operating_files(folder, params, code, vctrl_lock, targets)
+    files, temps = operating_files(folder, params, code, vctrl_lock, targets)
     plan = loop_response.tone_plan()
     tones = loop_response.write_tones(folder / "model_tones.txt", plan)
     trace = folder / "model_trace.txt"
     plusargs = {f"params{k}": path for k, path in enumerate(files)}
+    plusargs |= {f"temp{k}": temp for k, temp in enumerate(temps) if k}
     plusargs |= {"mode": "model", "temp_start": params["temp_c"], "points": len(files), "tones": tones,
                  "trace": trace}
     model = verilate.run(executable, plusargs, folder, corner.ledger, "model_loop")

@@ -35,9 +35,9 @@ def test_loop_gain_against_nominal():
 
 def test_operating_files_move_the_table_to_each_target(tmp_path):
     params = complete()
-    files = model_bench.operating_files(tmp_path, params, 3, 0.6, [0.4, 0.8])
+    files, temps = model_bench.operating_files(tmp_path, params, 3, 0.6, [0.4, 0.8])
     moved = [plant_file.read(path) for path in files]
-    assert [m["temp_c"] for m in moved] == [27.0, 28.0, 29.0]
+    assert [m["temp_c"] for m in moved] == temps == [27.0, 26.0, 28.0]
     f_lock = model_bench.table_frequency(params, 3, 0.6)
     for m, target in zip(moved[1:], [0.4, 0.8]):
         assert model_bench.table_frequency(m, 3, target) == pytest.approx(f_lock, abs=1.0)
