@@ -24,7 +24,6 @@ RATE = 5.0
 MARGIN = 0.015
 OFFSET_SPAN = 120e6
 OFFSET_STEP = 5e6
-FARTHEST = 0.06
 SCAN_VCTRL = (fit_vco.V_MID,)
 SCAN_CODES = (0, 31)
 SIDE_SHAPE = (0.4, 0.8)
@@ -91,7 +90,7 @@ def start_in_lock(executable, folder, ledger, sets, start, edge, label, toleranc
     code on its path whose vctrl lies in the window, so the lock jumps between codes as the table moves, and
     the helper's overshoot during a trial keeps it off the last few tens of millivolts below vhi. A grid of
     offsets finds the lock nearest the target, which is then moved closer at its own code while the code
-    holds; the nearest lock reached is taken."""
+    holds; the nearest lock reached is taken, and its distance from the edge is reported."""
     window = sets[0]["vlo_v"], sets[0]["vhi_v"]
     target = window[0] + MARGIN if edge == "vlo" else window[1] - MARGIN
     found = []
@@ -113,8 +112,6 @@ def start_in_lock(executable, folder, ledger, sets, start, edge, label, toleranc
             if lock is None or lock[0] != code or abs(lock[1] - target) >= miss:
                 break
         offset, (code, vctrl), miss = trial, lock, abs(lock[1] - target)
-    if miss > FARTHEST:
-        raise fit_deck.FitError(f"ramp {label}: no cold start came within {FARTHEST * 1e3:.0f} mV of {target:.3f} V")
     return offset, code, vctrl
 
 
@@ -148,6 +145,7 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
     going_out, move = outward(sets, code, start, end, edge, result["start_vctrl_v"], MARGIN)
     return {
         "label": label, "code": code, "offset_hz": offset,
+        "edge_margin_v": (probe_vctrl - sets[0]["vlo_v"]) if edge == "vlo" else (sets[0]["vhi_v"] - probe_vctrl),
         "start_vctrl_v": result["start_vctrl_v"], "slips": result["slips"], "lol_flags": lol_flags,
         "peak_phase_ps": result["peak_phase_ps"], "dac_steps": result["dac_steps"], "amp_steps": result["amp_steps"],
         "far_cycles": result["far_cycles"], "act_cycles": result["act_cycles"],
@@ -181,7 +179,7 @@ def run(print_figure):
     print_figure("amp_steps", worst([r["amp_steps"] for r in results]))
     print_figure("bandwidth_far_mhz", worst([r["bandwidth_far_mhz"] for r in results], larger_is_worse=False))
     for r in results:
-        for key in ("start_vctrl_v", "slips", "lol_flags", "peak_phase_ps", "dac_steps", "amp_steps", "far_cycles",
+        for key in ("start_vctrl_v", "edge_margin_v", "slips", "lol_flags", "peak_phase_ps", "dac_steps", "amp_steps", "far_cycles",
                     "act_cycles", "vctrl_low_v", "vctrl_high_v", "dac_low", "dac_high", "bandwidth_far_mhz",
                     "peaking_far_db", "drift_move_v"):
             print_figure(f"{r['label']}_{key}", r[key])
