@@ -23,9 +23,10 @@ DAC_STEP_CODES = 8
 V_MID = 0.6
 GRID = np.round(np.linspace(0.15, 1.05, 19), 3)
 SCAN_CODES = (0, 16, 31)
-SCAN_VCTRL = (0.45, 0.75)
-SHAPE_VCTRL = (0.25, 0.4, 0.5, 0.7, 0.8, 0.95)
-SHAPE_HELD = 0.7
+SCAN_VCTRL = (V_MID,)
+SHAPE_VCTRL = (0.3, 0.4, 0.45, 0.5, 0.55, 0.65, 0.75, 0.9)
+SHAPE_HELD = 0.45
+BEND_POINTS = 7
 
 # The tank swings each varactor over a few hundred millivolts, which spreads its capacitance step; a fit
 # narrower than this found a step between two points where the held-out point showed none.
@@ -51,21 +52,29 @@ def f_of(u):
 
 # ---------------------------------------------------------------- varactor curve
 
-def shape_basis(v, centre, width):
+def shape_basis(v, centre, width, span=None):
+    """Columns of the varactor curve; with span (the measured vctrl range) a bend term is added, quadratic
+    inside the range and continued along its tangent outside it."""
     v = np.asarray(v, float)
-    return np.column_stack([np.ones_like(v), np.tanh((v - centre) / width), v - V_MID])
+    columns = [np.ones_like(v), np.tanh((v - centre) / width), v - V_MID]
+    if span is not None:
+        inside = np.clip(v, *span) - V_MID
+        columns.append(inside**2 + 2 * inside * (v - V_MID - inside))
+    return np.column_stack(columns)
 
 
 def fit_shape(v, u):
-    """u(v) = a + b tanh((v - centre) / width) + c (v - 0.6): a MOS varactor's step in capacitance over a
-    linear part. Centre and width come from a grid search refined in turn by golden section, a, b, c by
+    """u(v) = a + b tanh((v - centre) / width) + c (v - 0.6), and with seven or more distinct points a bend
+    d (v - 0.6)^2 for the series coupling capacitor's asymmetry: a MOS varactor's step in capacitance over a
+    linear part. Centre and width come from a grid search refined in turn by golden section, the rest by
     least squares."""
     v, u = np.asarray(v, float), np.asarray(u, float)
     if v.size < 5:
         raise VcoError(f"{v.size} points on the varactor curve, at least 5 needed")
+    span = (float(v.min()), float(v.max())) if np.unique(np.round(v, 3)).size >= BEND_POINTS else None
 
     def residual(centre, log_width):
-        matrix = shape_basis(v, centre, np.exp(log_width))
+        matrix = shape_basis(v, centre, np.exp(log_width), span)
         coefficients, *_ = np.linalg.lstsq(matrix, u, rcond=None)
         return float(np.sum((matrix @ coefficients - u) ** 2)), coefficients
 
@@ -79,11 +88,12 @@ def fit_shape(v, u):
                                  np.linspace(centre - 0.02, centre + 0.02, 5), turns=20)
         log_width = fit_deck.refine(lambda w: residual(centre, w)[0] if w >= widths[0] else np.inf,
                                     np.linspace(log_width - 0.1, log_width + 0.1, 5), turns=20)
-    return {"centre": centre, "width": float(np.exp(log_width)), "coefficients": residual(centre, log_width)[1]}
+    return {"centre": centre, "width": float(np.exp(log_width)), "span": span,
+            "coefficients": residual(centre, log_width)[1]}
 
 
 def shape_value(shape, v):
-    return shape_basis(np.atleast_1d(v), shape["centre"], shape["width"]) @ shape["coefficients"]
+    return shape_basis(np.atleast_1d(v), shape["centre"], shape["width"], shape.get("span")) @ shape["coefficients"]
 
 
 # ---------------------------------------------------------------- bank offsets and slopes
@@ -232,7 +242,9 @@ def relative_shape(shape, v, u):
     matrix = np.column_stack([np.ones_like(v), v - V_MID])
     (offset, slope), *_ = np.linalg.lstsq(matrix, u - shape_value(shape, v), rcond=None)
     moved = dict(shape)
-    moved["coefficients"] = np.asarray(shape["coefficients"], float) + np.array([offset, 0.0, slope])
+    change = np.zeros(len(shape["coefficients"]))
+    change[0], change[2] = offset, slope
+    moved["coefficients"] = np.asarray(shape["coefficients"], float) + change
     return moved
 
 

@@ -110,3 +110,17 @@ def test_relative_shape_takes_an_offset_and_slope():
     shape = fit_vco.fit_shape(v, varactor_u(v))
     moved = fit_vco.relative_shape(shape, [0.4, 0.6, 0.8], varactor_u([0.4, 0.6, 0.8]) + 0.002 + 0.01 * (np.array([0.4, 0.6, 0.8]) - 0.6))
     assert fit_vco.shape_value(moved, [0.5]) == pytest.approx(varactor_u([0.5]) + 0.002 - 0.001, abs=2e-5)
+
+
+def test_bend_follows_an_uneven_curve():
+    # A step steeper below 0.6 V than above it, as the coupling capacitor in series makes it
+    def uneven(v):
+        v = np.asarray(v, float)
+        return 0.96 - 0.04 * np.tanh((v - 0.55) / 0.2) + 0.03 * (v - 0.6) ** 2
+    v = np.array([0.3, 0.4, 0.5, 0.55, 0.6, 0.65, 0.75, 0.9])
+    shape = fit_vco.fit_shape(v, uneven(v))
+    assert shape["span"] == (0.3, 0.9)
+    assert fit_vco.shape_value(shape, [0.45, 0.7]) == pytest.approx(uneven([0.45, 0.7]), abs=2e-5)
+    # past the measured range the bend continues along its tangent
+    slope = (fit_vco.shape_value(shape, [1.05]) - fit_vco.shape_value(shape, [0.95]))[0] / 0.1
+    assert abs(slope) < 0.2
