@@ -79,9 +79,11 @@ def read_errors(path):
 
 # ---------------------------------------------------------------- comparison
 
-def deviation(errors):
+def deviation(errors, period=VCO_PERIOD):
+    """Each error less the final one (the mean of the last 16), taken across the wrap at half a VCO period
+    where the nearest crossing changes."""
     errors = np.asarray(errors, float)
-    return errors - errors[-FINAL_CYCLES:].mean()
+    return (errors - errors[-FINAL_CYCLES:].mean() + period / 2) % period - period / 2
 
 
 def model_error_pct(model, transistors):
@@ -133,7 +135,13 @@ def run_plant(executable, folder, ledger, params_path, start, cycles, shift, lab
     rows = table[table[:, 0] >= first][:cycles]
     if rows.shape[0] != cycles:
         raise CompareError(f"{label}: {rows.shape[0]} model cycles, {cycles} needed")
-    return {"errors": rows[:, 1], "act": int(rows[:, 3].max()), "slips": int(rows[-1, 5] - rows[0, 5])}
+    return {"errors": rows[:, 1], "act": int(rows[:, 3].max()), "slips": slips(rows[:, 1])}
+
+
+def slips(errors, period=VCO_PERIOD):
+    """Cycle slips against the final error: jumps of more than half a period in the response. A start
+    near half a period from the reference edge wraps the error's own reading without any slip."""
+    return int(np.count_nonzero(np.abs(np.diff(deviation(errors, period))) > period / 2))
 
 
 def compare(folder, corner=None):
@@ -146,18 +154,24 @@ def compare(folder, corner=None):
     path = plant_file.write(corner.folder / "compare_params.txt", params, ["model against the transistor loop"])
     executable = verilate.build(corner.folder, "plant_top", corner.ledger)
 
-    # The first pass gives the model's start and final error; its reference then moves so that the model
-    # starts as far from its final value as the transistors did, by whole VCO periods more where that keeps
-    # the helper's phase detector inside its dead zone.
+    # The model's reference moves so that it starts as far from its final error as the transistors did. The
+    # first error after release is open-loop, so one pass gives it; the final error starts as the pump
+    # curve's zero and is then read from a quiet run. Whole VCO periods more keep the helper's phase
+    # detector inside its dead zone at the start.
     cycles = transistors.size
     wanted = deviation(transistors)[0]
-    first = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, 0.0, "compare_probe")
-    shift = deviation(first["errors"])[0] - wanted
+    probe = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, 0.0, "compare_probe")
+    final = (result.sampler["tsample_s"] + result.sampler["zero_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
+    shift = probe["errors"][0] - (final + wanted)
     chosen = None
     for whole in sorted(range(-8, 24), key=abs):
         candidate = shift + whole * VCO_PERIOD
         if not SHIFT_RANGE[0] < candidate < SHIFT_RANGE[1]:
             continue
+        trial = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, candidate, "compare_run")
+        if trial["act"] or trial["slips"]:
+            continue
+        candidate += deviation(trial["errors"])[0] - wanted
         trial = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, candidate, "compare_run")
         if trial["act"] == 0 and trial["slips"] == 0:
             chosen = (candidate, trial)

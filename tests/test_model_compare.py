@@ -60,3 +60,23 @@ def test_unequal_lengths_or_no_start_error_fail():
         mc.model_error_pct(np.zeros(50), np.zeros(60))
     with pytest.raises(mc.CompareError):
         mc.model_error_pct(np.ones(50), np.ones(50))
+
+
+def test_start_across_the_wrap_keeps_its_deviation():
+    # Settled at 45 ps, a start 35 ps later reads as the crossing before, near -76 ps
+    period = mc.VCO_PERIOD
+    k = np.arange(60)
+    raw = 45e-12 + 35e-12 * np.exp(-k / 8)
+    wrapped = (raw + period / 2) % period - period / 2
+    assert wrapped[0] < 0
+    assert mc.deviation(wrapped)[0] == pytest.approx(35e-12, abs=0.2e-12)
+    assert mc.model_error_pct(wrapped, raw) == pytest.approx(0, abs=1e-9)
+
+
+def test_wrap_of_the_reading_is_no_slip_but_a_lost_cycle_is():
+    period = mc.VCO_PERIOD
+    k = np.arange(60)
+    settling = 45e-12 + 35e-12 * np.exp(-k / 8)
+    assert mc.slips((settling + period / 2) % period - period / 2) == 0
+    lost = 45e-12 + np.where(k < 20, 70e-12 - 2e-12 * k, period - 20e-12 + 0 * k)
+    assert mc.slips((lost + period / 2) % period - period / 2) == 1
