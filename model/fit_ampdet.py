@@ -2,19 +2,19 @@
 # fit_ampdet.py    Amplitude detector trip amplitudes
 # ----------------------------------------------------------------------------
 """Trip amplitudes of the tank amplitude detector from a rising staircase of tank amplitudes at 6.4 GHz, or
-the design values while the block is not built. The detector answers a step in about 7 ns, so each level is
-held for 12 ns; the trips are read on rising amplitude only."""
+the design values while the block is not built. Each level is held for 30 ns, since the detector's hold node
+settles over tens of nanoseconds, and the trips are read on rising amplitude only."""
 
 import numpy as np
 
 import fit_deck
 
 DESIGN = {"alo_v": 0.576, "ahi_v": 0.624}
-LEVELS = np.round(np.arange(0.53, 0.6901, 0.02), 3)
-DWELL = 12e-9
+LEVELS = np.round(np.arange(0.52, 0.6801, 0.02), 3)
+DWELL = 30e-9
 SOURCE = 50
 DRIVE = 200
-STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 40
 
 
 class AmpdetError(fit_deck.FitError):
