@@ -308,7 +308,8 @@ def fit_runs(scans, lock, offsets=None, reference=None):
     mids = np.array([tank.frequency(code, V_MID)[0] for code in range(BANDS)])
     return {
         "tank": tank, "shape": shape, "offsets": offsets, "f_hz": tank.table(),
-        "fdac_hz": scaled(np.nan_to_num(dac_gain), f_lock, mids), "famp_hz": scaled(np.nan_to_num(amp_gain), f_lock, mids),
+        "fdac_hz": scaled(np.nan_to_num(dac_gain), f_lock, mids),
+        "famp_hz": scaled(np.nan_to_num(amp_gain), f_lock, mids),
         "amp_v": amp_table, "amp_ref": amp_ref, "lock_code": lock.code, "f_lock": f_lock,
         "drift_hz": drift, "amplitude_drift": amplitude_drift, "held_error_hz": held, "bank_check_hz": bank_check,
         "dac_gain_hz": dac_gain, "amp_gain_hz": amp_gain, "amplitude": amplitude,

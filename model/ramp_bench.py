@@ -179,9 +179,9 @@ def run(print_figure):
     print_figure("amp_steps", worst([r["amp_steps"] for r in results]))
     print_figure("bandwidth_far_mhz", worst([r["bandwidth_far_mhz"] for r in results], larger_is_worse=False))
     for r in results:
-        for key in ("start_vctrl_v", "edge_margin_v", "slips", "lol_flags", "peak_phase_ps", "dac_steps", "amp_steps", "far_cycles",
-                    "act_cycles", "vctrl_low_v", "vctrl_high_v", "dac_low", "dac_high", "bandwidth_far_mhz",
-                    "peaking_far_db", "drift_move_v"):
+        for key in ("start_vctrl_v", "edge_margin_v", "slips", "lol_flags", "peak_phase_ps", "dac_steps",
+                    "amp_steps", "far_cycles", "act_cycles", "vctrl_low_v", "vctrl_high_v", "dac_low", "dac_high",
+                    "bandwidth_far_mhz", "peaking_far_db", "drift_move_v"):
             print_figure(f"{r['label']}_{key}", r[key])
         print_figure(f"{r['label']}_table_offset_mhz", r["offset_hz"] / 1e6)
     print_figure("lock_code", code)

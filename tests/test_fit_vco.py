@@ -108,7 +108,8 @@ def test_start_time_from_noise():
 def test_relative_shape_takes_an_offset_and_slope():
     v = np.linspace(0.25, 0.95, 7)
     shape = fit_vco.fit_shape(v, varactor_u(v))
-    moved = fit_vco.relative_shape(shape, [0.4, 0.6, 0.8], varactor_u([0.4, 0.6, 0.8]) + 0.002 + 0.01 * (np.array([0.4, 0.6, 0.8]) - 0.6))
+    points = np.array([0.4, 0.6, 0.8])
+    moved = fit_vco.relative_shape(shape, points, varactor_u(points) + 0.002 + 0.01 * (points - 0.6))
     assert fit_vco.shape_value(moved, [0.5]) == pytest.approx(varactor_u([0.5]) + 0.002 - 0.001, abs=2e-5)
 
 

@@ -1,0 +1,8 @@
+# model: amplitude detector fit
+
+The amplitude detector is not built in this tree, so the benches write its design trip amplitudes. The fit for
+it was tried on a draft of the block: a staircase of tank amplitudes held 30 ns a level at 40 steps a cycle found
+the trips at 0.65 and 0.67 V but cost 75 CPU-seconds at typ, and with 12 ns a level at 25 steps a cycle (18
+CPU-seconds) alo never cleared up to 0.69 V, because the detector's hold node settles over tens of nanoseconds
+(fit deck at typ, schematic of the draft). The 30 ns staircase is kept, and its cost must come out of the model
+and ramp budgets once the block lands.
