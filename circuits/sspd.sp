@@ -5,84 +5,162 @@
 
 .subckt sspd vdd vss ref tkp tkn en vctrl far ibp
 
-* ---------------------------------------------------------------- reference buffer and pulser
-* The pump runs while ref is high, so Tp/Tref is the reference duty cycle
-* (0.5), which holds over corners where a gate or RC delay would not.
-xitrack track  ref    vdd    vss    sg13g2_inv_4
-xihold  hold   track  vdd    vss    sg13g2_inv_16
-xipon   ponb   hold   en     vdd    vss    sg13g2_nand2_1
-xipump  pon    ponb   vdd    vss    sg13g2_inv_1
-
-* ---------------------------------------------------------------- tank coupling and isolation followers
-xccp    tkp    gp            cap_cmim  w=6.3u  l=6.3u
-xccn    tkn    gn            cap_cmim  w=6.3u  l=6.3u
-xrgp    vdd    gp     vss    rppd      w=0.5u  l=19u    b=0
-xrgn    vdd    gn     vss    rppd      w=0.5u  l=19u    b=0
-xmfp    vdd    gp     fp     vss    sg13_lv_nmos  w=16u  l=0.13u  ng=4  ad=2.72p as=4.08p pd=17.4u ps=26.0u
-xmfn    vdd    gn     fn     vss    sg13_lv_nmos  w=16u  l=0.13u  ng=4  ad=2.72p as=4.08p pd=17.4u ps=26.0u
-xrfp    fp     vss    vss    rppd      w=2u    l=11u    b=0
-xrfn    fn     vss    vss    rppd      w=2u    l=11u    b=0
-
-* ---------------------------------------------------------------- sampler common mode
-* The follower output sits too low for the NMOS pair and its tail, so the
-* sampler is coupled again and re-biased at 0.65 vdd, where a PMOS switch alone
-* tracks 6.4 GHz at the slow corner.
-xrcm1   vdd    vcm    vss    rppd      w=0.5u  l=33.6u   b=0
-xrcm2   vcm    vss    vss    rppd      w=0.5u  l=62.4u   b=0
-xccm    vcm    vss           cap_cmim  w=11.5u l=11.5u
-xcfp    fp     sp            cap_cmim  w=8.9u  l=8.9u
-xcfn    fn     sn            cap_cmim  w=8.9u  l=8.9u
-xrsp    sp     vcm    vss    rppd      w=0.5u  l=38.5u  b=0
-xrsn    sn     vcm    vss    rppd      w=0.5u  l=38.5u  b=0
-
-* ---------------------------------------------------------------- sampling switches, held on the pair gates
-xmtpp   sp     hold   hp     vdd    sg13_lv_pmos  w=16u  l=0.13u  ng=4  ad=2.72p as=4.08p pd=17.4u ps=26.0u
-xmtpn   sn     hold   hn     vdd    sg13_lv_pmos  w=16u  l=0.13u  ng=4  ad=2.72p as=4.08p pd=17.4u ps=26.0u
-
-* Half-size dummies on the held side take back the channel charge, which
-* otherwise adds a signal-dependent gain that grows from slow to fast.
-xmdpp   hp     track  hp     vdd    sg13_lv_pmos  w=8u   l=0.13u  ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
-xmdpn   hn     track  hn     vdd    sg13_lv_pmos  w=8u   l=0.13u  ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
+* ---------------------------------------------------------------- clocks
+* The sample is taken on the rising reference edge. The pump window is the
+* high phase of the reference delayed by dly, so Tp/Tref stays the reference
+* duty while the pair and mirrors settle before the pump connects. The hold
+* lasts until the delayed window has closed. The latches decide one delay
+* later, after the pump switches have kicked the mirror gates.
+xiref   refb   ref    vdd    vss    sg13g2_inv_2
+xibuf   rbuf   refb   vdd    vss    sg13g2_inv_4
+xidly   dly    rbuf   vdd    vss    sg13g2_dlygate4sd3_1
+xicmp   cmp    dly    vdd    vss    sg13g2_dlygate4sd3_1
+xihnor  holdb  rbuf   dly    vdd    vss    sg13g2_nor2_2
+xihold  hold   holdb  vdd    vss    sg13g2_inv_4
+xitrk   trk    hold   vdd    vss    sg13g2_inv_16
+xidum   dum    trk    vdd    vss    sg13g2_inv_8
+xipon   ponb   dly    en     vdd    vss    sg13g2_nand2_2
+xipump  pon    ponb   vdd    vss    sg13g2_inv_2
 
 * ---------------------------------------------------------------- bias from ibp
-xmbp    ibp    ibp    vdd    vdd    sg13_lv_pmos  w=3.9u l=0.5u   ng=1  ad=1.33p as=1.33p pd=8.48u ps=8.48u
-xmbm    vbn    ibp    vdd    vdd    sg13_lv_pmos  w=3.9u l=0.5u   ng=1  ad=1.33p as=1.33p pd=8.48u ps=8.48u
-xmbn    vbn    vbn    vss    vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmbp    ibp    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmbn    vbn    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmbd    vbn    vbn    vss    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbk    vbk    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmbe    vbk    vbk    vss    vss    sg13_lv_nmos  w=8u   l=1u     ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
+xmbr    gb     ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+
+* Bleed cascode gate bias, a cascode Vgs above 0.18 V
+xmbc    vcn    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmbcd   vcn    vcn    vcy    vss    sg13_lv_nmos  w=4.8u l=0.26u  ng=1  ad=1.63p as=1.63p pd=10.3u ps=10.3u
+xrcy    vcy    vss    vss    rppd      w=0.5u  l=17.3u  b=0
+
+* Follower gate bias: a 1/20 replica of the follower at the same current
+* density sits on vcm, so the follower outputs rest near vcm.
+xmrep   gb     gb     vcm    vss    sg13_lv_nmos  w=1.2u l=0.13u  ng=1  ad=0.41p as=0.41p pd=3.08u ps=3.08u
+xrct    vdd    vcm    vss    rppd      w=0.5u  l=57.7u  b=0
+xrcb    vcm    vss    vss    rppd      w=0.5u  l=7.7u   b=0
+xcgb    gb     vss           cap_cmim  w=10u   l=10u
+xccm    vcm    vss           cap_cmim  w=10u   l=10u
+
+* ---------------------------------------------------------------- tank coupling and isolation followers
+xccp    tkp    gp            cap_cmim  w=8.2u  l=8.2u
+xccn    tkn    gn            cap_cmim  w=8.2u  l=8.2u
+xrgp    gb     gp     vss    rppd      w=0.5u  l=19u    b=0
+xrgn    gb     gn     vss    rppd      w=0.5u  l=19u    b=0
+xmfp    vdd    gp     fp     vss    sg13_lv_nmos  w=24u  l=0.13u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmfn    vdd    gn     fn     vss    sg13_lv_nmos  w=24u  l=0.13u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmkp    fp     vbn    vss    vss    sg13_lv_nmos  w=20u  l=0.13u  ng=20 ad=3.4p  as=3.74p pd=26.8u ps=29.5u
+xmkn    fn     vbn    vss    vss    sg13_lv_nmos  w=20u  l=0.13u  ng=20 ad=3.4p  as=3.74p pd=26.8u ps=29.5u
+
+* ---------------------------------------------------------------- sampling switches and hold capacitors
+* The followers drive the hold capacitors through xcs, so they see a light
+* series load and the sampled gain is a MIM ratio. Both ends of the switch
+* rest at vcm. xrs clears the held charge within the track phase (0.25 ns),
+* otherwise a third of each held error carries into the next sample.
+xcsp    fp     sp            cap_cmim  w=6.3u  l=6.3u
+xcsn    fn     sn            cap_cmim  w=6.3u  l=6.3u
+xrsp    sp     vcm    vss    rppd      w=0.5u  l=5.8u   b=0
+xrsn    sn     vcm    vss    rppd      w=0.5u  l=5.8u   b=0
+xmsp    sp     trk    hp     vss    sg13_lv_nmos  w=8u   l=0.13u  ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
+xmsn    sn     trk    hn     vss    sg13_lv_nmos  w=8u   l=0.13u  ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
+xchp    hp     vss           cap_cmim  w=4.5u  l=4.5u
+xchn    hn     vss           cap_cmim  w=4.5u  l=4.5u
+
+* The half-size dummies turn on one inverter after the switches turn off,
+* so the channel charge they take comes from the held node alone.
+xmdp    hp     dum    hp     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmdn    hn     dum    hn     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * ---------------------------------------------------------------- transconductor
-* Side a reads hn, so a lagging tank (hp below hn) sources current.
-xmpa    da     hn     tail   vss    sg13_lv_nmos  w=1.5u l=0.5u   ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xmpb    db     hp     tail   vss    sg13_lv_nmos  w=1.5u l=0.5u   ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xmpt    tail   vbn    vss    vss    sg13_lv_nmos  w=3u   l=0.5u   ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmla    da     da     vdd    vdd    sg13_lv_pmos  w=6u   l=0.5u   ng=2  ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xmlb    db     db     vdd    vdd    sg13_lv_pmos  w=6u   l=0.5u   ng=2  ad=1.02p as=2.04p pd=6.68u ps=13.4u
+* Gm is set by xrdeg. No current flows in it at balance, so the tails keep
+* their headroom. Side a reads hn, so a lagging tank (hp below hn) raises
+* the side b current, which is sourced into vctrl. The tails are 2 um long
+* and the bleeds cascoded, because their output resistance shunts xrdeg and
+* the diodes.
+xmta    ta     ibp    vdd    vdd    sg13_lv_pmos  w=96u  l=2u     ng=24 ad=16.3p as=17.7p pd=104u  ps=113u
+xmtb    tb     ibp    vdd    vdd    sg13_lv_pmos  w=96u  l=2u     ng=24 ad=16.3p as=17.7p pd=104u  ps=113u
+xrdeg   ta     tb     vss    rppd      w=0.5u  l=61u    b=0
+xmpa    da     hn     ta     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmpb    db     hp     tb     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmla    da     da     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
+xmlb    db     db     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
 
-* ---------------------------------------------------------------- pump output, a third of the pair current
-xmoa    oa     da     vdd    vdd    sg13_lv_pmos  w=1.8u l=0.5u   ng=1  ad=0.61p as=0.61p pd=4.28u ps=4.28u
-xmob    nm     db     vdd    vdd    sg13_lv_pmos  w=1.8u l=0.5u   ng=1  ad=0.61p as=0.61p pd=4.28u ps=4.28u
-xmnm    nm     nm     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmno    ob     nm     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmsa    vctrl  ponb   oa     vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmsb    vctrl  pon    ob     vss    sg13_lv_nmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Bleeds take three quarters of the tail current, so the diodes and their
+* copies carry a quarter of it at balance and the whole signal current.
+xmka    ka     vbk    vss    vss    sg13_lv_nmos  w=18u  l=1u     ng=3  ad=4.08p as=4.08p pd=25.4u ps=25.4u
+xmkb    kb     vbk    vss    vss    sg13_lv_nmos  w=18u  l=1u     ng=3  ad=4.08p as=4.08p pd=25.4u ps=25.4u
+xmja    da     vcn    ka     vss    sg13_lv_nmos  w=12u  l=0.26u  ng=2  ad=2.04p as=4.08p pd=12.7u ps=25.4u
+xmjb    db     vcn    kb     vss    sg13_lv_nmos  w=12u  l=0.26u  ng=2  ad=2.04p as=4.08p pd=12.7u ps=25.4u
 
-* ---------------------------------------------------------------- large-error comparator
-* The resistor between the sources sets the threshold and carries no current
-* at balance. A sampled sine grows only 15 % from 60 to 90 degrees, so the
-* threshold sits near 45 degrees to keep overdrive at a quarter period, and
-* the outputs copy four times the side currents for speed.
-xmca    ea     hn     sa     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2  ad=0.68p as=1.36p pd=4.68u ps=9.36u
-xmcb    eb     hp     sb     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=2  ad=0.68p as=1.36p pd=4.68u ps=9.36u
-xrcs    sa     sb     vss    rppd      w=0.5u  l=48u    b=0
-xmcta   sa     vbn    vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmctb   sb     vbn    vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmcla   ea     ea     vdd    vdd    sg13_lv_pmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmclb   eb     eb     vdd    vdd    sg13_lv_pmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmcma   xa     ea     vdd    vdd    sg13_lv_pmos  w=8u   l=0.5u   ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
-xmcmb   xb     eb     vdd    vdd    sg13_lv_pmos  w=8u   l=0.5u   ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
-xmcra   xa     vbn    vss    vss    sg13_lv_nmos  w=3.9u l=0.5u   ng=1  ad=1.33p as=1.33p pd=8.48u ps=8.48u
-xmcrb   xb     vbn    vss    vss    sg13_lv_nmos  w=3.9u l=0.5u   ng=1  ad=1.33p as=1.33p pd=8.48u ps=8.48u
-xifar   farx   xa     xb     vdd    vss    sg13g2_or2_1
-xlfar   far    farb   track  farx   en     vdd    vss    sg13g2_dfrbp_1
+* ---------------------------------------------------------------- pump, twice the diode current
+xmoa    ob     da     vss    vss    sg13_lv_nmos  w=2u   l=0.5u   ng=4  ad=0.34p as=0.51p pd=3.36u ps=5.04u
+xmob    pm     db     vss    vss    sg13_lv_nmos  w=2u   l=0.5u   ng=4  ad=0.34p as=0.51p pd=3.36u ps=5.04u
+xmpm    pm     pm     vdd    vdd    sg13_lv_pmos  w=6u   l=0.5u   ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
+xmpo    oa     pm     vdd    vdd    sg13_lv_pmos  w=6u   l=0.5u   ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
+
+* Outside the window the copies run into vdmp, so their drains stay near
+* vctrl and no gate kick reaches the mirrors when the pump connects.
+xmsa    vctrl  ponb   oa     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmsb    vctrl  pon    ob     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmda    vdmp   pon    oa     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmdb    vdmp   ponb   ob     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrd1    vdd    vdmp   vss    rppd      w=0.5u  l=77u    b=0
+xrd2    vdmp   vss    vss    rppd      w=0.5u  l=77u    b=0
+xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
+
+* ---------------------------------------------------------------- large-error threshold
+* A half-scale copy of the transconductor reads thp and thn, a resistor ratio
+* of vdd. Its current difference is compared with that of the main pair, so
+* far trips where the held error equals thp - thn whatever the pair gm. Its
+* inputs sit at vcm while the sampler tracks and step to the taps with the
+* hold, so both pairs settle alike before the latches decide.
+xrt1    vdd    thp    vss    rppd      w=0.5u  l=180.1u b=0
+xrt2    thp    thn    vss    rppd      w=0.5u  l=18.4u  b=0
+xrt3    thn    vss    vss    rppd      w=0.5u  l=32.2u  b=0
+xcthp   thp    vss           cap_cmim  w=6u    l=6u
+xcthn   thn    vss           cap_cmim  w=6u    l=6u
+xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
+xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
+xrr1    sa     sm     vss    rppd      w=0.5u  l=61u    b=0
+xrr2    sm     sb     vss    rppd      w=0.5u  l=61u    b=0
+xmtrp   rgp    dum    thp    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtrn   rgn    dum    thn    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcrn   rgn    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmra    ra     rgp    sa     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
+xmrb    rb     rgn    sb     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
+xmrla   ra     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmrlb   rb     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmrka   kra    vbk    vss    vss    sg13_lv_nmos  w=9u   l=1u     ng=2  ad=1.53p as=3.06p pd=9.68u ps=19.4u
+xmrkb   krb    vbk    vss    vss    sg13_lv_nmos  w=9u   l=1u     ng=2  ad=1.53p as=3.06p pd=9.68u ps=19.4u
+xmrja   ra     vcn    kra    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
+xmrjb   rb     vcn    krb    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
+
+* Summing nodes: l1 below l2 flags a lag, l3 below l4 a lead. Every copy is
+* one unit, half a main diode and a whole threshold diode.
+xrl1    vdd    l1     vss    rppd      w=0.5u  l=38.5u   b=0
+xrl2    vdd    l2     vss    rppd      w=0.5u  l=38.5u   b=0
+xrl3    vdd    l3     vss    rppd      w=0.5u  l=38.5u   b=0
+xrl4    vdd    l4     vss    rppd      w=0.5u  l=38.5u   b=0
+xmc1b   l1     db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc1r   l1     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc2a   l2     da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc2r   l2     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc3a   l3     da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc3r   l3     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc4b   l4     db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmc4r   l4     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* ---------------------------------------------------------------- decision latches
+xklag   vdd    vss    cmp    l2     l1     slag   rlag   slatch
+xklead  vdd    vss    cmp    l4     l3     slead  rlead  slatch
+xnlag1  flag   slag   flagb  vdd    vss    sg13g2_nand2_1
+xnlag2  flagb  rlag   flag   vdd    vss    sg13g2_nand2_1
+xnled1  fled   slead  fledb  vdd    vss    sg13g2_nand2_1
+xnled2  fledb  rlead  fled   vdd    vss    sg13g2_nand2_1
+xifar   farx   flag   fled   vdd    vss    sg13g2_or2_1
+xlfar   far    farb   trk    farx   en     vdd    vss    sg13g2_dfrbp_1
 
 * ---------------------------------------------------------------- wire loads
 cwgp    gp     vss    3f
@@ -93,5 +171,36 @@ cwsp    sp     vss    2f
 cwsn    sn     vss    2f
 cwhp    hp     vss    2f
 cwhn    hn     vss    2f
+cwta    ta     vss    2f
+cwtb    tb     vss    2f
+cwtrk   trk    vss    8f
+cwdum   dum    vss    4f
+cwoa    oa     vss    2f
+cwob    ob     vss    2f
+cwrgp   rgp    vss    2f
+cwrgn   rgn    vss    2f
+cwl1    l1     vss    2f
+cwl2    l2     vss    2f
+cwl3    l3     vss    2f
+cwl4    l4     vss    2f
 
 .ends sspd
+
+* ---------------------------------------------------------------- strongarm latch
+* Precharged high while clk is low. On the rising clk the output on the side
+* of the larger input falls: outp low for inp above inn.
+.subckt slatch vdd vss clk inp inn outp outn
+xmt     tl     clk    vss    vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm1     x1     inp    tl     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm2     x2     inn    tl     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm3     outp   outn   x1     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm4     outn   outp   x2     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm5     outp   outn   vdd    vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm6     outn   outp   vdd    vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm7     outp   clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm8     outn   clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm9     x1     clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm10    x2     clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwo1    outp   vss    1f
+cwo2    outn   vss    1f
+.ends slatch

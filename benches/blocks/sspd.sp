@@ -1,170 +1,304 @@
-sspd gain, offset and large-error flag against tank timing
+sspd gain, offset and large-error threshold against tank timing
 * ----------------------------------------------------------------------------
-* sspd.sp    Sampling detector gain and offset versus tank shift
+* sspd.sp    Sampling detector gain, offset and far threshold
 * ----------------------------------------------------------------------------
 .include corner.spice
 .include circuits/sspd.sp
 .include circuits/lpf.sp
 .include circuits/bias.sp
 
-.param fvco=6.4g tref=5n tedge=1.015n
-.param amp=0.45 vcm=0.6 vhold=0.6 center=0 spread=20p fine=5p
+.param fvco=6.4g tref=5n tcm=0.5 trise=30p
+.param center=0 ratio=1
+.csparam vddv={vdd}
 
 * ---------------------------------------------------------------- supplies and reference
 vdd     vdd    0      {vdd}
 vddm    vddm   0      {vdd}
-vref    refin  0      pulse(0 {vdd} 1n 30p 30p {tref/2-30p} {tref})
+vref    refsrc 0      pulse(0 {vdd} 1n {trise} {trise} {tref/2-trise} {tref})
+rref    refsrc refin  50
 ven     en     0      {vdd}
 vpre    pre    0      0
 
-* ---------------------------------------------------------------- tank stimulus per shift
-.subckt tank tkp tkn shift=0
-vp  sp  0  sin({vcm} {amp}  {fvco} 0 0 {-360*fvco*(tedge+shift)})
-vn  sn  0  sin({vcm} {-amp} {fvco} 0 0 {-360*fvco*(tedge+shift)})
-rp  sp  tkp  50
-rn  sn  tkn  50
-.ends tank
+* ---------------------------------------------------------------- schedule
+* One VCO timing error per reference cycle (walk, 1 V per ps), with the
+* amplitude (ampl, V peak differential) and the filter node (vhold) stepped
+* between segments. Values change 3 to 3.5 ns after each sampling edge,
+* while the sampler tracks.
+vwalk   walk   0      pwl(
++ 0n 0  14.4n 0  14.9n -9  19.4n -9  19.9n -6  24.4n -6
++ 24.9n -3  29.4n -3  29.9n 0  34.4n 0  34.9n 3  39.4n 3
++ 39.9n 6  44.4n 6  44.9n 9  49.4n 9  49.9n -32  54.4n -32
++ 54.9n -29  59.4n -29  59.9n -26  64.4n -26  64.9n -23  69.4n -23
++ 69.9n -20  74.4n -20  74.9n -17  79.4n -17  79.9n -14  84.4n -14
++ 84.9n 14  89.4n 14  89.9n 17  94.4n 17  94.9n 20  99.4n 20
++ 99.9n 23  104.4n 23  104.9n 26  109.4n 26  109.9n 29  114.4n 29
++ 114.9n 32  119.4n 32  119.9n -9  124.4n -9  124.9n -6  129.4n -6
++ 129.9n -3  134.4n -3  134.9n 0  139.4n 0  139.9n 3  144.4n 3
++ 144.9n 6  149.4n 6  149.9n 9  154.4n 9  154.9n -9  159.4n -9
++ 159.9n -6  164.4n -6  164.9n -3  169.4n -3  169.9n 0  174.4n 0
++ 174.9n 3  179.4n 3  179.9n 6  184.4n 6  184.9n 9  189.4n 9
++ 189.9n -9  199.4n -9  199.9n -6  204.4n -6  204.9n -3  209.4n -3
++ 209.9n 0  214.4n 0  214.9n 3  219.4n 3  219.9n 6  224.4n 6
++ 224.9n 9  229.4n 9  229.9n -9  239.4n -9  239.9n -6  244.4n -6
++ 244.9n -3  249.4n -3  249.9n 0  254.4n 0  254.9n 3  259.4n 3
++ 259.9n 6  264.4n 6  264.9n 9)
+vampl   ampl   0      pwl(
++ 0n 0.6  119.4n 0.6  119.9n 0.552  154.4n 0.552  154.9n 0.648  189.4n 0.648
++ 189.9n 0.6)
+vvhold  vhold  0      pwl(
++ 0n 0.6  189.4n 0.6  189.9n 0.4  229.4n 0.4  229.9n 0.8)
 
-* ---------------------------------------------------------------- detectors held at vhold through the filter node
-.subckt cell vdd vdds refin en pre tkp tkn far
-xdrv ref refin vdd 0 sg13g2_buf_2
-xd   vdds 0 ref tkp tkn en vc far ibp sspd
-xf   vdd 0 vc pre lpf
-xb   vdd 0 0 vbn ibp ibpdz ibndiv ibnbuf bias
-* unused bias outputs
-rdz  vdd ibpdz 2k
-rdiv ibndiv 0 2k
-rbuf ibnbuf 0 2k
-vh   vc  0 {vhold}
-.ends cell
+* ---------------------------------------------------------------- tank through 50 ohm per side
+btp     sp     0      v = {tcm} + {0.5*ratio}*v(ampl)*min(time/0.3n, 1)*sin(2*pi*{fvco}*(time - {center} - v(walk)*1e-12))
+btn     sn     0      v = {tcm} - {0.5*ratio}*v(ampl)*min(time/0.3n, 1)*sin(2*pi*{fvco}*(time - {center} - v(walk)*1e-12))
+rtp     sp     tkp    50
+rtn     sn     tkn    50
+cwtp    tkp    0      4f
+cwtn    tkn    0      4f
 
-xt1  p1 n1 tank shift={center-2*spread}
-xt2  p2 n2 tank shift={center-1*spread}
-xt3  p3 n3 tank shift={center+0*spread}
-xt4  p4 n4 tank shift={center+1*spread}
-xt5  p5 n5 tank shift={center+2*spread}
-xt6  p6 n6 tank shift={center-fine}
-xt7  p7 n7 tank shift={center+fine}
-x1   vdd  vdd  refin en pre p1 n1 far1 cell
-x2   vdd  vdd  refin en pre p2 n2 far2 cell
-x3   vdd  vddm refin en pre p3 n3 far3 cell
-x4   vdd  vdd  refin en pre p4 n4 far4 cell
-x5   vdd  vdd  refin en pre p5 n5 far5 cell
-x6   vdd  vdd  refin en pre p6 n6 far6 cell
-x7   vdd  vdd  refin en pre p7 n7 far7 cell
+* ---------------------------------------------------------------- detector, filter and bias
+* vpump carries the pump current alone. The filter node is held by vhold,
+* which also takes the filter's charging current when vhold steps.
+xdrv    ref    refin  vdd    0      sg13g2_buf_2
+xd      vddm   0      ref    tkp    tkn    en     vp     far    ibp    sspd
+vpump   vp     vc     0
+xf      vdd    0      vc     pre    lpf
+bhold   vc     0      v = v(vhold)
+xb      vdd    0      0      vbn    ibp    ibpdz  ibndiv ibnbuf bias
+rdz     vdd    ibpdz  2k
+rdiv    ibndiv 0      2k
+rbuf    ibnbuf 0      2k
+
+* ---------------------------------------------------------------- filter resistance probe
+xfr     vdd    0      vr     pre    lpf
+vr      vr     0      dc 0.6 ac 1
 
 .options method=trap
+.save i(vr) v(tkp) v(tkn) v(xd.trk) v(xd.cmp) v(xd.pon) v(xd.hp) v(xd.hn) v(xd.l1) v(xd.l2) v(xd.l3) v(xd.l4) v(far) i(vpump) i(vddm) v(walk)
+
 .control
 set num_threads=1
-
-* sampling instant, coarse
-tran 2p 3.2n
-meas tran t_ref   when v(x3.ref)=0.6 rise=1
-meas tran t_track when v(x3.xd.track)=0.6 fall=1
-set ref_edge = $&t_ref
-set track_edge = $&t_track
-let center = t_track - 1.015e-9
-set center_value = $&center
-alterparam center = $center_value
-alterparam spread = 39.0625p
-reset
-
-* quarter-period pass, fitted to the fundamental
-tran 2p 26n 0 2p
-meas tran c1 avg i(v.x1.vh) from=16n to=26n
-meas tran c2 avg i(v.x2.vh) from=16n to=26n
-meas tran c3 avg i(v.x3.vh) from=16n to=26n
-meas tran c4 avg i(v.x4.vh) from=16n to=26n
-meas tran c5 avg i(v.x5.vh) from=16n to=26n
+let half = vddv/2
+let tcycle = 5e-9
+let tvco = 1/6.4e9
 let wvco = 2*pi*6.4e9
-let b = (c4 - c2)/2
-let c = ((c3 - c1) + (c3 - c5))/4
-let theta = atan(c/b)
-if b lt 0
-  let theta = theta + pi
-end
-let lock = -theta/wvco
-if lock gt 78.125p
-  let lock = lock - 156.25p
-end
-if lock lt -78.125p
-  let lock = lock + 156.25p
-end
-let center = $center_value + lock
-set center_value = $&center
-alterparam center = $center_value
-alterparam spread = 20p
+
+* lpf R at this corner: 1/Re(Y) at 20 MHz, where C1 is a short and C2 open
+ac lin 1 20meg 20meg
+let yr = i(vr)
+let rlpf = -1/real(yr)
+set rlpfs = "$&rlpf"
+
+* first sampling edge (trk through vdd/2), tank-to-hold delay while
+* tracking, and the source scale that gives 0.6 V at the pins
+tran 2p 1.6n 0 2p
+let ts0 = -1
+let pkp = -1
+let pkn = -1
+let tzt = -1
+let tzh = -1
+meas tran ts0 when v(xd.trk)=$&half fall=1 from=1n
+let vtank = v(tkp) - v(tkn)
+meas tran pkp max vtank from=0.6n to=1.05n
+meas tran pkn min vtank from=0.6n to=1.05n
+meas tran tzt when v(tkp)=v(tkn) rise=1 from=0.6n
+meas tran tzh when v(xd.hp)=v(xd.hn) rise=1 from=$&tzt
+let pincorr = 1.2/(pkp - pkn)
+let delay = tzh - tzt
+let centre = ts0 - delay
+set pincorrs = "$&pincorr"
+set centres = "$&centre"
+set ts0s = "$&ts0"
+destroy all
+alterparam ratio = $pincorrs
+alterparam center = $centres
 reset
 
-* fine pass about the lock point
-tran 2p 41n 0 2p
-meas tran i1 avg i(v.x1.vh) from=16n to=41n
-meas tran i2 avg i(v.x2.vh) from=16n to=41n
-meas tran i3 avg i(v.x3.vh) from=16n to=41n
-meas tran i4 avg i(v.x4.vh) from=16n to=41n
-meas tran i5 avg i(v.x5.vh) from=16n to=41n
-meas tran i6 avg i(v.x6.vh) from=16n to=41n
-meas tran i7 avg i(v.x7.vh) from=16n to=41n
-meas tran supply avg i(vddm) from=16n to=41n
-meas tran vsupply avg v(vddm) from=16n to=41n
-meas tran f1 find v(far1) at=40.9n
-meas tran hm40p find v(x1.xd.hp) at=37.5n
-meas tran hm40n find v(x1.xd.hn) at=37.5n
-meas tran hp40p find v(x5.xd.hp) at=37.5n
-meas tran hp40n find v(x5.xd.hn) at=37.5n
-meas tran hm5p find v(x6.xd.hp) at=37.5n
-meas tran hm5n find v(x6.xd.hn) at=37.5n
-meas tran hp5p find v(x7.xd.hp) at=37.5n
-meas tran hp5n find v(x7.xd.hn) at=37.5n
-meas tran f2 find v(far2) at=40.9n
-meas tran f3 find v(far3) at=40.9n
-meas tran f4 find v(far4) at=40.9n
-meas tran f5 find v(far5) at=40.9n
+* the switch opens before trk reaches vdd/2: move the walk by the
+* aperture, taken from the held value against the tracked amplitude
+tran 2p 1.6n 0 2p
+let hmax = -1
+let hmin = -1
+let hval = 0
+let vheld = v(xd.hp) - v(xd.hn)
+meas tran hmax max vheld from=0.6n to=1.05n
+meas tran hmin min vheld from=0.6n to=1.05n
+meas tran hval find vheld at=1.5n
+let sine = 2*hval/(hmax - hmin)
+let aperture = atan(sine/sqrt(1 - sine^2))/wvco
+let centre = $centres + aperture
+set apertures = "$&aperture"
+set centres = "$&centre"
+destroy all
+alterparam center = $centres
+reset
 
-* figures
-let rad_per_ps = 2*pi*6.4e9*1e-12
-let i_m40_ua = i1*1e6
-let i_m20_ua = i2*1e6
-let i_0_ua   = i3*1e6
-let i_p20_ua = i4*1e6
-let i_p40_ua = i5*1e6
-let kd_ua_per_rad = (i7 - i6)*1e6/(10*rad_per_ps)
-let kd20_ua_per_rad = (i_p20_ua - i_m20_ua)/(40*rad_per_ps)
-if i_0_ua gt 0
-  let zero_ps = -20*i_0_ua/(i_0_ua - i_m20_ua)
-else
-  let zero_ps = 20*i_0_ua/(i_0_ua - i_p20_ua)
+tran 2p 272n 0 2p
+
+* per cycle: sampling instant ts (trk through vdd/2), nearest rising tank
+* crossing tz, error = tz - ts (positive when the tank lags), pump charge
+* over the cycle, held error hn - hp averaged over the hold, summing-node
+* differences 10 ps before the latch clock, far after its clock edge
+let ncyc = 54
+let err = vector(ncyc)
+let charge = vector(ncyc)
+let held = vector(ncyc)
+let lagm = vector(ncyc)
+let leadm = vector(ncyc)
+let farq = vector(ncyc)
+let tpump = vector(ncyc)
+let k = 0
+while k < ncyc
+  let tr = 1e-9 + k*tcycle
+  let ts = -1
+  meas tran ts when v(xd.trk)=$&half fall=1 from=$&tr
+  let tfrom = ts - tvco/2
+  let tz = -1
+  meas tran tz when v(tkp)=v(tkn) rise=1 from=$&tfrom
+  let err[k] = tz - ts
+  let ta = tr - 0.5e-9
+  let tb = tr + 4.5e-9
+  let q = 0
+  meas tran q integ i(vpump) from=$&ta to=$&tb
+  let charge[k] = q
+  let ha = ts + 0.3e-9
+  let hb = ts + 2.2e-9
+  let hpa = 0
+  let hna = 0
+  meas tran hpa avg v(xd.hp) from=$&ha to=$&hb
+  meas tran hna avg v(xd.hn) from=$&ha to=$&hb
+  let held[k] = hna - hpa
+  let td = -1
+  meas tran td when v(xd.cmp)=$&half rise=1 from=$&tr
+  let tl = td - 10e-12
+  let l1 = 0
+  let l2 = 0
+  let l3 = 0
+  let l4 = 0
+  meas tran l1 find v(xd.l1) at=$&tl
+  meas tran l2 find v(xd.l2) at=$&tl
+  meas tran l3 find v(xd.l3) at=$&tl
+  meas tran l4 find v(xd.l4) at=$&tl
+  let lagm[k] = l2 - l1
+  let leadm[k] = l4 - l3
+  let tf = tr + 4.4e-9
+  let fq = 0
+  meas tran fq find v(far) at=$&tf
+  let farq[k] = fq gt half
+  let pa = -1
+  let pb = -1
+  meas tran pa when v(xd.pon)=$&half rise=1 from=$&tr
+  meas tran pb when v(xd.pon)=$&half fall=1 from=$&pa
+  let tpump[k] = pb - pa
+  let k = k + 1
 end
-let offset_ps = ($center_value + 1.015e-9 - $ref_edge)*1e12 + zero_ps
-let track_offset_ps = ($center_value + 1.015e-9 - $track_edge)*1e12 + zero_ps
-let held_m40_mv = (hm40p - hm40n)*1e3
-let held_p40_mv = (hp40p - hp40n)*1e3
-let held_slope_mv_per_ps = ((hp5p - hp5n) - (hm5p - hm5n))*1e3/10
-let far_m40 = f1 gt 0.6
-let far_m20 = f2 gt 0.6
-let far_0   = f3 gt 0.6
-let far_p20 = f4 gt 0.6
-let far_p40 = f5 gt 0.6
-let sign_ok = (i_p20_ua gt 0) and (i_m20_ua lt 0)
-let power_mw = -supply*vsupply*1e3
-echo "i_m40_ua = $&i_m40_ua"
-echo "i_m20_ua = $&i_m20_ua"
-echo "i_0_ua = $&i_0_ua"
-echo "i_p20_ua = $&i_p20_ua"
-echo "i_p40_ua = $&i_p40_ua"
-echo "kd_ua_per_rad = $&kd_ua_per_rad"
-echo "kd20_ua_per_rad = $&kd20_ua_per_rad"
-echo "offset_ps = $&offset_ps"
-echo "track_offset_ps = $&track_offset_ps"
-echo "held_m40_mv = $&held_m40_mv"
-echo "held_p40_mv = $&held_p40_mv"
+
+* supply power over the gain segment, pin amplitude in it
+let ta = 1e-9 + 3*tcycle - 0.5e-9
+let tb = 1e-9 + 9*tcycle + 4.5e-9
+let isup = 0
+let apk = 0
+let amn = 0
+meas tran isup avg i(vddm) from=$&ta to=$&tb
+let vtank = v(tkp) - v(tkn)
+meas tran apk max vtank from=$&ta to=$&tb
+meas tran amn min vtank from=$&ta to=$&tb
+
+* ---------------------------------------------------------------- figures
+* Least-squares lines over segments of cycles (gain walk 3-9, lead 10-16,
+* lag 17-23, 0.552 V 24-30, 0.648 V 31-37, vctrl 0.4 V 39-45, 0.8 V 47-53).
+* Kd is the slope of the cycle-average pump current against VCO phase,
+* offset_ps the error at zero current, held_slope the slope of the held
+* error, and Gm the pump current while on over the held error.
+let iavg = charge/tcycle
+let phase = wvco*err
+let x = phase[3,9]
+let y = iavg[3,9]
+let kd = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+let x = err[3,9]
+let ierr = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+let zero = mean(x) - mean(y)/ierr
+let h = held[3,9]
+let hslope = mean((x - mean(x))*(h - mean(h)))/mean((x - mean(x))^2)
+let tp = mean(tpump[3,9])
+let gm = ierr*tcycle/tp/hslope
+let x = phase[24,30]
+let y = iavg[24,30]
+let kdlo = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+let x = phase[31,37]
+let y = iavg[31,37]
+let kdhi = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+let x = phase[39,45]
+let y = iavg[39,45]
+let kdv04 = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+let x = phase[47,53]
+let y = iavg[47,53]
+let kdv08 = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))^2)
+
+* far thresholds: where the lag and lead summing-node differences cross
+* zero, interpolated between neighbouring cycles, measured from the
+* zero-current point
+let farpos = 1
+let k = 17
+while k < 23
+  if (lagm[k] le 0) and (lagm[k+1] gt 0)
+    let farpos = err[k] - lagm[k]*(err[k+1] - err[k])/(lagm[k+1] - lagm[k]) - zero
+  end
+  let k = k + 1
+end
+let farneg = 1
+let k = 10
+while k < 16
+  if (leadm[k] gt 0) and (leadm[k+1] le 0)
+    let farneg = err[k] - leadm[k]*(err[k+1] - err[k])/(leadm[k+1] - leadm[k]) - zero
+  end
+  let k = k + 1
+end
+
+if (farpos eq 1) or (farneg eq 1)
+  echo "Error: no far threshold crossing in the walk"
+end
+
+* far must follow the summing nodes in every gain and threshold cycle
+* whose decision is clear by 3 mV (about 1 ps)
+let farbad = 0
+let k = 3
+while k < 24
+  let wantset = (lagm[k] gt 3e-3) or (leadm[k] gt 3e-3)
+  let wantclear = (lagm[k] lt -3e-3) and (leadm[k] lt -3e-3)
+  if (wantset and (farq[k] eq 0)) or (wantclear and (farq[k] eq 1))
+    let farbad = farbad + 1
+  end
+  let k = k + 1
+end
+
+let gm_r = gm*$rlpfs
+let held_slope_mv_per_ps = hslope*1e-9
+let kd_ua_per_rad = kd*1e6
+let kd_lo_ua_per_rad = kdlo*1e6
+let kd_hi_ua_per_rad = kdhi*1e6
+let kd_vctrl04_ua_per_rad = kdv04*1e6
+let kd_vctrl08_ua_per_rad = kdv08*1e6
+let far_threshold_pos_ps = farpos*1e12
+let far_threshold_neg_ps = farneg*1e12
+let offset_ps = zero*1e12
+let power_mw = -isup*vddv*1e3
+let tp_ratio = tp/tcycle
+let amplitude_v = (apk - amn)/2
+echo "gm_r = $&gm_r"
 echo "held_slope_mv_per_ps = $&held_slope_mv_per_ps"
-echo "far_m40 = $&far_m40"
-echo "far_m20 = $&far_m20"
-echo "far_0 = $&far_0"
-echo "far_p20 = $&far_p20"
-echo "far_p40 = $&far_p40"
-echo "sign_ok = $&sign_ok"
+echo "kd_ua_per_rad = $&kd_ua_per_rad"
+echo "kd_lo_ua_per_rad = $&kd_lo_ua_per_rad"
+echo "kd_hi_ua_per_rad = $&kd_hi_ua_per_rad"
+echo "kd_vctrl04_ua_per_rad = $&kd_vctrl04_ua_per_rad"
+echo "kd_vctrl08_ua_per_rad = $&kd_vctrl08_ua_per_rad"
+echo "far_threshold_pos_ps = $&far_threshold_pos_ps"
+echo "far_threshold_neg_ps = $&far_threshold_neg_ps"
+echo "far_mismatch = $&farbad"
+echo "offset_ps = $&offset_ps"
 echo "power_mw = $&power_mw"
+echo "tp_ratio = $&tp_ratio"
+echo "amplitude_v = $&amplitude_v"
+echo "rlpf_ohm = $rlpfs"
 .endc
 .end
