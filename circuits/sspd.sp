@@ -35,6 +35,11 @@ xmbc    vcn    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p
 xmbcd   vcn    vcn    vcy    vss    sg13_lv_nmos  w=4.8u l=0.26u  ng=1  ad=1.63p as=1.63p pd=10.3u ps=10.3u
 xrcy    vcy    vss    vss    rppd      w=0.5u  l=17.3u  b=0
 
+* Summing-node cascode gate bias, a cascode Vgs above 0.3 V
+xmbs    vcc    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmbsd   vcc    vcc    vcz    vss    sg13_lv_nmos  w=3u   l=0.26u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xrcz    vcz    vss    vss    rppd      w=0.5u  l=28.8u  b=0
+
 * Follower gate bias: a 1/20 replica of the follower at the same current
 * density sits on vcm, so the follower outputs rest near vcm.
 xmrep   gb     gb     vcm    vss    sg13_lv_nmos  w=1.2u l=0.13u  ng=1  ad=0.41p as=0.41p pd=3.08u ps=3.08u
@@ -118,8 +123,8 @@ xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
 xrt1    vdd    thp    vss    rppd      w=0.5u  l=180.1u b=0
 xrt2    thp    thn    vss    rppd      w=0.5u  l=18.4u  b=0
 xrt3    thn    vss    vss    rppd      w=0.5u  l=32.2u  b=0
-xcthp   thp    vss           cap_cmim  w=6u    l=6u
-xcthn   thn    vss           cap_cmim  w=6u    l=6u
+xcthp   thp    vss           cap_cmim  w=16u   l=16u
+xcthn   thn    vss           cap_cmim  w=16u   l=16u
 xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
 xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
 xrr1    sa     sm     vss    rppd      w=0.5u  l=61u    b=0
@@ -143,22 +148,39 @@ xrl1    vdd    l1     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl2    vdd    l2     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl3    vdd    l3     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl4    vdd    l4     vss    rppd      w=0.5u  l=38.5u   b=0
-xmc1b   l1     db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc1r   l1     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc2a   l2     da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc2r   l2     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc3a   l3     da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc3r   l3     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc4b   l4     db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmc4r   l4     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The copies are cascoded so the latch kickback does not reach the diodes.
+xmc1b   q1b    db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk1b   l1     vcc    q1b    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc1r   q1r    ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk1r   l1     vcc    q1r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc2a   q2a    da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk2a   l2     vcc    q2a    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc2r   q2r    rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk2r   l2     vcc    q2r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc3a   q3a    da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk3a   l3     vcc    q3a    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc3r   q3r    ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk3r   l3     vcc    q3r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc4b   q4b    db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk4b   l4     vcc    q4b    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmc4r   q4r    rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmk4r   l4     vcc    q4r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- decision latches
 xklag   vdd    vss    cmp    l2     l1     slag   rlag   slatch
 xklead  vdd    vss    cmp    l4     l3     slead  rlead  slatch
-xnlag1  flag   slag   flagb  vdd    vss    sg13g2_nand2_1
-xnlag2  flagb  rlag   flag   vdd    vss    sg13g2_nand2_1
-xnled1  fled   slead  fledb  vdd    vss    sg13g2_nand2_1
-xnled2  fledb  rlead  fled   vdd    vss    sg13g2_nand2_1
+
+* Equal inverter loads on both latch outputs. A set-reset gate straight on
+* them loads the two sides by its own state, and the decision then leans
+* toward the previous cycle's.
+xislag  slagb  slag   vdd    vss    sg13g2_inv_1
+xirlag  rlagb  rlag   vdd    vss    sg13g2_inv_1
+xislea  sleadb slead  vdd    vss    sg13g2_inv_1
+xirlea  rleadb rlead  vdd    vss    sg13g2_inv_1
+xnlag1  flag   rlagb  flagb  vdd    vss    sg13g2_nor2_1
+xnlag2  flagb  slagb  flag   vdd    vss    sg13g2_nor2_1
+xnled1  fled   rleadb fledb  vdd    vss    sg13g2_nor2_1
+xnled2  fledb  sleadb fled   vdd    vss    sg13g2_nor2_1
 xifar   farx   flag   fled   vdd    vss    sg13g2_or2_1
 xlfar   far    farb   trk    farx   en     vdd    vss    sg13g2_dfrbp_1
 
@@ -183,6 +205,10 @@ cwl1    l1     vss    2f
 cwl2    l2     vss    2f
 cwl3    l3     vss    2f
 cwl4    l4     vss    2f
+xcl1    l1     vss           cap_cmim  w=2.6u  l=2.6u
+xcl2    l2     vss           cap_cmim  w=2.6u  l=2.6u
+xcl3    l3     vss           cap_cmim  w=2.6u  l=2.6u
+xcl4    l4     vss           cap_cmim  w=2.6u  l=2.6u
 
 .ends sspd
 
@@ -190,9 +216,9 @@ cwl4    l4     vss    2f
 * Precharged high while clk is low. On the rising clk the output on the side
 * of the larger input falls: outp low for inp above inn.
 .subckt slatch vdd vss clk inp inn outp outn
-xmt     tl     clk    vss    vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm1     x1     inp    tl     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2     x2     inn    tl     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmt     tl     clk    vss    vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xm1     x1     inp    tl     vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xm2     x2     inn    tl     vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xm3     outp   outn   x1     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm4     outn   outp   x2     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm5     outp   outn   vdd    vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -133,7 +133,7 @@ destroy all
 alterparam center = $centres
 reset
 
-tran 2p 272n 0 2p
+tran 2p 272n 0 3.125p
 
 * per cycle: sampling instant ts (trk through vdd/2), nearest rising tank
 * crossing tz, error = tz - ts (positive when the tank lags), pump charge
