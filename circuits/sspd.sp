@@ -195,8 +195,16 @@ cwhp    hp     vss    2f
 cwhn    hn     vss    2f
 cwta    ta     vss    2f
 cwtb    tb     vss    2f
+cwda    da     vss    2f
+cwdb    db     vss    2f
+cwpm    pm     vss    2f
+cwdly   dly    vss    2f
+cwcmp   cmp    vss    4f
+cwhold  hold   vss    2f
 cwtrk   trk    vss    8f
 cwdum   dum    vss    4f
+cwpon   pon    vss    2f
+cwponb  ponb   vss    2f
 cwoa    oa     vss    2f
 cwob    ob     vss    2f
 cwrgp   rgp    vss    2f
