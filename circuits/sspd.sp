@@ -7,13 +7,14 @@
 
 * ---------------------------------------------------------------- clocks
 * The sample is taken on the rising reference edge. The pump window is the
-* high phase of the reference delayed by dly, so Tp/Tref stays the reference
-* duty while the pair and mirrors settle before the pump connects. The hold
-* lasts until the delayed window has closed. The latches decide one delay
-* later, after the pump switches have kicked the mirror gates.
+* high phase of the reference delayed by two delay cells, so Tp/Tref stays
+* the reference duty while the pair and mirrors settle before the pump
+* connects. The hold lasts until the delayed window has closed. The latches
+* decide one cell later, after the pump switches have kicked the mirrors.
 xiref   refb   ref    vdd    vss    sg13g2_inv_2
 xibuf   rbuf   refb   vdd    vss    sg13g2_inv_4
-xidly   dly    rbuf   vdd    vss    sg13g2_dlygate4sd3_1
+xidl1   dl1    rbuf   vdd    vss    sg13g2_dlygate4sd3_1
+xidly   dly    dl1    vdd    vss    sg13g2_dlygate4sd3_1
 xicmp   cmp    dly    vdd    vss    sg13g2_dlygate4sd3_1
 xihnor  holdb  rbuf   dly    vdd    vss    sg13g2_nor2_2
 xihold  hold   holdb  vdd    vss    sg13g2_inv_4
@@ -40,9 +41,9 @@ xmbs    vcc    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p
 xmbsd   vcc    vcc    vcz    vss    sg13_lv_nmos  w=3u   l=0.26u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xrcz    vcz    vss    vss    rppd      w=0.5u  l=28.8u  b=0
 
-* Follower gate bias: a 1/20 replica of the follower at the same current
+* Follower gate bias: a 1/40 replica of the follower at the same current
 * density sits on vcm, so the follower outputs rest near vcm.
-xmrep   gb     gb     vcm    vss    sg13_lv_nmos  w=1.2u l=0.13u  ng=1  ad=0.41p as=0.41p pd=3.08u ps=3.08u
+xmrep   gb     gb     vcm    vss    sg13_lv_nmos  w=0.8u l=0.13u  ng=1  ad=0.27p as=0.27p pd=2.28u ps=2.28u
 xrct    vdd    vcm    vss    rppd      w=0.5u  l=57.7u  b=0
 xrcb    vcm    vss    vss    rppd      w=0.5u  l=7.7u   b=0
 xcgb    gb     vss           cap_cmim  w=10u   l=10u
@@ -53,10 +54,12 @@ xccp    tkp    gp            cap_cmim  w=8.2u  l=8.2u
 xccn    tkn    gn            cap_cmim  w=8.2u  l=8.2u
 xrgp    gb     gp     vss    rppd      w=0.5u  l=19u    b=0
 xrgn    gb     gn     vss    rppd      w=0.5u  l=19u    b=0
-xmfp    vdd    gp     fp     vss    sg13_lv_nmos  w=24u  l=0.13u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
-xmfn    vdd    gn     fn     vss    sg13_lv_nmos  w=24u  l=0.13u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
-xmkp    fp     vbn    vss    vss    sg13_lv_nmos  w=20u  l=0.13u  ng=20 ad=3.4p  as=3.74p pd=26.8u ps=29.5u
-xmkn    fn     vbn    vss    vss    sg13_lv_nmos  w=20u  l=0.13u  ng=20 ad=3.4p  as=3.74p pd=26.8u ps=29.5u
+* The sinks run at 40 times ibp. At 20 times the follower slewed on the
+* falling half of the tank swing at slow_cold and lost 15 % of held slope.
+xmfp    vdd    gp     fp     vss    sg13_lv_nmos  w=32u  l=0.13u  ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmfn    vdd    gn     fn     vss    sg13_lv_nmos  w=32u  l=0.13u  ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
+xmkp    fp     vbn    vss    vss    sg13_lv_nmos  w=40u  l=0.13u  ng=40 ad=6.8p  as=7.14p pd=53.6u ps=56.3u
+xmkn    fn     vbn    vss    vss    sg13_lv_nmos  w=40u  l=0.13u  ng=40 ad=6.8p  as=7.14p pd=53.6u ps=56.3u
 
 * ---------------------------------------------------------------- sampling switches and hold capacitors
 * The followers drive the hold capacitors through xcs, so they see a light
@@ -80,12 +83,12 @@ xmdn    hn     dum    hn     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p
 * ---------------------------------------------------------------- transconductor
 * Gm is set by xrdeg. No current flows in it at balance, so the tails keep
 * their headroom. Side a reads hn, so a lagging tank (hp below hn) raises
-* the side b current, which is sourced into vctrl. The tails are 2 um long
-* and the bleeds cascoded, because their output resistance shunts xrdeg and
-* the diodes.
-xmta    ta     ibp    vdd    vdd    sg13_lv_pmos  w=96u  l=2u     ng=24 ad=16.3p as=17.7p pd=104u  ps=113u
-xmtb    tb     ibp    vdd    vdd    sg13_lv_pmos  w=96u  l=2u     ng=24 ad=16.3p as=17.7p pd=104u  ps=113u
-xrdeg   ta     tb     vss    rppd      w=0.5u  l=61u    b=0
+* the side b current, which is sourced into vctrl. The bleeds are cascoded
+* because their output resistance shunts the diodes. The tails stay small:
+* their drain capacitance against xrdeg sets how fast the pair settles.
+xmta    ta     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
+xmtb    tb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
+xrdeg   ta     tb     vss    rppd      w=0.5u  l=69u    b=0
 xmpa    da     hn     ta     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
 xmpb    db     hp     tb     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
 xmla    da     da     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
@@ -120,15 +123,15 @@ xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
 * far trips where the held error equals thp - thn whatever the pair gm. Its
 * inputs sit at vcm while the sampler tracks and step to the taps with the
 * hold, so both pairs settle alike before the latches decide.
-xrt1    vdd    thp    vss    rppd      w=0.5u  l=180.1u b=0
-xrt2    thp    thn    vss    rppd      w=0.5u  l=18.4u  b=0
-xrt3    thn    vss    vss    rppd      w=0.5u  l=32.2u  b=0
+xrt1    vdd    thp    vss    rppd      w=0.5u  l=179.5u b=0
+xrt2    thp    thn    vss    rppd      w=0.5u  l=19.7u  b=0
+xrt3    thn    vss    vss    rppd      w=0.5u  l=31.5u  b=0
 xcthp   thp    vss           cap_cmim  w=16u   l=16u
 xcthn   thn    vss           cap_cmim  w=16u   l=16u
-xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
-xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=2u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
-xrr1    sa     sm     vss    rppd      w=0.5u  l=61u    b=0
-xrr2    sm     sb     vss    rppd      w=0.5u  l=61u    b=0
+xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xrr1    sa     sm     vss    rppd      w=0.5u  l=69u    b=0
+xrr2    sm     sb     vss    rppd      w=0.5u  l=69u    b=0
 xmtrp   rgp    dum    thp    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtrn   rgn    dum    thn    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -198,6 +201,7 @@ cwtb    tb     vss    2f
 cwda    da     vss    2f
 cwdb    db     vss    2f
 cwpm    pm     vss    2f
+cwdl1   dl1    vss    2f
 cwdly   dly    vss    2f
 cwcmp   cmp    vss    4f
 cwhold  hold   vss    2f
