@@ -108,7 +108,6 @@ let delay = tzh - tzt
 let centre = ts0 - delay
 set pincorrs = "$&pincorr"
 set centres = "$&centre"
-set ts0s = "$&ts0"
 destroy all
 alterparam ratio = $pincorrs
 alterparam center = $centres
@@ -127,7 +126,6 @@ meas tran hval find vheld at=1.5n
 let sine = 2*hval/(hmax - hmin)
 let aperture = atan(sine/sqrt(1 - sine^2))/wvco
 let centre = $centres + aperture
-set apertures = "$&aperture"
 set centres = "$&centre"
 destroy all
 alterparam center = $centres
