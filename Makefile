@@ -7,7 +7,7 @@ CORNER  ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOPDIR  = build/signoff/coatrap.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all loop test unit preset signoff vco blocks
+.PHONY: all loop test unit preset signoff vco blocks crossings
 
 # ---------------------------------------------------------------- main job
 all: loop
@@ -40,6 +40,10 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 blocks:
 	for deck in $(BLOCK_DECKS); do benches/run_block.sh $$deck $(CORNER) || exit 1; done
+
+# Each block's shortest testbench and the model bench at the four crossings; table in build/crossings/table.md
+crossings:
+	$(PYTHON) benches/crossings.py --jobs $$(nproc)
 
 # ---------------------------------------------------------------- logic and real-number plant
 LOGIC_DIR := build/logic
