@@ -68,22 +68,55 @@ def mean_vco_period(time, tank, start, stop):
     return (vco[-1] - vco[0]) / (vco.size - 1)
 
 
-def lock_state(time, tank, ref, vdd):
-    """The lock figures of a run: locked (0 or 1), span and period error over the last 16 cycles, start error."""
+def flag_set(time, flag, vdd, start, stop):
+    """1 if a logic flag is high anywhere in [start, stop], else 0."""
+    time, flag = np.asarray(time, float), np.asarray(flag, float)
+    if time.shape != flag.shape:
+        raise MeasureError("time and flag must be equal arrays")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("fewer than two flag samples in the window")
+    return int(flag[window].max() > vdd / 2)
+
+
+def settling_time(edges, errors, cycles=LOCK_CYCLES, span=LOCK_SPAN):
+    """Time from the first reference edge to the end of the first window of `cycles` edges from which every
+    later window spans under `span`; NaN where the last window does not."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    if errors.size < cycles or edges.size != errors.size:
+        raise MeasureError(f"{errors.size} reference cycles, {cycles} needed")
+    windows = np.lib.stride_tricks.sliding_window_view(errors, cycles)
+    failing = np.nonzero(np.ptp(windows, axis=1) >= span)[0]
+    if failing.size and failing[-1] == windows.shape[0] - 1:
+        return np.nan
+    first = failing[-1] + 1 if failing.size else 0
+    return float(edges[first + cycles - 1] - edges[0])
+
+
+def lock_state(time, tank, ref, vdd, act, far):
+    """The lock figures of a run: locked (0 or 1), span and period error over the last 16 cycles, the act and
+    far flags over them, start error and settling time. The error is unwrapped across the nearest-crossing
+    reading's jump at half a VCO period, so a lock point near that edge keeps its true span."""
     edges, errors = phase_errors(time, tank, ref, vdd)
     if errors.size < LOCK_CYCLES + 1:
         raise MeasureError(f"{errors.size} reference cycles, {LOCK_CYCLES + 1} needed")
+    errors = np.unwrap(errors, period=VCO_PERIOD)
     last = errors[-LOCK_CYCLES:]
     span = float(last.max() - last.min())
     period = mean_vco_period(time, tank, edges[-LOCK_CYCLES] - VCO_PERIOD, edges[-1] + VCO_PERIOD)
     ppm = (period / VCO_PERIOD - 1.0) * 1e6
-    locked = span < LOCK_SPAN and abs(ppm) <= LOCK_PPM
+    flags = {name: flag_set(time, flag, vdd, edges[-LOCK_CYCLES], edges[-1] + REF_PERIOD)
+             for name, flag in (("act", act), ("far", far))}
+    locked = span < LOCK_SPAN and abs(ppm) <= LOCK_PPM and not flags["act"] and not flags["far"]
     return {
         "locked": int(locked),
         "span_ps": span * 1e12,
         "period_ppm": ppm,
+        "act": flags["act"],
+        "far": flags["far"],
         "start_error_ps": abs(errors[0] - last.mean()) * 1e12,
         "final_error_ps": last.mean() * 1e12,
+        "settle_s": settling_time(edges, errors),
         "edges": edges,
         "errors": errors,
     }

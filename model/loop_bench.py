@@ -1,0 +1,717 @@
+# ----------------------------------------------------------------------------
+# loop_bench.py    Whole transistor loop against the model
+# ----------------------------------------------------------------------------
+"""`pll.py loop`: the whole transistor deck at the signoff corner, started with a phase and a frequency error
+from presets that short VCO and open-loop runs measure, then the fitted model from the same start state.
+With COATRAP_LOOP_MODE=control the same start runs with the sampling path off (ss_en low) and the helper
+tracking, and no model is run."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import divstate
+import lockmeter
+import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
+
+F_TARGET   = 6.4e9
+VCO_PERIOD = lockmeter.VCO_PERIOD
+REF_PERIOD = lockmeter.REF_PERIOD
+MAX_STEP   = VCO_PERIOD / 50
+MID_DAC    = 32
+MID_AMP    = 8
+
+# ---------------------------------------------------------------- start state
+REF_DELAY    = 6e-9
+OPEN_SPAN    = 2 * REF_PERIOD
+START_CODE   = 16
+START_VCTRL  = 0.60
+WINDOW       = (0.45, 0.75)
+CODE_STEP    = 24e6
+KVCO_GUESS   = 125e6
+CODE_TRIES   = 4
+AIM_PPM      = 150.0
+MIN_PPM      = 100.0
+MIN_START_PS = 20.0
+
+# The PFD leaves reset this long before the first reference edge, so no feedback edge reaches it alone
+RESET_LEAD = 1.5e-9
+
+# The VCO crossing is placed this far from the first sampling instant
+START_OFFSET = 40e-12
+
+# Tank kick at t = 0, centred on the core gate bias, about the steady tank energy (amplitude over coil Q)
+KICK = 0.06
+
+# ---------------------------------------------------------------- VCO runs
+# The drain supply vdc and the core gate bias vg settle over 100 ns and more after start-up. The first VCO
+# run starts vdc near its oscillating value, because from its operating point the core sits in triode and
+# the tank can die away from the kick; every later deck presets both from the first run's end.
+SLOW_NODES  = ["vdc", "vg"]
+FIRST_NODES = {"vdc": 0.26}
+VCO_SPAN    = 8 * REF_PERIOD
+SEARCH_SPAN = 4 * REF_PERIOD
+KVCO_SPAN   = 2 * REF_PERIOD
+KVCO_STEP   = 0.03
+TAU_GRID    = np.geomspace(5e-9, 200e-9, 400)
+
+# ---------------------------------------------------------------- loop run
+MIN_RUN       = 500e-9
+MAX_RUN       = 1.2e-6
+SETTLE_FACTOR = 1.5
+
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"interrupted due to error|no such command|Unable to open|singular matrix|"
+                        r"unknown subckt|could not find|no such vector|no writable vector", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- pure steps, tested alone
+
+def next_code(seen, target=F_TARGET, step=CODE_STEP):
+    """Next band code from {code: settled frequency at the same vctrl}. Higher codes add bank capacitance,
+    so the frequency falls with the code; the step is taken from the two measured codes nearest the target."""
+    if not seen:
+        raise BenchError("no code measured")
+    codes = sorted(seen, key=lambda code: abs(seen[code] - target))
+    code = codes[0]
+    if len(codes) > 1:
+        other = codes[1]
+        step = (seen[other] - seen[code]) / (code - other)
+        if step <= 0:
+            raise BenchError(f"frequency does not fall from code {min(code, other)} to {max(code, other)}")
+    return int(np.clip(code + np.round((seen[code] - target) / step), 0, 31))
+
+
+def aim(frequency, vctrl, kvco, target):
+    """vctrl that moves a VCO measured at (vctrl, frequency) to target along a line of slope kvco."""
+    if not kvco > 0:
+        raise BenchError(f"VCO gain {kvco / 1e6:.1f} MHz/V is not positive")
+    return vctrl + (target - frequency) / kvco
+
+
+def choose_code(measure, target=F_TARGET, start=START_CODE, vctrl=START_VCTRL, window=WINDOW, tries=CODE_TRIES):
+    """Band code and vctrl for target. measure(code, vctrl) returns (settled frequency, VCO gain) at that
+    code and vctrl; a code is taken once its own line puts target inside window."""
+    seen, code = {}, start
+    for _ in range(tries):
+        frequency, kvco = measure(code, vctrl)
+        seen[code] = frequency
+        wanted = aim(frequency, vctrl, kvco, target)
+        if window[0] <= wanted <= window[1]:
+            return code, wanted, seen
+        code = next_code(seen, target)
+        if code in seen:
+            raise BenchError(f"band search returned to code {code}")
+    raise BenchError(f"no band code puts {target / 1e9:.4f} GHz inside {window[0]:.2f} to {window[1]:.2f} V")
+
+
+def settled_value(times, values, grid=TAU_GRID):
+    """(final value, time constant) of a + b exp(-t / tau) fitted to samples, tau from a grid. A record with
+    no decay gives its last value."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.size < 4 or times.size != values.size or not np.all(np.isfinite(values)):
+        raise BenchError(f"{times.size} samples for a settling fit, at least 4 needed")
+    best = None
+    for tau in grid:
+        matrix = np.column_stack([np.ones_like(times), np.exp(-(times - times[0]) / tau)])
+        coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+        residual = float(np.sum((matrix @ coefficients - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]), float(tau))
+    spread = np.ptp(values)
+    if spread == 0:
+        return float(values[-1]), np.inf
+
+    # An extrapolation far beyond the recorded change is an ill-conditioned fit, not a settled value
+    if abs(best[1] - values[-1]) > 3 * spread:
+        return float(values[-1]), np.inf
+    return best[1], best[2]
+
+
+def window_frequencies(rising, starts, span):
+    """Mean frequency over [start, start + span] for each start, from the interpolated crossing count."""
+    starts = np.asarray(starts, float)
+    if rising.size < 2 or starts.size == 0 or starts[0] < rising[0] or starts[-1] + span > rising[-1]:
+        raise BenchError("a frequency window lies outside the VCO record")
+    count = np.interp(np.concatenate([starts, starts + span]), rising, np.arange(rising.size))
+    return (count[starts.size:] - count[:starts.size]) / span
+
+
+def choose_state(zero, one):
+    """Divider count that puts the feedback edge nearest the reference edge, from the feedback-edge errors
+    measured at counts 0 and 1; returns the count and its predicted error."""
+    wrap = lambda value: (value + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    shift = wrap(one - zero)
+    if abs(abs(shift) - VCO_PERIOD) > 0.3 * VCO_PERIOD:
+        raise BenchError(f"one divider count moved the feedback edge by {shift * 1e12:.1f} ps")
+    sign = np.sign(shift)
+    best = min(range(32), key=lambda count: abs(wrap(zero + sign * count * VCO_PERIOD)))
+    return best, wrap(zero + sign * best * VCO_PERIOD)
+
+
+def start_side(drift):
+    """Sign of the settled frequency error: opposite to the VCO's own settling drift, so the drift never
+    carries the open-loop VCO through the target. A VCO with no drift starts slow."""
+    return -1.0 if drift >= 0 else 1.0
+
+
+# ---------------------------------------------------------------- environment and ngspice
+
+def corner_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    env = {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+           "dir": Path(os.environ["SIGNOFF_DIR"]), "vdd": float(os.environ["SIGNOFF_VDD"]),
+           "corner": os.environ["SIGNOFF_CORNER"]}
+    for key in ("header", "netlist"):
+        if not env[key].is_file():
+            raise BenchError(f"{env[key]} is missing")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", env["netlist"].read_text(), re.M | re.I)}
+    text = STDCELLS.read_text()
+    blocks = []
+    for name in BENCH_CELLS:
+        if name.lower() in defined:
+            continue
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"kit cell {name} is not in {STDCELLS}")
+        blocks.append(match[0])
+    env["kit"] = env["dir"] / "bench_cells.spice"
+    env["kit"].write_text("\n".join(blocks) + "\n")
+
+    # Divider clock-gate bias until the first open-loop run measures it
+    env["vclock"] = 0.69
+    env["steps"] = 0
+    return env
+
+
+def check_log(name, text, status):
+    problems = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if status != 0 or problems:
+        raise BenchError(f"{name}: ngspice failed ({status}): {'; '.join(problems[:3]) or 'see its log'}")
+
+
+def simulate(env, name, deck, save):
+    """Runs one batch deck in the bench folder and returns its vectors."""
+    folder = env["dir"]
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    check_log(name, (folder / f"{name}.log").read_text(errors="replace"), result.returncode)
+    vectors = read_vectors(folder / f"{name}.raw", save)
+    env["steps"] += vectors["time"].size - 1
+    return vectors
+
+
+def read_vectors(path, names):
+    vectors = rawfile.read(path)
+    missing = [name for name in ["time"] + list(names) if name.lower() not in vectors]
+    if missing:
+        raise BenchError(f"{path.name}: no vector {', '.join(missing)}")
+    return vectors
+
+
+class Session:
+    """One ngspice process in pipe mode, paused at chosen times so the run can be measured and extended."""
+
+    MARK = "@@loop_ready"
+
+    def __init__(self, env, name, text, save):
+        self.env, self.name, self.save = env, name, save
+        folder = env["dir"]
+        (folder / f"{name}.sp").write_text(text)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.started = False
+        for line in ("set num_threads=1", "set filetype=binary", "save " + " ".join(save)):
+            self.command(line)
+
+    def command(self, text):
+        try:
+            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice quit before '{text}'") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise BenchError(f"{self.name}: ngspice ended during '{text}'")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        check_log(self.name, "".join(lines), 0)
+        return "".join(lines)
+
+    def run_to(self, time):
+        """Advances the transient to just past time."""
+        self.command(f"stop when time > {time:.6e}")
+        if self.started:
+            output = self.command("resume")
+        else:
+            output = self.command(f"tran {MAX_STEP:.6e} {MAX_RUN:.6e} 0 {MAX_STEP:.6e}")
+            self.started = True
+        if "condition met" not in output:
+            raise BenchError(f"{self.name}: the transient ended before {time * 1e9:.1f} ns")
+        self.command("delete all")
+
+    def vectors(self):
+        self.command(f"write {self.name}.raw {' '.join(self.save)}")
+        return read_vectors(self.env["dir"] / f"{self.name}.raw", self.save)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.process.stdout.read()
+        status = self.process.wait()
+        self.log.close()
+        return status
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+
+
+# ---------------------------------------------------------------- decks
+
+def tank_kick(nodes):
+    centre = nodes.get("vg", 0.57)
+    return {"tkp": centre + KICK / 2, "tkn": centre - KICK / 2}
+
+
+def kit_cells_and_wires():
+    """Output-buffer load (300 um of wire as a pi of 30 ohm and 2 x 30 fF, then 60 fF) shared by both decks."""
+    return """cwp1    outp    0  30f
+rwp     outp    outp_far 30
+cwp2    outp_far 0 30f
+cnp     outp_far 0 60f
+cwn1    outn    0  30f
+rwn     outn    outn_far 30
+cwn2    outn_far 0 30f
+cnn     outn_far 0 60f"""
+
+
+def vco_deck(env, name, code, vctrl, nodes, stop, step_at=None):
+    """The VCO with its real readers (sspd, buf, first div2) at one code, vctrl held by a source. With
+    step_at, vctrl rises by KVCO_STEP at that time for the gain."""
+    vdd = env["vdd"]
+    bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
+    amps = "\n".join(f"va{bit}     a{bit} 0 {vdd * (MID_AMP >> bit & 1):.4g}" for bit in (3, 2, 1, 0))
+    dacs = "\n".join(f"vd{bit}     d{bit} 0 {vdd * (MID_DAC >> bit & 1):.4g}" for bit in (5, 4, 3, 2, 1, 0))
+    if step_at is None:
+        control = f"vctl    vctrl 0 {vctrl:.6g}"
+    else:
+        control = (f"vctl    vctrl 0 pwl(0 {vctrl:.6g} {step_at:.6e} {vctrl:.6g} {step_at + 20e-12:.6e} "
+                   f"{vctrl + KVCO_STEP:.6g})")
+    ic = tank_kick(nodes) | {f"xvco.{node}": value for node, value in nodes.items()}
+    save = vco_save()
+    return f"""* coatrap loop VCO run {name} {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {env['kit']}
+
+* ---------------------------------------------------------------- supply, codes and vctrl
+vdd     vdd 0 {vdd}
+{bands}
+{amps}
+{dacs}
+{control}
+
+* ---------------------------------------------------------------- reference, as in the loop, 50 ohm source
+vref    ref_src 0  pulse(0 {vdd} {REF_DELAY:.6e} 30p 30p {REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})
+rref    ref_src ref 50
+
+* ---------------------------------------------------------------- oscillator and its readers
+xvco    vdd 0 tkp tkn vctrl vtrk b4 b3 b2 b1 b0 a3 a2 a1 a0 vbn vco
+xsspd   vdd 0 ref tkp tkn 0 vctrl far ibp_ss sspd
+xbuf    vdd 0 tkp tkn outp outn ibn_buf buf
+xdiv2a  vdd 0 tkp tkn div2p div2n ibn_div div2
+xdac    vdd 0 d5 d4 d3 d2 d1 d0 vtrk vlo vhi dac
+xbias   vdd 0 0 vbn ibp_ss ibp_dz ibn_div ibn_buf bias
+
+* ---------------------------------------------------------------- next stages and wire
+* Second div2: its mirror diode and input load. Helper pump: its bias diode.
+xd2dio  ibn_div ibn_div 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cd2p    div2p 0 40f
+cd2n    div2n 0 40f
+xdzdio  ibp_dz ibp_dz vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+{kit_cells_and_wires()}
+cw_tkp  tkp 0 24f
+cw_tkn  tkn 0 24f
+cw_d2p  div2p 0 10f
+cw_d2n  div2n 0 10f
+cw_far  far 0 5f
+cw_vlo  vlo 0 10f
+cw_vhi  vhi 0 10f
+
+.ic {' '.join(f'v({node})={value:.6g}' for node, value in ic.items())}
+.options method=trap
+
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
+write {name}.raw {' '.join(save)}
+.endc
+.end
+"""
+
+
+def vco_save():
+    return ["v(tkp)", "v(tkn)"] + [f"v(xvco.{node})" for node in SLOW_NODES]
+
+
+def top_deck(env, name, start, stop=None, save=()):
+    """The whole Coatrap deck with bench logic levels from tie cells. start holds code, vctrl, state, ref_delay,
+    the VCO presets and the enables (ss_en, fll_en, trk). Without stop the control section is left to a
+    session."""
+    vdd = env["vdd"]
+    high, low = "tie_hi", "tie_lo"
+    level = lambda bit: high if bit else low
+    bits = [level(start["code"] >> bit & 1) for bit in (4, 3, 2, 1, 0)]
+    dac = [level(MID_DAC >> bit & 1) for bit in (5, 4, 3, 2, 1, 0)]
+    amp = [level(MID_AMP >> bit & 1) for bit in (3, 2, 1, 0)]
+    ports = (["ref", "outp", "outn"] + bits + dac + amp
+             + [level(start["ss_en"]), level(start["fll_en"]), level(start["trk"]), low, "rst", low, low,
+                "hi", "lo", "far", "act"])
+    release = start["ref_delay"] - RESET_LEAD
+
+    ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start["vctrl"]}
+    ic |= {f"xpll.{net}": value for net, value in tank_kick(start["nodes"]).items()}
+    ic |= {f"xpll.xvco.{node}": value for node, value in start["nodes"].items()}
+    ic |= divstate.preset(start["state"], vdd, env["vclock"], KICK)
+
+    control = ""
+    if stop is not None:
+        control = f"""
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
+write {name}.raw {' '.join(save)}
+.endc"""
+
+    return f"""* coatrap loop {name} {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {env['kit']}
+.include {ROOT}/circuits/coatrap.sp
+
+* ---------------------------------------------------------------- supplies
+vdda    vdd_ip  0  {vdd}
+vddl    vdd_lg  0  {vdd}
+
+* ---------------------------------------------------------------- reference, 50 ohm source
+vref    ref_src 0  pulse(0 {vdd} {start['ref_delay']:.6e} 30p 30p {REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})
+rref    ref_src ref 50
+
+* ---------------------------------------------------------------- bench logic levels
+xtiehi  tie_hi  vdd_lg 0 sg13g2_tiehi
+xtielo  tie_lo  vdd_lg 0 sg13g2_tielo
+
+* PFD reset as the sequencer drives it: held until just before the first reference edge
+vrst    rst_in  0  pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)
+xrst    rst     rst_in vdd_lg 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- PLL
+xpll    vdd_ip 0 {' '.join(ports)} coatrap
+
+* ---------------------------------------------------------------- next stages
+{kit_cells_and_wires()}
+* Synchroniser inputs of the logic
+xsync_hi  sync_hi  hi  vdd_lg 0 sg13g2_buf_1
+xsync_lo  sync_lo  lo  vdd_lg 0 sg13g2_buf_1
+xsync_far sync_far far vdd_lg 0 sg13g2_buf_1
+xsync_act sync_act act vdd_lg 0 sg13g2_buf_1
+
+.ic {' '.join(f'v({node})={value:.6g}' for node, value in ic.items())}
+.options method=trap
+{control}
+.end
+"""
+
+
+# ---------------------------------------------------------------- VCO runs
+
+def vco_run(env, name, code, vctrl, nodes, kvco=False, span=VCO_SPAN):
+    """Settled frequency, the slow nodes' settled values and, with kvco, the gain of one VCO run. The
+    frequency and nodes are read per reference period from the first reference edge and extrapolated to
+    their settled values; the open-loop window's frequency is returned as well for the drift."""
+    stop = REF_DELAY + span + (KVCO_SPAN + REF_PERIOD if kvco else 0)
+    step_at = REF_DELAY + span if kvco else None
+    vectors = simulate(env, name, vco_deck(env, name, code, vctrl, nodes, stop, step_at), vco_save())
+    time = vectors["time"]
+    rising = lockmeter.crossings(time, vectors["v(tkp)"] - vectors["v(tkn)"], 0.0)
+    if rising.size < 0.8 * stop / VCO_PERIOD:
+        raise BenchError(f"{name}: the VCO did not oscillate ({rising.size} crossings)")
+    starts = REF_DELAY + REF_PERIOD * np.arange(int(round(span / REF_PERIOD)))
+    frequencies = window_frequencies(rising, starts, REF_PERIOD)
+    middles = starts + REF_PERIOD / 2
+    settled, tau = settled_value(middles, frequencies)
+    early = window_frequencies(rising, [REF_DELAY], OPEN_SPAN)[0]
+
+    values = {}
+    for node in SLOW_NODES:
+        wave = vectors[f"v(xvco.{node})"]
+        means = [wave[(time >= begin) & (time < begin + REF_PERIOD)].mean() for begin in starts]
+        values[node] = settled_value(middles, means)[0]
+
+    result = {"f": settled, "f_early": early, "f_last": frequencies[-1], "tau": tau, "nodes": values,
+              "kvco": np.nan}
+    if kvco:
+        after = window_frequencies(rising, [step_at + REF_PERIOD], KVCO_SPAN)[0]
+        trend = (frequencies[-1] - frequencies[-2]) / REF_PERIOD
+        before = frequencies[-1] + trend * (step_at + REF_PERIOD + KVCO_SPAN / 2 - middles[-1])
+        result["kvco"] = (after - before) / KVCO_STEP
+    return result
+
+
+# ---------------------------------------------------------------- open-loop runs
+
+OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xsspd.trk)", "v(xpll.ibn_div)",
+             "v(xpll.vctrl)"]
+
+
+def open_loop(env, start, label):
+    """Frequency, sampling delay and feedback-edge error of the whole deck with both pumps off."""
+    stop = REF_DELAY + OPEN_SPAN + 0.3e-9
+    name = f"open_{label}"
+    state = dict(start, ss_en=0, fll_en=0, trk=0, ref_delay=REF_DELAY)
+    vectors = simulate(env, name, top_deck(env, name, state, stop, OPEN_SAVE), OPEN_SAVE)
+    env["vclock"] = float(vectors["v(xpll.ibn_div)"][-1])
+    time = vectors["time"]
+    rising = lockmeter.crossings(time, vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"], 0.0)
+    if rising.size < 20 or rising[-1] < REF_DELAY + OPEN_SPAN:
+        raise BenchError(f"{name}: the VCO did not oscillate ({rising.size} crossings)")
+    frequency = window_frequencies(rising, [REF_DELAY], OPEN_SPAN)[0]
+
+    # The sampling switches are NMOS on trk, so the sample is taken on its falling edge
+    edges = lockmeter.crossings(time, vectors["v(ref)"], env["vdd"] / 2)
+    track = lockmeter.crossings(time, vectors["v(xpll.xsspd.trk)"], env["vdd"] / 2, rising=False)
+    fbk = lockmeter.crossings(time, vectors["v(xpll.fbk)"], env["vdd"] / 2)
+    if edges.size < 2 or track.size < 2 or fbk.size < 2:
+        raise BenchError(f"{name}: missing edges (ref {edges.size}, trk {track.size}, fbk {fbk.size})")
+    sample_delay = float(np.median([track[track > edge][0] - edge for edge in edges if np.any(track > edge)]))
+    first_sample = edges[0] + sample_delay
+    vco_offset = rising[np.argmin(np.abs(rising - first_sample))] - first_sample
+    fbk_error = fbk[-1] - edges[np.argmin(np.abs(edges - fbk[-1]))]
+    drift = float(vectors["v(xpll.vctrl)"][-1] - vectors["v(xpll.vctrl)"][0])
+    if abs(drift) > 2e-3:
+        raise BenchError(f"{name}: vctrl drifted {drift * 1e3:.1f} mV with both pumps off")
+    return {"f": frequency, "sample_delay": sample_delay, "vco_offset": vco_offset, "fbk_error": fbk_error}
+
+
+# ---------------------------------------------------------------- start state
+
+def find_start(env):
+    """Band code, presets, vctrl for the aimed settled frequency error, phase and divider state."""
+    first = vco_run(env, f"vco_c{START_CODE}", START_CODE, START_VCTRL, FIRST_NODES)
+    nodes = first["nodes"]
+    runs = {START_CODE: first}
+
+    # Band search: one VCO run at each new code, from the first run's settled nodes
+    def measure(code, vctrl):
+        if code not in runs:
+            runs[code] = vco_run(env, f"vco_c{code}", code, vctrl, nodes, span=SEARCH_SPAN)
+        return runs[code]["f"], KVCO_GUESS
+
+    code, vctrl, seen = choose_code(measure)
+
+    # At the chosen code: settling drift from the loop's own presets, gain, and the aimed frequency
+    here = vco_run(env, f"vco_start_c{code}", code, vctrl, nodes, kvco=True)
+    drift = here["f"] - here["f_early"]
+    side = start_side(drift)
+    target = F_TARGET * (1 + side * AIM_PPM * 1e-6)
+    kvco = here["kvco"]
+    if not 0.3 * KVCO_GUESS < kvco < 3 * KVCO_GUESS:
+        raise BenchError(f"VCO gain at code {code} read {kvco / 1e6:.1f} MHz/V")
+    vctrl = aim(here["f"], vctrl, kvco, target)
+
+    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one
+    start = {"code": code, "vctrl": vctrl, "nodes": nodes, "state": 0}
+    first_open = open_loop(env, start, f"c{code}_a")
+    vctrl = aim(first_open["f"] + drift, vctrl, kvco, target)
+    start = dict(start, vctrl=vctrl, state=1)
+    second_open = open_loop(env, start, f"c{code}_b")
+    settled = second_open["f"] + drift
+
+    # Start phase: VCO crossing START_OFFSET from the first sampling instant, on the side the drift carries
+    # the phase away from
+    offset = -START_OFFSET if drift > 0 else START_OFFSET
+    shift = (second_open["vco_offset"] - offset) % VCO_PERIOD
+    state, predicted = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
+    start.update(state=state, ref_delay=REF_DELAY + shift)
+    details = {
+        "band_code": code, "codes_tried": len(seen), "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
+        "vco_drift_mhz": drift / 1e6, "vco_settle_ns": here["tau"] * 1e9, "f_open_settled_hz": settled,
+        "start_freq_error_ppm": abs(settled / F_TARGET - 1) * 1e6, "start_freq_side": side,
+        "sample_delay_ps": second_open["sample_delay"] * 1e12, "divider_state": state,
+        "fbk_predicted_error_ps": predicted * 1e12,
+        "full_less_vco_mhz": (first_open["f"] + drift - here["f"]) / 1e6,
+    }
+    return start, details
+
+
+# ---------------------------------------------------------------- loop run
+
+LOOP_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.vctrl)", "v(xpll.fbk)", "v(act)", "v(far)", "i(vdda)"]
+
+
+def lock_figures(env, vectors, start):
+    time = vectors["time"]
+    tank = vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"]
+    return lockmeter.lock_state(time, tank, vectors["v(ref)"], env["vdd"], vectors["v(act)"], vectors["v(far)"])
+
+
+def run_loop(env, start, name="loop"):
+    """The closed loop from start, run to MIN_RUN and on to SETTLE_FACTOR times its settling time where that
+    is longer; returns the vectors and the lock figures."""
+    session = Session(env, name, top_deck(env, name, start), LOOP_SAVE)
+    try:
+        stop = MIN_RUN
+        while True:
+            session.run_to(stop)
+            vectors = session.vectors()
+            state = lock_figures(env, vectors, start)
+            needed = start["ref_delay"] + SETTLE_FACTOR * state["settle_s"]
+            if not (state["locked"] and np.isfinite(needed)) or needed <= vectors["time"][-1] \
+                    or stop >= MAX_RUN - REF_PERIOD:
+                break
+            stop = min(needed + 2 * REF_PERIOD, MAX_RUN - REF_PERIOD)
+    except BaseException:
+        session.abort()
+        raise
+    status = session.close()
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exited with {status}")
+    env["steps"] += vectors["time"].size - 1
+    return vectors, state
+
+
+def write_compare_files(folder, start, state, settled):
+    """Start state and phase-error response of the transistor loop, for the model comparison."""
+    lines = ["# start state of the transistor loop run, written by model/loop_bench.py",
+             f"band {start['code']}", f"dac {MID_DAC}", f"amp {MID_AMP}", f"vctrl_v {start['vctrl']:.6f}",
+             f"c1_v {start['vctrl']:.6f}", f"start_error_s {state['start_error_ps'] * 1e-12:.6e}",
+             f"f_open_hz {settled:.1f}", f"trk {start['trk']}", f"ss_en {start['ss_en']}"]
+    (folder / "loop_start.txt").write_text("\n".join(lines) + "\n")
+    table = np.column_stack([state["edges"], state["errors"]])
+    np.savetxt(folder / "loop_errors.txt", table, fmt="%.9e",
+               header="reference edge (s), phase error (s), written by model/loop_bench.py")
+
+
+def plot_lock(path, state, vectors, corner, control):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    upper.plot(state["edges"] * 1e9, state["errors"] * 1e12, ".-", markersize=3)
+    upper.set_ylabel("phase error (ps)")
+    title = "sampling path off" if control else "transistor loop"
+    upper.set_title(f"{title.capitalize()}, {corner} corner (schematic)")
+    upper.grid(True, alpha=0.3)
+    lower.plot(vectors["time"] * 1e9, vectors["v(xpll.vctrl)"] * 1e3, linewidth=0.8)
+    lower.set_ylabel("vctrl (mV)")
+    lower.set_xlabel("time (ns)")
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def cpu_now():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime
+
+
+def run(print_figure, control=False):
+    """The loop bench; control runs the same start with the sampling path off and no model."""
+    children0, own0 = cpu_now()
+    env = corner_environment()
+    start, details = find_start(env)
+    start.update(ss_en=0 if control else 1, fll_en=1, trk=1)
+    preset_cpu = cpu_now()[0] - children0
+
+    vectors, state = run_loop(env, start)
+    loop_cpu = cpu_now()[0] - children0 - preset_cpu
+    time = vectors["time"]
+    edges = state["edges"]
+    last = (time >= edges[-lockmeter.LOCK_CYCLES]) & (time <= edges[-1])
+    power = lockmeter.mean_power(time, -vectors["i(vdda)"], env["vdd"], edges[-lockmeter.LOCK_CYCLES], edges[-1])
+    vctrl_final = float(vectors["v(xpll.vctrl)"][last].mean())
+    fbk_error = lockmeter.feedback_error(time, vectors["v(xpll.fbk)"], vectors["v(ref)"], env["vdd"],
+                                         start["ref_delay"] - RESET_LEAD)
+    plot_lock(env["dir"] / "lock_transient.png", state, vectors, env["corner"], control)
+    run_length = time[-1] - start["ref_delay"]
+
+    # Lock needs the run to last SETTLE_FACTOR times the settling time; a shorter run is no evidence
+    locked = state["locked"] and run_length >= SETTLE_FACTOR * state["settle_s"] and time[-1] >= MIN_RUN
+
+    print_figure("locked", int(locked))
+    print_figure("start_error_ps", state["start_error_ps"])
+    print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])
+    print_figure("power_mw", power * 1e3)
+
+    compare_cpu = 0.0
+    if not control:
+        import fit_deck
+        import model_compare
+
+        write_compare_files(env["dir"], start, state, details["f_open_settled_hz"])
+        before = cpu_now()[0]
+        result = model_compare.compare(env["dir"], fit_deck.Corner.from_environment())
+        compare_cpu = cpu_now()[0] - before
+        print_figure("model_error_pct", result.pop("model_error_pct"))
+        for key, value in result.items():
+            print_figure(key, value)
+
+    figures = {
+        "sampling_path": start["ss_en"], "span_ps": state["span_ps"], "period_ppm": state["period_ppm"],
+        "act_set": state["act"], "far_set": state["far"], "final_error_ps": state["final_error_ps"],
+        "settle_ns": state["settle_s"] * 1e9, "run_ns": run_length * 1e9,
+        "run_to_settle": run_length / state["settle_s"] if state["settle_s"] > 0 else np.inf,
+        "vctrl_final_v": vctrl_final, "vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
+        "vctrl_expected_mv": (F_TARGET - details["f_open_settled_hz"]) / (details["kvco_mhz_per_v"] * 1e6) * 1e3,
+        "fbk_start_error_ps": fbk_error * 1e12,
+    } | details
+    for key, value in figures.items():
+        print_figure(key, value)
+    print_figure("steps", env["steps"])
+    print_figure("preset_cpu_s", preset_cpu)
+    print_figure("loop_cpu_s", loop_cpu)
+    print_figure("compare_cpu_s", compare_cpu)
+    children, own = cpu_now()
+    print_figure("cpu_s", children - children0 + own - own0)
+    if details["start_freq_error_ppm"] < MIN_PPM or state["start_error_ps"] < MIN_START_PS:
+        print("note: the start errors are below the evidence the lock test needs")
+    return 0
