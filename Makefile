@@ -7,7 +7,7 @@ CORNER  ?= typ
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOPDIR  = build/signoff/coatrap.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all loop test unit preset signoff vco blocks
+.PHONY: all loop loop-control test unit preset signoff vco blocks
 
 # ---------------------------------------------------------------- main job
 all: loop
@@ -16,6 +16,15 @@ loop:
 	signoff sim signoff/coatrap.toml loop --corner $(CORNER)
 	mkdir -p doc/plots
 	cp $(LOOPDIR)/lock_transient.png doc/plots/lock_$(CORNER).png
+
+# The loop's own start at typ with the sampling path off and the helper tracking; it must not read as locked
+loop-control:
+	-COATRAP_LOOP_MODE=control signoff sim signoff/coatrap.toml loop --corner typ
+	mkdir -p build/loop-control
+	cp build/signoff/coatrap.sim.loop/spec/loop/typ/command.log build/loop-control/command.log
+	cp build/signoff/coatrap.sim.loop/spec/loop/typ/lock_transient.png build/loop-control/lock_transient.png
+	$(PYTHON) benches/check_figures.py build/loop-control/command.log locked\<=0 sampling_path\<=0 \
+	    start_error_ps\>=20 start_freq_error_ppm\>=100
 
 vco:
 	signoff sim signoff/coatrap.toml vco --corner $(CORNER)

@@ -61,6 +61,7 @@ VCO_SPAN    = 8 * REF_PERIOD
 SEARCH_SPAN = 4 * REF_PERIOD
 KVCO_SPAN   = 2 * REF_PERIOD
 KVCO_STEP   = 0.03
+TAIL        = 0.3e-9
 TAU_GRID    = np.geomspace(5e-9, 200e-9, 400)
 
 # ---------------------------------------------------------------- loop run
@@ -464,7 +465,7 @@ def vco_run(env, name, code, vctrl, nodes, kvco=False, span=VCO_SPAN):
     """Settled frequency, the slow nodes' settled values and, with kvco, the gain of one VCO run. The
     frequency and nodes are read per reference period from the first reference edge and extrapolated to
     their settled values; the open-loop window's frequency is returned as well for the drift."""
-    stop = REF_DELAY + span + (KVCO_SPAN + REF_PERIOD if kvco else 0)
+    stop = REF_DELAY + span + (KVCO_SPAN + REF_PERIOD if kvco else 0) + TAIL
     step_at = REF_DELAY + span if kvco else None
     vectors = simulate(env, name, vco_deck(env, name, code, vctrl, nodes, stop, step_at), vco_save())
     time = vectors["time"]
@@ -703,7 +704,7 @@ def run(print_figure, control=False):
         "vctrl_final_v": vctrl_final, "vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
         "vctrl_expected_mv": (F_TARGET - details["f_open_settled_hz"]) / (details["kvco_mhz_per_v"] * 1e6) * 1e3,
         "fbk_start_error_ps": fbk_error * 1e12,
-    } | details
+    } | {key: value for key, value in details.items() if key != "start_freq_error_ppm"}
     for key, value in figures.items():
         print_figure(key, value)
     print_figure("steps", env["steps"])

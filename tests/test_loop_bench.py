@@ -52,6 +52,8 @@ def test_next_code_moves_with_the_frequency_error():
     # With two codes measured, their own step is used: 40 MHz a code here
     assert lb.next_code({16: 6.520e9, 17: 6.480e9}) == 19
     assert lb.next_code({17: 6.480e9, 16: 6.520e9}) == 19
+    # The two codes nearest the target set the step, not the first two measured
+    assert lb.next_code({10: 6.70e9, 11: 6.69e9, 16: 6.46e9, 17: 6.43e9}) == 18
 
 
 def test_frequency_rising_with_the_code_fails():
