@@ -31,7 +31,7 @@ MID_AMP    = 8
 
 # ---------------------------------------------------------------- start state
 REF_DELAY    = 6e-9
-OPEN_SPAN    = 2 * REF_PERIOD
+OPEN_SPAN    = REF_PERIOD
 START_CODE   = 16
 START_VCTRL  = 0.60
 WINDOW       = (0.45, 0.75)
@@ -318,8 +318,8 @@ cnn     outn_far 0 60f"""
 
 
 def vco_deck(env, name, code, vctrl, nodes, stop, step_at=None):
-    """The VCO with its real readers (sspd, buf, first div2) at one code, vctrl held by a source. With
-    step_at, vctrl rises by KVCO_STEP at that time for the gain."""
+    """The VCO with its bias and DAC at one code, vctrl held by a source and the tank's readers as
+    capacitance. With step_at, vctrl rises by KVCO_STEP at that time for the gain."""
     vdd = env["vdd"]
     bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
     amps = "\n".join(f"va{bit}     a{bit} 0 {vdd * (MID_AMP >> bit & 1):.4g}" for bit in (3, 2, 1, 0))
@@ -343,30 +343,19 @@ vdd     vdd 0 {vdd}
 {dacs}
 {control}
 
-* ---------------------------------------------------------------- reference, as in the loop, 50 ohm source
-vref    ref_src 0  pulse(0 {vdd} {REF_DELAY:.6e} 30p 30p {REF_PERIOD / 2 - 30e-12:.6e} {REF_PERIOD:.6e})
-rref    ref_src ref 50
-
-* ---------------------------------------------------------------- oscillator and its readers
+* ---------------------------------------------------------------- oscillator, bias and DAC
 xvco    vdd 0 tkp tkn vctrl vtrk b4 b3 b2 b1 b0 a3 a2 a1 a0 vbn vco
-xsspd   vdd 0 ref tkp tkn 0 vctrl far ibp_ss sspd
-xbuf    vdd 0 tkp tkn outp outn ibn_buf buf
-xdiv2a  vdd 0 tkp tkn div2p div2n ibn_div div2
 xdac    vdd 0 d5 d4 d3 d2 d1 d0 vtrk vlo vhi dac
 xbias   vdd 0 0 vbn ibp_ss ibp_dz ibn_div ibn_buf bias
+vdiv    ibn_div 0 0.7
+vbuf    ibn_buf 0 0.7
+vss_ss  vdd ibp_ss 0
+vss_dz  vdd ibp_dz 0
 
-* ---------------------------------------------------------------- next stages and wire
-* Second div2: its mirror diode and input load. Helper pump: its bias diode.
-xd2dio  ibn_div ibn_div 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-cd2p    div2p 0 40f
-cd2n    div2n 0 40f
-xdzdio  ibp_dz ibp_dz vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
-{kit_cells_and_wires()}
-cw_tkp  tkp 0 24f
-cw_tkn  tkn 0 24f
-cw_d2p  div2p 0 10f
-cw_d2n  div2n 0 10f
-cw_far  far 0 5f
+* Tank readers (sspd, buf, div2) and route as capacitance. The open-loop runs on the whole deck correct the
+* frequency; this deck runs about four times faster than one with the readers placed.
+ctkp    tkp 0 104f
+ctkn    tkn 0 104f
 cw_vlo  vlo 0 10f
 cw_vhi  vhi 0 10f
 
@@ -406,7 +395,7 @@ def top_deck(env, name, start, stop=None, save=()):
     ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start["vctrl"]}
     ic |= {f"xpll.{net}": value for net, value in tank_kick(start["nodes"]).items()}
     ic |= {f"xpll.xvco.{node}": value for node, value in start["nodes"].items()}
-    ic |= divstate.preset(start["state"], vdd, env["vclock"], KICK)
+    ic |= divstate.preset(start["state"], vdd, start.get("vclock", env["vclock"]), KICK)
 
     control = ""
     if stop is not None:
@@ -502,7 +491,7 @@ OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xssp
 
 def open_loop(env, start, label):
     """Frequency, sampling delay and feedback-edge error of the whole deck with both pumps off."""
-    stop = REF_DELAY + OPEN_SPAN + 0.3e-9
+    stop = REF_DELAY + OPEN_SPAN + 0.6e-9
     name = f"open_{label}"
     state = dict(start, ss_en=0, fll_en=0, trk=0, ref_delay=REF_DELAY)
     vectors = simulate(env, name, top_deck(env, name, state, stop, OPEN_SAVE), OPEN_SAVE)
@@ -568,7 +557,7 @@ def find_start(env):
     offset = -START_OFFSET if drift > 0 else START_OFFSET
     shift = (second_open["vco_offset"] - offset) % VCO_PERIOD
     state, predicted = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
-    start.update(state=state, ref_delay=REF_DELAY + shift)
+    start.update(state=state, ref_delay=REF_DELAY + shift, vclock=env["vclock"])
     details = {
         "band_code": code, "codes_tried": len(seen), "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
         "vco_drift_mhz": drift / 1e6, "vco_settle_ns": here["tau"] * 1e9, "f_open_settled_hz": settled,
