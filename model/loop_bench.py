@@ -352,10 +352,11 @@ vbuf    ibn_buf 0 0.7
 vss_ss  vdd ibp_ss 0
 vss_dz  vdd ibp_dz 0
 
-* Tank readers (sspd, buf, div2) and route as capacitance. The open-loop runs on the whole deck correct the
-* frequency; this deck runs about four times faster than one with the readers placed.
-ctkp    tkp 0 104f
-ctkn    tkn 0 104f
+* Tank readers (sspd, buf, div2) and route as capacitance, sized so that this deck runs within a few MHz
+* of the whole deck at typ. The open-loop runs on the whole deck correct the rest. With the readers placed
+* the deck ran four times slower and still 8 MHz from the whole deck.
+ctkp    tkp 0 84f
+ctkn    tkn 0 84f
 cw_vlo  vlo 0 10f
 cw_vhi  vhi 0 10f
 
