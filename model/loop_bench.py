@@ -30,17 +30,18 @@ MID_DAC    = 32
 MID_AMP    = 8
 
 # ---------------------------------------------------------------- start state
-REF_DELAY    = 6e-9
-OPEN_SPAN    = REF_PERIOD
-START_CODE   = 16
-START_VCTRL  = 0.60
-WINDOW       = (0.45, 0.75)
-CODE_STEP    = 24e6
-KVCO_GUESS   = 125e6
-CODE_TRIES   = 4
-AIM_PPM      = 150.0
-MIN_PPM      = 100.0
-MIN_START_PS = 20.0
+REF_DELAY     = 6e-9
+OPEN_SPAN     = REF_PERIOD
+START_CODE    = 16
+START_VCTRL   = 0.60
+WINDOW        = (0.45, 0.75)
+CODE_STEP     = 24e6
+KVCO_GUESS    = 125e6
+CODE_TRIES    = 4
+AIM_PPM       = 150.0
+AIM_TOLERANCE = 30.0
+MIN_PPM       = 100.0
+MIN_START_PS  = 20.0
 
 # The PFD leaves reset this long before the first reference edge, so no feedback edge reaches it alone
 RESET_LEAD = 1.5e-9
@@ -355,8 +356,8 @@ vss_dz  vdd ibp_dz 0
 * Tank readers (sspd, buf, div2) and route as capacitance, sized so that this deck runs within a few MHz
 * of the whole deck at typ. The open-loop runs on the whole deck correct the rest. With the readers placed
 * the deck ran four times slower and still 8 MHz from the whole deck.
-ctkp    tkp 0 84f
-ctkn    tkn 0 84f
+ctkp    tkp 0 77f
+ctkn    tkn 0 77f
 cw_vlo  vlo 0 10f
 cw_vhi  vhi 0 10f
 
@@ -545,13 +546,22 @@ def find_start(env):
         raise BenchError(f"VCO gain at code {code} read {kvco / 1e6:.1f} MHz/V")
     vctrl = aim(here["f"], vctrl, kvco, target)
 
-    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one
+    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one. A third run
+    # takes the secant of the first two where the second misses the aim.
     start = {"code": code, "vctrl": vctrl, "nodes": nodes, "state": 0}
     first_open = open_loop(env, start, f"c{code}_a")
-    vctrl = aim(first_open["f"] + drift, vctrl, kvco, target)
+    opens = [(vctrl, first_open["f"] + drift)]
+    vctrl = aim(opens[-1][1], vctrl, kvco, target)
     start = dict(start, vctrl=vctrl, state=1)
     second_open = open_loop(env, start, f"c{code}_b")
-    settled = second_open["f"] + drift
+    opens.append((vctrl, second_open["f"] + drift))
+    if abs(opens[-1][1] / target - 1) > AIM_TOLERANCE * 1e-6 and opens[-1][0] != opens[-2][0]:
+        secant = (opens[-1][1] - opens[-2][1]) / (opens[-1][0] - opens[-2][0])
+        vctrl = aim(opens[-1][1], vctrl, secant, target)
+        start = dict(start, vctrl=vctrl)
+        second_open = open_loop(env, start, f"c{code}_c")
+        opens.append((vctrl, second_open["f"] + drift))
+    settled = opens[-1][1]
 
     # Start phase: VCO crossing START_OFFSET from the first sampling instant, on the side the drift carries
     # the phase away from
@@ -560,7 +570,7 @@ def find_start(env):
     state, predicted = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
     start.update(state=state, ref_delay=REF_DELAY + shift, vclock=env["vclock"])
     details = {
-        "band_code": code, "codes_tried": len(seen), "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
+        "band_code": code, "codes_tried": len(seen), "open_runs": len(opens), "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
         "vco_drift_mhz": drift / 1e6, "vco_settle_ns": here["tau"] * 1e9, "f_open_settled_hz": settled,
         "start_freq_error_ppm": abs(settled / F_TARGET - 1) * 1e6, "start_freq_side": side,
         "sample_delay_ps": second_open["sample_delay"] * 1e12, "divider_state": state,
