@@ -19,11 +19,8 @@ loop:
 
 # The loop's own start at typ with the sampling path off and the helper tracking; it must not read as locked
 loop-control:
-	-COATRAP_LOOP_MODE=control signoff sim signoff/coatrap.toml loop --corner typ
-	mkdir -p build/loop-control
-	cp build/signoff/coatrap.sim.loop/spec/loop/typ/command.log build/loop-control/command.log
-	cp build/signoff/coatrap.sim.loop/spec/loop/typ/lock_transient.png build/loop-control/lock_transient.png
-	$(PYTHON) benches/check_figures.py build/loop-control/command.log locked\<=0 sampling_path\<=0 \
+	-COATRAP_LOOP_MODE=control signoff sim signoff/coatrap.toml loop --corner typ --out build/loop-control
+	$(PYTHON) benches/check_figures.py build/loop-control/spec/loop/typ/command.log locked\<=0 sampling_path\<=0 \
 	    start_error_ps\>=20 start_freq_error_ppm\>=100
 
 vco:
