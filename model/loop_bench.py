@@ -546,34 +546,39 @@ def find_start(env):
         raise BenchError(f"VCO gain at code {code} read {kvco / 1e6:.1f} MHz/V")
     vctrl = aim(here["f"], vctrl, kvco, target)
 
-    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one. A third run
-    # takes the secant of the first two where the second misses the aim.
+    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one. The divider's
+    # preset moves the early frequency by up to 100 ppm, so the runs at counts 0 and 1 only choose the count
+    # and bring vctrl near; the start is measured at the chosen count, once more after a last correction.
     start = {"code": code, "vctrl": vctrl, "nodes": nodes, "state": 0}
     first_open = open_loop(env, start, f"c{code}_a")
-    opens = [(vctrl, first_open["f"] + drift)]
-    vctrl = aim(opens[-1][1], vctrl, kvco, target)
+    vctrl = aim(first_open["f"] + drift, vctrl, kvco, target)
     start = dict(start, vctrl=vctrl, state=1)
     second_open = open_loop(env, start, f"c{code}_b")
-    opens.append((vctrl, second_open["f"] + drift))
-    if abs(opens[-1][1] / target - 1) > AIM_TOLERANCE * 1e-6 and opens[-1][0] != opens[-2][0]:
-        secant = (opens[-1][1] - opens[-2][1]) / (opens[-1][0] - opens[-2][0])
-        vctrl = aim(opens[-1][1], vctrl, secant, target)
-        start = dict(start, vctrl=vctrl)
-        second_open = open_loop(env, start, f"c{code}_c")
-        opens.append((vctrl, second_open["f"] + drift))
-    settled = opens[-1][1]
+    vctrl = aim(second_open["f"] + drift, vctrl, kvco, target)
 
     # Start phase: VCO crossing START_OFFSET from the first sampling instant, on the side the drift carries
     # the phase away from
     offset = -START_OFFSET if drift > 0 else START_OFFSET
     shift = (second_open["vco_offset"] - offset) % VCO_PERIOD
-    state, predicted = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
-    start.update(state=state, ref_delay=REF_DELAY + shift, vclock=env["vclock"])
+    state, _ = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
+    start = dict(start, vctrl=vctrl, state=state)
+    final = open_loop(env, start, f"c{code}_s{state}")
+    opens = 3
+    if abs((final["f"] + drift) / target - 1) > AIM_TOLERANCE * 1e-6:
+        vctrl = aim(final["f"] + drift, vctrl, kvco, target)
+        start = dict(start, vctrl=vctrl)
+        final = open_loop(env, start, f"c{code}_s{state}_v")
+        opens += 1
+    settled = final["f"] + drift
+    shift = (final["vco_offset"] - offset) % VCO_PERIOD
+    predicted = (final["fbk_error"] - shift + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    start.update(ref_delay=REF_DELAY + shift, vclock=env["vclock"])
     details = {
-        "band_code": code, "codes_tried": len(seen), "open_runs": len(opens), "vctrl_preset_v": vctrl, "kvco_mhz_per_v": kvco / 1e6,
+        "band_code": code, "codes_tried": len(seen), "open_runs": opens, "vctrl_preset_v": vctrl,
+        "kvco_mhz_per_v": kvco / 1e6,
         "vco_drift_mhz": drift / 1e6, "vco_settle_ns": here["tau"] * 1e9, "f_open_settled_hz": settled,
         "start_freq_error_ppm": abs(settled / F_TARGET - 1) * 1e6, "start_freq_side": side,
-        "sample_delay_ps": second_open["sample_delay"] * 1e12, "divider_state": state,
+        "sample_delay_ps": final["sample_delay"] * 1e12, "divider_state": state,
         "fbk_predicted_error_ps": predicted * 1e12,
         "full_less_vco_mhz": (first_open["f"] + drift - here["f"]) / 1e6,
     }
