@@ -688,6 +688,19 @@ def run(print_figure, control=False):
     print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])
     print_figure("power_mw", power * 1e3)
 
+    figures = {
+        "sampling_path": start["ss_en"], "span_ps": state["span_ps"], "period_ppm": state["period_ppm"],
+        "act_set": state["act"], "far_set": state["far"], "final_error_ps": state["final_error_ps"],
+        "settle_ns": state["settle_s"] * 1e9, "run_ns": run_length * 1e9,
+        "run_to_settle": run_length / state["settle_s"] if state["settle_s"] > 0 else np.inf,
+        "vctrl_final_v": vctrl_final, "vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
+        "vctrl_expected_mv": (F_TARGET - details["f_open_settled_hz"]) / (details["kvco_mhz_per_v"] * 1e6) * 1e3,
+        "fbk_start_error_ps": fbk_error * 1e12,
+    } | {key: value for key, value in details.items() if key != "start_freq_error_ppm"}
+    for key, value in figures.items():
+        print_figure(key, value)
+
+    # The model runs last, so a failed comparison leaves the loop's own figures in the log
     compare_cpu = 0.0
     if not control:
         import fit_deck
@@ -701,17 +714,6 @@ def run(print_figure, control=False):
         for key, value in result.items():
             print_figure(key, value)
 
-    figures = {
-        "sampling_path": start["ss_en"], "span_ps": state["span_ps"], "period_ppm": state["period_ppm"],
-        "act_set": state["act"], "far_set": state["far"], "final_error_ps": state["final_error_ps"],
-        "settle_ns": state["settle_s"] * 1e9, "run_ns": run_length * 1e9,
-        "run_to_settle": run_length / state["settle_s"] if state["settle_s"] > 0 else np.inf,
-        "vctrl_final_v": vctrl_final, "vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
-        "vctrl_expected_mv": (F_TARGET - details["f_open_settled_hz"]) / (details["kvco_mhz_per_v"] * 1e6) * 1e3,
-        "fbk_start_error_ps": fbk_error * 1e12,
-    } | {key: value for key, value in details.items() if key != "start_freq_error_ppm"}
-    for key, value in figures.items():
-        print_figure(key, value)
     print_figure("steps", env["steps"])
     print_figure("preset_cpu_s", preset_cpu)
     print_figure("loop_cpu_s", loop_cpu)
