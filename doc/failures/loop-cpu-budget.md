@@ -1,0 +1,13 @@
+# loop: whole transistor loop over its CPU budget
+
+The loop bench is budgeted 24 CPU-minutes a corner (architecture, section 5). With the preset runs cut to about
+3.7 CPU-minutes and the model comparison at 1.5, the bench took 37.5, 49.0 and 36.0 CPU-minutes at typ, slow
+and fast in the ngspice on PATH (loop bench, schematic). The 500 ns transient alone took 1931 CPU-seconds at typ,
+about 82 steps a second. Slow settled in 470 ns, so its run went on to 715 ns and cost 2623 CPU-seconds.
+
+The whole deck runs at 70 to 84 steps a second here against the 140 measured before the sampler's redesign. On
+an 8 ns run of the same deck on this machine, the redesigned sampler (100 devices and kit cells against 37) gave
+69.5 steps a second and the earlier one 90.6, so the sampler adds about 30 % to every whole-deck step. At 50 steps
+a VCO cycle and at least 500 ns, the whole loop cannot meet 24 CPU-minutes at this speed, and at slow it passes
+the 30 CPU-minutes beyond which the architecture asks for the split run (behavioural settling with the fitted
+oscillator and dividers, then ten reference cycles on transistors from lock).
