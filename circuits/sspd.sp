@@ -118,24 +118,42 @@ xrd2    vdmp   vss    vss    rppd      w=0.5u  l=77u    b=0
 xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
 
 * ---------------------------------------------------------------- large-error threshold
-* A half-scale copy of the transconductor reads thp and thn, a resistor ratio
-* of vdd. Its current difference is compared with that of the main pair, so
-* far trips where the held error equals thp - thn whatever the pair gm. Its
-* inputs sit at vcm while the sampler tracks and step to the taps with the
+* A half-scale copy of the transconductor is compared with the main pair, so
+* far trips where the held error equals the copy's input step whatever the
+* pair gm. The step is the follower amplitude, taken by a valley detector
+* against a reference at the follower mean, coupled onto the copy's inputs
+* through a half-scale copy of the hold divider. The threshold then stays a
+* fixed fraction of the held amplitude, free of vdd and of the MIM corner.
+* Both copy inputs rest at vcm while the sampler tracks and step with the
 * hold, so both pairs settle alike before the latches decide.
-xrt1    vdd    thp    vss    rppd      w=0.5u  l=179.5u b=0
-xrt2    thp    thn    vss    rppd      w=0.5u  l=19.7u  b=0
-xrt3    thn    vss    vss    rppd      w=0.5u  l=31.5u  b=0
-xcthp   thp    vss           cap_cmim  w=16u   l=16u
-xcthn   thn    vss           cap_cmim  w=16u   l=16u
-xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
-xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
-xrr1    sa     sm     vss    rppd      w=0.5u  l=69u    b=0
-xrr2    sm     sb     vss    rppd      w=0.5u  l=69u    b=0
-xmtrp   rgp    dum    thp    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmtrn   rgn    dum    thn    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrap    fp     fa     vss    rppd      w=0.5u  l=38.5u  b=0
+xran    fn     fa     vss    rppd      w=0.5u  l=38.5u  b=0
+xcfa    fa     vss           cap_cmim  w=8u    l=8u
+xmvp    vss    fp     pv     pv     sg13_lv_pmos  w=4u   l=0.26u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvn    vss    fn     pv     pv     sg13_lv_pmos  w=4u   l=0.26u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvr    vss    fa     pr     pr     sg13_lv_pmos  w=4u   l=0.26u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmiv    pv     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=2u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmir    pr     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=2u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xcpv    pv     vss           cap_cmim  w=26u   l=26u
+xcpr    pr     vss           cap_cmim  w=26u   l=26u
+
+* Copy inputs: the top plates move from the valley to the mean (side a) and
+* from the mean to the valley (side b) one inverter after the main switch opens.
+xidb    dumb   dum    vdd    vss    sg13g2_inv_1
+xmua    ua     dum    pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmub    ua     dumb   pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmuc    un     dum    pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmud    un     dumb   pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcua    ua     rgp           cap_cmim  w=4.45u l=4.45u
+xcun    un     rgn           cap_cmim  w=4.45u l=4.45u
+xcga    rgp    vss           cap_cmim  w=3.18u l=3.18u
+xcgn    rgn    vss           cap_cmim  w=3.18u l=3.18u
 xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcrn   rgn    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xrr1    sa     sm     vss    rppd      w=0.5u  l=60u    b=0
+xrr2    sm     sb     vss    rppd      w=0.5u  l=60u    b=0
 xmra    ra     rgp    sa     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
 xmrb    rb     rgn    sb     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
 xmrla   ra     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -213,6 +231,11 @@ cwoa    oa     vss    2f
 cwob    ob     vss    2f
 cwrgp   rgp    vss    2f
 cwrgn   rgn    vss    2f
+cwpv    pv     vss    2f
+cwpr    pr     vss    2f
+cwua    ua     vss    2f
+cwun    un     vss    2f
+cwdumb  dumb   vss    2f
 cwl1    l1     vss    2f
 cwl2    l2     vss    2f
 cwl3    l3     vss    2f
