@@ -65,6 +65,7 @@ def test_known_answer(tmp_path):
     assert not failed
     assert fig["kd_ua_per_rad"] == pytest.approx(6.0, rel=1e-5)
     assert fig["kd_lo_ua_per_rad"] == pytest.approx(6.0, rel=1e-5)
+    assert fig["kd_r_mv_per_rad"] == pytest.approx(6.0 * 4.2, rel=1e-5)
     assert fig["offset_ps"] == pytest.approx(-35.0, abs=1e-4)
     assert fig["held_slope_mv_per_ps"] == pytest.approx(9.0, rel=1e-5)
     # Gm = (6 uA/rad * wvco) * Tref / Tp / (9 mV/ps), times R = 4200

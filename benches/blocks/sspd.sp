@@ -273,6 +273,7 @@ end
 let gm_r = gm*$rlpfs
 let held_slope_mv_per_ps = hslope*1e-9
 let kd_ua_per_rad = kd*1e6
+let kd_r_mv_per_rad = kd*$rlpfs*1e3
 let kd_lo_ua_per_rad = kdlo*1e6
 let kd_hi_ua_per_rad = kdhi*1e6
 let kd_vctrl04_ua_per_rad = kdv04*1e6
@@ -286,6 +287,7 @@ let amplitude_v = (apk - amn)/2
 echo "gm_r = $&gm_r"
 echo "held_slope_mv_per_ps = $&held_slope_mv_per_ps"
 echo "kd_ua_per_rad = $&kd_ua_per_rad"
+echo "kd_r_mv_per_rad = $&kd_r_mv_per_rad"
 echo "kd_lo_ua_per_rad = $&kd_lo_ua_per_rad"
 echo "kd_hi_ua_per_rad = $&kd_hi_ua_per_rad"
 echo "kd_vctrl04_ua_per_rad = $&kd_vctrl04_ua_per_rad"
