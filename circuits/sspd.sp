@@ -88,11 +88,11 @@ xmdn    hn     dum    hn     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p
 * their drain capacitance against xrdeg sets how fast the pair settles.
 xmta    ta     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
 xmtb    tb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
-xrdeg   ta     tb     vss    rppd      w=0.5u  l=121u   b=0
-xmpa    da     hn     ta     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.04p as=2.72p pd=13u   ps=17.4u
-xmpb    db     hp     tb     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.04p as=2.72p pd=13u   ps=17.4u
-xmla    da     da     vss    vss    sg13_lv_nmos  w=0.66u l=0.5u  ng=2  ad=0.11p as=0.22p pd=1.32u ps=2.64u
-xmlb    db     db     vss    vss    sg13_lv_nmos  w=0.66u l=0.5u  ng=2  ad=0.11p as=0.22p pd=1.32u ps=2.64u
+xrdeg   ta     tb     vss    rppd      w=0.5u  l=69u    b=0
+xmpa    da     hn     ta     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmpb    db     hp     tb     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
+xmla    da     da     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
+xmlb    db     db     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
 
 * Bleeds take three quarters of the tail current, so the diodes and their
 * copies carry a quarter of it at balance and the whole signal current.
@@ -101,7 +101,7 @@ xmkb    kb     vbk    vss    vss    sg13_lv_nmos  w=18u  l=1u     ng=3  ad=4.08p
 xmja    da     vcn    ka     vss    sg13_lv_nmos  w=12u  l=0.26u  ng=2  ad=2.04p as=4.08p pd=12.7u ps=25.4u
 xmjb    db     vcn    kb     vss    sg13_lv_nmos  w=12u  l=0.26u  ng=2  ad=2.04p as=4.08p pd=12.7u ps=25.4u
 
-* ---------------------------------------------------------------- pump, three times the diode current
+* ---------------------------------------------------------------- pump, twice the diode current
 xmoa    ob     da     vss    vss    sg13_lv_nmos  w=2u   l=0.5u   ng=4  ad=0.34p as=0.51p pd=3.36u ps=5.04u
 xmob    pm     db     vss    vss    sg13_lv_nmos  w=2u   l=0.5u   ng=4  ad=0.34p as=0.51p pd=3.36u ps=5.04u
 xmpm    pm     pm     vdd    vdd    sg13_lv_pmos  w=6u   l=0.5u   ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
@@ -152,19 +152,19 @@ xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p
 xmcrn   rgn    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmsta   sa     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
 xmstb   sb     ibp    vdd    vdd    sg13_lv_pmos  w=24u  l=1u     ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
-xrr1    sa     sm     vss    rppd      w=0.5u  l=107u   b=0
-xrr2    sm     sb     vss    rppd      w=0.5u  l=107u   b=0
-xmra    ra     rgp    sa     vdd    sg13_lv_pmos  w=6u   l=0.26u  ng=2  ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xmrb    rb     rgn    sb     vdd    sg13_lv_pmos  w=6u   l=0.26u  ng=2  ad=1.02p as=2.04p pd=6.68u ps=13.4u
-xmrla   ra     ra     vss    vss    sg13_lv_nmos  w=0.33u l=0.5u  ng=1  ad=0.11p as=0.11p pd=1.32u ps=1.32u
-xmrlb   rb     rb     vss    vss    sg13_lv_nmos  w=0.33u l=0.5u  ng=1  ad=0.11p as=0.11p pd=1.32u ps=1.32u
+xrr1    sa     sm     vss    rppd      w=0.5u  l=60u    b=0
+xrr2    sm     sb     vss    rppd      w=0.5u  l=60u    b=0
+xmra    ra     rgp    sa     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
+xmrb    rb     rgn    sb     vdd    sg13_lv_pmos  w=12u  l=0.26u  ng=3  ad=2.72p as=2.72p pd=17.4u ps=17.4u
+xmrla   ra     ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmrlb   rb     rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmrka   kra    vbk    vss    vss    sg13_lv_nmos  w=9u   l=1u     ng=2  ad=1.53p as=3.06p pd=9.68u ps=19.4u
 xmrkb   krb    vbk    vss    vss    sg13_lv_nmos  w=9u   l=1u     ng=2  ad=1.53p as=3.06p pd=9.68u ps=19.4u
 xmrja   ra     vcn    kra    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmrjb   rb     vcn    krb    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
 * Summing nodes: l1 below l2 flags a lag, l3 below l4 a lead. Every copy is
-* one unit, three quarters of a main diode and one and a half threshold diodes.
+* one unit, half a main diode and a whole threshold diode.
 xrl1    vdd    l1     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl2    vdd    l2     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl3    vdd    l3     vss    rppd      w=0.5u  l=38.5u   b=0
