@@ -1,3 +1,5 @@
-# sspd: Kd R and the far threshold still move with the corners
+# sspd: Kd R still moves with the corners
 
-The sampler as committed meets the loop-gain share at six of the seven corners but not at slow_bcs, where Kd R reads 0.892 of its typical value (sampler testbench, schematic; 0.927 at slow_cold, 0.929 at fast_hot, 1.020 at fast). About half of the loss is the held slope, which reads 0.927 of typical at slow_bcs and 1.024 at fast_wcs. The two crossings differ mostly in the MIM corner, because the 24 um by 0.26 um pair gate and the switch junctions are a large share of the hold node, so the xcs to hold ratio follows the MIM corner. The other half is Gm R, 0.952 of typical at slow_bcs against 1.034 at fast, which a DC sweep of the same transconductor with 61 um of degeneration held to about 1 %, so it comes from the settling of the mirrors and pump switches inside the window. The far threshold reads 16.6 to 25.5 ps on the lag side and -17.5 to -22.4 ps on the lead side, against 20 to 26 ps. Its taps are a ratio of vdd, which moves 10 % between the 1.14 V and 1.26 V corners while the held amplitude does not, and the comparator trips at 94 % of the tap difference at slow. A smaller pair gate with a larger hold capacitor, and taps referred to the held amplitude rather than to vdd, are the next steps.
+The far taps were first a resistor ratio of vdd, which moves 10 % between the 1.14 V and 1.26 V corners while the held amplitude does not, and the held slope itself moved by -7 % to +3 %. The thresholds read 16.6 to 25.5 ps on the lag side and -17.5 to -22.4 ps on the lead side (sampler testbench, schematic), so 6 of 14 missed 20 to 26 ps. The taps are now replaced by a valley detector on the follower outputs, read against a reference device at the follower mean, and the detected amplitude is coupled onto the threshold copy through a half-scale copy of the hold divider. A standalone test of the detector with ideal 6.4 GHz drive gave 0.693 to 0.704 of the follower amplitude over the seven corners at 12 uA. In the sampler testbench every threshold then lay between 20.4 and 24.4 ps and between -20.3 and -24.2 ps.
+
+Kd R still reads 0.891 of its typical value at slow_bcs and 0.914 at slow_cold. About 0.93 of it is the held slope and 0.95 is Gm R. An AC analysis of the front end at 6.4 GHz (schematic) showed that the hold divider carries about 65 fF that is not MIM (35 fF of pair gate, 8 fF of dummy and 22 fF of switch, junction and wire) against 90 fF of MIM, so it loses 4 to 5 % at every bcs corner. The slow_cold loss is large-signal, because the AC gain there is 0.994 of typical. Gm R follows the degeneration loop gain (gm times half of xrdeg near 4), which falls at slow devices and at bcs resistors. Attempts to raise it are recorded in the notes on starved diodes and on the temperature drift of the half-width pair.
