@@ -1,0 +1,106 @@
+* ----------------------------------------------------------------------------
+* ampdet.sp    Tank amplitude detector with a bandgap window
+* ----------------------------------------------------------------------------
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.subckt ampdet vdd vss tkp tkn en ahi alo
+
+* ---------------------------------------------------------------- enable
+xien    enb   en    vdd   vss    sg13g2_inv_1
+xoffp   pb    en    vdd   vdd    sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xoffn   pn    enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xoffs   pns   enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+* ---------------------------------------------------------------- bandgap core
+* The core current is VBE/R2 + dVBE/R1. The window below is that current
+* times a resistor string, so every threshold is a resistor ratio.
+xp1     na    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xp2     nb    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xq1     vss   vss   na           pnpMPA       a=2p    p=6u
+xq2     vss   vss   qb           pnpMPA       a=2p    p=6u    m=8
+xr1     nb    qb    vss          rppd         w=0.5u  l=106u  b=0
+xr2a    na    vss   vss          rppd         w=0.5u  l=1063u b=0
+xr2b    nb    vss   vss          rppd         w=0.5u  l=1063u b=0
+
+* core amplifier
+xa1t    a1t   pn    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xa1p    a1d   nb    a1t   vss    sg13_lv_nmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xa1n    pb    na    a1t   vss    sg13_lv_nmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xa1d    a1d   a1d   vdd   vdd    sg13_lv_pmos w=10u   l=10u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xa1m    pb    a1d   vdd   vdd    sg13_lv_pmos w=10u   l=10u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+
+* start-up: pulls pb down while the core node is low
+xsu1    st    enb   vdd   vdd    sg13_lv_pmos w=0.15u l=20u   ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
+xsu2    st    na    vss   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xsu3    pb    st    vss   vss    sg13_lv_nmos w=0.5u  l=1u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xsu4    st    enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+* ---------------------------------------------------------------- bias
+xp4     pn    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xnb     pn    pn    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xp5     pns   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xnbs    pns   pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+* ---------------------------------------------------------------- peak detectors
+* Positive peaks charge hn, negative peaks discharge hp. The followers run
+* in weak inversion at 1/40 of the core current.
+xdn1    vdd   tkp   hn    vss    sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xdn2    vdd   tkn   hn    vss    sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xdp1    vss   tkp   hp    hp     sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xdp2    vss   tkn   hp    hp     sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xkn     hn    pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xkp     hp    pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xchn    hn    vss   cap_cmim     w=4u    l=4u
+xchp    hp    vss   cap_cmim     w=4u    l=4u
+cwtkp   tkp   vss   2f
+cwtkn   tkn   vss   2f
+cwhn    hn    vss   2f
+cwhp    hp    vss   2f
+
+* ---------------------------------------------------------------- replicas
+* Each replica runs at twice the follower current, which cancels the peak
+* detector's drop over temperature. The servo holds rn at hn, so the NMOS
+* replica sees the follower's own source and body voltage.
+xrn     vdd   xn    rn    vss    sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xrph    vss   ghi   rph   rph    sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xrpl    vss   glo   rpl   rpl    sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xkrn    rn    pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xkrph   rph   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xkrpl   rpl   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+
+* ---------------------------------------------------------------- window string
+xp3     xn    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xrsa    xn    glo   vss          rppd         w=0.5u  l=451u  b=0
+xrsb    glo   ghi   vss          rppd         w=0.5u  l=37.6u b=0
+xnsk    ghi   so    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+
+* servo amplifier
+xs4t    s4t   pb    vdd   vdd    sg13_lv_pmos w=5u    l=10u   ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+xs4p    s4d   rn    s4t   s4t    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xs4n    so    hn    s4t   s4t    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xs4d    s4d   s4d   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xs4m    so    s4d   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xccs    so    ghi   cap_cmim     w=11.5u l=11.5u
+
+* ---------------------------------------------------------------- comparators
+xh1t    h1t   pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xh1p    h1d   hp    h1t   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1n    h1o   rph   h1t   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1d    h1d   h1d   vdd   vdd    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1m    h1o   h1d   vdd   vdd    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh2p    ahr   h1o   vdd   vdd    sg13_lv_pmos w=4u    l=1u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xh2n    ahr   pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+xl1t    l1t   pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xl1p    l1d   rpl   l1t   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1n    l1o   hp    l1t   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1d    l1d   l1d   vdd   vdd    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1m    l1o   l1d   vdd   vdd    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl2p    alr   l1o   vdd   vdd    sg13_lv_pmos w=4u    l=1u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xl2n    alr   pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+* ---------------------------------------------------------------- outputs
+xgh     ahi   ahr   en    vdd   vss    sg13g2_and2_1
+xgl     alo   alr   en    vdd   vss    sg13g2_and2_1
+.ends ampdet
