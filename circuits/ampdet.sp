@@ -15,20 +15,33 @@ xoffs   pns   enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p
 * ---------------------------------------------------------------- bandgap core
 * The core current is VBE/R2 + dVBE/R1. The window below is that current
 * times a resistor string, so every threshold is a resistor ratio.
-xp1     na    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
-xp2     nb    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
-xq1     vss   vss   na           pnpMPA       a=2p    p=6u
-xq2     vss   vss   qb           pnpMPA       a=2p    p=6u    m=8
-xr1     nb    qb    vss          rppd         w=0.5u  l=106u  b=0
-xr2a    na    vss   vss          rppd         w=0.5u  l=1063u b=0
-xr2b    nb    vss   vss          rppd         w=0.5u  l=1063u b=0
+xp1     d1    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+xp2     d2    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+xc1     na    vc    d1    vdd    sg13_lv_pmos w=40u   l=1u    ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+xc2     nb    vc    d2    vdd    sg13_lv_pmos w=40u   l=1u    ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+xq1     vss   vss   na           pnpMPA       a=16p   p=16u
+xq2     vss   vss   qb           pnpMPA       a=16p   p=16u   m=24
+xr1     nb    qb    vss          rppd         w=0.5u  l=162u  b=0
+xr2a    na    vss   vss          rppd         w=0.5u  l=1014u b=0
+xr2b    nb    vss   vss          rppd         w=0.5u  l=1014u b=0
 
 * core amplifier
-xa1t    a1t   pn    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xa1t    a1t   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
 xa1p    a1d   nb    a1t   vss    sg13_lv_nmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
 xa1n    pb    na    a1t   vss    sg13_lv_nmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
-xa1d    a1d   a1d   vdd   vdd    sg13_lv_pmos w=10u   l=10u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
-xa1m    pb    a1d   vdd   vdd    sg13_lv_pmos w=10u   l=10u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xa1d    a1d   a1d   vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+xa1m    pb    a1d   vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
+
+* drain regulation: holds the core drains at the string top, so that the
+* string copy sees the same drain voltage as the core
+xb2t    b2t   pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xb2p    b2d   xn    b2t   vss    sg13_lv_nmos w=4u    l=2u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xb2n    b2o   d1    b2t   vss    sg13_lv_nmos w=4u    l=2u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xb2d    b2d   b2d   vdd   vdd    sg13_lv_pmos w=2u    l=2u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xb2m    b2o   b2d   vdd   vdd    sg13_lv_pmos w=2u    l=2u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xb2f    vdd   b2o   vc    vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xb2k    vc    pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xcb2    b2o   vss   cap_cmim     w=26u   l=26u
 
 * start-up: pulls pb down while the core node is low
 xsu1    st    enb   vdd   vdd    sg13_lv_pmos w=0.15u l=20u   ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
@@ -37,9 +50,9 @@ xsu3    pb    st    vss   vss    sg13_lv_nmos w=0.5u  l=1u    ad=0.17p  as=0.17p
 xsu4    st    enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * ---------------------------------------------------------------- bias
-xp4     pn    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xp4     pn    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
 xnb     pn    pn    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xp5     pns   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xp5     pns   pb    vdd   vdd    sg13_lv_pmos w=1u    l=20u   ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xnbs    pns   pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * ---------------------------------------------------------------- peak detectors
@@ -50,7 +63,7 @@ xdn2    vdd   tkn   hn    vss    sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p
 xdp1    vss   tkp   hp    hp     sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xdp2    vss   tkn   hp    hp     sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xkn     hn    pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xkp     hp    pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xkp     hp    pb    vdd   vdd    sg13_lv_pmos w=1u    l=20u   ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xchn    hn    vss   cap_cmim     w=4u    l=4u
 xchp    hp    vss   cap_cmim     w=4u    l=4u
 cwtkp   tkp   vss   2f
@@ -66,17 +79,17 @@ xrn     vdd   xn    rn    vss    sg13_lv_nmos w=1u    l=0.13u ad=0.34p  as=0.34p
 xrph    vss   ghi   rph   rph    sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xrpl    vss   glo   rpl   rpl    sg13_lv_pmos w=1u    l=0.13u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xkrn    rn    pns   vss   vss    sg13_lv_nmos w=0.5u  l=4u    m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xkrph   rph   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xkrpl   rpl   pb    vdd   vdd    sg13_lv_pmos w=0.5u  l=10u   m=2 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xkrph   rph   pb    vdd   vdd    sg13_lv_pmos w=1u    l=20u   m=2 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xkrpl   rpl   pb    vdd   vdd    sg13_lv_pmos w=1u    l=20u   m=2 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ---------------------------------------------------------------- window string
-xp3     xn    pb    vdd   vdd    sg13_lv_pmos w=20u   l=10u   ng=2 ad=3.4p   as=6.8p   pd=20.7u  ps=41.4u
+xp3     xn    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
 xrsa    xn    glo   vss          rppd         w=0.5u  l=451u  b=0
 xrsb    glo   ghi   vss          rppd         w=0.5u  l=37.6u b=0
 xnsk    ghi   so    vss   vss    sg13_lv_nmos w=4u    l=4u    ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
 * servo amplifier
-xs4t    s4t   pb    vdd   vdd    sg13_lv_pmos w=5u    l=10u   ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+xs4t    s4t   pb    vdd   vdd    sg13_lv_pmos w=10u   l=20u   ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
 xs4p    s4d   rn    s4t   s4t    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xs4n    so    hn    s4t   s4t    sg13_lv_pmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xs4d    s4d   s4d   vss   vss    sg13_lv_nmos w=0.5u  l=4u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
