@@ -97,21 +97,21 @@ xs4m    so    s4d   vss   vss    sg13_lv_nmos w=0.4u  l=0.5u  ad=0.14p  as=0.14p
 xccs    so    ghi   cap_cmim     w=10u   l=10u
 
 * ---------------------------------------------------------------- comparators
-xh1t    h1t   pn    vss   vss    sg13_lv_nmos w=2u    l=4u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xh1p    h1d   hp    h1t   vss    sg13_lv_nmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xh1n    h1o   rph   h1t   vss    sg13_lv_nmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xh1d    h1d   h1d   vdd   vdd    sg13_lv_pmos w=2u    l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xh1m    h1o   h1d   vdd   vdd    sg13_lv_pmos w=2u    l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xh2p    ahr   h1o   vdd   vdd    sg13_lv_pmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xh2n    ahr   pn    vss   vss    sg13_lv_nmos w=2u    l=4u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1t    h1t   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xh1p    h1d   hp    h1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1n    h1o   rph   h1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh1d    h1d   h1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xh1m    h1o   h1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xh2p    ahr   h1o   vdd   vdd    sg13_lv_pmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xh2n    ahr   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
 
-xl1t    l1t   pn    vss   vss    sg13_lv_nmos w=2u    l=4u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xl1p    l1d   rpl   l1t   vss    sg13_lv_nmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xl1n    l1o   hp    l1t   vss    sg13_lv_nmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xl1d    l1d   l1d   vdd   vdd    sg13_lv_pmos w=2u    l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xl1m    l1o   l1d   vdd   vdd    sg13_lv_pmos w=2u    l=0.5u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xl2p    alr   l1o   vdd   vdd    sg13_lv_pmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xl2n    alr   pn    vss   vss    sg13_lv_nmos w=2u    l=4u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1t    l1t   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xl1p    l1d   rpl   l1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1n    l1o   hp    l1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl1d    l1d   l1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xl1m    l1o   l1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xl2p    alr   l1o   vdd   vdd    sg13_lv_pmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xl2n    alr   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
 
 * ---------------------------------------------------------------- outputs
 xgh     ahi   ahr   en    vdd   vss    sg13g2_and2_1

@@ -64,7 +64,7 @@ cwl     alo    0      20f
 .control
 set num_threads=1
 save v(amp) v(ahi) v(alo) v(sp) v(tkp) i(vmeas)
-tran 3.9e-12 670n 0 3.9e-12
+tran 7.8e-12 670n 0 7.8e-12
 let vhalf = vddv / 2
 set vhalf = $&vhalf
 
