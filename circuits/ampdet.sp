@@ -82,8 +82,8 @@ xkrpl   rpl   pb    vdd   vdd    sg13_lv_pmos w=6u    l=20u   m=2 ad=2.04p  as=2
 
 * ---------------------------------------------------------------- window string
 xp3     xn    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 m=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
-xrsa    xn    glo   vss          rppd         w=0.5u  l=112.8u b=0
-xrsb    glo   ghi   vss          rppd         w=0.5u  l=9.4u  b=0
+xrsa    xn    glo   vss          rppd         w=0.5u  l=114.3u b=0
+xrsb    glo   ghi   vss          rppd         w=0.5u  l=8.2u  b=0
 xcsa    xn    glo   cap_cmim     w=26u   l=26u
 xcsb    glo   ghi   cap_cmim     w=26u   l=26u
 xnsk    ghi   so    vss   vss    sg13_lv_nmos w=4u    l=0.5u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u

@@ -43,12 +43,12 @@ xpg     vg     pb     vdd    vdd    sg13_lv_pmos w=4u  l=0.26u ad=1.36p as=1.36p
 xng     vg     vg     0      0      sg13_lv_nmos w=4.7u l=0.13u ad=1.6p as=1.6p  pd=10.08u ps=10.08u
 
 * ---------------------------------------------------------------- amplitude schedule
-* Volts peak differential. Settle at 0.60, ramp at 0.4 mV/ns up through ahi,
-* down through ahi and alo and up through alo, then four 60 mV steps across
-* the thresholds for the response time.
-vamp    amp    0      pwl(0 0.60  100n 0.60  200n 0.64  400n 0.56  500n 0.60
-+ 510n 0.60  510.1n 0.66  550n 0.66  550.1n 0.60  590n 0.60  590.1n 0.54
-+ 630n 0.54  630.1n 0.60  670n 0.60)
+* Volts peak differential. Settle at 0.60, then ramps at 0.2 mV/ns through
+* ahi (up and down) and alo (down and up), each from 14 mV away, then four
+* 60 mV steps across the thresholds for the response time.
+vamp    amp    0      pwl(0 0.60  100n 0.60  110n 0.610  250n 0.638  390n 0.610
++ 400n 0.590  540n 0.562  680n 0.590  690n 0.60  700n 0.60  700.1n 0.66
++ 740n 0.66  740.1n 0.60  780n 0.60  780.1n 0.54  820n 0.54  820.1n 0.60  860n 0.60)
 btp     sp     0      v = v(vg) + 0.5*v(amp)*sin(2*pi*{f0}*time)
 btn     sn     0      v = v(vg) - 0.5*v(amp)*sin(2*pi*{f0}*time)
 rtp     sp     tkp    50
@@ -64,25 +64,25 @@ cwl     alo    0      20f
 .control
 set num_threads=1
 save v(amp) v(ahi) v(alo) v(sp) v(tkp) i(vmeas)
-tran 7.8e-12 670n 0 7.8e-12
+tran 7.8e-12 860n 0 7.8e-12
 let vhalf = vddv / 2
 set vhalf = $&vhalf
 
 * ---------------------------------------------------------------- trip amplitudes
-meas tran ahi_rise_v find v(amp) when v(ahi)=$vhalf rise=1 from=100n to=200n
-meas tran ahi_fall_v find v(amp) when v(ahi)=$vhalf fall=1 from=200n to=300n
-meas tran alo_rise_v find v(amp) when v(alo)=$vhalf rise=1 from=300n to=400n
-meas tran alo_fall_v find v(amp) when v(alo)=$vhalf fall=1 from=400n to=500n
+meas tran ahi_rise_v find v(amp) when v(ahi)=$vhalf rise=1 from=110n to=250n
+meas tran ahi_fall_v find v(amp) when v(ahi)=$vhalf fall=1 from=250n to=390n
+meas tran alo_rise_v find v(amp) when v(alo)=$vhalf rise=1 from=400n to=540n
+meas tran alo_fall_v find v(amp) when v(alo)=$vhalf fall=1 from=540n to=680n
 
 * ---------------------------------------------------------------- response time
-meas tran t_hr when v(ahi)=$vhalf rise=1 from=510.1n to=550n
-meas tran t_hf when v(ahi)=$vhalf fall=1 from=550.1n to=590n
-meas tran t_lr when v(alo)=$vhalf rise=1 from=590.1n to=630n
-meas tran t_lf when v(alo)=$vhalf fall=1 from=630.1n to=670n
-let hr = t_hr - 510.1e-9
-let hf = t_hf - 550.1e-9
-let lr = t_lr - 590.1e-9
-let lf = t_lf - 630.1e-9
+meas tran t_hr when v(ahi)=$vhalf rise=1 from=700.1n to=740n
+meas tran t_hf when v(ahi)=$vhalf fall=1 from=740.1n to=780n
+meas tran t_lr when v(alo)=$vhalf rise=1 from=780.1n to=820n
+meas tran t_lf when v(alo)=$vhalf fall=1 from=820.1n to=860n
+let hr = t_hr - 700.1e-9
+let hf = t_hf - 740.1e-9
+let lr = t_lr - 780.1e-9
+let lf = t_lf - 820.1e-9
 let worst = hr
 if hf > worst
   let worst = hf
