@@ -73,6 +73,10 @@ meas tran ahi_rise_v find v(amp) when v(ahi)=$vhalf rise=1 from=110n to=250n
 meas tran ahi_fall_v find v(amp) when v(ahi)=$vhalf fall=1 from=250n to=390n
 meas tran alo_rise_v find v(amp) when v(alo)=$vhalf rise=1 from=400n to=540n
 meas tran alo_fall_v find v(amp) when v(alo)=$vhalf fall=1 from=540n to=680n
+echo "ahi_rise_v = $&ahi_rise_v"
+echo "ahi_fall_v = $&ahi_fall_v"
+echo "alo_rise_v = $&alo_rise_v"
+echo "alo_fall_v = $&alo_fall_v"
 
 * ---------------------------------------------------------------- response time
 meas tran t_hr when v(ahi)=$vhalf rise=1 from=700.1n to=740n
