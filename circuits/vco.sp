@@ -36,13 +36,14 @@ cwsp    sp    vss   5f
 cwsn    sn    vss   5f
 
 * ---------------------------------------------------------------- trap tails
-* Ct is 290 fF rather than 310 fF because the coil oxide adds about 20 fF.
+* Ct is 279 fF with its perimeter, because both coils' oxide (26.7 fF) and the
+* wire bring the trap node to the 310 fF that L1 needs at 6.4 GHz.
 xl2p    sp    tp    vss   coil   l=0.67n
 xl2n    sn    tn    vss   coil   l=0.67n
 xl1p    tp    vss   vss   coil   l=2n
 xl1n    tn    vss   vss   coil   l=2n
-xctp    tp    vss   cap_cmim     w=13.90u l=13.90u
-xctn    tn    vss   cap_cmim     w=13.90u l=13.90u
+xctp    tp    vss   cap_cmim     w=13.59u l=13.59u
+xctn    tn    vss   cap_cmim     w=13.59u l=13.59u
 cwtap   tp    vss   4f
 cwtan   tn    vss   4f
 
