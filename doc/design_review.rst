@@ -81,6 +81,136 @@ that covers it with its present state (run and met, run and missed, or not built
        CPU time measured and printed.
      - Loop bench: run and met at typ, slow and fast (locked from starts of 35.4, 43.2 and 41.0 ps, schematic).
        CPU minutes printed by CI for every bench run: run, and CI as a whole took about 162 minutes of single-thread
-       time against 200, but the loop takes 32 to 33 CPU-minutes a corner in CI's stock ngspice (about 9 in the
-       session build), over the 20 that call for split runs, which are not built yet. Slow-corner runs with
+       time against 200, but the loop takes 32 to 33 CPU-minutes a corner in CI's stock ngspice, over the 20 that call for split runs, which are not built yet. Slow-corner runs with
        preset errors of 0, 10 and 20 mV and divider states 0, 8 and 16: not run yet.
+
+2 Review of the first transistor loop
+-------------------------------------
+
+The first loop, with every block on transistors and locked at the typical, slow and fast corners, was reviewed by
+reading its netlists, benches, scripts and logs and by short block simulations. The table gives each finding with
+its fix and the test that covers it, with its present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test and state
+   * - R9
+     - Loop gain moved 1.66:1 over the corners: Gm·R 0.151 at slow against 0.192 at fast (tail in triode at
+       1.14 V), held slope 10.8 to 14.0 mV/ps, and the sampler bench drove 0.90 V where the VCO gives 0.57 to 0.73 V.
+     - Degenerated PMOS pair on rppd (Gm·R a resistor ratio), 30 fF MIM hold capacitor, dummies clocked one
+       inverter after the switches, sampler benches at 0.6 V peak differential, amplitude calibration (R10).
+     - sspd block bench at seven corners (benches/blocks/sspd.sp, schematic): Kd 5.72 uA/rad at typ, Gm·R 0.355 to 0.386, held slope 4.76 to 5.30 mV/ps, Kd·R 0.891 to 1.023 of typ, so slow_bcs and slow_cold miss ±8 % (listed). Model bandwidth at slow still missed in CI (listed).
+   * - R10
+     - The core drain supply sat at 0.25 to 0.29 V with the gate near 0.5 V, so the core entered triode at each
+       gate peak, and the amplitude (0.57 to 0.73 V) was set by drain sag. The VCO drew 7.4 to 9.0 mA.
+     - ampdet block and a 4-bit core current code, calibrated at start-up and tracked in lock.
+     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic), not yet in the top level; core re-bias and the current code not built yet (listed).
+   * - R11
+     - The large-error comparator tripped near 10 ps at fast and never at slow.
+     - Half-scale replica of the transconductor against a resistor-ratio tap pair, compared by latches.
+     - sspd block bench, schematic: far threshold 20.4 to 24.4 ps positive and 20.3 to 24.2 ps negative at all seven corners at 0.6 V. Met.
+   * - R12
+     - The top of the range missed at fast transistors with wcs passives, 1.14 V and 110 °C (6.5115 GHz), and the
+       bottom had 8.7 MHz at slow transistors with bcs passives, 1.14 V and 0 °C.
+     - Bank span grown by at least 80 MHz with its centre 30 MHz higher, at least 20 MHz of margin at each end.
+     - VCO bench in CI: 6.5347 GHz at slow, missed; bank growth not built yet (listed).
+   * - R13
+     - The trap node carries 322.7 fF, so L1 resonated at 6.26 GHz at typical instead of 6.4.
+     - Ct sized against the node's whole capacitance.
+     - Ct resized to 279 fF with its perimeter; a tail impedance bench exists, and its table is not in the datasheet yet.
+   * - R14
+     - The VCO bench read crossings from 0.5 ns while the varactor bias was still 16 to 21 mV low (1.8 to 3.8 MHz
+       high), kept decaying points, and measured the DAC step as an eight-code chord at code 16.
+     - Frequency read after the bias nodes settle, points with low or growing amplitude rejected, single DAC steps
+       at codes 0, 16 and 31, window thresholds of the corner.
+     - Not built yet (listed as vco_bench_rework).
+   * - R15
+     - The loop bench with ss_en low read locked, because the preset aimed vctrl at the settled lock frequency.
+     - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
+       far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
+       zero span and a lone early feedback edge.
+     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic). make loop-control at typ read locked 0. Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+   * - R16
+     - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
+     - CPU budget table of the architecture, section 5, with every bench printing its CPU.
+     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes) and VCO (about 40) benches are over budget (listed).
+
+3 Review of the revised plan
+----------------------------
+
+The revised plan was reviewed once more by reading and hand calculation with a small linear model of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test and state
+   * - R17
+     - A 200 ppm start puts vctrl 9 to 12 mV off and needs about 415 ns to meet the lock test at loop gain 0.72.
+     - A 100 ppm start, and a run of at least 500 ns and 1.5 times the settling time measured at the corner.
+     - Loop bench start 148 to 166 ppm, runs of 1.52 to 1.62 times the settling time (schematic). Met.
+   * - R18
+     - Three closed spur loops a corner cost about 9 CPU-minutes.
+     - One spur run a corner with the reference duty stepped inside it.
+     - Spur bench, one run a corner, 4.4 to 4.7 CPU-minutes in CI; ref_spur missed at fast (listed).
+   * - R19
+     - A fixed amplitude code cannot hold ±8 %: a vdd-ratio target moves ±5 %, calibration at band 16 sits far
+       from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
+     - ampdet against a reference that cancels vdd, with a window (ahi, alo), calibration at the code found,
+       amplitude tracking in lock at one code every 4 µs at most.
+     - ampdet block built, not in the top level; amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
+   * - R20
+     - Setting manual drove the reset codes, a jump of 220 to 300 MHz from a locked part.
+     - The registers follow the live codes until manual is set; in manual a loss of lock only sets lol and counts.
+     - Logic bench case manual_mode (model): met.
+   * - R21
+     - Kvco and bandwidth were checked at 0.40 and 0.80 V, while the window edges move from 0.38 to 0.84 V with the
+       supply, and 60 MHz of bank growth left 1 MHz at the top crossing.
+     - Kvco, bandwidth and peaking at each corner's own window edges; the bank grows by at least 80 MHz.
+     - Model bench at each corner's own window edges: run; bandwidth and peaking missed at slow and fast (listed). Bank growth not built yet.
+
+4 Second reading of the plan
+----------------------------
+
+Four further cases were found by reading the plan and the specification, without simulation. Each was checked with
+the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test and state
+   * - S1
+     - After a loss of lock the loop can settle outside the tracking dead zone, where the helper's 3 µA average
+       balances the sampling path at sin φ = 0.5, so act returns after every clr and lock is never declared again.
+     - On loss of lock the logic drops ss_en and trk, lets the helper settle in search for 1.8 µs, and hands over
+       again with clr if vctrl lies inside the window, or restarts band search if it does not (relock_en in CTRL).
+     - Logic bench cases relock_after_phase_step, phase_step_without_relock and relock_with_band_search (model): met.
+   * - S2
+     - A spur bench that holds vctrl absorbs the pump's charge, so the ripple term reads zero and only kickback is
+       judged.
+     - The spur bench closes the sampling loop with vctrl free, measures the ripple at 200 MHz and combines it with
+       the kickback term from the tank's zero crossings, using the fitted gain.
+     - Spur bench (model/spur_bench.py) with vctrl free and tests of a known 30 mV ripple and a known tank phase modulation: built; ref_spur missed at fast (listed).
+   * - S3
+     - A temperature ramp that starts mid-window never steps the DAC, so slips and peak phase read near zero
+       whatever the tracker does.
+     - Ramps start with vctrl just inside each window edge in both directions, the worst is reported, and a run
+       that drifts outward with no DAC step fails.
+     - Ramp bench starts each run just inside a window edge in both directions and fails a run that drifts outward with no DAC step: built; the ramp rows miss because the VCO drifts 48 to 85 MHz (listed).
+   * - S4
+     - The plan had no register block, so RTL could pass every row without one, and software and sequencer had no
+       common rule for writing a code.
+     - Register block of the architecture, section 4 (CTRL, STATUS, BAND, DAC, AMP, LOLCNT), with manual mode.
+     - Register block in rtl/coatrap_regs.sv; logic bench cases register_access, manual_mode and lolcnt_saturation (model): met.

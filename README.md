@@ -47,26 +47,28 @@ Every figure below names the run that made it. Figures marked schematic come fro
 the hand-written netlists with estimated wire loads (no layout is drawn yet); no figure here comes from the model,
 which is not built yet.
 
-The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/pll.py loop, which
-`make` runs at typ) on this project's netlists, in this machine's session build of ngspice 45. CI uses the stock
-build, which took 32 to 33 CPU-minutes for the same bench.
+The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/loop_bench.py through
+model/pll.py loop) on this project's netlists with the ngspice on PATH, the one CI uses, before the sampler's
+amplitude-referred far threshold was merged (schematic). The loop starts at least 20 ps and 100 ppm from lock on the
+side opposite to the VCO's own settling drift, runs at least 500 ns and 1.5 times its measured settling time, and is
+counted as locked only with act and far clear over the last 16 reference cycles.
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
-| Locked (architecture section 6 test) | 1 | 1 | 1 | schematic |
-| Start phase error against the final phase (ps) | 35.4 | 43.2 | 41.0 | schematic |
-| Phase-error span, last 16 reference cycles (ps) | 0.36 | 1.00 | 1.10 | schematic |
-| Mean VCO period error, last 16 cycles (ppm) | 5.4 | -12.8 | 15.3 | schematic |
-| Supply power of the IP (mW) | 22.1 | 20.4 | 27.4 | schematic |
-| Band code, vctrl preset (V) | 11, 0.492 | 7, 0.553 | 18, 0.416 | schematic |
-| First feedback edge against its reference edge (ps) | -27 | -35 | -15 | schematic |
-| CPU of the 500 ns loop transient (s) | 300 | 308 | 311 | session ngspice |
-| Steps, steps per CPU second | 161,220, 538 | 161,210, 523 | 161,220, 519 | session ngspice |
-| CPU of the preset runs (s) | 222 | 190 | 169 | session ngspice |
+| Locked | 1 | 1 | 1 | schematic |
+| Start phase error (ps) | 64.8 | 72.8 | 60.1 | schematic |
+| Start frequency error (ppm) | 150.2 | 148.0 | 165.5 | schematic |
+| Phase-error span, last 16 reference cycles (ps) | 0.84 | 0.87 | 0.71 | schematic |
+| Mean VCO period error, last 16 cycles (ppm) | 12.6 | 12.9 | 10.8 | schematic |
+| Settling time, run length (ns) | 305, 494 | 470, 715 | 305, 494 | schematic |
+| Model against transistors, largest error (% of start) | 3.9 | 5.8 | 11.5 | model and schematic |
+| Supply power of the IP (mW) | 23.1 | 21.7 | 28.5 | schematic |
+| Band code, vctrl preset (V) | 11, 0.636 | 6, 0.618 | 17, 0.529 | schematic |
+| Bench CPU (minutes) | 37.5 | 49.0 | 36.0 | ngspice on PATH |
 
-The whole loop takes about 9 CPU-minutes a corner in the session build and 32 to 33 in CI's stock build, over the
-plan's 20 CPU-minutes, so the split runs that the plan allows for such corners stay open. The lock transient at typ
-is shown in doc/plots/lock_typ.png.
+The loop bench is over its budget of 24 CPU-minutes a corner (doc/failures/loop-cpu-budget.md), and the split run
+for corners over 30 is not built yet. The lock transients are in doc/plots/lock_typ.png, lock_slow.png and
+lock_fast.png.
 
 The sampling loop was first closed with behavioural stand-ins (benches/dev/loop_behavioural.sp, outside
 sign-off), which locked from a 35.7 ps start to a span of 0.16 ps in 500 ns.
@@ -86,7 +88,7 @@ with its post script benches/vco_figures.py), with the real sspd, buf, div2, bia
 | Least window-coverage ratio | at least 1.25 (plan) | 2.52 | 1.94 | 2.77 | schematic |
 | Differential amplitude, code 16 (V) | | 0.62 | 0.57 | 0.73 | schematic |
 | VCO supply current (mA) | 4.2 (budget) | 7.37 | 7.68 | 8.61 | schematic |
-| Bench CPU (s) | | 550 | 584 | 611 | session ngspice |
+| Bench CPU (minutes) | | 38.6 | 39.1 | 40.2 | wall time of one ngspice process, CI |
 
 Each bench point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
 frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp, typ and slow). Kvco

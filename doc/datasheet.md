@@ -158,7 +158,7 @@ figures are listed below.
 | Least window-coverage ratio | at least 1.25 (plan) | 2.52 | 1.94 | 2.77 | schematic |
 | Differential amplitude, code 16 (V) | | 0.62 | 0.57 | 0.73 | schematic |
 | VCO supply current (mA) | 4.2 (budget) | 7.37 | 7.68 | 8.61 | schematic |
-| Bench CPU (s) | | 550 | 584 | 611 | session ngspice |
+| Bench CPU (minutes) | | 38.6 | 39.1 | 40.2 | wall time of one ngspice process, CI |
 
 Each point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
 frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp at typ and slow).
@@ -175,8 +175,7 @@ instant. The helper runs in tracking mode and the sampling path is enabled. The 
 steps of at most 3.125 ps (T/50) for 500 ns.
 
 Lock is declared when, over the last 16 reference cycles, the reference-to-VCO phase error spans under 2 ps and the
-mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (schematic, this machine's session
-build of ngspice).
+mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (schematic, first transistor loop).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
