@@ -112,10 +112,11 @@ def defined_subcircuits(path):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(), re.M | re.I)}
 
 
-def kit_cells(defined):
+def kit_cells(defined, names=BENCH_CELLS):
+    """Text of the kit's standard cells among names that defined (lower-case subcircuit names) lacks."""
     text = STDCELLS.read_text()
     blocks = []
-    for name in BENCH_CELLS:
+    for name in names:
         if name.lower() in defined:
             continue
         match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)

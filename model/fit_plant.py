@@ -15,7 +15,6 @@ import fit_helper
 import fit_sampler
 import fit_vco
 import fit_window
-from vco_deck import Point, Run
 
 RAMP_SHAPE = (0.3, 0.45, 0.75, 0.9)
 
@@ -104,7 +103,7 @@ def kd(fit):
 
 def report(fits, fit, prefix=""):
     """Fitted values worth printing, as (name, value) pairs."""
-    vco, sampler, helper = fit.vco, fit.sampler, fits.helper
+    vco, sampler = fit.vco, fit.sampler
     held = np.abs(vco["held_error_hz"]).max() if vco["held_error_hz"] else np.nan
     start, capacitance = fit_vco.start_time(fit.runs[-1].start_up, vco["amplitude"], fits.bias["bias_start_s"])
     rows = [

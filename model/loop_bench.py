@@ -7,7 +7,7 @@ With COATRAP_LOOP_MODE=control the same start runs with the sampling path off (s
 tracking, and no model is run."""
 
 import os
-import re
+
 import resource
 import subprocess
 from pathlib import Path
@@ -15,11 +15,11 @@ from pathlib import Path
 import numpy as np
 
 import divstate
+import fit_deck
 import lockmeter
-import rawfile
+from ngspice_session import BenchError, Session, check_log, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 
 F_TARGET   = 6.4e9
@@ -69,15 +69,6 @@ TAU_GRID    = np.geomspace(5e-9, 200e-9, 400)
 MIN_RUN       = 500e-9
 MAX_RUN       = 1.2e-6
 SETTLE_FACTOR = 1.5
-
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"interrupted due to error|no such command|Unable to open|singular matrix|"
-                        r"unknown subckt|could not find|no such vector|no writable vector", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 # ---------------------------------------------------------------- pure steps, tested alone
 
@@ -182,29 +173,16 @@ def corner_environment():
     for key in ("header", "netlist"):
         if not env[key].is_file():
             raise BenchError(f"{env[key]} is missing")
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", env["netlist"].read_text(), re.M | re.I)}
-    text = STDCELLS.read_text()
-    blocks = []
-    for name in BENCH_CELLS:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} is not in {STDCELLS}")
-        blocks.append(match[0])
     env["kit"] = env["dir"] / "bench_cells.spice"
-    env["kit"].write_text("\n".join(blocks) + "\n")
+    try:
+        env["kit"].write_text(fit_deck.kit_cells(fit_deck.defined_subcircuits(env["netlist"]), BENCH_CELLS))
+    except fit_deck.FitError as error:
+        raise BenchError(str(error)) from None
 
     # Divider clock-gate bias until the first open-loop run measures it
     env["vclock"] = 0.69
     env["steps"] = 0
     return env
-
-
-def check_log(name, text, status):
-    problems = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if status != 0 or problems:
-        raise BenchError(f"{name}: ngspice failed ({status}): {'; '.join(problems[:3]) or 'see its log'}")
 
 
 def simulate(env, name, deck, save):
@@ -220,102 +198,23 @@ def simulate(env, name, deck, save):
     return vectors
 
 
-def read_vectors(path, names):
-    vectors = rawfile.read(path)
-    missing = [name for name in ["time"] + list(names) if name.lower() not in vectors]
-    if missing:
-        raise BenchError(f"{path.name}: no vector {', '.join(missing)}")
-    return vectors
-
-
-class Session:
-    """One ngspice process in pipe mode, paused at chosen times so the run can be measured and extended."""
-
-    MARK = "@@loop_ready"
-
-    def __init__(self, env, name, text, save):
-        self.env, self.name, self.save = env, name, save
-        folder = env["dir"]
-        (folder / f"{name}.sp").write_text(text)
-        self.log = open(folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.started = False
-        for line in ("set num_threads=1", "set filetype=binary", "save " + " ".join(save)):
-            self.command(line)
-
-    def command(self, text):
-        try:
-            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"{self.name}: ngspice quit before '{text}'") from None
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                raise BenchError(f"{self.name}: ngspice ended during '{text}'")
-            if line.strip() == self.MARK:
-                break
-            lines.append(line)
-        self.log.write("".join(lines))
-        self.log.flush()
-        check_log(self.name, "".join(lines), 0)
-        return "".join(lines)
-
-    def run_to(self, time):
-        """Advances the transient to just past time."""
-        self.command(f"stop when time > {time:.6e}")
-        if self.started:
-            output = self.command("resume")
-        else:
-            output = self.command(f"tran {MAX_STEP:.6e} {MAX_RUN:.6e} 0 {MAX_STEP:.6e}")
-            self.started = True
-        if "condition met" not in output:
-            raise BenchError(f"{self.name}: the transient ended before {time * 1e9:.1f} ns")
-        self.command("delete all")
-
-    def vectors(self):
-        self.command(f"write {self.name}.raw {' '.join(self.save)}")
-        return read_vectors(self.env["dir"] / f"{self.name}.raw", self.save)
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        self.process.stdout.read()
-        status = self.process.wait()
-        self.log.close()
-        return status
-
-    def abort(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        if not self.log.closed:
-            self.log.close()
-
-
 # ---------------------------------------------------------------- decks
+
+def batch_control(name, stop, save):
+    """Control section of a batch deck: one transient to stop, saving only the vectors read."""
+    return f"""
+.control
+set num_threads=1
+set filetype=binary
+save {' '.join(save)}
+tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
+write {name}.raw {' '.join(save)}
+.endc"""
+
 
 def tank_kick(nodes):
     centre = nodes.get("vg", 0.57)
     return {"tkp": centre + KICK / 2, "tkn": centre - KICK / 2}
-
-
-def kit_cells_and_wires():
-    """Output-buffer load (300 um of wire as a pi of 30 ohm and 2 x 30 fF, then 60 fF) shared by both decks."""
-    return """cwp1    outp    0  30f
-rwp     outp    outp_far 30
-cwp2    outp_far 0 30f
-cnp     outp_far 0 60f
-cwn1    outn    0  30f
-rwn     outn    outn_far 30
-cwn2    outn_far 0 30f
-cnn     outn_far 0 60f"""
 
 
 def vco_deck(env, name, code, vctrl, nodes, stop, step_at=None):
@@ -363,14 +262,7 @@ cw_vhi  vhi 0 10f
 
 .ic {' '.join(f'v({node})={value:.6g}' for node, value in ic.items())}
 .options method=trap
-
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(save)}
-tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
-write {name}.raw {' '.join(save)}
-.endc
+{batch_control(name, stop, save)}
 .end
 """
 
@@ -399,16 +291,7 @@ def top_deck(env, name, start, stop=None, save=()):
     ic |= {f"xpll.xvco.{node}": value for node, value in start["nodes"].items()}
     ic |= divstate.preset(start["state"], vdd, start.get("vclock", env["vclock"]), KICK)
 
-    control = ""
-    if stop is not None:
-        control = f"""
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(save)}
-tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}
-write {name}.raw {' '.join(save)}
-.endc"""
+    control = batch_control(name, stop, save) if stop is not None else ""
 
     return f"""* coatrap loop {name} {env['corner']}
 .include {env['header']}
@@ -436,7 +319,16 @@ xrst    rst     rst_in vdd_lg 0 sg13g2_buf_1
 xpll    vdd_ip 0 {' '.join(ports)} coatrap
 
 * ---------------------------------------------------------------- next stages
-{kit_cells_and_wires()}
+* Output-buffer load: 300 um of wire as a pi of 30 ohm and 2 x 30 fF, then 60 fF
+cwp1    outp    0  30f
+rwp     outp    outp_far 30
+cwp2    outp_far 0 30f
+cnp     outp_far 0 60f
+cwn1    outn    0  30f
+rwn     outn    outn_far 30
+cwn2    outn_far 0 30f
+cnn     outn_far 0 60f
+
 * Synchroniser inputs of the logic
 xsync_hi  sync_hi  hi  vdd_lg 0 sg13g2_buf_1
 xsync_lo  sync_lo  lo  vdd_lg 0 sg13g2_buf_1
@@ -603,7 +495,7 @@ def run_loop(env, start, name="loop"):
     try:
         stop = MIN_RUN
         while True:
-            session.run_to(stop)
+            session.run_to(stop, MAX_RUN, MAX_STEP)
             vectors = session.vectors()
             state = lock_figures(env, vectors, start)
             needed = start["ref_delay"] + SETTLE_FACTOR * state["settle_s"]
@@ -703,7 +595,6 @@ def run(print_figure, control=False):
     # The model runs last, so a failed comparison leaves the loop's own figures in the log
     compare_cpu = 0.0
     if not control:
-        import fit_deck
         import model_compare
 
         write_compare_files(env["dir"], start, state, details["f_open_settled_hz"])

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
+import fit_deck  # noqa: E402
 import lockmeter  # noqa: E402
 import loop_bench  # noqa: E402
 import rawfile  # noqa: E402
@@ -29,7 +30,7 @@ def loop():
     def run(print_figure):
         try:
             return loop_bench.run(print_figure, control=mode == "control")
-        except (loop_bench.BenchError, lockmeter.MeasureError, rawfile.RawFileError) as error:
+        except (loop_bench.BenchError, fit_deck.FitError, lockmeter.MeasureError, rawfile.RawFileError) as error:
             raise figures.FigureError(str(error)) from None
 
     return figures.main(run)

@@ -8,9 +8,7 @@ part whose VCO sits that far off would lock; the drift over temperature is the f
 import numpy as np
 
 import fit_deck
-import fit_divider
 import fit_plant
-import fit_sampler
 import fit_vco
 import figures
 import loop_response

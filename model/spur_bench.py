@@ -4,19 +4,19 @@
 """`pll.py spur`: the transistor VCO, sspd and lpf as a closed sampling loop at the signoff corner."""
 
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit_deck  # noqa: E402
+import ngspice_session  # noqa: E402
 import rawfile  # noqa: E402
 import spurmeter  # noqa: E402
+from ngspice_session import BenchError  # noqa: E402
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 
 F_TARGET   = spurmeter.VCO_FREQUENCY
@@ -66,15 +66,6 @@ SETTLE_CYCLES  = 1
 MEASURE_CYCLES = 3
 SETTLED_DB     = 1.0
 
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"interrupted due to error|no such command|Unable to open|singular matrix|"
-                        r"unknown subckt|could not find|no such vector", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
 # ---------------------------------------------------------------- environment
 
 def environment():
@@ -88,18 +79,11 @@ def environment():
     for key in ("header", "netlist"):
         if not env[key].is_file():
             raise BenchError(f"{env[key]} is missing")
-    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", env["netlist"].read_text(), re.M | re.I)}
-    text = STDCELLS.read_text()
-    blocks = []
-    for name in BENCH_CELLS:
-        if name in defined:
-            continue
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} is not in {STDCELLS}")
-        blocks.append(match[0])
     env["kit"] = env["dir"] / "bench_cells.spice"
-    env["kit"].write_text("\n".join(blocks) + "\n")
+    try:
+        env["kit"].write_text(fit_deck.kit_cells(fit_deck.defined_subcircuits(env["netlist"]), BENCH_CELLS))
+    except fit_deck.FitError as error:
+        raise BenchError(str(error)) from None
     env["window"] = (env["vdd"] / 3, 2 * env["vdd"] / 3)
     return env
 
@@ -203,89 +187,25 @@ cw_vhi  vhi 0 10f
 
 # ---------------------------------------------------------------- ngspice session
 
-class Session:
-    """One ngspice process in pipe mode, paused and resumed so that the bench can alter sources between steps."""
-
-    MARK = "@@spur_ready"
+class Session(ngspice_session.Session):
+    """A session that books its CPU and steps to the bench when it closes."""
 
     def __init__(self, env, name, text, save):
-        self.env, self.name, self.save = env, name, save
-        folder = env["dir"]
-        (folder / f"{name}.sp").write_text(text)
-        self.log = open(folder / f"{name}.log", "w")
         self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.started = False
-        self.command("set num_threads=1")
-        self.command("set filetype=binary")
-        self.command("save " + " ".join(save))
-
-    def command(self, text):
-        try:
-            self.process.stdin.write(f"{text}\necho {self.MARK}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise BenchError(f"{self.name}: ngspice quit before '{text}'") from None
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                raise BenchError(f"{self.name}: ngspice ended during '{text}'")
-            if line.strip() == self.MARK:
-                break
-            lines.append(line)
-        self.log.write("".join(lines))
-        problems = [line.strip() for line in lines if ERROR_LINE.search(line)]
-        if problems:
-            raise BenchError(f"{self.name}: ngspice failed at '{text}': {'; '.join(problems[:3])}")
-        return "".join(lines)
+        super().__init__(env, name, text, save)
 
     def run_to(self, time, stop):
-        """Advance the transient to just past time; stop is the run's last possible time."""
-        self.command(f"stop when time > {time:.6e}")
-        if self.started:
-            output = self.command("resume")
-        else:
-            output = self.command(f"tran {MAX_STEP:.6e} {stop:.6e} 0 {MAX_STEP:.6e}")
-            self.started = True
-        if "condition met" not in output:
-            raise BenchError(f"{self.name}: the transient ended before {time * 1e9:.3f} ns")
-        self.command("delete all")
-
-    def vectors(self):
-        self.command(f"write {self.name}.raw {' '.join(self.save)}")
-        return read_vectors(self.env["dir"] / f"{self.name}.raw", self.save)
+        super().run_to(time, stop, MAX_STEP)
 
     def close(self):
         vectors = self.vectors()
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.stdout.read()
-        status = self.process.wait()
-        self.log.close()
+        status = super().close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.env["cpu"] += (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
         self.env["steps"] += vectors["time"].size - 1
         if status != 0:
             raise BenchError(f"{self.name}: ngspice exited with {status}")
         return vectors
-
-    def abort(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        self.log.close()
-
-
-def read_vectors(path, names):
-    """Vectors of a raw file, which must hold time and every one of names."""
-    vectors = rawfile.read(path)
-    missing = [name for name in ["time"] + list(names) if name.lower() not in vectors]
-    if missing:
-        raise BenchError(f"{path}: no vector {', '.join(missing)}")
-    return vectors
 
 
 def tank(vectors):

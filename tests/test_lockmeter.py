@@ -79,20 +79,13 @@ def test_settled_loop_is_locked_and_start_error_is_measured():
     assert state["settle_s"] == pytest.approx(26 * T_REF, abs=1e-12)
 
 
-def test_wander_of_three_ps_is_not_locked():
-    wander = lambda t: 1.5e-12 * np.sin(2 * np.pi * t / 60e-9)
+@pytest.mark.parametrize("span_ps, tolerance_ps, locked", [(3.0, 0.3, 0), (1.5, 0.2, 1)])
+def test_wander_against_the_span_limit(span_ps, tolerance_ps, locked):
+    wander = lambda t: span_ps / 2 * 1e-12 * np.sin(2 * np.pi * t / 60e-9)
     time, tank, ref = waveforms(wander)
     state = lock(time, tank, ref)
-    assert state["span_ps"] == pytest.approx(3.0, abs=0.3)
-    assert state["locked"] == 0
-
-
-def test_wander_of_one_and_a_half_ps_is_locked():
-    wander = lambda t: 0.75e-12 * np.sin(2 * np.pi * t / 60e-9)
-    time, tank, ref = waveforms(wander)
-    state = lock(time, tank, ref)
-    assert state["span_ps"] == pytest.approx(1.5, abs=0.2)
-    assert state["locked"] == 1
+    assert state["span_ps"] == pytest.approx(span_ps, abs=tolerance_ps)
+    assert state["locked"] == locked
 
 
 def test_frequency_off_by_100_ppm_is_not_locked():

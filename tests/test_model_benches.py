@@ -2,7 +2,6 @@
 # test_model_benches.py    Operating-point moves, ramp checks and bench plumbing
 # ----------------------------------------------------------------------------
 import io
-import os
 import stat
 
 import numpy as np

@@ -1,25 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_spur_bench.py    Spur bench stimuli, raw files and environment
 # ----------------------------------------------------------------------------
-import struct
-
 import numpy as np
 import pytest
 
-import rawfile
 import spur_bench
 
 VDD = 1.2
 T_REF = spur_bench.REF_PERIOD
-
-
-def write_raw(path, names, table):
-    """A binary raw file as ngspice writes it, with time first."""
-    header = ["Title: spur test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in table)
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
 
 
 def crossing(times, values, level, rising=True):
@@ -60,38 +48,6 @@ def test_reference_pwl_crosses_mid_swing_at_each_edge():
 def test_band_levels_drive_each_bit():
     levels = spur_bench.band_levels(13, VDD)
     assert levels == {"vband0": VDD, "vband1": 0, "vband2": VDD, "vband3": VDD, "vband4": 0}
-
-
-# ---------------------------------------------------------------- raw files
-
-def test_raw_file_with_every_vector_is_read(tmp_path):
-    path = tmp_path / "good.raw"
-    write_raw(path, ["time", "v(tkp)", "v(tkn)"], [(0, 0.6, 0.6), (1e-12, 0.61, 0.59), (2e-12, 0.62, 0.58)])
-    vectors = spur_bench.read_vectors(path, ["v(tkp)", "v(tkn)"])
-    assert vectors["v(tkp)"] == pytest.approx([0.6, 0.61, 0.62])
-
-
-def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(rawfile.RawFileError):
-        spur_bench.read_vectors(tmp_path / "none.raw", ["v(tkp)"])
-
-
-def test_garbled_raw_file_fails(tmp_path):
-    path = tmp_path / "cut.raw"
-    write_raw(path, ["time", "v(tkp)"], [(0, 0.6), (1e-12, 0.61), (2e-12, 0.62)])
-    path.write_bytes(path.read_bytes()[:-5])
-    with pytest.raises(rawfile.RawFileError):
-        spur_bench.read_vectors(path, ["v(tkp)"])
-    path.write_bytes(b"Title: nothing here\n")
-    with pytest.raises(rawfile.RawFileError):
-        spur_bench.read_vectors(path, ["v(tkp)"])
-
-
-def test_raw_file_without_a_vector_fails(tmp_path):
-    path = tmp_path / "short.raw"
-    write_raw(path, ["time", "v(tkp)"], [(0, 0.6), (1e-12, 0.61)])
-    with pytest.raises(spur_bench.BenchError):
-        spur_bench.read_vectors(path, ["v(tkp)", "v(vctrl)"])
 
 
 def test_tank_that_does_not_swing_is_refused():
