@@ -2,10 +2,11 @@
 
 Coatrap is a 6.4 GHz integer-N sub-sampling PLL in IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, 0 to 110 °C). The
 reference is 200 MHz and N is 32. This edition covers the first transistor loop: every analog block exists as a
-first-cut circuit, and the whole loop has been closed at the typical, slow and fast corners. The logic, the real-number models, the
-noise budget and the sampler layout are not built yet. Every figure names its run and says whether it comes from
-the schematic (hand-written netlists with estimated wire loads), the model or an extracted layout. No figure here
-comes from the model or from a layout.
+first-cut circuit, and the whole loop has been closed at the typical, slow and fast corners. The logic exists as
+RTL with its own testbench around the real-number models. The noise budget, the logic's flow and the sampler layout
+are not built yet. Every figure names its run and says whether it comes from the schematic (hand-written netlists
+with estimated wire loads), the model or an extracted layout. Apart from the logic testbench counts in section 9, no
+figure here comes from the model or from a layout.
 
 ## 1 Operation
 
@@ -14,6 +15,11 @@ transconductor for the high half of each reference period, and its current charg
 divider is out of the phase path. The helper loop (two CML divide-by-2 stages, a TSPC divide-by-8, a tri-state PFD
 and a dead-zone pump) sets the frequency during band search and stays connected in tracking mode, where only the
 part of a PFD pulse beyond a dead zone of about ±590 ps (typical) drives current.
+
+The logic runs at 100 MHz, the reference divided by 2. It starts the bias, searches the capacitor bank, calibrates
+the tank amplitude, hands over to the sampling path, detects lock and loss of lock, relocks, and tracks temperature
+drift with the DAC and the amplitude code while in lock. Its registers are given in section 4 and its sequences in
+section 5.
 
 The loop parameters of the design are listed below.
 
@@ -50,7 +56,8 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 
 | Block | Ports | Function |
 |---|---|---|
-| vco | vdd vss tkp tkn vctrl vtrk band4..band0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, tracking pair |
+| vco | vdd vss tkp tkn vctrl vtrk band4..band0 amp3..amp0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, tracking pair, 4-bit amplitude code |
+| ampdet | vdd vss tkp tkn en ahi alo | Tank peak detector with a bandgap-referenced window, ahi above it and alo below it |
 | sspd | vdd vss ref tkp tkn en vctrl far ibp | Isolation followers, sampler, constant-gm sampling pump, large-error latch |
 | div2 | vdd vss inp inn outp outn ibn | CML divide-by-2, used twice |
 | div8 | vdd vss inp inn fbk | CML-to-CMOS converter and TSPC divide-by-8 |
@@ -61,13 +68,200 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 | dac | vdd vss d5..d0 vtrk vlo vhi | 6-bit rppd string DAC and window thresholds |
 | bias | vdd vss pd vbn ibp_ss ibp_dz ibn_div ibn_buf | Constant-gm reference with start-up |
 | buf | vdd vss inp inn outp outn ibn | CML output buffer |
+| coatrap_ctrl | clk rst_n paddr[2:0] psel penable pwrite pwdata[15:0] prdata[15:0] hi lo far act ahi alo band[4:0] dac[5:0] amp[3:0] ss_en fll_en trk pre pfd_rst clr pd det_en lock | Logic at 100 MHz: sequencer, register block, lock detection, drift and amplitude tracking |
 
-## 4 Block characteristics
+The logic's band, dac and amp outputs drive band4..band0, d5..d0 and amp3..amp0, pfd_rst drives the PFD's rst and
+det_en drives the ampdet's en. The ampdet is not yet connected at the top level, and the VCO's amp3..amp0 do not yet
+scale its core current, so amplitude calibration and tracking are exercised only by the logic testbench for now.
+
+## 4 Registers
+
+The register block is read and written over an APB-style bus in the 100 MHz logic clock domain, with a 3-bit
+address (paddr[2:0]), 16-bit write and read data (pwdata, prdata) and the strobes psel, penable and pwrite. A write
+takes effect at the clock edge where psel, penable and pwrite are all high. The bus has no wait state and no error
+response, and prdata follows paddr without a strobe. Bits that are not listed read 0 and ignore writes.
+
+The register map is listed below.
+
+| Address | Register | Reset | Access |
+|---|---|---|---|
+| 0 | CTRL | 0x0000 | R/W |
+| 1 | STATUS | 0x0000 | RO, except lol (W1C) |
+| 2 | BAND | 0x0010 | R/W while manual is high, RO otherwise |
+| 3 | DAC | 0x0020 | R/W while manual is high, RO otherwise |
+| 4 | AMP | 0x0008 | R/W while manual is high, RO otherwise |
+| 5 | LOLCNT | 0x0000 | RO, cleared by any write to it |
+| 6, 7 | (none) | 0x0000 | RO |
+
+The fields of each register are listed below.
+
+| Register | Bits | Field | Access | Reset | Function |
+|---|---|---|---|---|---|
+| CTRL | 0 | en | R/W | 0 | Starts the start-up sequence when set (section 5.2). While low, the logic is idle with the bias powered down |
+| CTRL | 1 | manual | R/W | 0 | Hands the codes to software without changing them (section 5.5). Clearing it restarts start-up |
+| CTRL | 2 | relock_en | R/W | 0 | Lets a loss of lock start the relock sequence (section 5.4). While low, the loop stays in tracking mode |
+| STATUS | 0 | lock | RO | 0 | Lock declared, the same as the lock output |
+| STATUS | 1 | cal_fail | RO | 0 | The last band search found no code with vctrl inside the window |
+| STATUS | 2 | amp_fail | RO | 0 | The last amplitude calibration found no code with the amplitude between the ahi and alo thresholds |
+| STATUS | 3 | dac_end | RO | 0 | Drift tracking has reached an end of the DAC scale |
+| STATUS | 4 | lol | W1C | 0 | Sticky loss of lock. Writing 1 clears it, and a loss of lock at the same clock edge leaves it set |
+| STATUS | 11:8 | state | RO | 0 | Sequencer state (section 5.1) |
+| BAND | 4:0 | band | R/W in manual, RO otherwise | 16 | Live band code. Code 0 gives the highest frequency |
+| DAC | 5:0 | dac | R/W in manual, RO otherwise | 32 | Live tracking DAC code. A higher code raises vtrk and the frequency |
+| AMP | 3:0 | amp | R/W in manual, RO otherwise | 8 | Live amplitude code. The logic steps it up for a larger tank amplitude |
+| LOLCNT | 7:0 | count | RO, cleared by any write | 0 | Losses of lock from the locked state, saturating at 255. A loss of lock at the edge of a clearing write leaves 1 |
+
+BAND, DAC and AMP are the live codes themselves and drive the code outputs directly. While
+manual is low the sequencer moves them and writes to them are ignored, so a read returns the code in use and
+setting manual changes no code. While manual is high a write drives the code from the clock edge of the write, and
+the sequencer leaves the codes alone. cal_fail, amp_fail and dac_end are cleared when start-up begins, while lol and
+LOLCNT are cleared only by a write or by reset.
+
+## 5 Sequences
+
+### 5.1 Clock, reset and states
+
+The logic runs on a 100 MHz clock, the reference divided by 2, so one clock cycle is 10 ns or two reference cycles.
+Every duration in this section is the count of clock cycles that the logic uses. hi, lo, far, act, ahi and alo are
+asynchronous to the clock and pass two-flop synchronisers, so every decision sees them two clocks late. The
+controls to the analog blocks (pd, fll_en, ss_en, trk, pre, the PFD's rst, clr and the ampdet enable) and the lock
+output are registered, so each changes one clock after the state that sets it.
+
+rst_n clears the logic at once and is released through a two-flop synchroniser, so the logic leaves reset at the
+second clock edge after rst_n rises. Out of reset the codes are band 16, DAC 32 and amp 8, pd and the PFD reset are
+high, every other control is low, and the registers hold their reset values. The logic then waits in IDLE until en
+is set.
+
+The states of the sequencer, as read in STATUS[11:8], are listed below with the controls that each one drives.
+
+| State | pd | fll_en | ss_en, trk | pre | PFD rst | ampdet en | Duration (clocks) |
+|---|---|---|---|---|---|---|---|
+| 0 IDLE | 1 | 0 | 0 | 0 | 1 | 0 | until en is set |
+| 1 START | 0 | 0 | 0 | 1 | 1 | 0 | 100 |
+| 2 BAND | 0 | 1 | 0 | first 20 clocks of each trial | first 20 clocks of each trial | 0 | 200 a trial |
+| 3 AMP | 0 | 1 | 0 | 0 | 0 | 1 | 30 a trial |
+| 4 HANDOVER | 0 | 1 | 1 | 0 | 0 | 1 | 100 |
+| 5 CLEAR | 0 | 1 | 1 | 0 | 0 | 1 | 6, with clr high for the first 2 |
+| 6 LOCK_WAIT | 0 | 1 | 1 | 0 | 0 | 1 | until 128 clean clocks |
+| 7 LOCKED | 0 | 1 | 1 | 0 | 0 | 1 | until a loss of lock, lock high |
+| 8 RELOCK | 0 | 1 | 0 | 0 | 0 | 1 | 180 |
+| 9 FAIL | 0 | 1 | 0 | 0 | 0 | 0 | until en is cleared or manual is set |
+
+### 5.2 Start-up
+
+Setting en starts the sequence at the next clock edge. The codes return to band 16, DAC 32 and amp 8 (unless manual
+is high), and cal_fail, amp_fail and dac_end are cleared. START then lasts 100 clocks (1 µs), in which the bias
+starts (pd low) and the VCO starts at band 16, with the helper off, the PFD held in reset and the filter preset
+(pre high).
+
+Band search follows with the helper in search mode (fll_en high, trk low) and the DAC at mid-scale. It is a binary
+search over band[4:0] that starts at code 16. Each trial presets the filter and holds the PFD in reset for 20 clocks
+(0.2 µs), lets the helper settle for 180 clocks (1.8 µs) and then reads the window comparators, 200 clocks in all.
+A trial that sets neither hi nor lo ends the search at its code. lo (vctrl below the window, so the VCO is fast)
+keeps the bit under trial, hi clears it, and the next lower bit is set for the next trial. If vctrl still lies
+outside the window after the trial of bit 0, one extra trial is made at the neighbouring code, one code lower on hi
+and one higher on lo. When that trial also ends outside the window, or the neighbour does not exist (code 0 with hi,
+code 31 with lo), cal_fail is set (section 5.6). Band search therefore takes one to six trials.
+
+Amplitude calibration then runs at the code that band search found, with the helper still in search mode and ampdet
+enabled. It is a binary search over amp[3:0] that starts at code 8, with trials of 30 clocks (0.3 µs). A trial that
+sets neither ahi nor alo ends the calibration at its code. alo (amplitude too small) keeps the bit under trial, ahi
+clears it, and the next lower bit is set for the next trial. If the trial of bit 0 ends with ahi, the code with bit
+0 cleared is tried as a fifth trial. When the trial of bit 0 ends with alo, or the fifth trial also ends outside the
+window, amp_fail is set and the code last tried is kept. The sequence goes on to the handover in either case.
+
+At the handover ss_en and trk rise together, so the sampling path drives the filter and the helper changes to its
+tracking mode with the wide dead zone. After 100 clocks (1 µs) of sampling-path settling, clr is asserted for 2
+clocks to clear the act flag, and the logic waits 4 more clocks while act and far pass the synchronisers. Lock
+detection then declares lock after 128 consecutive clocks (1.28 µs) with neither far nor act. A single far starts
+the count again, while act or four consecutive far are a loss of lock (section 5.4).
+
+The time from the clock edge that writes en to the rising edge of lock is listed below, for a lock detection that
+no far or act interrupts.
+
+| Step | Clocks | Time (µs) |
+|---|---|---|
+| Bias and VCO start (START) | 100 | 1.00 |
+| Band search, 1 to 6 trials of 200 clocks | 200 to 1200 | 2.00 to 12.00 |
+| Amplitude calibration, 1 to 5 trials of 30 clocks | 30 to 150 | 0.30 to 1.50 |
+| Sampling-path settling (HANDOVER) | 100 | 1.00 |
+| act clear and synchronisers (CLEAR) | 6 | 0.06 |
+| Lock detection | 128 | 1.28 |
+| Register stages between the steps | 7 | 0.07 |
+| Total | 571 to 1691 | 5.71 to 16.91 |
+
+The longest sequence lies 3.09 µs inside the specification's 20 µs for lock from cold start. Clearing en in any
+state returns the logic to IDLE at the next clock edge, with pd high and both pumps and the sampling path off. The
+codes and flags then keep their values until the next start.
+
+### 5.3 Tracking in lock
+
+Drift and amplitude tracking run in LOCKED while manual is low. A timer gives a step point every 400 clocks (4 µs),
+counted from the clock at which lock is declared and restarted each time LOCKED is entered. At each step point the
+DAC steps up by one code if hi is set, because a higher vtrk raises the frequency and so brings vctrl back down, and
+down by one code if lo is set. At the same step point the amp code steps up by one if alo is set and down by one if
+ahi is set. No code moves while lock is being detected or during a relock.
+
+Neither code steps past the end of its scale (DAC 0 and 63, amp 0 and 15). dac_end is set by the step that takes
+the DAC to 0 or 63 and by every later step point that asks to go beyond it, so it marks a part whose drift has used
+the whole tracking range. It stays set until start-up begins or a relock starts band search again, and it starts no
+action of its own. The amp code has no such flag.
+
+### 5.4 Loss of lock and relock
+
+Lock detection runs in LOCK_WAIT and LOCKED. Loss of lock is detected on act at a single clock, or on far at four
+consecutive clocks. The sampler latches far once a reference cycle, so four clocks span eight reference cycles.
+With the synchronisers included, the logic acts at the third clock edge after act rises and at the sixth clock edge
+after far rises and stays high. A loss of lock from LOCKED drops lock one clock later, sets lol and adds one to
+LOLCNT. A loss during LOCK_WAIT takes the same path without setting lol or counting.
+
+With relock_en high and manual low the logic enters RELOCK, where ss_en and trk fall and the helper settles in
+search mode for 180 clocks (1.8 µs) at the codes in use. If vctrl then lies inside the window, the logic hands over
+again as at start-up (100 clocks of settling, clr and 128 clocks of lock detection), and lock returns 416 clocks
+(4.16 µs) after the loss of lock was detected. Otherwise band search starts again from code 16 with the DAC back at
+mid-scale and dac_end cleared, and amplitude calibration and the handover follow as at start-up.
+
+With relock_en low, or with manual high, a loss of lock leaves the loop in tracking mode at the same codes. clr is
+asserted again and lock detection restarts, so lock can return 136 clocks (1.36 µs) after the loss. If the helper
+keeps driving tracking current, act returns and the logic repeats the clear and the lock detection until it stops.
+Because relock_en resets low, it must be set together with en for a relock to run.
+
+### 5.5 Manual mode
+
+Setting manual hands the codes to software without changing them, because BAND, DAC and AMP already hold the live
+codes. A locked loop stays locked in tracking mode with lock detection running, and drift and amplitude tracking
+stop at once. Writes to BAND, DAC and AMP then drive the codes from the clock edge of the write, and the loop
+follows them. A loss of lock sets lol, counts in LOLCNT, clears act and waits for lock again (section 5.4), with no
+relock and no band search.
+
+Set during start-up, manual shortens the sequence to a handover at the codes in the registers. In START the handover
+follows the 1 µs of bias and VCO start, so setting en with manual already high locks at the codes that software has
+written, with no band search and no amplitude calibration. In BAND, AMP, RELOCK and FAIL the handover starts at the
+next clock, and a search or calibration that is stopped this way leaves the code under trial.
+
+Clearing manual restarts start-up at the next clock edge (section 5.2). The codes return to band 16, DAC 32 and
+amp 8 at that edge, lock falls, and the loop searches and calibrates again. Leaving manual is therefore a frequency
+step followed by a full start-up of 5.71 to 16.91 µs, while entering it moves no code.
+
+### 5.6 Failure flags
+
+cal_fail is set when band search ends with vctrl outside the window, for example with a reference outside the bank
+range. The logic then waits in FAIL with the loop left on the helper in search mode at the code last tried, the
+sampling path and ampdet off and lock low. Amplitude calibration does not run. FAIL is left by clearing and setting
+en, which repeats start-up, or by setting manual, which hands over at the codes in the registers. A band search
+started by a relock that fails ends in FAIL in the same way.
+
+amp_fail is set when amplitude calibration ends with no code between the ahi and alo thresholds. The sequence still
+hands over and locks, at the code last tried. Amplitude tracking then steps the code toward the window, which leaves
+it at an end of the scale or moves it between the two codes on either side of the window every 4 µs. Each
+calibration writes amp_fail again, so a relock that calibrates again can clear it.
+
+## 6 Block characteristics
 
 Each table below comes from the block's own testbench in benches/blocks/, run with benches/run_block.sh at each
 corner on the schematic. The VCO figures come from the sign-off VCO bench.
 
-### 4.1 Bias
+### 6.1 Bias
 
 The bias outputs were measured into their receiving diodes (benches/blocks/bias.sp).
 
@@ -81,7 +275,7 @@ The bias outputs were measured into their receiving diodes (benches/blocks/bias.
 | Start-up from pd falling to 90 % of ibn_div (ns) | 135 | 178 | 100 |
 | Power (mW) | 0.55 | 0.60 | 0.64 |
 
-### 4.2 DAC and window comparators
+### 6.2 DAC and window comparators
 
 The DAC string spans vss to vdd, so its outputs scale with the supply (benches/blocks/dac.sp, benches/blocks/vwin.sp).
 
@@ -95,7 +289,7 @@ The DAC string spans vss to vdd, so its outputs scale with the supply (benches/b
 | lo trip against vlo (mV) | -2.4, +1.2 | -3.1, +1.3 | -2.0, +1.0 |
 | Comparator response to a 30 mV step (ns) | 100 to 125 | 125 to 158 | 81 to 99 |
 
-### 4.3 Dividers and output buffer
+### 6.3 Dividers and output buffer
 
 The dividers were driven by a 6.4 GHz sinusoid through 50 Ω and the buffer drove its modelled next stage
 (benches/blocks/div2.sp, benches/blocks/divchain.sp, benches/blocks/buf.sp).
@@ -109,7 +303,7 @@ The dividers were driven by a 6.4 GHz sinusoid through 50 Ω and the buffer drov
 | buf power (mW) | 7.06 | 5.89 | 8.08 |
 | buf duty cycle, no mismatch (%) | 49.97 | 49.95 | 49.98 |
 
-### 4.4 PFD and helper pump
+### 6.4 PFD and helper pump
 
 The PFD and pump were measured together (benches/blocks/pfd.sp, benches/blocks/dzcp.sp).
 
@@ -122,7 +316,7 @@ The PFD and pump were measured together (benches/blocks/pfd.sp, benches/blocks/d
 | Tracking current (µA) | 105, 107 | 109, 109 | 108, 112 |
 | Tracking mismatch at vctrl 0.25, 0.6, 0.95 V (%) | +7.2, -3.6, -11.6 | +10.3, -0.6, -11.8 | +5.8, -6.7, -14.7 |
 
-### 4.5 Sampling path and loop filter
+### 6.5 Sampling path and loop filter
 
 The sampler was driven by a 6.4 GHz sinusoid of 0.45 V peak per side and fed the loop filter with vctrl held at
 0.6 V (benches/blocks/sspd.sp). The preset was run from 0 V and from vdd (benches/blocks/lpf_preset.sp).
@@ -140,7 +334,7 @@ duty cycle (±10 % for 45 to 55 %). Kd still spreads from 0.62 to 1.29 of its ty
 is well outside the ±8 % share that the loop-gain window allows, so the bandwidth row is expected to need a second
 pass on the sampler.
 
-### 4.6 VCO
+### 6.6 VCO
 
 The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2, bias and
 DAC and sweeps every code at the hold-range ends and the window edges, Kvco points at code 16 and DAC codes. Its
@@ -163,7 +357,7 @@ figures are listed below.
 Each point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
 frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp at typ and slow).
 
-## 5 Loop
+## 7 Loop
 
 The whole loop runs as one transistor deck (model/pll.py loop, run by signoff at each corner): every block of
 circuits/ in circuits/coatrap.sp, the reference from a 50 Ω source with 30 ps edges, logic levels from kit tie
@@ -188,9 +382,36 @@ mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (sch
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
 error of the last 16 cycles, which also holds the sampler's static offset (30 to 65 ps from the reference pin).
 
-## 6 Verification status
+## 8 CPU of the sign-off run
+
+The sign-off run is `signoff run` over every configuration in CI. Its CPU time is counted in CPU-minutes on CI's
+machine at one thread a simulation, and the whole run is budgeted at 210 CPU-minutes, which keeps CI near 30
+minutes on 8 cores and under 120 minutes on 2. The budget of each bench is listed below with the CPU time that CI reports for it
+in a sign-off run.
+
+| Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
+|---|---|---|---|
+| vco | typ, slow, fast | 12 (4 a corner) | not yet run in CI |
+| loop | typ, slow, fast | 72 (24 a corner) | not yet run in CI |
+| spur | typ, slow, fast | 12 (4 a corner) | not yet run in CI |
+| model | typ, slow, fast | 9 (3 a corner) | not yet run in CI |
+| ramp | typ, slow, fast | 9 (3 a corner) | not yet run in CI |
+| logic | one, no corner | 10, shared with reset and the logic's flow | not yet run in CI |
+| reset | one, no corner | within the 10 of the logic row | not yet run in CI |
+| Total | | 210 | not yet run in CI |
+
+The benches above hold 124 of the 210 CPU-minutes. The rest is kept for the noise, offset and buf benches, the
+drawn sampler and the planted faults, which rerun the rows that they test. An earlier CI run of the VCO bench took
+38.6 to 40.2 minutes of one ngspice process a corner (section 6.6), about ten times its share.
+
+## 9 Verification status
 
 The rows of the specification and their state are printed by `signoff run signoff/coatrap.toml`. Rows that are
-not met, or whose bench is not built yet, are listed with their reasons in signoff/pending. The design review's
-findings and the runs that cover them are in doc/design_review.rst, and each design failure met so far has a note
-in doc/failures/.
+not met, or whose bench is not built yet, are listed with their reasons in the pending list of the sign-off
+configuration. The design review lists its findings with the runs that cover them, and each design failure met so
+far has a design-failure note of its own.
+
+The logic testbench (make logic-bench, RTL of this edition closed around the real-number models in Verilator 5.046,
+no corner) ran 24 cases with no failed check (failures = 0), and its cases with a reference outside the bank range
+set cal_fail (cal_fail_flagged = 1). The reset test (make reset-test, Icarus Verilog 13.0) left no output unknown
+after reset (unknown_outputs = 0). Both were run outside CI.
