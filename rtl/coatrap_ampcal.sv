@@ -77,8 +77,9 @@ module coatrap_ampcal (
             bit_index <= bit_index - 2'd1;
             load      <= 1'b1;
 
-          // The last bit was kept on alo, so the code left is too small. On ahi it was cleared, and the
-          // code left has not been tried yet.
+          // The last bit was kept on alo, so the code left is too small. On ahi it was cleared and the
+          // code left gets one more trial. It is new only when every trial read ahi (code 0); otherwise it
+          // repeats a trial that read alo and ends in amp_fail.
           end else if (alo) begin
             running <= 1'b0;
             done    <= 1'b1;
