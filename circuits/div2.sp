@@ -41,8 +41,10 @@ xmdio   ibn   ibn   vss  vss  sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.
 * ----------------------------------------------------------------------------
 * Master latch, transparent while clkp is high
 * ----------------------------------------------------------------------------
-xrmp    vdd   mp    vss  rppd w=2u l=4.7u
-xrmn    vdd   mn    vss  rppd w=2u l=4.7u
+* The loads are sized for bcs sheet resistance at 110 C, where a shorter
+* load left the second stage's latch gain below one.
+xrmp    vdd   mp    vss  rppd w=2u l=5.6u
+xrmn    vdd   mn    vss  rppd w=2u l=5.6u
 xmck1   sm1   clkp  vss  vss  sg13_lv_nmos w=7u  l=0.13u ng=2 ad=1.3p as=2.4p pd=8.4u ps=10.4u
 xmck2   sm2   clkn  vss  vss  sg13_lv_nmos w=7u  l=0.13u ng=2 ad=1.3p as=2.4p pd=8.4u ps=10.4u
 xmdm1   mp    outp  sm1  vss  sg13_lv_nmos w=8u  l=0.13u ng=2 ad=1.5p as=2.7p pd=9.4u ps=11.4u
@@ -53,8 +55,8 @@ xmlm2   mn    mp    sm2  vss  sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.3p as=4.1p pd
 * ----------------------------------------------------------------------------
 * Slave latch, transparent while clkn is high
 * ----------------------------------------------------------------------------
-xrsp    vdd   outp  vss  rppd w=2u l=4.7u
-xrsn    vdd   outn  vss  rppd w=2u l=4.7u
+xrsp    vdd   outp  vss  rppd w=2u l=5.6u
+xrsn    vdd   outn  vss  rppd w=2u l=5.6u
 xmck3   ss1   clkn  vss  vss  sg13_lv_nmos w=7u  l=0.13u ng=2 ad=1.3p as=2.4p pd=8.4u ps=10.4u
 xmck4   ss2   clkp  vss  vss  sg13_lv_nmos w=7u  l=0.13u ng=2 ad=1.3p as=2.4p pd=8.4u ps=10.4u
 xmds1   outn  mp    ss1  vss  sg13_lv_nmos w=8u  l=0.13u ng=2 ad=1.5p as=2.7p pd=9.4u ps=11.4u

@@ -20,9 +20,12 @@ xrbot  pset   foot   vss    rppd      w=10u   l=5.7u    b=0
 xmfoot foot   pre    vss    vss    sg13_lv_nmos  w=40u  l=0.13u  ng=8  ad=6.8p  as=8.2p  pd=45u   ps=54u
 
 * ---------------------------------------------------------------- preset switches
+* The PMOS wells are tied to pset, not vdd, to remove the body effect at
+* mid-supply, where the switches are weakest at ss and 0 C. pset sits at vdd
+* while pre is low, so the wells are then biased as usual.
 xmnv   vctrl  pre    pset   vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.4p  as=1.4p  pd=8.7u  ps=8.7u
-xmpv   vctrl  preb   pset   vdd    sg13_lv_pmos  w=8u   l=0.13u  ng=2  ad=1.4p  as=2.7p  pd=9.4u  ps=18.7u
+xmpv   vctrl  preb   pset   pset   sg13_lv_pmos  w=8u   l=0.13u  ng=2  ad=1.4p  as=2.7p  pd=9.4u  ps=18.7u
 xmnc   c1top  pre    pset   vss    sg13_lv_nmos  w=24u  l=0.13u  ng=6  ad=4.1p  as=5.4p  pd=29u   ps=38u
-xmpc   c1top  preb   pset   vdd    sg13_lv_pmos  w=48u  l=0.13u  ng=12 ad=8.2p  as=9.5p  pd=56u   ps=65u
+xmpc   c1top  preb   pset   pset   sg13_lv_pmos  w=48u  l=0.13u  ng=12 ad=8.2p  as=9.5p  pd=56u   ps=65u
 
 .ends lpf
