@@ -296,9 +296,9 @@ The dividers were driven by a 6.4 GHz sinusoid through 50 Ω and the buffer drov
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| div2 input range, 0.3 V peak (GHz) | 1.2 to 10.4 | 1.2 to 7.6 | 1.2 to 11.6 |
-| First and second div2 power (mW) | 2.61, 2.20 | 2.03, 1.74 | 3.11, 2.61 |
-| Tank crossing to fbk edge delay (ps) | 657 | 856 | 525 |
+| div2 input range, 0.3 V peak (GHz) | 0.8 to 10.4 | 0.8 to 8.4 | 0.8 to 11.6 |
+| First and second div2 power (mW) | 2.49, 2.18 | 1.92, 1.71 | 3.01, 2.61 |
+| Tank crossing to fbk edge delay (ps) | 668 | 868 | 535 |
 | buf swing at the load, peak differential (mV) | 467 | 408 | 475 |
 | buf power (mW) | 7.06 | 5.89 | 8.08 |
 | buf duty cycle, no mismatch (%) | 49.97 | 49.95 | 49.98 |
@@ -326,7 +326,7 @@ The sampler was driven by a 6.4 GHz sinusoid of 0.45 V peak per side and fed the
 | Kd near lock (µA/rad) | 6.28 | 3.92 | 8.09 |
 | Zero-current point against the track edge (ps) | +0.5 | +7.6 | -0.9 |
 | sspd power (mW) | 1.20 | 0.99 | 1.55 |
-| C1 residual after a 0.2 µs preset, from 0 V and from vdd (mV) | 0.07, 0.08 | 1.63, 1.78 | 0.0001, 0.0004 |
+| C1 residual after a 0.2 µs preset, from 0 V and from vdd (mV) | 0.009, 0.008 | 0.35, 0.29 | under 0.0001, under 0.0001 |
 | Preset value (V) | 0.611 | 0.586 | 0.641 |
 
 The pump runs while the reference is high, so Tp is half the reference period and Kd moves with the reference's
