@@ -28,7 +28,7 @@ NOMINAL = {
     "win_tau_s":   50e-9,
     "tsample_s":   100e-12,
     "far_s":       22e-12,
-    "div_delay_s": 657e-12,
+    "div_delay_s": 668e-12,
     "pfd_min_s":   390e-12,
     "isearch_a":   400e-6,
     "dz_search_s": 30e-12,
