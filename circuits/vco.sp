@@ -48,22 +48,49 @@ cwtap   tp    vss   4f
 cwtan   tn    vss   4f
 
 * ---------------------------------------------------------------- loop and tracking varactors
-* The varactor gates are coupled to the tank and biased at 0.85 vdd, which
-* centres the capacitance step in the vctrl window. Directly on the tank
-* (0.45 V) the step fell near vctrl = 0.1 V.
-xrb1    vdd   vb    vss   rppd   w=0.5u  l=14.4u b=0
-xrb2    vb    vss   vss   rppd   w=0.5u  l=81.7u b=0
+* The loop varactor is split in three slices whose gates are biased at
+* 0.55 vdd, 0.9 vdd and vdd, so their capacitance steps fall below, inside
+* and at the top of the vctrl window and their sum keeps Kvco flat across it.
+* No bias above vdd is available, so the top slice gets a small coupling
+* capacitor: the smaller gate swing narrows its step and keeps it high.
+xrb1    vdd   vb    vss   rppd   w=0.5u  l=9.6u  b=0
+xrb2    vb    vbl   vss   rppd   w=0.5u  l=33.6u b=0
+xrb3    vbl   vss   vss   rppd   w=0.5u  l=52.9u b=0
 xcvb    vb    vss   cap_cmim     w=12u   l=12u
-xccp    tkp   vp    cap_cmim     w=13.09u l=13.09u
-xccn    tkn   vn    cap_cmim     w=13.09u l=13.09u
+xcvbl   vbl   vss   cap_cmim     w=12u   l=12u
+
+* middle slice, shared with the tracking pair
+xccp    tkp   vp    cap_cmim     w=9.33u l=9.33u
+xccn    tkn   vn    cap_cmim     w=9.33u l=9.33u
 xrvp    vb    vp    vss   rppd   w=0.5u  l=40u   b=0
 xrvn    vb    vn    vss   rppd   w=0.5u  l=40u   b=0
-xvlp    vctrl vp    vctrl vss    sg13_lv_nmos w=8u    l=0.5u  ng=2   rfmode=1 ad=1.36p  as=1.36p  pd=9.36u ps=9.36u
-xvln    vctrl vn    vctrl vss    sg13_lv_nmos w=8u    l=0.5u  ng=2   rfmode=1 ad=1.36p  as=1.36p  pd=9.36u ps=9.36u
+xvlp    vctrl vp    vctrl vss    sg13_lv_nmos w=3.2u  l=0.5u  ng=1   rfmode=1 ad=1.09p  as=1.09p  pd=7.08u ps=7.08u
+xvln    vctrl vn    vctrl vss    sg13_lv_nmos w=3.2u  l=0.5u  ng=1   rfmode=1 ad=1.09p  as=1.09p  pd=7.08u ps=7.08u
 xvtp    vtrk  vp    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
 xvtn    vtrk  vn    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
 cwvp    vp    vss   3f
 cwvn    vn    vss   3f
+
+* low slice
+xcclp   tkp   vlp   cap_cmim     w=9.71u l=9.71u
+xccln   tkn   vln   cap_cmim     w=9.71u l=9.71u
+xrvlp   vbl   vlp   vss   rppd   w=0.5u  l=40u   b=0
+xrvln   vbl   vln   vss   rppd   w=0.5u  l=40u   b=0
+xvllp   vctrl vlp   vctrl vss    sg13_lv_nmos w=4.4u  l=0.5u  ng=2   rfmode=1 ad=0.75p  as=0.75p  pd=5.76u ps=5.76u
+xvlln   vctrl vln   vctrl vss    sg13_lv_nmos w=4.4u  l=0.5u  ng=2   rfmode=1 ad=0.75p  as=0.75p  pd=5.76u ps=5.76u
+cwvlp   vlp   vss   3f
+cwvln   vln   vss   3f
+
+* top slice
+xcchp   tkp   vhp   cap_cmim     w=3.9u  l=3.9u
+xcchn   tkn   vhn   cap_cmim     w=3.9u  l=3.9u
+xrvhp   vdd   vhp   vss   rppd   w=0.5u  l=40u   b=0
+xrvhn   vdd   vhn   vss   rppd   w=0.5u  l=40u   b=0
+xvlhp   vctrl vhp   vctrl vss    sg13_lv_nmos w=4u    l=0.5u  ng=2   rfmode=1 ad=0.68p  as=0.68p  pd=5.36u ps=5.36u
+xvlhn   vctrl vhn   vctrl vss    sg13_lv_nmos w=4u    l=0.5u  ng=2   rfmode=1 ad=0.68p  as=0.68p  pd=5.36u ps=5.36u
+cwvhp   vhp   vss   3f
+cwvhn   vhn   vss   3f
+
 cwctl   vctrl vss   20f
 cwtrk   vtrk  vss   20f
 
