@@ -13,6 +13,6 @@ The varactor is now split in slices whose gates are biased at stepped fractions 
 | E | low 4.4 µm 9.71 µm, middle 3.2 µm 9.33 µm, top 4.75 µm 4.24 µm | 0.79 | 0.79 | 6.352 GHz |
 | F | as E with the top slice at 4 µm and 3.9 µm | 0.84 | 0.77 | 6.358 GHz |
 
-F is the one built, and it gives 0.85 at fast (6.457 GHz at 0.6 V). In the model bench its fitted Kvco is 110, 113 and 113 MHz/V at vlo, the lock point and vhi at typ, and 106, 105 and 90 MHz/V at slow.
+In A the low slice's step fell near vctrl = 0.25 V and the top slice, with its large coupling capacitor, peaked at 0.70 V (measured with the gates of the low or the top slice grounded in turn). The steps move by about 0.83 V of vctrl per volt of gate bias, so a slice biased at vdd peaks at 0.70 to 0.73 V at typ and 0.65 to 0.68 V at slow, and Kvco falls beyond it toward the window's top edge. A smaller coupling capacitor on the top slice narrows its step but moved its peak by only 25 mV. The top edge therefore limits the flatness at slow, where the steps sit about 30 mV lower against the window than at typ. The three coupling capacitors also add about 35 MHz of fixed capacitance at code 12.
 
-In A the low slice's step fell near vctrl = 0.25 V and the top slice, with its large coupling capacitor, peaked at 0.70 V. Measured one slice at a time (each slice's gate grounded in turn), the steps moved by about 0.83 V of vctrl per volt of gate bias, so a slice biased at vdd peaks at 0.70 to 0.73 V at typ and 0.65 to 0.68 V at slow, and Kvco falls beyond it toward the window's top edge. A smaller coupling capacitor on the top slice narrows its step but moved its peak by only 25 mV. The top edge therefore limits the flatness at slow, where the steps sit about 30 mV lower against the window than at typ. The slices also add about 35 MHz of fixed capacitance at code 12 because three coupling capacitors replace one.
+F is the one built. In the model bench it meets bandwidth and peaking at typ and slow, but reads 6.03 MHz at vhi at fast against at most 6, where the fitted Kvco reaches 133 MHz/V at band 16 and Kd is 8.2 µA/rad. With the top slice cut to 3.7 µm and a 3.75 µm coupling capacitor (attempt G) the fast vhi point fell to 128 MHz/V and 5.88 MHz, but at slow the fitted Kd fell from 6.0 to 4.8 µA/rad with the amplitude and Tp unchanged, and bandwidth at vhi fell to 2.74 MHz with Kvco at 85 MHz/V. G was dropped, and the slow Kd spread between two nearly equal VCOs points at the sampler fit rather than at the varactor.
