@@ -66,8 +66,8 @@ xmkn    fn     vbn    vss    vss    sg13_lv_nmos  w=40u  l=0.13u  ng=40 ad=6.8p 
 * series load and the sampled gain is a MIM ratio. Both ends of the switch
 * rest at vcm. xrs clears the held charge within the track phase (0.25 ns),
 * otherwise a third of each held error carries into the next sample.
-xcsp    fp     sp            cap_cmim  w=6.3u  l=6.3u
-xcsn    fn     sn            cap_cmim  w=6.3u  l=6.3u
+xcsp    fp     sp            cap_cmim  w=6.6u  l=6.6u
+xcsn    fn     sn            cap_cmim  w=6.6u  l=6.6u
 xrsp    sp     vcm    vss    rppd      w=0.5u  l=5.8u   b=0
 xrsn    sn     vcm    vss    rppd      w=0.5u  l=5.8u   b=0
 xmsp    sp     trk    hp     vss    sg13_lv_nmos  w=8u   l=0.13u  ng=2  ad=1.36p as=2.72p pd=8.68u ps=17.4u
@@ -79,6 +79,19 @@ xchn    hn     vss           cap_cmim  w=4.5u  l=4.5u
 * so the channel charge they take comes from the held node alone.
 xmdp    hp     dum    hp     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmdn    hn     dum    hn     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* Hold-phase load. Through their gate-source capacitance the followers show
+* the tank a load that follows their own, so the hold capacitor leaving sp at
+* each sample moved the tank frequency by about 7 MHz for the hold phase, a
+* -41 dBc reference spur. xcx stands in for the hold node during the hold.
+* It connects after the switch opens. xmxr shorts the pair to their common
+* value only while both switches are open, since a short while the sampler
+* still tracks takes part of the sampled difference.
+xmxp    sp     dmx    xp     vss    sg13_lv_nmos  w=3u   l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmxn    sn     dmx    xn     vss    sg13_lv_nmos  w=3u   l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xcxp    xp     vss           cap_cmim  w=7.6u  l=7.6u
+xcxn    xn     vss           cap_cmim  w=7.6u  l=7.6u
+xmxr    xp     xrst   xn     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ---------------------------------------------------------------- transconductor
 * Gm is set by xrdeg. No current flows in it at balance, so the tails keep
@@ -140,12 +153,14 @@ xcpr    pr     vss           cap_cmim  w=26u   l=26u
 * Copy inputs: the top plates move from the valley to the mean (side a) and
 * from the mean to the valley (side b) one inverter after the main switch opens.
 xidb    dumb   dum    vdd    vss    sg13g2_inv_1
+xidx    dmx    dumb   vdd    vss    sg13g2_inv_4
+xixr    xrst   hold   dmx    vdd    vss    sg13g2_nor2_1
 xmua    ua     dum    pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmub    ua     dumb   pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmuc    un     dum    pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmud    un     dumb   pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcua    ua     rgp           cap_cmim  w=4.45u l=4.45u
-xcun    un     rgn           cap_cmim  w=4.45u l=4.45u
+xcua    ua     rgp           cap_cmim  w=5.1u  l=5.1u
+xcun    un     rgn           cap_cmim  w=5.1u  l=5.1u
 xcga    rgp    vss           cap_cmim  w=3.18u l=3.18u
 xcgn    rgn    vss           cap_cmim  w=3.18u l=3.18u
 xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -214,6 +229,8 @@ cwsp    sp     vss    2f
 cwsn    sn     vss    2f
 cwhp    hp     vss    2f
 cwhn    hn     vss    2f
+cwxp    xp     vss    2f
+cwxn    xn     vss    2f
 cwta    ta     vss    2f
 cwtb    tb     vss    2f
 cwda    da     vss    2f
@@ -236,6 +253,8 @@ cwpr    pr     vss    2f
 cwua    ua     vss    2f
 cwun    un     vss    2f
 cwdumb  dumb   vss    2f
+cwxrst  xrst   vss    2f
+cwdmx   dmx    vss    2f
 cwl1    l1     vss    2f
 cwl2    l2     vss    2f
 cwl3    l3     vss    2f
