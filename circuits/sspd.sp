@@ -23,6 +23,11 @@ xidum   dum    trk    vdd    vss    sg13g2_inv_8
 xipon   ponb   dly    en     vdd    vss    sg13g2_nand2_2
 xipump  pon    ponb   vdd    vss    sg13g2_inv_2
 
+* Hold-phase load: dmx follows dum by two inverters, xrst is high only
+* while both hold and dmx are low.
+xidx    dmx    dumb   vdd    vss    sg13g2_inv_4
+xixr    xrst   hold   dmx    vdd    vss    sg13g2_nor2_1
+
 * ---------------------------------------------------------------- bias from ibp
 xmbp    ibp    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
 xmbn    vbn    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
@@ -80,13 +85,12 @@ xchn    hn     vss           cap_cmim  w=4.5u  l=4.5u
 xmdp    hp     dum    hp     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmdn    hn     dum    hn     vss    sg13_lv_nmos  w=4u   l=0.13u  ng=1  ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* Hold-phase load. Through their gate-source capacitance the followers show
-* the tank a load that follows their own, so the hold capacitor leaving sp at
-* each sample moved the tank frequency by about 7 MHz for the hold phase, a
-* -41 dBc reference spur. xcx stands in for the hold node during the hold.
-* It connects after the switch opens. xmxr shorts the pair to their common
-* value only while both switches are open, since a short while the sampler
-* still tracks takes part of the sampled difference.
+* Hold-phase load. The followers show the tank their own load through their
+* gate-source capacitance, so the hold node leaving sp at every sample moved
+* the tank frequency by about 7 MHz over the hold, a -41 dBc reference spur.
+* xcx stands in for the hold node while the switches are open. xmxr shorts
+* the pair only while xmx is open, so both rest at their common value when
+* they connect at the next sample.
 xmxp    sp     dmx    xp     vss    sg13_lv_nmos  w=3u   l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmxn    sn     dmx    xn     vss    sg13_lv_nmos  w=3u   l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xcxp    xp     vss           cap_cmim  w=7.6u  l=7.6u
@@ -135,7 +139,7 @@ xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
 * far trips where the held error equals the copy's input step whatever the
 * pair gm. The step is the follower amplitude, taken by a valley detector
 * against a reference at the follower mean, coupled onto the copy's inputs
-* through a half-scale copy of the hold divider. The threshold then stays a
+* through a scaled copy of the hold divider. The threshold then stays a
 * fixed fraction of the held amplitude, free of vdd and of the MIM corner.
 * Both copy inputs rest at vcm while the sampler tracks and step with the
 * hold, so both pairs settle alike before the latches decide.
@@ -153,8 +157,6 @@ xcpr    pr     vss           cap_cmim  w=26u   l=26u
 * Copy inputs: the top plates move from the valley to the mean (side a) and
 * from the mean to the valley (side b) one inverter after the main switch opens.
 xidb    dumb   dum    vdd    vss    sg13g2_inv_1
-xidx    dmx    dumb   vdd    vss    sg13g2_inv_4
-xixr    xrst   hold   dmx    vdd    vss    sg13g2_nor2_1
 xmua    ua     dum    pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmub    ua     dumb   pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmuc    un     dum    pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
