@@ -1,67 +1,72 @@
-vco bench: frequency, amplitude and current over bank code, vctrl and DAC code
+vco bench: settled frequency over bank, vctrl, DAC and amplitude codes
 * ----------------------------------------------------------------------------
-* vco.sp    VCO sweep over bank, vctrl and DAC with its loads
+* vco.sp    VCO runs over bank, vctrl, DAC and amp codes with its loads
 * ----------------------------------------------------------------------------
 
 .options method=trap
-
-* ---------------------------------------------------------------- operating point
-.param bcode=16 vc=0.6 dcode=32
-.param b4={floor(bcode/16)}     b3={floor(bcode/8)-2*floor(bcode/16)}  b2={floor(bcode/4)-2*floor(bcode/8)}
-.param b1={floor(bcode/2)-2*floor(bcode/4)}  b0={bcode-2*floor(bcode/2)}
-.param d5={floor(dcode/32)}      d4={floor(dcode/16)-2*floor(dcode/32)}   d3={floor(dcode/8)-2*floor(dcode/16)}
-.param d2={floor(dcode/4)-2*floor(dcode/8)}   d1={floor(dcode/2)-2*floor(dcode/4)}    d0={dcode-2*floor(dcode/2)}
 
 * ---------------------------------------------------------------- supplies
 vsup    vdd     0       {vdd}
 vvco    vddvco  0       {vdd}
 
-* ---------------------------------------------------------------- control voltage
-* The loop filter holds vctrl in the loop; its C2 stands in for it here.
-vctl    ctl     0       {vc}
-rctl    ctl     vctrl   1k
+* ---------------------------------------------------------------- control and tracking voltages
+* The loop filter's C2 holds vctrl and the DAC's output capacitor holds vtrk.
+* Both are stepped by the control section through small resistors, so a step
+* settles in well under a nanosecond. The DAC itself only supplies its vtrk
+* levels (from operating points) and the window thresholds, because its output
+* filter takes about 200 ns to settle one code.
+vctl    ctl     0       pwl(0 0.6)
+rctl    ctl     vctrl   50
 cctl    vctrl   0       4p
+vtk     tks     0       pwl(0 0.6)
+rtk     tks     vtrk    200
+ctk     vtrk    0       1p
 
-* ---------------------------------------------------------------- logic inputs
-vb4     a4      0       {vdd*b4}
-vb3     a3      0       {vdd*b3}
-vb2     a2      0       {vdd*b2}
-vb1     a1      0       {vdd*b1}
-vb0     a0      0       {vdd*b0}
-xbb4    band4   a4      vdd  0  sg13g2_buf_1
-xbb3    band3   a3      vdd  0  sg13g2_buf_1
-xbb2    band2   a2      vdd  0  sg13g2_buf_1
-xbb1    band1   a1      vdd  0  sg13g2_buf_1
-xbb0    band0   a0      vdd  0  sg13g2_buf_1
-xba3    amp3    vdd     vdd  0  sg13g2_buf_1
-xba2    amp2    0       vdd  0  sg13g2_buf_1
-xba1    amp1    0       vdd  0  sg13g2_buf_1
-xba0    amp0    0       vdd  0  sg13g2_buf_1
+* ---------------------------------------------------------------- codes
+* Logic levels through the output resistance of a kit buffer
+vb4     a4      0       0
+vb3     a3      0       0
+vb2     a2      0       0
+vb1     a1      0       0
+vb0     a0      0       0
+rb4     a4      band4   200
+rb3     a3      band3   200
+rb2     a2      band2   200
+rb1     a1      band1   200
+rb0     a0      band0   200
 
-vd5     e5      0       {vdd*d5}
-vd4     e4      0       {vdd*d4}
-vd3     e3      0       {vdd*d3}
-vd2     e2      0       {vdd*d2}
-vd1     e1      0       {vdd*d1}
-vd0     e0      0       {vdd*d0}
-xbd5    d5      e5      vdd  0  sg13g2_buf_1
-xbd4    d4      e4      vdd  0  sg13g2_buf_1
-xbd3    d3      e3      vdd  0  sg13g2_buf_1
-xbd2    d2      e2      vdd  0  sg13g2_buf_1
-xbd1    d1      e1      vdd  0  sg13g2_buf_1
-xbd0    d0      e0      vdd  0  sg13g2_buf_1
+va3     e3      0       pwl(0 0)
+va2     e2      0       pwl(0 0)
+va1     e1      0       pwl(0 0)
+va0     e0      0       pwl(0 0)
+ra3     e3      amp3    200
+ra2     e2      amp2    200
+ra1     e1      amp1    200
+ra0     e0      amp0    200
 
-vlow    zero    0       0
-xbref   ref     zero    vdd  0  sg13g2_buf_1
-xben    ssen    zero    vdd  0  sg13g2_buf_1
-xbpd    pd      zero    vdd  0  sg13g2_buf_1
+vd5     g5      0       {vdd}
+vd4     g4      0       0
+vd3     g3      0       0
+vd2     g2      0       0
+vd1     g1      0       0
+vd0     g0      0       0
+rd5     g5      d5      200
+rd4     g4      d4      200
+rd3     g3      d3      200
+rd2     g2      d2      200
+rd1     g1      d1      200
+rd0     g0      d0      200
+
+rref    ref     0       200
+ren     ssen    0       200
+rpd     pd      0       200
 
 * ---------------------------------------------------------------- oscillator and its readers
 xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
 xsspd   vdd     0  ref  tkp  tkn    ssen  vctrl far  ibp_ss                    sspd
 xbuf    vdd     0  tkp  tkn  outp   outn  ibn_buf                              buf
 xdiv2a  vdd     0  tkp  tkn  div2p  div2n ibn_div                              div2
-xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrk  vlo  vhi                          dac
+xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrkdac  vlo  vhi                       dac
 xbias   vdd     0  pd   vbn  ibp_ss ibp_dz ibn_div ibn_buf                     bias
 
 * ---------------------------------------------------------------- loads and wire
@@ -78,136 +83,283 @@ cld2n   div2n   0       40f
 clop    outp    0       120f
 clon    outn    0       120f
 
-* ---------------------------------------------------------------- start-up presets
-* The tank common mode and the drain supply vdc settle over about 50 ns
-* from a cold start, so each point starts near its own steady state. The kick
-* is centred on the core gate bias, and its coil current rings the tank up to
-* the expected amplitude, which is about the kick times coil_q.
-.param tcm=0.45 kamp=0.6 vdcp=0.26
-.ic v(tkp)={tcm+kamp/(2*coil_q)} v(tkn)={tcm-kamp/(2*coil_q)} v(xvco.vdc)={vdcp}
+* ---------------------------------------------------------------- start
+* The operating point carries the kick current through the tank coil, which
+* is a dc short. Released at t = 0, the coil current starts the tank at its
+* zero crossing with about 0.6 V of peak differential swing.
+ikick   tkp     tkn     pwl(0 10m 20p 0)
 
 .control
 set num_threads=1
+set filetype=binary
 
-* Every run is given a 1 ps print step, which sets a first step of 10 fs. With
-* the 31 fs first step of a 3.1 ps print step, the tracking varactor (rfmode=1)
-* failed to converge on its second step at vtrk near 0.214 V at the fast corner.
-echo "code vctrl dac f_hz amp_v idd_a" > vco_points.txt
+* ---------------------------------------------------------------- calibrated amplitude code
+* Mid code until the core current follows amp3..amp0
+set amp_code = 8
 
-* ---------------------------------------------------------------- gate bias
-* The tank settles to the core gate bias, since its bias resistors carry no
-* dc current.
+* ---------------------------------------------------------------- schedule
+* Times in seconds. A reading is a number of windows of a fixed number of VCO
+* cycles, and every cycle is given 175 ps, enough for the slowest code.
+set cycle        = 175e-12
+set edge         = 20e-12
+set wait_run     = 2.5e-9
+set wait_step    = 1e-9
+set wait_hold    = 20e-9
+set wait_dac     = 6e-9
+set wait_jump    = 0.8e-9
+set wait_lsb     = 0.3e-9
+set wait_amp     = 3e-9
+set band_windows = 1
+set band_cycles  = 6
+set hold_windows = 3
+set hold_cycles  = 8
+set bands        = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
+set kvco_band    = 16
+set kvco_high    = ( 0.90 0.85 0.80 0.75 )
+set kvco_low     = ( 0.30 0.35 0.40 0.45 )
+set dac_bands    = ( 0 16 31 )
+set dac_pairs    = ( 0 16 24 28 32 40 )
+set amp_steps    = ( 1 0 -1 0 )
+set mid_dac      = 32
+set mid_vctrl    = 0.6
+
+echo "kind run code vctrl dac amp start stop windows cycles" > vco_schedule.txt
+
+* ---------------------------------------------------------------- window thresholds and DAC levels
+setplot const
+let vtrk_level = vector(64)
 op
-let vgate = v(xvco.vg)
-alterparam tcm = $&vgate
-destroy all
+let level = v(vdd)
+set vdd_v = "$&level"
+let level = v(vlo)
+set vlo = "$&level"
+let level = v(vhi)
+set vhi = "$&level"
+echo "vdd = $vdd_v" > vco_thresholds.txt
+echo "vlo = $vlo" >> vco_thresholds.txt
+echo "vhi = $vhi" >> vco_thresholds.txt
 
-* ---------------------------------------------------------------- settling table
-* Steady amplitude and vdc at five codes, mid vctrl and DAC, each run
-* started from the previous one. Points in between are interpolated.
-foreach code 16 8 0 24 31
-  alterparam bcode = $code
-  alterparam vc = 0.60
-  alterparam dcode = 32
-  reset
-  tran 1p 12n 0 3.1p
-  let vd = v(tkp) - v(tkn)
-  meas tran vsettle avg v(xvco.vdc) from=10n to=12n
-  meas tran asettle max vd from=10n to=12n
-  set vdc_$code = "$&vsettle"
-  set amp_$code = "$&asettle"
-  alterparam vdcp = $&vsettle
-  alterparam kamp = $&asettle
-  destroy all
+foreach pair $dac_pairs $mid_dac
+  let upper = $pair + 1
+  foreach dac $pair $&upper
+    let code = $dac
+    let level = $vdd_v * floor(code/32)
+    alter vd5 dc = $&level
+    let level = $vdd_v * (floor(code/16) - 2*floor(code/32))
+    alter vd4 dc = $&level
+    let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+    alter vd3 dc = $&level
+    let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+    alter vd2 dc = $&level
+    let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+    alter vd1 dc = $&level
+    let level = $vdd_v * (code - 2*floor(code/2))
+    alter vd0 dc = $&level
+    op
+    let vtrk_level[$dac] = v(vtrkdac)
+  end
 end
+let level = vtrk_level[$mid_dac]
+set vtrk_mid = "$&level"
+alter @vtk[pwl] = [ 0 $vtrk_mid ]
 
-* ---------------------------------------------------------------- point list
-set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
-set hold = ( 0.25 0.40 0.80 0.95 )
-set slope = ( 0.30 0.35 0.45 0.60 0.75 0.85 0.90 )
-set dacs = ( 0 8 16 24 40 48 56 63 )
+* ---------------------------------------------------------------- amplitude code
+let code = $amp_code
+let level = $vdd_v * floor(code/8)
+set amp3_v = "$&level"
+let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+set amp2_v = "$&level"
+let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+set amp1_v = "$&level"
+let level = $vdd_v * (code - 2*floor(code/2))
+set amp0_v = "$&level"
+alter @va3[pwl] = [ 0 $amp3_v ]
+alter @va2[pwl] = [ 0 $amp2_v ]
+alter @va1[pwl] = [ 0 $amp1_v ]
+alter @va0[pwl] = [ 0 $amp0_v ]
 
-* ---------------------------------------------------------------- sweep
-foreach code $codes
-  if $code < 8
-    let weight = $code/8
-    let vpreset = $vdc_0 + weight*($vdc_8 - $vdc_0)
-    let apreset = $amp_0 + weight*($amp_8 - $amp_0)
+save v(tkp) v(tkn) i(vvco)
+
+* ---------------------------------------------------------------- band table
+* Each code starts at a hold-range end, where the varactor is flat and the
+* tank starts with little rectified offset on its bias, and steps to the
+* window threshold on that side. A step across the varactor's steep region
+* leaves the bias some 40 mV off for tens of nanoseconds, so the two sides run
+* separately. The mid code also reads the points for the local Kvco.
+foreach high 1 0
+  if $high = 1
+    set side = high
+    set hold_end = 0.95
+    set threshold = $vhi
   else
-    if $code < 16
-      let weight = ($code - 8)/8
-      let vpreset = $vdc_8 + weight*($vdc_16 - $vdc_8)
-      let apreset = $amp_8 + weight*($amp_16 - $amp_8)
-    else
-      if $code < 24
-        let weight = ($code - 16)/8
-        let vpreset = $vdc_16 + weight*($vdc_24 - $vdc_16)
-        let apreset = $amp_16 + weight*($amp_24 - $amp_16)
+    set side = low
+    set hold_end = 0.25
+    set threshold = $vlo
+  end
+  foreach band $bands
+    let code = $band
+    let level = $vdd_v * floor(code/16)
+    alter vb4 dc = $&level
+    let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+    alter vb3 dc = $&level
+    let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+    alter vb2 dc = $&level
+    let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+    alter vb1 dc = $&level
+    let level = $vdd_v * (code - 2*floor(code/2))
+    alter vb0 dc = $&level
+
+    set run = vco_$side$band
+    set tail = ( )
+    if $band = $kvco_band
+      if $high = 1
+        set tail = ( $kvco_high )
       else
-        let weight = ($code - 24)/7
-        let vpreset = $vdc_24 + weight*($vdc_31 - $vdc_24)
-        let apreset = $amp_24 + weight*($amp_31 - $amp_24)
+        set tail = ( $kvco_low )
       end
     end
-  end
-  set vpreset = "$&vpreset"
-  set apreset = "$&apreset"
-  foreach vc $hold
-    alterparam bcode = $code
-    alterparam vc = $vc
-    alterparam dcode = 32
-    alterparam vdcp = $vpreset
-    alterparam kamp = $apreset
-    reset
-    tran 1p 6n 0 3.1p
-    let vd = v(tkp) - v(tkn)
-    meas tran ta when vd=0 rise=4
-    meas tran tb when vd=0 rise=34
-    meas tran amp max vd from=4n to=6n
-    meas tran idd avg i(vvco) from=4n to=6n
-    let f = 30/(tb - ta)
-    let ia = -idd
-    echo "$code $vc 32 $&f $&amp $&ia" >> vco_points.txt
-    destroy all
+    let length = ($band_windows * $band_cycles + 1) * $cycle
+    let start = $wait_run
+    let stop = start + length
+    set read = "$mid_dac $amp_code $&start $&stop $band_windows $band_cycles"
+    echo "band $run $band $hold_end $read" >> vco_schedule.txt
+    if $band = $kvco_band
+      echo "kvco $run $band $hold_end $read" >> vco_schedule.txt
+    end
+    set wave = "0 $hold_end"
+    set last = $hold_end
+    set kind = band
+    foreach vc $threshold $tail
+      let edge1 = stop + $edge
+      set wave = "$wave $&stop $last $&edge1 $vc"
+      set last = $vc
+      let start = stop + $wait_step
+      let stop = start + length
+      echo "$kind $run $band $vc $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+      set kind = kvco
+    end
+    alter @vctl[pwl] = [ $wave ]
+    tran 1p $&stop 0 3.125p
+    write $run v(tkp) v(tkn) i(vvco)
   end
 end
 
-foreach vc $slope
-  alterparam bcode = 16
-  alterparam vc = $vc
-  alterparam dcode = 32
-  alterparam vdcp = $vdc_16
-  alterparam kamp = $amp_16
-  reset
-  tran 1p 6n 0 3.1p
-  let vd = v(tkp) - v(tkn)
-  meas tran ta when vd=0 rise=4
-  meas tran tb when vd=0 rise=34
-  meas tran amp max vd from=4n to=6n
-  meas tran idd avg i(vvco) from=4n to=6n
-  let f = 30/(tb - ta)
-  let ia = -idd
-  echo "16 $vc 32 $&f $&amp $&ia" >> vco_points.txt
-  destroy all
+* ---------------------------------------------------------------- settled points
+* The hold-range ends give the lowest and highest frequencies, and with the
+* window thresholds at the mid code they check the band table. Each runs on
+* until the varactor bias has settled (time constant near 10 ns).
+set holds = ( 0 31 $kvco_band $kvco_band )
+set hold_vctrl = ( 0.95 0.25 $vhi $vlo )
+foreach index 1 2 3 4
+  set band = $holds[$index]
+  let code = $band
+  let level = $vdd_v * floor(code/16)
+  alter vb4 dc = $&level
+  let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+  alter vb3 dc = $&level
+  let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+  alter vb2 dc = $&level
+  let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+  alter vb1 dc = $&level
+  let level = $vdd_v * (code - 2*floor(code/2))
+  alter vb0 dc = $&level
+  set vhold = $hold_vctrl[$index]
+  let start = $wait_hold
+  let stop = start + ($hold_windows * $hold_cycles + 1) * $cycle
+  echo "hold vco_hold$index $band $vhold $mid_dac $amp_code $&start $&stop $hold_windows $hold_cycles" >> vco_schedule.txt
+  alter @vctl[pwl] = [ 0 $vhold ]
+  tran 1p $&stop 0 3.125p
+  write vco_hold$index v(tkp) v(tkn) i(vvco)
 end
 
-foreach dac $dacs
-  alterparam bcode = 16
-  alterparam vc = 0.60
-  alterparam dcode = $dac
-  alterparam vdcp = $vdc_16
-  alterparam kamp = $amp_16
-  reset
-  tran 1p 6n 0 3.1p
-  let vd = v(tkp) - v(tkn)
-  meas tran ta when vd=0 rise=4
-  meas tran tb when vd=0 rise=34
-  meas tran amp max vd from=4n to=6n
-  meas tran idd avg i(vvco) from=4n to=6n
-  let f = 30/(tb - ta)
-  let ia = -idd
-  echo "16 0.60 $dac $&f $&amp $&ia" >> vco_points.txt
-  destroy all
+* ---------------------------------------------------------------- DAC and amplitude steps
+* Each single DAC step is read as A, B, A, so the slow drift of the run
+* cancels. At the mid code the amplitude code is then stepped by one each way
+* around its calibrated value.
+alter @vctl[pwl] = [ 0 $mid_vctrl ]
+foreach band $dac_bands
+  let code = $band
+  let level = $vdd_v * floor(code/16)
+  alter vb4 dc = $&level
+  let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+  alter vb3 dc = $&level
+  let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+  alter vb2 dc = $&level
+  let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+  alter vb1 dc = $&level
+  let level = $vdd_v * (code - 2*floor(code/2))
+  alter vb0 dc = $&level
+
+  set run = vco_dac$band
+  let length = ($band_windows * $band_cycles + 1) * $cycle
+  let start = $wait_dac
+  let stop = start + length
+  echo "dac $run $band $mid_vctrl $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+  set wave = "0 $vtrk_mid"
+  set last = $vtrk_mid
+  foreach pair $dac_pairs
+    let upper = $pair + 1
+    foreach dac $pair $&upper $pair
+      let level = vtrk_level[$dac]
+      let edge1 = stop + $edge
+      set wave = "$wave $&stop $last $&edge1 $&level"
+      set last = "$&level"
+      if $dac = $pair
+        let start = stop + $wait_jump
+      else
+        let start = stop + $wait_lsb
+      end
+      let stop = start + length
+      echo "dac $run $band $mid_vctrl $dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+    end
+  end
+  let edge1 = stop + $edge
+  set wave = "$wave $&stop $last $&edge1 $vtrk_mid"
+  let start = stop + $wait_dac
+  let stop = start + length
+  echo "dac $run $band $mid_vctrl $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+
+  set amp3 = "0 $amp3_v"
+  set amp2 = "0 $amp2_v"
+  set amp1 = "0 $amp1_v"
+  set amp0 = "0 $amp0_v"
+  if $band = $kvco_band
+    set last3 = $amp3_v
+    set last2 = $amp2_v
+    set last1 = $amp1_v
+    set last0 = $amp0_v
+    foreach step $amp_steps
+      let code = $amp_code + $step
+      let edge1 = stop + $edge
+      let level = $vdd_v * floor(code/8)
+      set amp3 = "$amp3 $&stop $last3 $&edge1 $&level"
+      set last3 = "$&level"
+      let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+      set amp2 = "$amp2 $&stop $last2 $&edge1 $&level"
+      set last2 = "$&level"
+      let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+      set amp1 = "$amp1 $&stop $last1 $&edge1 $&level"
+      set last1 = "$&level"
+      let level = $vdd_v * (code - 2*floor(code/2))
+      set amp0 = "$amp0 $&stop $last0 $&edge1 $&level"
+      set last0 = "$&level"
+      let start = stop + $wait_amp
+      let stop = start + length
+      echo "amp $run $band $mid_vctrl $mid_dac $&code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+    end
+  end
+  alter @vtk[pwl] = [ $wave ]
+  alter @va3[pwl] = [ $amp3 ]
+  alter @va2[pwl] = [ $amp2 ]
+  alter @va1[pwl] = [ $amp1 ]
+  alter @va0[pwl] = [ $amp0 ]
+  tran 1p $&stop 0 3.125p
+  write $run v(tkp) v(tkn) i(vvco)
 end
+
+* ---------------------------------------------------------------- CPU
+* User and system time of this ngspice process, from its /proc entry. The
+* line is written without spaces because the shell command keeps none.
+shell python3 -c "import os;st=lambda p:open('/proc/%d/stat'%p).read();p=os.getppid();p=p if '(ngspice)' in st(p) else int(st(p).rsplit(')',1)[1].split()[1]);f=st(p).rsplit(')',1)[1].split();open('vco_cpu.txt','w').write('cpu_s=%.2f'%((int(f[11])+int(f[12]))/os.sysconf('SC_CLK_TCK')))"
 .endc
 .end
