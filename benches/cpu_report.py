@@ -5,8 +5,9 @@
 """Prints the CPU minutes of every bench run under build/signoff/CONFIG, fault reruns included, against the
 CPU budget of the architecture (section 5).
 
-A command bench reports its own CPU seconds as one figure named cpu_s in command.log. A deck bench is one
-single-threaded ngspice process, so its time is the wall time from its command file to the end of its log.
+A command bench reports its own CPU seconds as one figure named cpu_s in command.log, and a deck bench may report
+them in its post script's post.log. Otherwise a deck bench is one single-threaded ngspice process, so its time is
+the wall time from its command file to the end of its log.
 """
 
 import re
@@ -28,15 +29,17 @@ class ReportError(ValueError):
 
 def run_minutes(folder):
     """(minutes, how) of one bench run folder."""
-    command = folder / "command.log"
-    if command.is_file():
-        values = CPU_FIGURE.findall(command.read_text(errors="replace"))
-        if len(values) != 1:
-            raise ReportError(f"{command}: {len(values)} cpu_s figures, expected one")
-        try:
-            return float(values[0]) / 60, "cpu"
-        except ValueError:
-            raise ReportError(f"{command}: the cpu_s figure is not a number") from None
+    command, post = folder / "command.log", folder / "post.log"
+    reported = command if command.is_file() else post
+    if reported.is_file():
+        values = CPU_FIGURE.findall(reported.read_text(errors="replace"))
+        if reported == command or values:
+            if len(values) != 1:
+                raise ReportError(f"{reported}: {len(values)} cpu_s figures, expected one")
+            try:
+                return float(values[0]) / 60, "cpu"
+            except ValueError:
+                raise ReportError(f"{reported}: the cpu_s figure is not a number") from None
     log, started = folder / "run.log", folder / "run.log.cmd"
     if log.is_file() and started.is_file():
         return (log.stat().st_mtime - started.stat().st_mtime) / 60, "wall"

@@ -104,8 +104,8 @@ set cycle        = 175e-12
 set edge         = 20e-12
 set wait_run     = 2.5e-9
 set wait_step    = 1e-9
-set wait_hold    = 20e-9
-set wait_dac     = 6e-9
+set wait_hold    = 30e-9
+set wait_dac     = 4e-9
 set wait_jump    = 0.8e-9
 set wait_lsb     = 0.3e-9
 set wait_amp     = 3e-9
@@ -115,10 +115,10 @@ set hold_windows = 3
 set hold_cycles  = 8
 set bands        = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 set kvco_band    = 16
-set kvco_high    = ( 0.90 0.85 0.80 0.75 )
-set kvco_low     = ( 0.30 0.35 0.40 0.45 )
+set kvco_high    = ( 0.95 0.90 0.85 0.80 0.75 0.80 0.85 0.90 0.95 )
+set kvco_low     = ( 0.25 0.30 0.35 0.40 0.45 0.40 0.35 0.30 0.25 )
 set dac_bands    = ( 0 16 31 )
-set dac_pairs    = ( 0 16 24 28 32 40 )
+set dac_pairs    = ( 20 24 28 32 36 40 )
 set amp_steps    = ( 1 0 -1 0 )
 set mid_dac      = 32
 set mid_vctrl    = 0.6
@@ -185,7 +185,9 @@ save v(tkp) v(tkn) i(vvco)
 * tank starts with little rectified offset on its bias, and steps to the
 * window threshold on that side. A step across the varactor's steep region
 * leaves the bias some 40 mV off for tens of nanoseconds, so the two sides run
-* separately. The mid code also reads the points for the local Kvco.
+* separately. The mid code then walks its side in 50 mV steps and back, so
+* that each level's two readings share one mean time and the slow drift of
+* the start cancels from the local Kvco.
 foreach high 1 0
   if $high = 1
     set side = high
@@ -223,9 +225,6 @@ foreach high 1 0
     let stop = start + length
     set read = "$mid_dac $amp_code $&start $&stop $band_windows $band_cycles"
     echo "band $run $band $hold_end $read" >> vco_schedule.txt
-    if $band = $kvco_band
-      echo "kvco $run $band $hold_end $read" >> vco_schedule.txt
-    end
     set wave = "0 $hold_end"
     set last = $hold_end
     set kind = band

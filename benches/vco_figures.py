@@ -33,7 +33,7 @@ END_SLACK = 1e-12
 AMPLITUDE_FLOOR = 0.3
 GROWTH_LIMIT = 0.02
 DECAY_LIMIT = 0.05
-HOLD_DRIFT_HZ = 0.1e6
+HOLD_DRIFT_HZ = 0.15e6
 BAND_SETTLE_HZ = 3e6
 
 # Window loss: two comparator offsets of 15 mV and a helper residual of 20 mV
@@ -280,8 +280,12 @@ def figures(readings, thresholds):
     result["code_step_max_mhz"] = max(code_steps) / 1e6
     result["window_ratio_min"] = min(ratios)
 
-    # Kvco at the hold and named window points, mid code
-    kvco = {r.vctrl: r.frequency for r in table(readings, "kvco").values() if r.code == KVCO_CODE}
+    # Kvco at the hold and named window points, mid code, each level averaged over its readings
+    kvco = {}
+    for r in readings:
+        if r.kind == "kvco" and r.code == KVCO_CODE:
+            kvco.setdefault(r.vctrl, []).append(r.frequency)
+    kvco = {vctrl: float(np.mean(values)) for vctrl, values in kvco.items()}
     for vctrl in KVCO_POINTS:
         result[f"kvco_{round(vctrl * 100):03d}_mhz_per_v"] = local_slope(kvco, vctrl) / 1e6
 

@@ -37,6 +37,24 @@ def test_command_and_deck_runs_add_up(tmp_path):
     assert "11.50 minutes" in lines[-1]
 
 
+def test_deck_run_with_a_post_cpu_figure_reports_it(tmp_path):
+    folder = deck_run(tmp_path, "vco", "typ", 900)
+    (folder / "post.log").write_text("f_low_ghz = 6.05\ncpu_s = 240\n")
+    lines, errors, total = cpu_report.report(tmp_path)
+    assert errors == []
+    assert "vco      typ           4.00 cpu" in "\n".join(lines)
+    (folder / "post.log").write_text("cpu_s = 240\ncpu_s = 250\n")
+    _, errors, _ = cpu_report.report(tmp_path)
+    assert errors and "2 cpu_s figures" in errors[0]
+
+
+def test_deck_run_whose_post_prints_no_cpu_uses_wall_time(tmp_path):
+    folder = deck_run(tmp_path, "vco", "fast", 120)
+    (folder / "post.log").write_text("f_low_ghz = 6.05\n")
+    lines, errors, total = cpu_report.report(tmp_path)
+    assert errors == [] and total == pytest.approx(2.0)
+
+
 def test_over_budget_run_is_flagged(tmp_path):
     command_run(tmp_path, "loop", "slow", "cpu_s = 1800\n")
     command_run(tmp_path, "model", "slow", "cpu_s = 60\n")

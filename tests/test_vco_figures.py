@@ -35,8 +35,8 @@ def schedule(frequency=linear, drop=(), vlo=VLO, vhi=VHI):
         readings += [reading("band", code, v, frequency=frequency) for v in (vhi, 0.95, vlo, 0.25)]
     readings += [reading("hold", code, v, frequency=frequency, windows=3)
                  for code, v in ((0, 0.95), (31, 0.25), (16, vhi), (16, vlo))]
-    readings += [reading("kvco", 16, v, frequency=frequency)
-                 for v in (0.95, 0.90, 0.85, 0.80, 0.75, 0.45, 0.40, 0.35, 0.30, 0.25)]
+    for walk in ((0.95, 0.90, 0.85, 0.80, 0.75), (0.25, 0.30, 0.35, 0.40, 0.45)):
+        readings += [reading("kvco", 16, v, frequency=frequency) for v in walk + walk[-2::-1]]
     for code in (0, 16, 31):
         readings.append(reading("dac", code, 0.6, frequency=frequency))
         for pair in PAIRS:
@@ -154,6 +154,16 @@ def test_larger_amp_step_is_found_either_way(sign):
         return linear(code, vctrl, dac, amp) + extra * sign
     result = vf.figures(schedule(lopsided), THRESHOLDS)
     assert result["amp_step_mhz"] == pytest.approx(0.9)
+
+
+def test_kvco_walk_cancels_linear_drift():
+    readings = schedule()
+    for index, r in enumerate(readings):
+        if r.kind == "kvco":
+            r.frequencies = (r.frequency + 1e6 * index,)
+    result = vf.figures(readings, THRESHOLDS)
+    for name in ("kvco_025_mhz_per_v", "kvco_040_mhz_per_v", "kvco_080_mhz_per_v", "kvco_095_mhz_per_v"):
+        assert result[name] == pytest.approx(125)
 
 
 def test_kvco_of_half_gain_is_half():

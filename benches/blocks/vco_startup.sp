@@ -9,7 +9,6 @@ vco startup: growth from a 1 mV kick at the low-frequency codes
 .include circuits/sspd.sp
 .include circuits/buf.sp
 .include circuits/div2.sp
-.include circuits/dac.sp
 .include circuits/bias.sp
 
 .options method=trap
@@ -35,12 +34,6 @@ ra3     vdd     amp3    200
 ra2     0       amp2    200
 ra1     0       amp1    200
 ra0     0       amp0    200
-rd5     vdd     d5      200
-rd4     0       d4      200
-rd3     0       d3      200
-rd2     0       d2      200
-rd1     0       d1      200
-rd0     0       d0      200
 rref    ref     0       200
 ren     ssen    0       200
 rpd     pd      0       200
@@ -50,7 +43,6 @@ xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 am
 xsspd   vdd     0  ref  tkp  tkn    ssen  vctrl far  ibp_ss                    sspd
 xbuf    vdd     0  tkp  tkn  outp   outn  ibn_buf                              buf
 xdiv2a  vdd     0  tkp  tkn  div2p  div2n ibn_div                              div2
-xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrkdac  vlo  vhi                       dac
 xbias   vdd     0  pd   vbn  ibp_ss ibp_dz ibn_div ibn_buf                     bias
 xd2dio  ibn_div ibn_div 0    0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vdz     vdd     ibp_dz  0
@@ -74,8 +66,8 @@ set vdd_v = "$&level"
 save v(tkp) v(tkn)
 
 * ---------------------------------------------------------------- codes 24 to 31
-* The growth rate is read from the peaks of the first and last nanosecond of
-* 2 to 8 ns, and the mid nanosecond shows whether the growth is exponential.
+* The growth rate is read between the first crossings of 3 mV and 30 mV peak
+* differential, well inside the exponential part of the start.
 foreach band 24 25 26 27 28 29 30 31
   let code = $band
   let level = $vdd_v * floor(code/16)
@@ -88,18 +80,17 @@ foreach band 24 25 26 27 28 29 30 31
   alter vb1 dc = $&level
   let level = $vdd_v * (code - 2*floor(code/2))
   alter vb0 dc = $&level
-  tran 1p 8n 0 3.125p
+  tran 1p 12n 0 3.125p
   let vd = v(tkp) - v(tkn)
-  meas tran kick max vd from=0.2n to=1n
-  meas tran early max vd from=2n to=3n
-  meas tran middle max vd from=4.5n to=5.5n
-  meas tran late max vd from=7n to=8n
-  let growth = ln(late/early)/5
-  let bend = ln(middle/early)/ln(late/early)
+  meas tran kick max vd from=0.1n to=0.5n
+  meas tran small when vd=3m rise=1
+  meas tran large when vd=30m rise=1
+  let growth = ln(10)/((large - small)*1e9)
   let kick_mv = kick*1e3
+  let start_ns = large*1e9
   echo "kick_mv_c$band = $&kick_mv"
   echo "growth_per_ns_c$band = $&growth"
-  echo "growth_shape_c$band = $&bend"
+  echo "time_to_30mv_ns_c$band = $&start_ns"
 end
 .endc
 .end
