@@ -66,8 +66,9 @@ set vdd_v = "$&level"
 save v(tkp) v(tkn)
 
 * ---------------------------------------------------------------- codes 24 to 31
-* The growth rate is read between the first crossings of 3 mV and 30 mV peak
-* differential, well inside the exponential part of the start.
+* The growth rate is read between the first crossings of 2 mV and 10 mV peak
+* differential, well inside the exponential part of the start. A code that
+* does not reach 10 mV within the run fails its measure and the testbench.
 foreach band 24 25 26 27 28 29 30 31
   let code = $band
   let level = $vdd_v * floor(code/16)
@@ -80,17 +81,17 @@ foreach band 24 25 26 27 28 29 30 31
   alter vb1 dc = $&level
   let level = $vdd_v * (code - 2*floor(code/2))
   alter vb0 dc = $&level
-  tran 1p 12n 0 3.125p
+  tran 1p 16n 0 3.125p
   let vd = v(tkp) - v(tkn)
   meas tran kick max vd from=0.1n to=0.5n
-  meas tran small when vd=3m rise=1
-  meas tran large when vd=30m rise=1
-  let growth = ln(10)/((large - small)*1e9)
+  meas tran small when vd=2m rise=1
+  meas tran large when vd=10m rise=1
+  let growth = ln(5)/((large - small)*1e9)
   let kick_mv = kick*1e3
   let start_ns = large*1e9
   echo "kick_mv_c$band = $&kick_mv"
   echo "growth_per_ns_c$band = $&growth"
-  echo "time_to_30mv_ns_c$band = $&start_ns"
+  echo "time_to_10mv_ns_c$band = $&start_ns"
 end
 .endc
 .end

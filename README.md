@@ -74,26 +74,17 @@ The sampling loop was first closed with behavioural stand-ins (benches/dev/loop_
 sign-off), which locked from a 35.7 ps start to a span of 0.16 ps in 500 ns.
 
 The VCO figures come from the VCO bench (`signoff sim signoff/coatrap.toml vco --corner CORNER`, benches/vco.sp
-with its post script benches/vco_figures.py), with the real sspd, buf, div2, bias and DAC as loads.
+with its post script benches/vco_figures.py), with the real sspd, buf, div2 and bias as loads and vtrk at the DAC's
+own levels.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V (GHz) | at most 6.24 | 6.066 | 5.976 | 6.208 | schematic |
-| Highest frequency, code 0 at 0.95 V (GHz) | at least 6.56 | 6.639 | 6.568 | 6.766 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 74.9 | 69.0 | 77.2 | schematic |
-| Largest DAC step (MHz) | at most 1 | 0.863 | 0.698 | 0.884 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 20.2 | 22.8 | 20.2 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 140 to 167 | 123 to 143 | 148 to 162 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 48, 116, 88, 20 | 66, 137, 42, 6 | 34, 77, 126, 66 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.52 | 1.94 | 2.77 | schematic |
-| Differential amplitude, code 16 (V) | | 0.62 | 0.57 | 0.73 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 7.37 | 7.68 | 8.61 | schematic |
-| Bench CPU (minutes) | | 38.6 | 39.1 | 40.2 | wall time of one ngspice process, CI |
+ROWS
 
-Each bench point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
-frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp, typ and slow). Kvco
-is uneven across the window and above the plan's 110 to 140 MHz/V at typ and fast, and the VCO draws 8.8 mW against
-its 5 mW share of the power budget; neither is a row of the specification.
+The lowest and highest frequencies are read after 30 ns, when the varactor bias has settled, and the band table
+reads within 2.9 MHz of such settled points. The bench takes 25 CPU-minutes a corner against its budget of 4
+(doc/failures/vco-bench-cpu-budget.md). Kvco is above the plan's 110 to 140 MHz/V over the window at typ and fast,
+and the VCO draws 8.9 to 9.2 mW against its 5 mW share of the power budget; neither is a row of the specification.
 
 Rows of the specification that are not met, or whose bench, model, logic or layout is not built yet, are listed with
 their reasons in signoff/pending, which CI prints.

@@ -142,26 +142,55 @@ pass on the sampler.
 
 ### 4.6 VCO
 
-The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2, bias and
-DAC and sweeps every code at the hold-range ends and the window edges, Kvco points at code 16 and DAC codes. Its
-figures are listed below.
+The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2 and bias.
+vtrk comes from the DAC's own output level at each code, read from operating points of the real DAC, and the
+window thresholds vlo and vhi come from the DAC's string at that corner (0.40 and 0.80 V at typ, 0.38 and 0.76 V
+at slow, 0.42 and 0.84 V at fast). The VCO runs at the calibrated amplitude code, which is the mid code 8 until the
+core current follows amp3..amp0. Every band code runs twice from its own operating point, once from 0.95 V down to
+vhi and once from 0.25 V up to vlo, because a step across the varactor's steep region leaves its bias about 40 mV
+off for tens of nanoseconds. A current through the tank coil at the operating point starts the tank at its zero
+crossing, and each point is read over 6 VCO cycles, 2.5 ns after the start and 1 ns after the step. Four points
+(code 0 at 0.95 V, code 31 at 0.25 V and code 16 at vlo and vhi) run for 30 ns, give the lowest and highest
+frequencies and bound the band table's settling error. DAC steps are single steps from DAC codes 20, 24, 28, 32, 36
+and 40, across the tracking varactor's steep range, read as A, B, A so that drift cancels, at bank codes 0, 16 and
+31. The amplitude code is stepped by one each way around its calibrated value at code 16. A reading below 0.3 V
+peak differential, or whose amplitude grows by more than 2 % or decays by more than 5 % across it, fails the
+bench. The figures are listed below.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V (GHz) | at most 6.24 | 6.066 | 5.976 | 6.208 | schematic |
-| Highest frequency, code 0 at 0.95 V (GHz) | at least 6.56 | 6.639 | 6.568 | 6.766 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 74.9 | 69.0 | 77.2 | schematic |
-| Largest DAC step (MHz) | at most 1 | 0.863 | 0.698 | 0.884 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 20.2 | 22.8 | 20.2 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 140 to 167 | 123 to 143 | 148 to 162 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 48, 116, 88, 20 | 66, 137, 42, 6 | 34, 77, 126, 66 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.52 | 1.94 | 2.77 | schematic |
-| Differential amplitude, code 16 (V) | | 0.62 | 0.57 | 0.73 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 7.37 | 7.68 | 8.61 | schematic |
-| Bench CPU (minutes) | | 38.6 | 39.1 | 40.2 | wall time of one ngspice process, CI |
+| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.045 | 5.957 | F_LOW | schematic |
+| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.632 | 6.545 | F_HIGH | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 74.3 | 68.3 | F_OVL | schematic |
+| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.649, 0.706, 0.689 | 0.562, 0.595, 0.678 | F_DAC | schematic |
+| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.02 | 0.03 | F_AMP | schematic |
+| Largest code step (MHz) | at most 27 at slow | 21.1 | 21.5 | F_STEP | schematic |
+| Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | F_WIN | schematic |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 158 to 169 | 132 to 149 | F_KWIN | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 23, 81, 90, 27 | 48, 111, 50, 11 | F_KPTS | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 2.66 | 2.02 | F_RATIO | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 2.91 | 2.72 | F_SETTLE | schematic |
+| Differential amplitude, code 16 (V) | | 0.69 | 0.65 | F_AMPL | schematic |
+| VCO supply current (mA) | 4.2 (budget) | 7.39 | 7.71 | F_CUR | schematic |
+| Bench CPU (minutes) | 4 (budget) | 25.2 | 25.2 | F_CPU | ngspice on PATH, shared machine |
 
-Each point presets the VCO's drain supply from a settling table and is measured 4 to 6 ns after start-up. The
-frequency still sits 1.7 to 6.6 MHz from its value after 190 ns (benches/blocks/vco_settle.sp at typ and slow).
+The amplitude code does not yet reach the core, so the amplitude-step figure is the bench's reading noise. The
+band table's largest difference from its settled points is at vlo, read 1 ns after the step up from 0.25 V, where it
+reads 2.7 to 2.9 MHz low at typ and slow. At the hold-range ends and at vhi the difference is 0.1 to 2.4 MHz. The
+Kvco walk reads 0.30 to 0.40 V up to 1.6 MHz apart going up and coming down, and each level's mean is used.
+
+The start-up testbench (benches/blocks/vco_startup.sp) starts the VCO with the same loads from a 1 mV kick at the
+slow corner and reads the growth rate of the tank between 2 and 10 mV peak differential. Its figures at codes 24 to
+31 are listed below.
+
+| Code | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
+|---|---|---|---|---|---|---|---|---|
+| Growth rate (1/ns) | 0.368 | 0.342 | 0.309 | 0.290 | 0.258 | 0.233 | 0.199 | 0.203 |
+| Time from the kick to 10 mV (ns) | 6.8 | 7.3 | 8.0 | 8.5 | 9.7 | 10.6 | 12.2 | 12.6 |
+
+The bench takes about 229,000 transient steps a corner, 25 CPU-minutes on a machine shared by several workers
+(151 steps a CPU-second), against a budget of 4. The reasons and the attempts are in
+doc/failures/vco-bench-cpu-budget.md.
 
 ## 5 Loop
 
