@@ -128,7 +128,7 @@ its fix and the test that covers it, with its present state.
        high), kept decaying points, and measured the DAC step as an eight-code chord at code 16.
      - Frequency read after the bias nodes settle, points with low or growing amplitude rejected, single DAC steps
        at codes 0, 16 and 31, window thresholds of the corner.
-     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step at codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz. The band table reads 2.9, 2.7 and 4.4 MHz from its settled points, so the bench fails its own 3 MHz bound at fast (vlo read too early). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met.
+     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step over codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz at typ, slow and fast. The band table reads 2.9, 2.7 and 4.4 MHz from its settled points, so the bench fails its own 3 MHz bound at fast (vlo read too early). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met.
    * - R15
      - The loop bench with ss_en low read locked, because the preset aimed vctrl at the settled lock frequency.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
