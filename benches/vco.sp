@@ -104,6 +104,7 @@ set cycle        = 175e-12
 set edge         = 20e-12
 set wait_run     = 2.5e-9
 set wait_step    = 1e-9
+set overshoot    = 0.05
 set wait_hold    = 30e-9
 set wait_dac     = 4e-9
 set wait_jump    = 0.8e-9
@@ -185,7 +186,8 @@ save v(tkp) v(tkn) i(vvco)
 * tank starts with little rectified offset on its bias, and steps to the
 * window threshold on that side. A step across the varactor's steep region
 * leaves the bias some 40 mV off for tens of nanoseconds, so the two sides run
-* separately. The mid code then walks its side in 50 mV steps and back, so
+* separately. A step up into the steep region still leaves vlo 3 to 4 MHz low
+* after 1 ns, so the low side passes 50 mV above vlo and comes down to it. The mid code then walks its side in 50 mV steps and back, so
 * that each level's two readings share one mean time and the slow drift of
 * the start cancels from the local Kvco.
 foreach high 1 0
@@ -227,6 +229,13 @@ foreach high 1 0
     echo "band $run $band $hold_end $read" >> vco_schedule.txt
     set wave = "0 $hold_end"
     set last = $hold_end
+    if $high = 0
+      let edge1 = stop + $edge
+      let over = $threshold + $overshoot
+      set wave = "$wave $&stop $last $&edge1 $&over"
+      set last = "$&over"
+      let stop = stop + $wait_step
+    end
     set kind = band
     foreach vc $threshold $tail
       let edge1 = stop + $edge
