@@ -56,7 +56,7 @@ that covers it with its present state (run and met, run and missed, or not built
        giving 2.0 MHz bandwidth and 1.74 dB peaking.
      - Blocks bandwidth and peaking in tracking, degrades ramp_phase.
      - Drift tracking uses the band-search window (0.40 to 0.80 V).
-     - VCO bench Kvco at 0.25, 0.40, 0.80 and 0.95 V at every corner: run at every corner (code 16 at 0.25, 0.40, 0.80, 0.95 V: 23, 81, 90, 27 MHz/V at typ and 48, 111, 50, 11 MHz/V at slow; the collapse above 0.8 V that R5 warns of is present, so drift tracking must keep to the window; fast fails the bench's settling bound). Model bench at 0.40 and
+     - VCO bench Kvco at 0.25, 0.40, 0.80 and 0.95 V at every corner: run at every corner (code 16 at 0.25, 0.40, 0.80, 0.95 V: 21, 81, 90, 27 MHz/V at typ, 48, 111, 50, 11 at slow and -7, 42, 115, 74 at fast; the collapse above 0.8 V that R5 warns of is present at typ and slow, so drift tracking must keep to the window). Model bench at 0.40 and
        0.80 V: not built yet.
    * - R6
      - A window of 0.40 V at 100 MHz/V covers a code step of 32.7 MHz only 1.11 times, so comparator offsets and
@@ -64,7 +64,7 @@ that covers it with its present state (run and met, run and missed, or not built
      - Blocks lock_time through cal_fail.
      - Bank range from the tank's MIM share, code step at most 27 MHz at slow, Kvco 110 to 140 MHz/V, window
        coverage at least 1.25 for every adjacent pair.
-     - VCO bench least window-coverage ratio at every corner: run and met at typ and slow at each corner's own thresholds (2.66 at typ, 2.02 at slow, schematic); fast fails the bench's settling bound. Logic-bench case in the worst gap:
+     - VCO bench least window-coverage ratio at every corner: run and met at each corner's own thresholds (2.63 at typ, 2.02 at slow, 2.91 at fast, schematic). Logic-bench case in the worst gap:
        not built yet.
    * - R7
      - A main and a dummy sampler swapping at both reference edges share charge with the tank off the zero
@@ -128,7 +128,7 @@ its fix and the test that covers it, with its present state.
        high), kept decaying points, and measured the DAC step as an eight-code chord at code 16.
      - Frequency read after the bias nodes settle, points with low or growing amplitude rejected, single DAC steps
        at codes 0, 16 and 31, window thresholds of the corner.
-     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step over codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz at typ, slow and fast. The band table reads 2.9, 2.7 and 4.4 MHz from its settled points, so the bench fails its own 3 MHz bound at fast (vlo read too early). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met.
+     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step over codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz at typ, slow and fast. The band table reads 1.25, 2.72 and 2.58 MHz from its settled points against the bench's 3 MHz bound (slow from the run before the low side came down to vlo from above). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met.
    * - R15
      - The loop bench with ss_en low read locked, because the preset aimed vctrl at the settled lock frequency.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
@@ -138,7 +138,7 @@ its fix and the test that covers it, with its present state.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
-     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes) and VCO (25 CPU-minutes at typ, slow and fast) benches are over budget (listed).
+     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes) and VCO (22.6 to 25.2 CPU-minutes a corner) benches are over budget (listed).
 
 3 Review of the revised plan
 ----------------------------

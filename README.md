@@ -81,25 +81,25 @@ own levels.
 |---|---|---|---|---|---|
 | Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.045 | 5.957 | 6.186 | schematic |
 | Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.632 | 6.545 | 6.733 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 74.3 | 68.3 | fails | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 74.3 | 68.3 | 76.6 | schematic |
 | Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.649, 0.706, 0.689 | 0.562, 0.595, 0.678 | 0.725, 0.680, 0.677 | schematic |
 | Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.02 | 0.03 | 0.01 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 21.1 | 21.5 | fails | schematic |
+| Largest code step (MHz) | at most 27 at slow | 21.1 | 21.5 | 20.1 | schematic |
 | Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 158 to 169 | 132 to 149 | fails | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 23, 81, 90, 27 | 48, 111, 50, 11 | fails | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.66 | 2.02 | fails | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 2.91 | 2.72 | 4.41 | schematic |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 153 to 165 | 132 to 149 | 141 to 165 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 21, 81, 90, 27 | 48, 111, 50, 11 | -7, 42, 115, 74 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 2.63 | 2.02 | 2.91 | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.25 | 2.72 | 2.58 | schematic |
 | Differential amplitude, code 16 (V) | | 0.69 | 0.65 | 0.76 | schematic |
 | VCO supply current (mA) | 4.2 (budget) | 7.39 | 7.71 | 8.61 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 25.2 | 25.2 | 25.4 | ngspice on PATH, shared machine |
+| Bench CPU (minutes) | 4 (budget) | 22.8 | 25.2 | 22.6 | ngspice on PATH, shared machine |
 
-The lowest and highest frequencies are read after 30 ns, when the varactor bias has settled. The band table reads
-within 2.9 MHz of such settled points at typ and slow, but 4.41 MHz low at vlo at fast, over the bench's own bound of
-3 MHz, so the bench fails at fast (doc/failures/vco-bench-window-settling.md). The bench takes 25 CPU-minutes a
-corner against its budget of 4 (doc/failures/vco-bench-cpu-budget.md). Kvco is above the plan's 110 to 140 MHz/V
-over the window at typ, and the VCO draws 8.8 to 10.8 mW against its 5 mW share of the power budget; neither is a
-row of the specification.
+The lowest and highest frequencies are read after 30 ns, when the varactor bias has settled, and the band table
+reads within 1.25 to 2.72 MHz of such settled points (slow from the run before the low side came down to vlo from
+above, doc/failures/vco-bench-window-settling.md). The bench takes 23 to 25 CPU-minutes a corner against its budget
+of 4 (doc/failures/vco-bench-cpu-budget.md). Kvco is above the plan's 110 to 140 MHz/V over the window at typ and
+fast, and the VCO draws 8.8 to 10.8 mW against its 5 mW share of the power budget; neither is a row of the
+specification.
 
 Rows of the specification that are not met, or whose bench, model, logic or layout is not built yet, are listed with
 their reasons in signoff/pending, which CI prints.
