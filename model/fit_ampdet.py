@@ -1,71 +1,89 @@
 # ----------------------------------------------------------------------------
 # fit_ampdet.py    Amplitude detector trip amplitudes
 # ----------------------------------------------------------------------------
-"""Trip amplitudes of the tank amplitude detector from a rising staircase of tank amplitudes at 6.4 GHz, or
-the design values while the block is not built. Each level is held for 30 ns, since the detector's hold node
-settles over tens of nanoseconds, and the trips are read on rising amplitude only."""
+"""Trip amplitudes of the transistor amplitude detector at the corner, from the circuit of its block testbench
+(benches/blocks/ampdet.sp) run on the corner's header and netlist. The testbench ramps the tank amplitude at
+0.2 mV/ns through each threshold in both directions; the mean of the two crossings cancels the detector's lag
+and gives the static threshold, and their difference is kept as the hysteresis."""
 
 import numpy as np
 
 import fit_deck
 
+# Design trip amplitudes, for runs that hold the codes and never read the detector
 DESIGN = {"alo_v": 0.576, "ahi_v": 0.624}
-LEVELS = np.round(np.arange(0.52, 0.6801, 0.02), 3)
-DWELL = 30e-9
-SOURCE = 50
-DRIVE = 200
-STEPS_PER_CYCLE = 40
+
+BLOCK_DECK = fit_deck.ROOT / "benches/blocks/ampdet.sp"
+CIRCUIT_FROM = "* ---------------------------------------------------------------- supplies"
+CIRCUIT_TO = ".control"
+STEP = 7.8e-12
+STOP = 680e-9
+TRIPS = {
+    "ahi_rise_v": "v(ahi)=$vhalf rise=1 from=110n to=250n",
+    "ahi_fall_v": "v(ahi)=$vhalf fall=1 from=250n to=390n",
+    "alo_rise_v": "v(alo)=$vhalf rise=1 from=400n to=540n",
+    "alo_fall_v": "v(alo)=$vhalf fall=1 from=540n to=680n",
+}
+
+# Both trips of one output must lie within this of each other; more is a detector that did not follow the ramp
+MAX_HYSTERESIS = 0.02
 
 
 class AmpdetError(fit_deck.FitError):
     pass
 
 
+def block_circuit(text):
+    """The supplies, drive and device sections of the block testbench, without its corner and control."""
+    begin, end = text.find(CIRCUIT_FROM), text.find(CIRCUIT_TO)
+    if begin < 0 or end < begin:
+        raise AmpdetError(f"{BLOCK_DECK.name} has no section from '{CIRCUIT_FROM}' to '{CIRCUIT_TO}'")
+    return text[begin:end]
+
+
 def ampdet_deck(corner, temp=None):
-    vdd = corner.vdd
-    times = [k * DWELL for k in range(LEVELS.size + 1)]
-    amplitude = " ".join(f"{time + (1e-9 if k else 0):.4e} {level:.4f} {times[k + 1]:.4e} {level:.4f}"
-                         for k, (time, level) in enumerate(zip(times, LEVELS)))
-    step = 1 / (fit_deck.F_TARGET * STEPS_PER_CYCLE)
-    centre = vdd / 2
+    if not BLOCK_DECK.is_file():
+        raise AmpdetError(f"{BLOCK_DECK} is missing")
+    measures = "\n".join(f"meas tran {name} find v(amp) when {when}\necho \"{name} = $&{name}\""
+                         for name, when in TRIPS.items())
     return fit_deck.head(corner, "ampdet", temp) + f"""
-vdd     vdd     0  {vdd}
-vamp    amp     0  pwl({amplitude})
-ramp    amp     0  1meg
-* Tank drive at 6.4 GHz through a small source resistance, its amplitude stepped by the staircase
-bp      tank_p  0  v = {centre:.4f} + v(amp)/2*sin(2*pi*{fit_deck.F_TARGET:.6e}*time)
-bn      tank_n  0  v = {centre:.4f} - v(amp)/2*sin(2*pi*{fit_deck.F_TARGET:.6e}*time)
-rp      tank_p  tkp {SOURCE}
-rn      tank_n  tkn {SOURCE}
-ren     vdd     en  {DRIVE}
-xampdet vdd 0 tkp tkn en ahi alo ampdet
-* Synchroniser inputs of the logic
-xsync_hi sync_hi ahi vdd 0 sg13g2_buf_1
-xsync_lo sync_lo alo vdd 0 sg13g2_buf_1
+.param f0={fit_deck.F_TARGET:.6g}
+{block_circuit(BLOCK_DECK.read_text())}
 .options method=trap
-""" + fit_deck.control(f"tran {step:.4e} {times[-1]:.4e} 0 {step:.4e}", ["v(ahi)", "v(alo)"], "fit_ampdet")
+.control
+set num_threads=1
+save v(amp) v(ahi) v(alo)
+tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}
+let vhalf = {corner.vdd / 2:.6g}
+set vhalf = $&vhalf
+{measures}
+.endc
+.end
+"""
 
 
-def trip_levels(levels, high, low):
-    """Amplitudes between which ahi first sets and alo last clears, from the outputs at each level's end."""
-    levels, high, low = np.asarray(levels, float), np.asarray(high, bool), np.asarray(low, bool)
-    if np.any(np.diff(high.astype(int)) < 0) or np.any(np.diff(low.astype(int)) > 0):
-        raise AmpdetError("ahi or alo is not monotone in the tank amplitude")
-    if high.all() or not high.any() or low.all() or not low.any():
-        raise AmpdetError("the staircase does not cross both trip amplitudes")
-    first_high = int(np.argmax(high))
-    first_clear = int(np.argmax(~low))
-    return {"ahi_v": 0.5 * (levels[first_high - 1] + levels[first_high]),
-            "alo_v": 0.5 * (levels[first_clear - 1] + levels[first_clear]),
-            "resolution_v": float(levels[1] - levels[0])}
+def trip_amplitudes(trips):
+    """Static thresholds and hysteresis from the trip amplitudes of both ramp directions. ahi rises on the
+    rising ramp and alo on the falling one, so each rising crossing must lie above its falling one."""
+    values = {name: trips.get(name, np.nan) for name in TRIPS}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise AmpdetError(f"trip amplitudes missing: {values}")
+    result = {}
+    for output, upward, downward in (("ahi", "ahi_rise_v", "ahi_fall_v"), ("alo", "alo_fall_v", "alo_rise_v")):
+        hysteresis = values[upward] - values[downward]
+        if not 0 <= hysteresis <= MAX_HYSTERESIS:
+            raise AmpdetError(f"{output} trips at {values[upward]:.4f} V rising and {values[downward]:.4f} V "
+                              "falling")
+        result[f"{output}_v"] = 0.5 * (values[upward] + values[downward])
+        result[f"{output}_hysteresis_v"] = hysteresis
+    if not result["alo_v"] < result["ahi_v"]:
+        raise AmpdetError(f"alo trips at {result['alo_v']:.4f} V, not below ahi at {result['ahi_v']:.4f} V")
+    return result
 
 
 def fit_ampdet(corner, temp=None):
     if not corner.defines("ampdet"):
-        return dict(DESIGN, fitted=False)
-    vectors = fit_deck.run(corner, "fit_ampdet", ampdet_deck(corner, temp))
-    time = vectors["time"]
-    ends = [(k + 1) * DWELL - 0.5e-9 for k in range(LEVELS.size)]
-    high = [np.interp(end, time, vectors["v(ahi)"]) > corner.vdd / 2 for end in ends]
-    low = [np.interp(end, time, vectors["v(alo)"]) > corner.vdd / 2 for end in ends]
-    return dict(trip_levels(LEVELS, high, low), fitted=True)
+        raise AmpdetError("the netlist defines no ampdet; the bench's cell list must hold it")
+    log = fit_deck.run(corner, "fit_ampdet", ampdet_deck(corner, temp), raw=False)
+    trips = {name: fit_deck.printed(log, name) for name in TRIPS}
+    return dict(trip_amplitudes(trips), fitted=True)

@@ -132,4 +132,6 @@ def corner_report(fits):
         ("itrack_ua", helper["itrack_a"] * 1e6), ("dz_track_ps", helper["dz_track_s"] * 1e12),
         ("pfd_min_ps", helper["pfd_min_s"] * 1e12), ("bias_start_ns", fits.bias["bias_start_s"] * 1e9),
         ("ahi_v", fits.ampdet["ahi_v"]), ("alo_v", fits.ampdet["alo_v"]),
+        ("ahi_hysteresis_mv", fits.ampdet["ahi_hysteresis_v"] * 1e3),
+        ("alo_hysteresis_mv", fits.ampdet["alo_hysteresis_v"] * 1e3),
     ]

@@ -35,11 +35,11 @@ OPEN_SPAN     = REF_PERIOD
 START_CODE    = 16
 START_VCTRL   = 0.60
 WINDOW        = (0.45, 0.75)
-CODE_STEP     = 24e6
+CODE_STEP     = 18e6
 KVCO_GUESS    = 125e6
 CODE_TRIES    = 4
 AIM_PPM       = 150.0
-AIM_TOLERANCE = 30.0
+AIM_TOLERANCE = 40.0
 MIN_PPM       = 100.0
 MIN_START_PS  = 20.0
 
@@ -48,6 +48,16 @@ RESET_LEAD = 1.5e-9
 
 # The VCO crossing is placed this far from the first sampling instant
 START_OFFSET = 40e-12
+
+# Every run starts the divider at this count and moves the reference instead
+DIVIDER_COUNT = 0
+
+# The moved reference may start where the VCO's remaining drift changes sign; a drift under this share of the
+# frequency cannot carry a dead loop across the start error
+DRIFT_FLOOR = 25e-6
+
+# A secant through two open-loop runs takes over from the VCO run's gain where their vctrl lie this far apart
+SECANT_SPAN = 10e-3
 
 # Tank kick at t = 0, centred on the core gate bias, about the steady tank energy (amplitude over coil Q)
 KICK = 0.06
@@ -142,16 +152,30 @@ def window_frequencies(rising, starts, span):
     return (count[starts.size:] - count[:starts.size]) / span
 
 
-def choose_state(zero, one):
-    """Divider count that puts the feedback edge nearest the reference edge, from the feedback-edge errors
-    measured at counts 0 and 1; returns the count and its predicted error."""
-    wrap = lambda value: (value + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-    shift = wrap(one - zero)
-    if abs(abs(shift) - VCO_PERIOD) > 0.3 * VCO_PERIOD:
-        raise BenchError(f"one divider count moved the feedback edge by {shift * 1e12:.1f} ps")
-    sign = np.sign(shift)
-    best = min(range(32), key=lambda count: abs(wrap(zero + sign * count * VCO_PERIOD)))
-    return best, wrap(zero + sign * best * VCO_PERIOD)
+def wrap(value):
+    return (value + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+
+
+def reference_periods(error):
+    """Whole VCO periods by which the reference moves on to meet the feedback edge, from the feedback-edge
+    error at the unmoved reference; returns the periods and the error left."""
+    periods = int(np.round(wrap(error) / VCO_PERIOD)) % 32
+    return periods, wrap(error - periods * VCO_PERIOD)
+
+
+def around(value, period=VCO_PERIOD):
+    """value folded into one period centred on zero."""
+    return (value + period / 2) % period - period / 2
+
+
+def gain_between(first, second, kvco, span=SECANT_SPAN):
+    """VCO gain for the next vctrl correction: the secant through two open-loop runs where their vctrl lie
+    span apart or more and the secant lies within a factor of 2 of kvco, else kvco."""
+    step = second["vctrl"] - first["vctrl"]
+    if abs(step) < span:
+        return kvco
+    secant = (second["f"] - first["f"]) / step
+    return secant if 0.5 * kvco <= secant <= 2 * kvco else kvco
 
 
 def start_side(drift):
@@ -252,11 +276,11 @@ vbuf    ibn_buf 0 0.7
 vss_ss  vdd ibp_ss 0
 vss_dz  vdd ibp_dz 0
 
-* Tank readers (sspd, buf, div2) and route as capacitance, sized so that this deck runs within a few MHz
-* of the whole deck at typ. The open-loop runs on the whole deck correct the rest. With the readers placed
+* Tank readers (sspd, buf, div2, ampdet) and route as capacitance, sized so that this deck runs within a few
+* MHz of the whole deck at typ. The open-loop runs on the whole deck correct the rest. With the readers placed
 * the deck ran four times slower and still 8 MHz from the whole deck.
-ctkp    tkp 0 77f
-ctkn    tkn 0 77f
+ctkp    tkp 0 92f
+ctkn    tkn 0 92f
 cw_vlo  vlo 0 10f
 cw_vhi  vhi 0 10f
 
@@ -282,8 +306,8 @@ def top_deck(env, name, start, stop=None, save=()):
     dac = [level(MID_DAC >> bit & 1) for bit in (5, 4, 3, 2, 1, 0)]
     amp = [level(MID_AMP >> bit & 1) for bit in (3, 2, 1, 0)]
     ports = (["ref", "outp", "outn"] + bits + dac + amp
-             + [level(start["ss_en"]), level(start["fll_en"]), level(start["trk"]), low, "rst", low, low,
-                "hi", "lo", "far", "act"])
+             + [level(start["ss_en"]), level(start["fll_en"]), level(start["trk"]), low, "rst", low, low, high,
+                "hi", "lo", "far", "act", "ahi", "alo"])
     release = start["ref_delay"] - RESET_LEAD
 
     ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start["vctrl"]}
@@ -334,6 +358,8 @@ xsync_hi  sync_hi  hi  vdd_lg 0 sg13g2_buf_1
 xsync_lo  sync_lo  lo  vdd_lg 0 sg13g2_buf_1
 xsync_far sync_far far vdd_lg 0 sg13g2_buf_1
 xsync_act sync_act act vdd_lg 0 sg13g2_buf_1
+xsync_ahi sync_ahi ahi vdd_lg 0 sg13g2_buf_1
+xsync_alo sync_alo alo vdd_lg 0 sg13g2_buf_1
 
 .ic {' '.join(f'v({node})={value:.6g}' for node, value in ic.items())}
 .options method=trap
@@ -367,7 +393,7 @@ def vco_run(env, name, code, vctrl, nodes, kvco=False, span=VCO_SPAN):
         means = [wave[(time >= begin) & (time < begin + REF_PERIOD)].mean() for begin in starts]
         values[node] = settled_value(middles, means)[0]
 
-    result = {"f": settled, "f_early": early, "f_last": frequencies[-1], "tau": tau, "nodes": values,
+    result = {"f": settled, "f_early": early, "f_last": frequencies[-1], "tau": tau, "nodes": values, "rising": rising,
               "kvco": np.nan}
     if kvco:
         after = window_frequencies(rising, [step_at + REF_PERIOD], KVCO_SPAN)[0]
@@ -385,52 +411,61 @@ OPEN_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.fbk)", "v(xpll.xssp
 
 def open_loop(env, start, label):
     """Frequency, sampling delay and feedback-edge error of the whole deck with both pumps off."""
-    stop = REF_DELAY + OPEN_SPAN + 0.6e-9
+    stop = start["ref_delay"] + OPEN_SPAN + 0.6e-9
     name = f"open_{label}"
-    state = dict(start, ss_en=0, fll_en=0, trk=0, ref_delay=REF_DELAY)
+    state = dict(start, ss_en=0, fll_en=0, trk=0)
     vectors = simulate(env, name, top_deck(env, name, state, stop, OPEN_SAVE), OPEN_SAVE)
     env["vclock"] = float(vectors["v(xpll.ibn_div)"][-1])
     time = vectors["time"]
     rising = lockmeter.crossings(time, vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"], 0.0)
-    if rising.size < 20 or rising[-1] < REF_DELAY + OPEN_SPAN:
+    if rising.size < 20 or rising[-1] < start["ref_delay"] + OPEN_SPAN:
         raise BenchError(f"{name}: the VCO did not oscillate ({rising.size} crossings)")
-    frequency = window_frequencies(rising, [REF_DELAY], OPEN_SPAN)[0]
+    frequency = window_frequencies(rising, [start["ref_delay"]], OPEN_SPAN)[0]
 
     # The sampling switches are NMOS on trk, so the sample is taken on its falling edge
     edges = lockmeter.crossings(time, vectors["v(ref)"], env["vdd"] / 2)
     track = lockmeter.crossings(time, vectors["v(xpll.xsspd.trk)"], env["vdd"] / 2, rising=False)
     fbk = lockmeter.crossings(time, vectors["v(xpll.fbk)"], env["vdd"] / 2)
-    if edges.size < 2 or track.size < 2 or fbk.size < 2:
+    if edges.size < 1 or track.size < 1 or fbk.size < 1:
         raise BenchError(f"{name}: missing edges (ref {edges.size}, trk {track.size}, fbk {fbk.size})")
     sample_delay = float(np.median([track[track > edge][0] - edge for edge in edges if np.any(track > edge)]))
     first_sample = edges[0] + sample_delay
     vco_offset = rising[np.argmin(np.abs(rising - first_sample))] - first_sample
-    fbk_error = fbk[-1] - edges[np.argmin(np.abs(edges - fbk[-1]))]
+    fbk_error = wrap(fbk[-1] - edges[np.argmin(np.abs(edges - fbk[-1]))])
     drift = float(vectors["v(xpll.vctrl)"][-1] - vectors["v(xpll.vctrl)"][0])
     if abs(drift) > 2e-3:
         raise BenchError(f"{name}: vctrl drifted {drift * 1e3:.1f} mV with both pumps off")
-    return {"f": frequency, "sample_delay": sample_delay, "vco_offset": vco_offset, "fbk_error": fbk_error}
+    return {"f": frequency, "sample_delay": sample_delay, "vco_offset": vco_offset, "fbk_error": fbk_error,
+            "vctrl": start["vctrl"]}
 
 
 # ---------------------------------------------------------------- start state
 
+def drift_at(run, start):
+    """VCO run's settled frequency less its frequency over the open-loop window from start: the drift that an
+    open-loop run's reading still has to make."""
+    return run["f"] - window_frequencies(run["rising"], [start], OPEN_SPAN)[0]
+
+
 def find_start(env):
-    """Band code, presets, vctrl for the aimed settled frequency error, phase and divider state."""
-    first = vco_run(env, f"vco_c{START_CODE}", START_CODE, START_VCTRL, FIRST_NODES)
+    """Band code, presets, vctrl for the aimed settled frequency error, phase and reference delay."""
+    first = vco_run(env, f"vco_c{START_CODE}", START_CODE, START_VCTRL, FIRST_NODES, kvco=True)
     nodes = first["nodes"]
     runs = {START_CODE: first}
+    if not 0.3 * KVCO_GUESS < first["kvco"] < 3 * KVCO_GUESS:
+        raise BenchError(f"VCO gain at code {START_CODE} read {first['kvco'] / 1e6:.1f} MHz/V")
 
-    # Band search: one VCO run at each new code, from the first run's settled nodes
+    # Band search: one VCO run at each new code, from the first run's settled nodes, with its gain
     def measure(code, vctrl):
         if code not in runs:
             runs[code] = vco_run(env, f"vco_c{code}", code, vctrl, nodes, span=SEARCH_SPAN)
-        return runs[code]["f"], KVCO_GUESS
+        return runs[code]["f"], first["kvco"]
 
     code, vctrl, seen = choose_code(measure)
 
     # At the chosen code: settling drift from the loop's own presets, gain, and the aimed frequency
-    here = vco_run(env, f"vco_start_c{code}", code, vctrl, nodes, kvco=True)
-    drift = here["f"] - here["f_early"]
+    here = vco_run(env, f"vco_start_c{code}", code, vctrl, nodes, kvco=True, span=SEARCH_SPAN)
+    drift = drift_at(here, REF_DELAY)
     side = start_side(drift)
     target = F_TARGET * (1 + side * AIM_PPM * 1e-6)
     kvco = here["kvco"]
@@ -438,41 +473,50 @@ def find_start(env):
         raise BenchError(f"VCO gain at code {code} read {kvco / 1e6:.1f} MHz/V")
     vctrl = aim(here["f"], vctrl, kvco, target)
 
-    # Whole deck, pumps off: its early frequency less the VCO run's drift gives the settled one. The divider's
-    # preset moves the early frequency by up to 100 ppm, so the runs at counts 0 and 1 only choose the count
-    # and bring vctrl near; the start is measured at the chosen count, once more after a last correction.
-    start = {"code": code, "vctrl": vctrl, "nodes": nodes, "state": 0}
+    # Whole deck, pumps off, frequency read over the first reference period: the reference's start moves the
+    # tank by several MHz, so every reading starts at the reference. The first run corrects vctrl and places
+    # the phase, the second reads the start as the loop will run it, and a third follows a correction where
+    # that reading lies over AIM_TOLERANCE from the aim. The divider starts at one count in every run, because
+    # its preset moves the tank's early frequency by up to 100 ppm.
+    start = {"code": code, "vctrl": vctrl, "nodes": nodes, "state": DIVIDER_COUNT, "ref_delay": REF_DELAY}
     first_open = open_loop(env, start, f"c{code}_a")
-    vctrl = aim(first_open["f"] + drift, vctrl, kvco, target)
-    start = dict(start, vctrl=vctrl, state=1)
-    second_open = open_loop(env, start, f"c{code}_b")
-    vctrl = aim(second_open["f"] + drift, vctrl, kvco, target)
+    first_open["f"] += drift
+    vctrl = aim(first_open["f"], vctrl, kvco, target)
 
     # Start phase: VCO crossing START_OFFSET from the first sampling instant, on the side the drift carries
-    # the phase away from
+    # the phase away from, and the reference moved on by whole VCO periods to meet the feedback edge
     offset = -START_OFFSET if drift > 0 else START_OFFSET
-    shift = (second_open["vco_offset"] - offset) % VCO_PERIOD
-    state, _ = choose_state(first_open["fbk_error"] - shift, second_open["fbk_error"] - shift)
-    start = dict(start, vctrl=vctrl, state=state)
-    final = open_loop(env, start, f"c{code}_s{state}")
-    opens = 3
-    if abs((final["f"] + drift) / target - 1) > AIM_TOLERANCE * 1e-6:
-        vctrl = aim(final["f"] + drift, vctrl, kvco, target)
+    shift = (first_open["vco_offset"] - offset) % VCO_PERIOD
+    periods, _ = reference_periods(first_open["fbk_error"] - shift)
+    start = dict(start, vctrl=vctrl, ref_delay=REF_DELAY + shift + periods * VCO_PERIOD)
+    drift = drift_at(here, start["ref_delay"])
+    if start_side(drift) != side and abs(drift) > DRIFT_FLOOR * F_TARGET:
+        raise BenchError(f"the VCO drifts {drift / 1e6:+.3f} MHz from the loop's start, toward the aimed side")
+    final = open_loop(env, start, f"c{code}_b")
+    final["f"] += drift
+    opens = 2
+    if abs(final["f"] / target - 1) > AIM_TOLERANCE * 1e-6:
+        vctrl = aim(final["f"], vctrl, gain_between(first_open, final, kvco), target)
         start = dict(start, vctrl=vctrl)
-        final = open_loop(env, start, f"c{code}_s{state}_v")
+        final = open_loop(env, start, f"c{code}_c")
+        final["f"] += drift
         opens += 1
-    settled = final["f"] + drift
-    shift = (final["vco_offset"] - offset) % VCO_PERIOD
-    predicted = (final["fbk_error"] - shift + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
-    start.update(ref_delay=REF_DELAY + shift, vclock=env["vclock"])
+    settled = final["f"]
+
+    # The last run's own phase trims the reference by the few picoseconds that its vctrl moved the VCO
+    trim = around(final["vco_offset"] - offset)
+    predicted = wrap(final["fbk_error"] - trim)
+    if abs(predicted) > VCO_PERIOD:
+        raise BenchError(f"the feedback edge starts {predicted * 1e12:.1f} ps from the reference")
+    start.update(ref_delay=start["ref_delay"] + trim, vclock=env["vclock"])
     details = {
         "band_code": code, "codes_tried": len(seen), "open_runs": opens, "vctrl_preset_v": vctrl,
         "kvco_mhz_per_v": kvco / 1e6,
         "vco_drift_mhz": drift / 1e6, "vco_settle_ns": here["tau"] * 1e9, "f_open_settled_hz": settled,
         "start_freq_error_ppm": abs(settled / F_TARGET - 1) * 1e6, "start_freq_side": side,
-        "sample_delay_ps": final["sample_delay"] * 1e12, "divider_state": state,
-        "fbk_predicted_error_ps": predicted * 1e12,
-        "full_less_vco_mhz": (first_open["f"] + drift - here["f"]) / 1e6,
+        "sample_delay_ps": final["sample_delay"] * 1e12, "divider_state": start["state"],
+        "reference_periods": periods, "fbk_predicted_error_ps": predicted * 1e12,
+        "full_less_vco_mhz": (first_open["f"] - here["f"]) / 1e6,
     }
     return start, details
 

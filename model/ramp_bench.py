@@ -188,8 +188,6 @@ def run(print_figure):
             print_figure(name, value)
     for name, value in fit_plant.corner_report(fits):
         print_figure(name, value)
-    if not fits.ampdet["fitted"]:
-        print("note: ahi_v and alo_v are design values, not fitted (the amplitude detector is not built)")
     print_figure("cpu_ngspice_s", corner.ledger.total("ngspice"))
     print_figure("cpu_verilator_s", corner.ledger.total("verilator"))
     print_figure("cpu_s", corner.ledger.total())

@@ -150,6 +150,7 @@ rref    ref_src ref 50
 xvco    vdd 0 tkp tkn vctrl vtrk band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 vbn vco
 xsspd   vdd 0 ref tkp tkn en vctrl far ibp_ss sspd
 xbuf    vdd 0 tkp tkn outp outn ibn_buf buf
+xampdet vdd 0 tkp tkn en ahi alo ampdet
 xdiv2a  vdd 0 tkp tkn div2p div2n ibn_div div2
 xdac    vdd 0 d5 d4 d3 d2 d1 d0 vtrk vlo vhi dac
 xbias   vdd 0 pd vbn ibp_ss ibp_dz ibn_div ibn_buf bias
@@ -171,8 +172,10 @@ rwn     outn outn_far 30
 cwn2    outn_far 0 30f
 cnn     outn_far 0 60f
 xsync   sync_far far vdd 0 sg13g2_buf_1
-cw_tkp  tkp 0 24f
-cw_tkn  tkn 0 24f
+xsynch  sync_ahi ahi vdd 0 sg13g2_buf_1
+xsyncl  sync_alo alo vdd 0 sg13g2_buf_1
+cw_tkp  tkp 0 28f
+cw_tkn  tkn 0 28f
 cw_d2p  div2p 0 10f
 cw_d2n  div2n 0 10f
 cw_ctl  vctrl 0 40f

@@ -2,7 +2,7 @@
 # vco_deck.py    VCO run with its readers, stepped through points
 # ----------------------------------------------------------------------------
 """One transient of the transistor VCO at one band code with its real readers (sspd sampling, buf, div2,
-ampdet where built), stepped through vctrl, DAC and amp points. Every point ends with a window of exactly one
+ampdet), stepped through vctrl, DAC and amp points. Every point ends with a window of exactly one
 reference period, so the sampler's kickback averages out of the frequency, and every window holds one
 reference edge, placed where the tank has settled, which gives one sample of the sampling pump."""
 
@@ -106,7 +106,6 @@ def deck(corner, run, vtrk_mid):
                       (edge + REF_PERIOD / 2 - 15e-12, vdd), (edge + REF_PERIOD / 2 + 15e-12, 0.0)]
     lines.append(fit_deck.pwl("vrefs", "ref_src", reference))
 
-    detector = "xampdet vdd 0 tkp tkn en ahi alo ampdet" if corner.defines("ampdet") else "* ampdet not built"
     text = fit_deck.head(corner, f"{run.name} code {run.code}", run.temp) + f"""
 * ---------------------------------------------------------------- supplies, reference and codes
 vdd     vdd     0  {vdd}
@@ -132,7 +131,7 @@ vpump   pump    filt 0
 xlpf    vdd 0 filt pre lpf
 xbuf    vdd 0 tkp tkn outp outn ibn_buf buf
 xdiv2a  vdd 0 tkp tkn div2p div2n ibn_div div2
-{detector}
+xampdet vdd 0 tkp tkn en ahi alo ampdet
 
 * ---------------------------------------------------------------- next stages and wire
 * The second divider stage is its input alone: the mirror diode on ibn_div and the coupling load. The helper
@@ -149,9 +148,11 @@ cwn1    outn    0  30f
 rwn     outn    outn_far 30
 cwn2    outn_far 0 30f
 cnn     outn_far 0 60f
-cw_tkp  tkp     0  24f
-cw_tkn  tkn     0  24f
+cw_tkp  tkp     0  28f
+cw_tkn  tkn     0  28f
 cw_far  far     0  5f
+cw_ahi  ahi     0  5f
+cw_alo  alo     0  5f
 
 * A differential charge kick starts the tank from its operating point, as device noise would.
 ikick   tkp     tkn  pulse(0 2m 0.1n 10p 10p 20p 1)

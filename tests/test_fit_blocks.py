@@ -116,17 +116,38 @@ def test_whole_periods_follow_a_known_delay():
 
 # ---------------------------------------------------------------- amplitude detector
 
-def test_trip_levels_from_the_staircase():
-    levels = np.array([0.52, 0.54, 0.56, 0.58, 0.60, 0.62, 0.64, 0.66])
-    result = fit_ampdet.trip_levels(levels, levels > 0.63, levels < 0.57)
-    assert result["ahi_v"] == pytest.approx(0.63) and result["alo_v"] == pytest.approx(0.57)
+TRIPS = {"ahi_rise_v": 0.6283, "ahi_fall_v": 0.6209, "alo_rise_v": 0.5754, "alo_fall_v": 0.5782}
 
 
-@pytest.mark.parametrize("high, low", [
-    ([0, 0, 1, 0], [1, 0, 0, 0]),     # ahi not monotone
-    ([0, 0, 0, 0], [1, 0, 0, 0]),     # ahi never sets
-    ([0, 0, 1, 1], [1, 1, 1, 1]),     # alo never clears
+def test_thresholds_are_the_mean_of_both_ramp_directions():
+    result = fit_ampdet.trip_amplitudes(TRIPS)
+    assert result["ahi_v"] == pytest.approx(0.6246) and result["alo_v"] == pytest.approx(0.5768)
+    assert result["ahi_hysteresis_v"] == pytest.approx(0.0074) and result["alo_hysteresis_v"] == pytest.approx(0.0028)
+
+
+@pytest.mark.parametrize("change", [
+    {"ahi_rise_v": 0.6150},                           # ahi rises below its fall: swapped edges
+    {"alo_rise_v": 0.5790, "alo_fall_v": 0.5750},     # alo clears below where it sets
+    {"ahi_rise_v": 0.6600},                           # detector lagged the ramp by 39 mV
+    {"ahi_rise_v": np.nan},                           # a failed measurement
+    {"ahi_rise_v": 0.5700, "ahi_fall_v": 0.5690},     # ahi below alo
 ])
-def test_staircase_that_misses_a_trip_fails(high, low):
+def test_trip_amplitudes_that_make_no_window_fail(change):
     with pytest.raises(fit_ampdet.AmpdetError):
-        fit_ampdet.trip_levels([0.55, 0.58, 0.61, 0.64], high, low)
+        fit_ampdet.trip_amplitudes(TRIPS | change)
+
+
+def test_missing_trip_fails():
+    trips = dict(TRIPS)
+    del trips["alo_fall_v"]
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.trip_amplitudes(trips)
+
+
+def test_fit_deck_takes_the_block_circuit_alone():
+    text = fit_ampdet.BLOCK_DECK.read_text()
+    circuit = fit_ampdet.block_circuit(text)
+    assert "xdut" in circuit and "ampdet" in circuit
+    assert ".include" not in circuit and ".control" not in circuit and "cornerHBT" not in circuit
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.block_circuit(text.replace(fit_ampdet.CIRCUIT_FROM, "* supplies"))

@@ -47,8 +47,10 @@ def test_target_beyond_the_bank_fails():
 
 
 def test_next_code_moves_with_the_frequency_error():
-    assert lb.next_code({16: 6.450e9}) == 18
-    assert lb.next_code({16: 6.352e9}) == 14
+    assert lb.next_code({16: 6.450e9}, step=24e6) == 18
+    assert lb.next_code({16: 6.352e9}, step=24e6) == 14
+    assert lb.next_code({16: 6.4e9 + 3 * lb.CODE_STEP}) == 19
+    assert lb.next_code({16: 6.4e9 - 3 * lb.CODE_STEP}) == 13
     # With two codes measured, their own step is used: 40 MHz a code here
     assert lb.next_code({16: 6.520e9, 17: 6.480e9}) == 19
     assert lb.next_code({17: 6.480e9, 16: 6.520e9}) == 19
@@ -101,17 +103,41 @@ def test_window_frequency_of_a_sine():
 
 # ---------------------------------------------------------------- divider state and start side
 
-def test_divider_state_in_both_directions():
-    assert lb.choose_state(300e-12, 300e-12 - T_VCO) == (2, pytest.approx(300e-12 - 2 * T_VCO))
-    assert lb.choose_state(-300e-12, -300e-12 + T_VCO) == (2, pytest.approx(-300e-12 + 2 * T_VCO))
-    # A wrap across the reference period is no move of a whole period
-    count, error = lb.choose_state(2.45e-9, 2.45e-9 + T_VCO - lb.REF_PERIOD)
-    assert abs(error) <= T_VCO / 2
+@pytest.mark.parametrize("error, periods", [(300e-12, 2), (-300e-12, 30), (2.45e-9, 16), (-2.45e-9, 16)])
+def test_reference_moves_on_to_the_feedback_edge(error, periods):
+    moved, left = lb.reference_periods(error)
+    assert moved == periods
+    assert abs(left) <= T_VCO / 2
+    assert left == pytest.approx(lb.wrap(error - periods * T_VCO))
 
 
-def test_divider_move_other_than_one_period_fails():
-    with pytest.raises(lb.BenchError):
-        lb.choose_state(300e-12, 350e-12)
+def test_reference_left_where_the_edges_meet():
+    assert lb.reference_periods(12e-12) == (0, pytest.approx(12e-12))
+    assert lb.reference_periods(-12e-12 + lb.REF_PERIOD) == (0, pytest.approx(-12e-12))
+
+
+def test_phase_folds_into_one_vco_period():
+    assert lb.around(30e-12) == pytest.approx(30e-12)
+    assert lb.around(-30e-12) == pytest.approx(-30e-12)
+    assert lb.around(T_VCO - 10e-12) == pytest.approx(-10e-12)
+    assert lb.around(-T_VCO + 10e-12) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_from_two_open_loop_runs(order):
+    runs = [{"vctrl": 0.525, "f": 6.3926e9}, {"vctrl": 0.582, "f": 6.3926e9 + 0.057 * 198e6}]
+    first, second = runs[::order]
+    assert lb.gain_between(first, second, 168e6) == pytest.approx(198e6)
+
+
+def test_gain_falls_back_to_the_vco_run():
+    near = [{"vctrl": 0.5800, "f": 6.4000e9}, {"vctrl": 0.5808, "f": 6.4007e9}]
+    assert lb.gain_between(*near, 125e6) == 125e6
+    # A secant over three times the VCO run's gain, or falling, is no gain to aim with
+    steep = [{"vctrl": 0.50, "f": 6.40e9}, {"vctrl": 0.52, "f": 6.40e9 + 0.02 * 400e6}]
+    assert lb.gain_between(*steep, 125e6) == 125e6
+    falling = [{"vctrl": 0.50, "f": 6.40e9}, {"vctrl": 0.52, "f": 6.39e9}]
+    assert lb.gain_between(*falling, 125e6) == 125e6
 
 
 def test_start_side_is_opposite_to_the_drift():
@@ -132,3 +158,19 @@ def test_compare_files_are_read_back(tmp_path):
     assert read["vctrl_v"] == pytest.approx(0.5871) and read["f_open_hz"] == pytest.approx(6.399e9)
     times, values = model_compare.read_errors(tmp_path / "loop_errors.txt")
     assert times == pytest.approx(edges) and values == pytest.approx(errors)
+
+
+def test_drift_from_a_later_window_is_smaller():
+    # A VCO settling from 6.41 to 6.40 GHz with a 20 ns time constant
+    time = np.arange(0, 60e-9, T_VCO / 50)
+    frequency = 6.40e9 + 10e6 * np.exp(-time / 20e-9)
+    phase = np.cumsum(frequency) * (T_VCO / 50)
+    rising = lockmeter.crossings(time, np.sin(2 * np.pi * phase), 0.0)
+    run = {"f": 6.40e9, "rising": rising}
+    early, late = lb.drift_at(run, 6e-9), lb.drift_at(run, 11e-9)
+    mean = lambda start: 10e6 * 20e-9 / 5e-9 * (np.exp(-start / 20e-9) - np.exp(-(start + 5e-9) / 20e-9))
+    assert early == pytest.approx(-mean(6e-9), rel=0.02)
+    assert late == pytest.approx(-mean(11e-9), rel=0.02)
+    assert early < late < 0
+    with pytest.raises(lb.BenchError):
+        lb.drift_at(run, 58e-9)

@@ -16,19 +16,19 @@ The blocks and their connections are shown below. Every analog block is one hand
 circuits/, and circuits/coatrap.sp connects them.
 
 ```
-                 band4..0        d5..d0
+             band4..0, amp3..0   d5..d0
                     |               |
                     v               v
  vctrl +-------->+------+  vtrk  +-----+  vlo, vhi  +------+
        |         | vco  |<-------| dac |----------->| vwin |--> hi, lo
        |         +------+        +-----+            +------+
-       |          tkp/tkn  ---------+-------------+--------------+
-       |            |               |             |              |
-       |            v               v             v              v
-       |        +------+        +------+      +------+       +------+
-       |        | buf  |        | sspd |<-ref | div2 |------>| div2 |
-       |        +------+        +------+      +------+       +------+
-       |         outp/outn        |  far                         |
+       |          tkp/tkn  ---------+-------------+----------------------------+
+       |            |               |             |                            |
+       |            v               v             v                            v
+       |        +------+        +------+      +------+       +------+     +--------+
+       |        | buf  |        | sspd |<-ref | div2 |------>| div2 |     | ampdet |--> ahi, alo
+       |        +------+        +------+      +------+       +------+     +--------+
+       |         outp/outn        |  far                         |            ^ amp_en
        |                          | pump                         v
        |        +------+          |           +------+       +------+
        +--------| lpf  |<---------+-----------| dzcp |<------| pfd  |<-- ref

@@ -51,6 +51,7 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 | Block | Ports | Function |
 |---|---|---|
 | vco | vdd vss tkp tkn vctrl vtrk band4..band0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, tracking pair |
+| ampdet | vdd vss tkp tkn en ahi alo | Tank peak detectors compared with a bandgap-referred window, ahi above and alo below the target amplitude |
 | sspd | vdd vss ref tkp tkn en vctrl far ibp | Isolation followers, sampler, constant-gm sampling pump, large-error latch |
 | div2 | vdd vss inp inn outp outn ibn | CML divide-by-2, used twice |
 | div8 | vdd vss inp inn fbk | CML-to-CMOS converter and TSPC divide-by-8 |
@@ -169,9 +170,10 @@ The whole loop runs as one transistor deck (model/pll.py loop, run by signoff at
 circuits/ in circuits/coatrap.sp, the reference from a 50 Ω source with 30 ps edges, logic levels from kit tie
 cells, the PFD reset from a kit buffer, and the output buffer into its modelled next stage. Before the loop
 transient the bench measures the VCO in the same deck with both pumps off, picks the band code, presets vctrl and
-C1 to the vctrl that gives 6.4 GHz once the VCO has settled, presets the divider chain so that the feedback edge
-lies inside the tracking dead zone, and places the reference so that the VCO starts 35 ps from its first sampling
-instant. The helper runs in tracking mode and the sampling path is enabled. The run uses trap integration with
+C1 to the vctrl that gives 6.4 GHz once the VCO has settled, starts the divider chain at count 0, and places the
+reference so that the VCO starts 40 ps from its first sampling instant and the feedback edge lies inside the
+tracking dead zone. The helper runs in tracking mode, the sampling path and the amplitude detector are enabled, and
+ahi and alo drive the logic's synchroniser inputs. The run uses trap integration with
 steps of at most 3.125 ps (T/50) for 500 ns.
 
 Lock is declared when, over the last 16 reference cycles, the reference-to-VCO phase error spans under 2 ps and the
