@@ -109,7 +109,7 @@ its fix and the test that covers it, with its present state.
      - The core drain supply sat at 0.25 to 0.29 V with the gate near 0.5 V, so the core entered triode at each
        gate peak, and the amplitude (0.57 to 0.73 V) was set by drain sag. The VCO drew 7.4 to 9.0 mA.
      - ampdet block and a 4-bit core current code, calibrated at start-up and tracked in lock.
-     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic), not yet in the top level; core re-bias and the current code not built yet (listed).
+     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic) and placed in the top level, where the loop bench runs it enabled; core re-bias and the current code not built yet (listed).
    * - R11
      - The large-error comparator tripped near 10 ps at fast and never at slow.
      - Half-scale replica of the transconductor against a resistor-ratio tap pair, compared by latches.
@@ -166,7 +166,7 @@ The revised plan was reviewed once more by reading and hand calculation with a s
        from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
      - ampdet against a reference that cancels vdd, with a window (ahi, alo), calibration at the code found,
        amplitude tracking in lock at one code every 4 µs at most.
-     - ampdet block built, not in the top level; amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
+     - ampdet in the top level; the model and ramp benches fit its trip amplitudes from its block testbench at the corner (0.6246 and 0.5768 V at typ, fit deck outside signoff, schematic); amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
    * - R20
      - Setting manual drove the reset codes, a jump of 220 to 300 MHz from a locked part.
      - The registers follow the live codes until manual is set; in manual a loss of lock only sets lol and counts.

@@ -38,6 +38,7 @@ WINDOW        = (0.45, 0.75)
 CODE_STEP     = 18e6
 KVCO_GUESS    = 125e6
 CODE_TRIES    = 4
+NEAR_CENTRE   = 0.05
 AIM_PPM       = 150.0
 AIM_TOLERANCE = 40.0
 MIN_PPM       = 100.0
@@ -104,20 +105,36 @@ def aim(frequency, vctrl, kvco, target):
     return vctrl + (target - frequency) / kvco
 
 
-def choose_code(measure, target=F_TARGET, start=START_CODE, vctrl=START_VCTRL, window=WINDOW, tries=CODE_TRIES):
+def choose_code(measure, target=F_TARGET, start=START_CODE, vctrl=START_VCTRL, window=WINDOW, tries=CODE_TRIES,
+                near=NEAR_CENTRE):
     """Band code and vctrl for target. measure(code, vctrl) returns (settled frequency, VCO gain) at that
-    code and vctrl; a code is taken once its own line puts target inside window."""
-    seen, code = {}, start
-    for _ in range(tries):
+    code and vctrl; a code is taken once its own line puts target inside window, and a code that puts it
+    more than near from vctrl is weighed against its neighbour toward vctrl, so the loop runs near mid-range
+    gain."""
+    seen, wanted, code = {}, {}, start
+
+    def try_code(code):
         frequency, kvco = measure(code, vctrl)
         seen[code] = frequency
-        wanted = aim(frequency, vctrl, kvco, target)
-        if window[0] <= wanted <= window[1]:
-            return code, wanted, seen
+        wanted[code] = aim(frequency, vctrl, kvco, target)
+        return window[0] <= wanted[code] <= window[1]
+
+    for _ in range(tries):
+        if try_code(code):
+            break
         code = next_code(seen, target)
         if code in seen:
             raise BenchError(f"band search returned to code {code}")
-    raise BenchError(f"no band code puts {target / 1e9:.4f} GHz inside {window[0]:.2f} to {window[1]:.2f} V")
+    else:
+        raise BenchError(f"no band code puts {target / 1e9:.4f} GHz inside {window[0]:.2f} to {window[1]:.2f} V")
+
+    # Higher codes lower the frequency, so a target above vctrl's reach is nearer at the code below
+    if abs(wanted[code] - vctrl) > near:
+        other = code - 1 if wanted[code] > vctrl else code + 1
+        if 0 <= other <= 31 and (other in wanted or try_code(other)) and window[0] <= wanted[other] <= window[1] \
+                and abs(wanted[other] - vctrl) < abs(wanted[code] - vctrl):
+            code = other
+    return code, wanted[code], seen
 
 
 def settled_value(times, values, grid=TAU_GRID):

@@ -37,7 +37,18 @@ def test_code_and_vctrl_from_unequal_steps_and_gains(low, high, slow_gain, fast_
         code, vctrl, seen = lb.choose_code(measure, target)
         assert lb.WINDOW[0] <= vctrl <= lb.WINDOW[1]
         assert middle[code] + gains[code] * (vctrl - 0.6) == pytest.approx(target, abs=1e3)
-        assert len(asked) == len(set(asked)) <= 3
+        assert len(asked) == len(set(asked)) <= 4
+
+
+@pytest.mark.parametrize("first, chosen", [(0.70, 15), (0.50, 17), (0.66, 16), (0.62, 16)])
+def test_code_far_from_the_centre_gives_way_to_its_neighbour(first, chosen):
+    # 20 MHz a code at 125 MHz/V: the neighbour's vctrl lies 0.16 V away
+    measure, middle, asked = table(np.full(31, 20e6), np.full(32, 125e6), top=6.7e9)
+    target = middle[16] + 125e6 * (first - 0.6)
+    code, vctrl, seen = lb.choose_code(measure, target)
+    assert code == chosen
+    assert vctrl == pytest.approx(first - 0.16 * (16 - code), abs=1e-9)
+    assert asked[0] == 16 and len(asked) == (1 if abs(first - 0.6) <= lb.NEAR_CENTRE else 2)
 
 
 def test_target_beyond_the_bank_fails():

@@ -6,3 +6,8 @@ the trips at 0.65 and 0.67 V but cost 75 CPU-seconds at typ, and with 12 ns a le
 CPU-seconds) alo never cleared up to 0.69 V, because the detector's hold node settles over tens of nanoseconds
 (fit deck at typ, schematic of the draft). The 30 ns staircase is kept, and its cost must come out of the model
 and ramp budgets once the block lands.
+
+With the block built, the fit runs the circuit of its testbench (benches/blocks/ampdet.sp) on the corner's header
+and netlist: 0.2 mV/ns ramps through each threshold in both directions to 680 ns. At typ it gave ahi at 0.6246 V
+and alo at 0.5768 V with 7.4 and 2.8 mV of hysteresis, in 128 CPU-seconds (fit deck at typ outside signoff,
+schematic). That cost comes out of the model and ramp budgets.
