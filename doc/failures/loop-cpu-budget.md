@@ -11,3 +11,10 @@ an 8 ns run of the same deck on this machine, the redesigned sampler (100 device
 a VCO cycle and at least 500 ns, the whole loop cannot meet 24 CPU-minutes at this speed, and at slow it passes
 the 30 CPU-minutes beyond which the architecture asks for the split run (behavioural settling with the fitted
 oscillator and dividers, then ten reference cycles on transistors from lock).
+
+With the amplitude detector placed and enabled, the bench at typ took 47.9 CPU-minutes (loop bench at typ, ngspice
+on PATH, schematic): 4.4 in the start runs (four VCO runs and two open-loop runs), 41.5 in the 490 ns transient
+(219,883 steps in all) and 2.0 in the model comparison. The machine ran at a load of 10 to 11 on 8 cores during
+that run, and an open-loop run of the same deck took 55 CPU-seconds at a lighter load against 60 to 65 under it,
+so part of the rise is contention. The start runs hold to about 4 CPU-minutes; the transient alone is over the
+24 CPU-minute budget, and no cut of the start runs brings the bench within it.
