@@ -134,11 +134,11 @@ its fix and the test that covers it, with its present state.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
        far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
        zero span and a lone early feedback edge.
-     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic); with ampdet placed, typ locked from 66.0 ps and 133 ppm. make loop-control at typ reads unlocked (span 8.6 ps, 111 ppm fast, from 52.2 ps and 133 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic); with ampdet placed, typ and slow locked from 66.0 and 74.5 ps and 133 and 137 ppm. make loop-control at typ reads unlocked (span 8.6 ps, 111 ppm fast, from 52.2 ps and 133 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
-     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes, 47.9 at typ with ampdet placed on a loaded machine, of which 4.4 in start runs and 41.5 in the transient) and VCO (about 40) benches are over budget (listed).
+     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes, 47.9 at typ and 58.1 at slow with ampdet placed on a loaded machine, of which 4.4 and 5.9 in start runs) and VCO (about 40) benches are over budget (listed).
 
 3 Review of the revised plan
 ----------------------------

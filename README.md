@@ -48,24 +48,24 @@ the hand-written netlists with estimated wire loads (no layout is drawn yet); no
 which is not built yet.
 
 The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/loop_bench.py through
-model/pll.py loop) on this project's netlists with the ngspice on PATH, the one CI uses (schematic). The typ column
-comes from the deck with the amplitude detector placed and enabled; the slow and fast columns come from the earlier
-deck without it, before the sampler's amplitude-referred far threshold was merged. The loop starts at least 20 ps and 100 ppm from lock on the
+model/pll.py loop) on this project's netlists with the ngspice on PATH, the one CI uses (schematic). The typ and slow
+columns come from the deck with the amplitude detector placed and enabled, on a machine at a load of 10 to 11 on 8
+cores; the fast column comes from the earlier deck without it, before the sampler's amplitude-referred far threshold was merged. The loop starts at least 20 ps and 100 ppm from lock on the
 side opposite to the VCO's own settling drift, runs at least 500 ns and 1.5 times its measured settling time, and is
 counted as locked only with act and far clear over the last 16 reference cycles.
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
 | Locked | 1 | 1 | 1 | schematic |
-| Start phase error (ps) | 66.0 | 72.8 | 60.1 | schematic |
-| Start frequency error (ppm) | 133.3 | 148.0 | 165.5 | schematic |
+| Start phase error (ps) | 66.0 | 74.5 | 60.1 | schematic |
+| Start frequency error (ppm) | 133.3 | 137.1 | 165.5 | schematic |
 | Phase-error span, last 16 reference cycles (ps) | 0.66 | 0.87 | 0.71 | schematic |
 | Mean VCO period error, last 16 cycles (ppm) | 10.1 | 12.9 | 10.8 | schematic |
-| Settling time, run length (ns) | 285, 490 | 470, 715 | 305, 494 | schematic |
-| Model against transistors, largest error (% of start) | 5.1 | 5.8 | 11.5 | model and schematic |
-| Supply power of the IP (mW) | 23.2 | 21.7 | 28.5 | schematic |
-| Band code, vctrl preset (V) | 9, 0.573 | 6, 0.618 | 17, 0.529 | schematic |
-| Bench CPU (minutes) | 47.9 | 49.0 | 36.0 | ngspice on PATH |
+| Settling time, run length (ns) | 285, 490 | 405, 618 | 305, 494 | schematic |
+| Model against transistors, largest error (% of start) | 5.1 | 4.3 | 11.5 | model and schematic |
+| Supply power of the IP (mW) | 23.2 | 21.8 | 28.5 | schematic |
+| Band code, vctrl preset (V) | 9, 0.573 | 5, 0.566 | 17, 0.529 | schematic |
+| Bench CPU (minutes) | 47.9 | 58.1 | 36.0 | ngspice on PATH |
 
 With the sampling path off (`make loop-control`, typ, same start) the loop reads unlocked: the phase error spans
 8.6 ps over the last 16 cycles and the VCO runs 111 ppm fast. The loop bench is over its budget of 24 CPU-minutes a

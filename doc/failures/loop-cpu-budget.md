@@ -18,3 +18,5 @@ on PATH, schematic): 4.4 in the start runs (four VCO runs and two open-loop runs
 that run, and an open-loop run of the same deck took 55 CPU-seconds at a lighter load against 60 to 65 under it,
 so part of the rise is contention. The start runs hold to about 4 CPU-minutes; the transient alone is over the
 24 CPU-minute budget, and no cut of the start runs brings the bench within it.
+At slow the same bench took 58.1 CPU-minutes under the same load: 5.9 in the start runs (three open-loop runs),
+50.2 in a transient that settled in 405 ns and so ran to 618 ns, and 1.9 in the model comparison.
