@@ -109,7 +109,7 @@ its fix and the test that covers it, with its present state.
      - The core drain supply sat at 0.25 to 0.29 V with the gate near 0.5 V, so the core entered triode at each
        gate peak, and the amplitude (0.57 to 0.73 V) was set by drain sag. The VCO drew 7.4 to 9.0 mA.
      - ampdet block and a 4-bit core current code, calibrated at start-up and tracked in lock.
-     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic), not yet in the top level; core re-bias and the current code not built yet (listed).
+     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic) and placed in the top level, where the loop bench runs it enabled; core re-bias and the current code not built yet (listed).
    * - R11
      - The large-error comparator tripped near 10 ps at fast and never at slow.
      - Half-scale replica of the transconductor against a resistor-ratio tap pair, compared by latches.
@@ -134,11 +134,11 @@ its fix and the test that covers it, with its present state.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
        far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
        zero span and a lone early feedback edge.
-     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic). make loop-control is built and has not been run yet. Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic); with ampdet placed, typ and slow locked from 66.0 and 74.5 ps and 133 and 137 ppm. make loop-control at typ reads unlocked (span 8.6 ps, 111 ppm fast, from 52.2 ps and 133 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
-     - Every bench prints its CPU and .ci/run prints the total; the loop (36 to 49 CPU-minutes) and VCO (22.6 to 25.2 CPU-minutes a corner) benches are over budget (listed).
+     - Every bench prints its CPU and .ci/run prints the total; the loop (47.9 CPU-minutes at typ and 58.1 at slow with ampdet placed, loop bench on a loaded machine, of which 4.4 and 5.9 in start runs) and VCO (22.6 to 25.2 CPU-minutes a corner) benches are over budget (listed).
 
 3 Review of the revised plan
 ----------------------------
@@ -166,7 +166,7 @@ The revised plan was reviewed once more by reading and hand calculation with a s
        from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
      - ampdet against a reference that cancels vdd, with a window (ahi, alo), calibration at the code found,
        amplitude tracking in lock at one code every 4 µs at most.
-     - ampdet block built, not in the top level; amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
+     - ampdet in the top level; the model and ramp benches fit its trip amplitudes from its block testbench at the corner (0.6246 and 0.5768 V at typ, fit deck outside signoff, schematic); amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
    * - R20
      - Setting manual drove the reset codes, a jump of 220 to 300 MHz from a locked part.
      - The registers follow the live codes until manual is set; in manual a loss of lock only sets lol and counts.
