@@ -389,6 +389,35 @@ The bench takes about 229,000 transient steps a corner, 22.6 to 25.2 CPU-minutes
 workers (151 to 169 steps a CPU-second), against a budget of 4. The reasons and the attempts are in
 doc/failures/vco-bench-cpu-budget.md.
 
+### 6.7 Blocks at the corner crossings
+
+Each block's shortest testbench was also run at four crossings outside sign-off: slow transistors with wcs passives
+at 0 °C (slow_cold), fast transistors with bcs passives at 110 °C (fast_hot), slow transistors with bcs passives at
+0 °C (slow_bcs) and fast transistors with wcs passives at 110 °C (fast_wcs), all at 1.14 V. The figures below are
+schematic, from `benches/crossings.py --only bias dac vwin lpf_preset div2 buf pfd dzcp` with the ngspice on PATH,
+except the div2 and preset rows, which come from `benches/run_block.sh` runs of the mended blocks. The first crossing
+run found div2 not dividing at 6.4 GHz at fast_hot and a preset residual of 13.5 and 15.4 mV at slow_cold, and both
+blocks were mended (section 6.3 and the design failure notes). The sspd, ampdet and VCO range decks and the model bench
+have not been run at the crossings yet.
+
+| Block | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|
+| bias | Core current (µA) | 14.4 | 33.2 | 19.7 | 24.6 |
+| bias | Start-up (ns) | 194.7 | 123.1 | 192.0 | 125.5 |
+| dac | INL, largest (LSB) | 0.54 | 0.44 | 0.64 | 0.38 |
+| dac | vlo, vhi (V) | 0.38, 0.76 | 0.38, 0.76 | 0.38, 0.76 | 0.38, 0.76 |
+| vwin | hi offset rising, falling (mV) | 2.50, −1.90 | 2.08, −1.01 | 2.05, −1.43 | 2.51, −1.50 |
+| vwin | lo offset rising, falling (mV) | −2.83, 1.62 | −2.29, 0.81 | −2.38, 1.18 | −2.76, 1.23 |
+| lpf | C1 residual from 0 V, from vdd (mV) | 3.37, 2.09 | 0.0001, 0.0001 | 0.98, 0.52 | 0.004, 0.004 |
+| div2 | Dividing range (GHz) | 0.8 to 10.0 | 1.2 to 8.8 | 1.2 to 10.0 | 0.8 to 9.2 |
+| div2 | Power (mW) | 2.01 | 2.29 | 2.14 | 2.19 |
+| buf | Duty cycle (%) | 49.95 | 49.98 | 49.98 | 49.94 |
+| buf | Power (mW) | 5.86 | 6.82 | 6.22 | 6.55 |
+| pfd | Minimum pulse (ps) | 534 | 365 | 534 | 365 |
+| dzcp | Tracking dead zone, positive and negative (ps) | 804, 785 | 672, 712 | 806, 798 | 671, 697 |
+| dzcp | Tracking current up, down at 0.6 V (µA) | 98.0, 97.8 | 101.9, 107.1 | 97.9, 97.8 | 102.0, 107.2 |
+| dzcp | Search offset (ps) | 22.1 | −5.7 | 8.6 | 8.9 |
+
 ## 7 Loop
 
 The whole loop runs as one transistor deck (model/pll.py loop, run by signoff at each corner): every block of
