@@ -49,8 +49,9 @@ that covers it with its present state (run and met, run and missed, or not built
        width from a gate delay moves 1.8:1 across corners.
      - Blocks bandwidth and peaking at the corners and crossings.
      - Sampling transconductor biased at constant gm from the rppd reference, Tp not from a bare gate delay.
-     - Model bench bandwidth and peaking at the lock point and at 0.40 and 0.80 V, per corner and at the
-       crossings. Not built yet. The constant-gm bias is in the bias and sspd circuits.
+     - Model bench bandwidth and peaking at the lock point and at that corner's window edges: run and met in CI
+       (bandwidth 3.11 to 5.49 MHz and peaking at most 1.20 dB over typ, slow and fast, model fitted from the
+       schematic, after the loop varactor was split into three slices). At the crossings: not run yet.
    * - R5
      - Drift tracking that steps only past 0.25 or 0.95 V parks vctrl where Kvco collapses to about 55 MHz/V,
        giving 2.0 MHz bandwidth and 1.74 dB peaking.
@@ -72,7 +73,9 @@ that covers it with its present state (run and met, run and missed, or not built
      - Blocks ref_spur.
      - Sampler isolated from the tank by a small buffer; the spur bench holds the transistor VCO with sspd and
        lpf.
-     - Spur bench at reference duty 45, 50 and 55 %. Not built yet. The isolation buffer is in the sspd circuit.
+     - Spur bench at reference duty 45, 50 and 55 %: run and met (-57.8, -56.4 and -57.9 dBc at typ, slow and fast,
+       spur bench in CI, schematic). The kickback came from the followers' load on the tank changing between track
+       and hold; a switched stand-in load on the sampler during the hold balances it.
    * - R8
      - From 20 ps the loop needs 280 ns to 1.04 us to meet the lock test, 0.85 us costs about 42 CPU-minutes a
        corner, and a divider start outside the dead zone lets the helper drag the VCO for microseconds.
@@ -160,7 +163,7 @@ The revised plan was reviewed once more by reading and hand calculation with a s
    * - R18
      - Three closed spur loops a corner cost about 9 CPU-minutes.
      - One spur run a corner with the reference duty stepped inside it.
-     - Spur bench, one run a corner, 4.4 to 4.7 CPU-minutes in CI; ref_spur missed at fast (listed).
+     - Spur bench, one run a corner, 5.5 to 5.9 CPU-minutes in CI with ampdet placed, against 4 (listed with the other CPU figures in the datasheet); ref_spur met at every corner.
    * - R19
      - A fixed amplitude code cannot hold ±8 %: a vdd-ratio target moves ±5 %, calibration at band 16 sits far
        from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
@@ -202,13 +205,13 @@ the shortest run that shows it.
        judged.
      - The spur bench closes the sampling loop with vctrl free, measures the ripple at 200 MHz and combines it with
        the kickback term from the tank's zero crossings, using the fitted gain.
-     - Spur bench (model/spur_bench.py) with vctrl free and tests of a known 30 mV ripple and a known tank phase modulation: built; ref_spur missed at fast (listed).
+     - Spur bench (model/spur_bench.py) with vctrl free and tests of a known 30 mV ripple and a known tank phase modulation: run and met (ref_spur -57.8, -56.4 and -57.9 dBc at typ, slow and fast in CI, schematic; ripple term -87 to -97 dBc).
    * - S3
      - A temperature ramp that starts mid-window never steps the DAC, so slips and peak phase read near zero
        whatever the tracker does.
      - Ramps start with vctrl just inside each window edge in both directions, the worst is reported, and a run
        that drifts outward with no DAC step fails.
-     - Ramp bench starts each run just inside a window edge in both directions and fails a run that drifts outward with no DAC step: built; the ramp rows miss because the VCO drifts 48 to 85 MHz (listed).
+     - Ramp bench starts each run just inside a window edge in both directions and fails a run that drifts outward with no DAC step: built; the ramp rows miss (175 to 191 slips, one loss-of-lock flag, 90.7 to 124.2 ps in CI, model) because the VCO drifts 48 to 85 MHz (listed).
    * - S4
      - The plan had no register block, so RTL could pass every row without one, and software and sequencer had no
        common rule for writing a code.

@@ -3,3 +3,11 @@
 The VCO bench reads every band code at vlo 1 ns after stepping vctrl up from 0.25 V, 3.7 ns after the tank starts. Four points run for 30 ns check the table, and the bench fails when the table is more than 3 MHz from any of them. At code 16 the vlo reading was 2.9 MHz low at typ, 2.7 MHz low at slow and 4.4 MHz low at fast (VCO bench, schematic, ngspice on PATH), so the bench fails at fast. The readings at the hold-range ends and at vhi were 0.1 to 2.5 MHz from their settled points.
 
 The step from 0.25 V to vlo enters the varactor's steep region, and the varactor gate bias, which recovers through its bias resistor with a time constant near 10 ns, is still low when the window is read. A trial at fast, code 16, read vlo 4.44 MHz low after the step up, 0.24 MHz low after coming down from 50 mV above, and 1.34 MHz low on a later step up. The low side now steps from 0.25 V to 50 mV above vlo, holds 1 ns and comes down to vlo. The rerun reads the table within 1.25 MHz of its settled points at typ and 2.58 MHz at fast (vlo 1.3 and 1.7 MHz low), inside the bound. Slow has not been rerun with the change; its earlier run read vlo 2.7 MHz low.
+
+With the loop varactor split into three slices, the low slice (gate at 0.55 vdd) has its steep region near vctrl =
+0.25 V, so the hold-range end is no longer flat on the low side. At slow the band table then read code 31 at 0.25 V
+5.40 MHz below its settled point (6.5088 GHz settled at code 0 and 0.95 V, 5.9342 GHz at code 31 and 0.25 V; VCO
+bench at slow, schematic, ngspice on PATH, 24.2 CPU-minutes), and the bench fails its own bound of 3 MHz there, so the
+four VCO rows read no value at slow. No fix is chosen yet. Reading the low side later from its start costs about 7
+CPU-minutes a corner for each 7 ns of wait over 32 codes, and presetting the varactor gate nodes needs their settled
+values, which only the 30 ns hold runs give.
