@@ -453,18 +453,20 @@ in a sign-off run.
 
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
-| vco | typ, slow, fast | 12 (4 a corner) | not yet run in CI |
-| loop | typ, slow, fast | 72 (24 a corner) | not yet run in CI |
-| spur | typ, slow, fast | 12 (4 a corner) | not yet run in CI |
-| model | typ, slow, fast | 9 (3 a corner) | not yet run in CI |
-| ramp | typ, slow, fast | 9 (3 a corner) | not yet run in CI |
-| logic | one, no corner | 10, shared with reset and the logic's flow | not yet run in CI |
-| reset | one, no corner | within the 10 of the logic row | not yet run in CI |
-| Total | | 210 | not yet run in CI |
+| vco | typ, slow, fast | 12 (4 a corner) | 24.1, 24.4, 25.5 |
+| loop | typ, slow, fast | 72 (24 a corner) | over 60 at typ and fast (the runs went on to 1.5 times their settling time); slow failed without printing its CPU |
+| spur | typ, slow, fast | 12 (4 a corner) | 5.5, 5.9, 5.7 |
+| model | typ, slow, fast | 9 (3 a corner) | 6.4, 6.3, 6.5 |
+| ramp | typ, slow, fast | 9 (3 a corner) | 7.6, 7.5, 7.9 |
+| logic | one, no corner | 10, shared with reset and the logic's flow | 2.4 |
+| reset | one, no corner | within the 10 of the logic row | 0.002 |
+| Total | | 210 | over 300 |
 
-The benches above hold 124 of the 210 CPU-minutes. The rest is kept for the noise, offset and buf benches, the
-drawn sampler and the planted faults, which rerun the rows that they test. An earlier CI run of the VCO bench took
-38.6 to 40.2 minutes of one ngspice process a corner (section 6.6), about ten times its share.
+The measured figures come from one CI run of `signoff run signoff/coatrap.toml` (build/signoff/coatrap/, ngspice on
+PATH), which is well over its budget. The loop bench runs its 500 ns transient and more on the whole deck, the VCO
+bench reads 128 band points of 6 cycles from their own starts, and the model and ramp benches each fit ampdet from its
+block circuit (about 2 CPU-minutes). The VCO figure at slow is the wall time of its one ngspice process, whose post
+script failed. The planted faults rerun their rows on top of these figures.
 
 ## 9 Verification status
 
