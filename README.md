@@ -43,68 +43,68 @@ circuits/, and circuits/coatrap.sp connects them.
 
 ## 2 Results
 
-Every figure below names the run that made it. Figures marked schematic come from transistor-level simulation of
-the hand-written netlists with estimated wire loads (no layout is drawn yet); no figure here comes from the model,
-which is not built yet.
+The figures below come from one run of .ci/run on a clean clone (`signoff run signoff/coatrap.toml`, build folder
+build/signoff/coatrap/, ngspice on PATH). Figures marked schematic come from transistor-level simulation of the
+hand-written netlists with estimated wire loads, and figures marked model come from the real-number model whose
+parameters the same bench fitted from schematic block runs at that corner. No layout is drawn yet.
 
-The loop figures come from `signoff sim signoff/coatrap.toml loop --corner CORNER` (model/loop_bench.py through
-model/pll.py loop) on this project's netlists with the ngspice on PATH, the one CI uses (schematic). The typ and slow
-columns come from the deck with the amplitude detector placed and enabled, on a machine at a load of 10 to 11 on 8
-cores; the fast column comes from the earlier deck without it, before the sampler's amplitude-referred far threshold was merged. The loop starts at least 20 ps and 100 ppm from lock on the
-side opposite to the VCO's own settling drift, runs at least 500 ns and 1.5 times its measured settling time, and is
-counted as locked only with act and far clear over the last 16 reference cycles.
+The rows of the specification are listed below per corner.
 
-| Figure | typ | slow | fast | Source |
-|---|---|---|---|---|
-| Locked | 1 | 1 | 1 | schematic |
-| Start phase error (ps) | 66.0 | 74.5 | 60.1 | schematic |
-| Start frequency error (ppm) | 133.3 | 137.1 | 165.5 | schematic |
-| Phase-error span, last 16 reference cycles (ps) | 0.66 | 0.87 | 0.71 | schematic |
-| Mean VCO period error, last 16 cycles (ppm) | 10.1 | 12.9 | 10.8 | schematic |
-| Settling time, run length (ns) | 285, 490 | 405, 618 | 305, 494 | schematic |
-| Model against transistors, largest error (% of start) | 5.1 | 4.3 | 11.5 | model and schematic |
-| Supply power of the IP (mW) | 23.2 | 21.8 | 28.5 | schematic |
-| Band code, vctrl preset (V) | 9, 0.573 | 5, 0.566 | 17, 0.529 | schematic |
-| Bench CPU (minutes) | 47.9 | 58.1 | 36.0 | ngspice on PATH |
-
-With the sampling path off (`make loop-control`, typ, same start) the loop reads unlocked: the phase error spans
-8.6 ps over the last 16 cycles and the VCO runs 111 ppm fast. The loop bench is over its budget of 24 CPU-minutes a
-corner (doc/failures/loop-cpu-budget.md), and the split run for corners over 30 is not built yet. The lock transients are in doc/plots/lock_typ.png, lock_slow.png and
-lock_fast.png.
-
-The sampling loop was first closed with behavioural stand-ins (benches/dev/loop_behavioural.sp, outside
-sign-off), which locked from a 35.7 ps start to a span of 0.16 ps in 500 ns.
-
-The VCO figures come from the VCO bench (`signoff sim signoff/coatrap.toml vco --corner CORNER`, benches/vco.sp
-with its post script benches/vco_figures.py), with the real sspd, buf, div2 and bias as loads and vtrk at the DAC's
-own levels.
-
-| Figure | Limit | typ | slow | fast | Source |
+| Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.045 | 5.957 | 6.186 | schematic |
-| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.632 | 6.545 | 6.733 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 74.3 | 68.3 | 76.6 | schematic |
-| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.649, 0.706, 0.689 | 0.562, 0.595, 0.678 | 0.725, 0.680, 0.677 | schematic |
-| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.02 | 0.03 | 0.01 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 21.1 | 21.5 | 20.1 | schematic |
-| Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 153 to 165 | 132 to 149 | 141 to 165 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 21, 81, 90, 27 | 48, 111, 50, 11 | -7, 42, 115, 74 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.63 | 2.02 | 2.91 | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.25 | 2.72 | 2.58 | schematic |
-| Differential amplitude, code 16 (V) | | 0.69 | 0.65 | 0.76 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 7.39 | 7.71 | 8.61 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 22.8 | 25.2 | 22.6 | ngspice on PATH, shared machine |
+| Lowest frequency (GHz) | at most 6.24 | 6.018 | no value | 6.155 | schematic |
+| Highest frequency (GHz) | at least 6.56 | 6.594 | no value | 6.691 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 73.1 | no value | 76.6 | schematic |
+| Largest DAC step (MHz) | at most 1 | 0.680 | no value | 0.699 | schematic |
+| Lock time (µs) | at most 20 | 8.92 | 12.92 | 12.92 | model |
+| Bandwidth, lock point and window edges (MHz) | 3 to 6 | 4.03 to 4.26 | 3.11 to 3.75 | 4.19 to 5.49 | model |
+| Peaking (dB) | at most 1.5 | 1.06 | 1.09 | 1.20 | model |
+| Ramp slips | 0 | 191 | 183 | 175 | model |
+| Ramp loss-of-lock flags | 0 | 1 | 1 | 1 | model |
+| Ramp peak phase (ps) | at most 20 | 90.7 | 121.3 | 124.2 | model |
+| Reference spur (dBc) | at most -42 | -57.8 | -56.4 | -57.9 | schematic |
+| Locked, typical corner | 1 | 1 | | | schematic |
+| Locked at every corner | 1 | 1 | no value | 1 | schematic |
+| Start phase error (ps) | at least 20 | 66.3 | no value | 60.3 | schematic |
+| Start frequency error (ppm) | at least 100 | 147.3 | no value | 148.6 | schematic |
+| Model against transistors (% of start) | at most 20 | 5.7 | no value | 7.4 | model and schematic |
+| Supply power of the IP (mW) | at most 35 | 23.2 | | | schematic |
 
-The lowest and highest frequencies are read after 30 ns, when the varactor bias has settled, and the band table
-reads within 1.25 to 2.72 MHz of such settled points (slow from the run before the low side came down to vlo from
-above, doc/failures/vco-bench-window-settling.md). The bench takes 23 to 25 CPU-minutes a corner against its budget
-of 4 (doc/failures/vco-bench-cpu-budget.md). Kvco is above the plan's 110 to 140 MHz/V over the window at typ and
-fast, and the VCO draws 8.8 to 10.8 mW against its 5 mW share of the power budget; neither is a row of the
-specification.
+At slow the VCO bench fails its own bound on how far its band table may read from the settled points (5.40 MHz at
+code 31 and 0.25 V against 3 MHz) since the loop varactor was split into three slices, so its four rows give no value
+there; a separate run of the same bench read 6.5088 GHz settled at code 0 and 0.95 V, short of the 6.56 GHz row. The
+ramp rows miss because the VCO drifts 48 to 85 MHz over 0 to 110 °C at its lock code, more than the DAC can follow.
+Every row not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
-Rows of the specification that are not met, or whose bench, model, logic or layout is not built yet, are listed with
-their reasons in signoff/pending, which CI prints.
+The loop bench (model/loop_bench.py through model/pll.py loop) starts the whole transistor deck at least 20 ps and
+100 ppm from lock on the side opposite to the VCO's own settling drift, runs at least 500 ns and 1.5 times its
+measured settling time, and counts it as locked only with act and far clear over the last 16 reference cycles. At typ
+it settled in 475 ns and ran 722.5 ns, ending with a phase-error span of 0.73 ps, and at fast 480 ns, 730 ns and
+0.56 ps. At slow the loop had not met the
+lock test at 489 ns (span 2.21 ps), the model comparison then failed, and the bench gave no value
+(doc/failures/loop-slow-varactor-split.md). With the sampling path off (`make loop-control`, typ, run outside CI on
+the deck before the varactor split) the loop reads unlocked, with an 8.6 ps span and the VCO 111 ppm fast.
+
+The VCO figures below come from the VCO bench (benches/vco.sp with its post script benches/vco_figures.py), with the
+real sspd, buf, div2 and bias as loads and vtrk at the DAC's own levels, the amplitude code held at 8.
+
+| Figure | typ | fast | Source |
+|---|---|---|---|
+| Window thresholds vlo, vhi (V) | 0.40, 0.80 | 0.42, 0.84 | schematic |
+| Kvco over the window, all codes (MHz/V) | 111 to 127 | 104 to 130 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 105, 106, 113, 52 | 89, 102, 120, 96 | schematic |
+| Largest code step (MHz) | 20.9 | 19.5 | schematic |
+| Least window-coverage ratio | 2.07 | 2.34 | schematic |
+| DAC step at codes 0, 16, 31 (MHz) | 0.680, 0.660, 0.666 | 0.699, 0.637, 0.676 | schematic |
+| Frequency step of one amplitude code (MHz) | 0.04 | 0.05 | schematic |
+| Differential amplitude, code 16 (V) | 0.67 | 0.76 | schematic |
+| VCO supply current (mA) | 7.39 | 8.61 | schematic |
+
+The amplitude step reads only noise, because amp3..amp0 do not reach the core current yet. A re-biased core with
+the 4-bit current code and a larger bank was measured on the core testbench and is described with its figures in
+doc/failures/vco-core-rebias.md; it enters the product once the benches calibrate the amplitude at their corner.
+
+The CPU of each bench in this run is listed in the datasheet, section 8, with its budget.
 
 ## 3 Commands
 

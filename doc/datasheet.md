@@ -454,7 +454,7 @@ in a sign-off run.
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
 | vco | typ, slow, fast | 12 (4 a corner) | 24.1, 24.4, 25.5 |
-| loop | typ, slow, fast | 72 (24 a corner) | over 60 at typ and fast (the runs went on to 1.5 times their settling time); slow failed without printing its CPU |
+| loop | typ, slow, fast | 72 (24 a corner) | 77.0 at typ and 83.3 at fast (both ran on to 1.5 times their settling time); slow failed without printing its CPU |
 | spur | typ, slow, fast | 12 (4 a corner) | 5.5, 5.9, 5.7 |
 | model | typ, slow, fast | 9 (3 a corner) | 6.4, 6.3, 6.5 |
 | ramp | typ, slow, fast | 9 (3 a corner) | 7.6, 7.5, 7.9 |
