@@ -138,13 +138,19 @@ def test_largest_single_dac_step_is_found_at_any_code_and_place(steep_code, stee
     assert result["dac_step_c16_mhz"] == pytest.approx(0.6)
 
 
-def test_dac_step_cancels_linear_drift():
+@pytest.mark.parametrize("kind, drift_hz, expected", [
+    ("dac", 0.3e6, {"dac_step_mhz": 0.6}),
+    ("kvco", 1e6, {name: 125 for name in ("kvco_025_mhz_per_v", "kvco_040_mhz_per_v", "kvco_080_mhz_per_v",
+                                          "kvco_095_mhz_per_v")}),
+])
+def test_reading_order_cancels_linear_drift(kind, drift_hz, expected):
     readings = schedule()
     for index, r in enumerate(readings):
-        if r.kind == "dac":
-            r.frequencies = (r.frequency + 0.3e6 * index,)
+        if r.kind == kind:
+            r.frequencies = (r.frequency + drift_hz * index,)
     result = vf.figures(readings, THRESHOLDS)
-    assert result["dac_step_mhz"] == pytest.approx(0.6)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value)
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
@@ -154,16 +160,6 @@ def test_larger_amp_step_is_found_either_way(sign):
         return linear(code, vctrl, dac, amp) + extra * sign
     result = vf.figures(schedule(lopsided), THRESHOLDS)
     assert result["amp_step_mhz"] == pytest.approx(0.9)
-
-
-def test_kvco_walk_cancels_linear_drift():
-    readings = schedule()
-    for index, r in enumerate(readings):
-        if r.kind == "kvco":
-            r.frequencies = (r.frequency + 1e6 * index,)
-    result = vf.figures(readings, THRESHOLDS)
-    for name in ("kvco_025_mhz_per_v", "kvco_040_mhz_per_v", "kvco_080_mhz_per_v", "kvco_095_mhz_per_v"):
-        assert result[name] == pytest.approx(125)
 
 
 def test_kvco_of_half_gain_is_half():
