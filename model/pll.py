@@ -28,10 +28,17 @@ def loop():
         return 1
 
     def run(print_figure):
+        children0, own0 = loop_bench.cpu_now()
         try:
             return loop_bench.run(print_figure, control=mode == "control")
-        except (loop_bench.BenchError, fit_deck.FitError, lockmeter.MeasureError, rawfile.RawFileError) as error:
-            raise figures.FigureError(str(error)) from None
+        except BaseException as error:
+            # A failed run still spent its CPU time, and the CPU report needs the figure
+            children, own = loop_bench.cpu_now()
+            print_figure("cpu_s", children - children0 + own - own0)
+            if isinstance(error, (loop_bench.BenchError, fit_deck.FitError, lockmeter.MeasureError,
+                                  rawfile.RawFileError)):
+                raise figures.FigureError(str(error)) from None
+            raise
 
     return figures.main(run)
 

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# test_pending.py    Shape of the open-items list and the loop bench's CPU figure on failure
+# ----------------------------------------------------------------------------
+import tomllib
+
+import pytest
+
+import loop_bench
+import pll
+from conftest import ROOT
+
+
+def pending_rows():
+    rows = []
+    for number, line in enumerate((ROOT / "signoff" / "pending").read_text().splitlines(), 1):
+        if line.strip() and not line.startswith("#"):
+            rows.append((number, line))
+    return rows
+
+
+def spec_names():
+    limits = tomllib.loads((ROOT / "signoff" / "coatrap.limits.toml").read_text())
+    return {row["name"] for row in limits["spec"]}
+
+
+def test_every_open_item_has_a_key_and_a_reason():
+    rows = pending_rows()
+    assert rows
+    for number, line in rows:
+        parts = line.split(None, 1)
+        assert len(parts) == 2 and parts[1].strip(), f"line {number} has no reason"
+
+
+def test_spec_keys_name_rows_of_the_limits():
+    names = spec_names()
+    for number, line in pending_rows():
+        key = line.split(None, 1)[0]
+        if key.startswith("coatrap:spec:"):
+            assert key.split(":", 2)[2] in names, f"line {number}: {key} names no row of the limits"
+
+
+def test_a_failed_loop_run_still_prints_its_cpu(monkeypatch, capsys):
+    def fail(print_figure, control=False):
+        sum(range(200000))
+        raise loop_bench.BenchError("the run failed")
+
+    monkeypatch.setattr(loop_bench, "run", fail)
+    monkeypatch.delenv(pll.CONTROL, raising=False)
+    assert pll.loop() == 1
+    captured = capsys.readouterr()
+    assert "error: the run failed" in captured.err
+    lines = [line for line in captured.out.splitlines() if line.startswith("cpu_s = ")]
+    assert len(lines) == 1 and float(lines[0].split("=")[1]) > 0
+
+
+def test_a_garbled_control_mode_fails(monkeypatch):
+    monkeypatch.setenv(pll.CONTROL, "nokit")
+    assert pll.loop() == 1
