@@ -60,11 +60,13 @@ rd0     g0      d0      200
 rref    ref     0       200
 ren     ssen    0       200
 rpd     pd      0       200
+rae     vdd     amp_en  200
 
 * ---------------------------------------------------------------- oscillator and its readers
 xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
 xsspd   vdd     0  ref  tkp  tkn    ssen  vctrl far  ibp_ss                    sspd
 xbuf    vdd     0  tkp  tkn  outp   outn  ibn_buf                              buf
+xampdet vdd     0  tkp  tkn  amp_en ahi   alo                                  ampdet
 xdiv2a  vdd     0  tkp  tkn  div2p  div2n ibn_div                              div2
 xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrkdac  vlo  vhi                       dac
 xbias   vdd     0  pd   vbn  ibp_ss ibp_dz ibn_div ibn_buf                     bias
@@ -86,7 +88,7 @@ clon    outn    0       120f
 * ---------------------------------------------------------------- start
 * The operating point carries the kick current through the tank coil, which
 * is a dc short. Released at t = 0, the coil current starts the tank at its
-* zero crossing with about 0.6 V of peak differential swing.
+* zero crossing, with 0.5 to 0.75 V of peak differential swing at 10 mA.
 ikick   tkp     tkn     pwl(0 10m 20p 0)
 
 .control
@@ -121,6 +123,11 @@ set kvco_low     = ( 0.25 0.30 0.35 0.40 0.45 0.40 0.35 0.30 0.25 )
 set dac_bands    = ( 0 16 31 )
 set dac_pairs    = ( 20 24 28 32 36 40 )
 set amp_steps    = ( 1 0 -1 0 )
+set kick_start   = 10m
+set kick_least   = 3m
+set kick_most    = 15m
+set swing_from   = 50e-12
+set swing_to     = 400e-12
 set mid_dac      = 32
 set mid_vctrl    = 0.6
 
@@ -190,6 +197,14 @@ save v(tkp) v(tkn) i(vvco)
 * after 1 ns, so the low side passes 50 mV above vlo and comes down to it. The mid code then walks its side in 50 mV steps and back, so
 * that each level's two readings share one mean time and the slow drift of
 * the start cancels from the local Kvco.
+*
+* Where the varactor is steep, the frequency follows the amplitude, which
+* settles with the drain supply over tens of nanoseconds. Each code is
+* therefore kicked to start at the amplitude that the previous code reached at
+* its hold-range end, scaled by the previous start, so that the tank starts
+* near its own amplitude. At slow, code 31 at 0.25 V read 7 MHz low at 3 ns
+* after a 10 mA kick and 1.1 MHz low after 8 mA, which starts it near its own
+* amplitude.
 foreach high 1 0
   if $high = 1
     set side = high
@@ -200,6 +215,7 @@ foreach high 1 0
     set hold_end = 0.25
     set threshold = $vlo
   end
+  set kick = $kick_start
   foreach band $bands
     let code = $band
     let level = $vdd_v * floor(code/16)
@@ -225,6 +241,8 @@ foreach high 1 0
     let length = ($band_windows * $band_cycles + 1) * $cycle
     let start = $wait_run
     let stop = start + length
+    set read_from = "$&start"
+    set read_to = "$&stop"
     set read = "$mid_dac $amp_code $&start $&stop $band_windows $band_cycles"
     echo "band $run $band $hold_end $read" >> vco_schedule.txt
     set wave = "0 $hold_end"
@@ -247,10 +265,25 @@ foreach high 1 0
       set kind = kvco
     end
     alter @vctl[pwl] = [ $wave ]
+    alter @ikick[pwl] = [ 0 $kick 20p 0 ]
     tran 1p $&stop 0 3.125p
     write $run v(tkp) v(tkn) i(vvco)
+
+    * next code's kick
+    let tank = v(tkp) - v(tkn)
+    meas tran swing_start pp tank from=$swing_from to=$swing_to
+    meas tran swing_read pp tank from=$read_from to=$read_to
+    let next = $kick * swing_read / swing_start
+    if next < $kick_least
+      let next = $kick_least
+    end
+    if next > $kick_most
+      let next = $kick_most
+    end
+    set kick = "$&next"
   end
 end
+alter @ikick[pwl] = [ 0 $kick_start 20p 0 ]
 
 * ---------------------------------------------------------------- settled points
 * The hold-range ends give the lowest and highest frequencies, and with the
