@@ -64,14 +64,19 @@ rae     vdd     amp_en  200
 
 * ---------------------------------------------------------------- oscillator and its readers
 xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
-xsspd   vdd     0  ref  tkp  tkn    ssen  vctrl far  ibp_ss                    sspd
-xbuf    vdd     0  tkp  tkn  outp   outn  ibn_buf                              buf
-xampdet vdd     0  tkp  tkn  amp_en ahi   alo                                  ampdet
-xdiv2a  vdd     0  tkp  tkn  div2p  div2n ibn_div                              div2
+xsspd   vdd     0  ref  ldp  ldn    ssen  vctrl far  ibp_ss                    sspd
+xbuf    vdd     0  ldp  ldn  outp   outn  ibn_buf                              buf
+xampdet vdd     0  ldp  ldn  amp_en ahi   alo                                  ampdet
+xdiv2a  vdd     0  ldp  ldn  div2p  div2n ibn_div                              div2
 xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrkdac  vlo  vhi                       dac
 xbias   vdd     0  pd   vbn  ibp_ss ibp_dz ibn_div ibn_buf                     bias
 
 * ---------------------------------------------------------------- loads and wire
+* The readers hang off the tank through zero-volt sources, whose currents give
+* their admittance in the settled runs. The band sweep runs the VCO alone with
+* that admittance in their place (benches/vco_light.py).
+vldp    tkp     ldp     0
+vldn    tkn     ldn     0
 * The second divider stage is replaced by its input: the mirror diode that
 * takes its half of ibn_div and the coupling load, to keep the run short.
 * The helper pump is not placed, so its bias branch returns to vdd.
@@ -124,12 +129,14 @@ set dac_bands    = ( 0 16 31 )
 set dac_pairs    = ( 20 24 28 32 36 40 )
 set amp_steps    = ( 1 0 -1 0 )
 set kick_start   = 10m
+set primes       = 2
 set kick_least   = 3m
 set kick_most    = 15m
 set swing_from   = 50e-12
 set swing_to     = 400e-12
 set mid_dac      = 32
 set mid_vctrl    = 0.6
+set load_freq    = 6.4e9
 
 echo "kind run code vctrl dac amp start stop windows cycles" > vco_schedule.txt
 
@@ -143,9 +150,12 @@ let level = v(vlo)
 set vlo = "$&level"
 let level = v(vhi)
 set vhi = "$&level"
+let level = v(vbn)
+set vbn_v = "$&level"
 echo "vdd = $vdd_v" > vco_thresholds.txt
 echo "vlo = $vlo" >> vco_thresholds.txt
 echo "vhi = $vhi" >> vco_thresholds.txt
+echo "vbn = $vbn_v" >> vco_thresholds.txt
 
 foreach pair $dac_pairs $mid_dac
   let upper = $pair + 1
@@ -186,7 +196,53 @@ alter @va2[pwl] = [ 0 $amp2_v ]
 alter @va1[pwl] = [ 0 $amp1_v ]
 alter @va0[pwl] = [ 0 $amp0_v ]
 
-save v(tkp) v(tkn) i(vvco)
+save v(tkp) v(tkn) i(vvco) i(vldp) i(vldn)
+
+* ---------------------------------------------------------------- settled ends with the real loads
+* The hold-range ends give the lowest and highest frequencies and check the
+* band table, which runs with the loads' admittance in their place. Each runs
+* on until the varactor bias has settled (time constant near 10 ns). The
+* readers' currents give their admittance at the oscillation's fundamental.
+set holds = ( 0 31 )
+set hold_vctrl = ( 0.95 0.25 )
+foreach index 1 2
+  set band = $holds[$index]
+  let code = $band
+  let level = $vdd_v * floor(code/16)
+  alter vb4 dc = $&level
+  let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+  alter vb3 dc = $&level
+  let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+  alter vb2 dc = $&level
+  let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+  alter vb1 dc = $&level
+  let level = $vdd_v * (code - 2*floor(code/2))
+  alter vb0 dc = $&level
+  set vhold = $hold_vctrl[$index]
+  let start = $wait_hold
+  let stop = start + ($hold_windows * $hold_cycles + 1) * $cycle
+  echo "hold vco_hold$index $band $vhold $mid_dac $amp_code $&start $&stop $hold_windows $hold_cycles" >> vco_schedule.txt
+  alter @vctl[pwl] = [ 0 $vhold ]
+  tran 1p $&stop 0 3.125p
+  write vco_hold$index v(tkp) v(tkn) i(vvco) i(vldp) i(vldn)
+end
+
+* ---------------------------------------------------------------- VCO alone
+* The rest runs on a second circuit, the VCO with the readers replaced by the
+* mean of their admittances at the two ends, which runs about six times
+* faster. A small-signal admittance at rest does not serve: 71 fF and 5.5 kOhm
+* a side at slow, which stopped code 31 at 0.25 V. vbias only exists in the
+* second circuit, and its current is written with every run so that the
+* figures can tell the two circuits apart.
+shell rm -f vco_light.sp
+shell python3 $ROOT/benches/vco_light.py vco_schedule.txt vco_light.sp
+source vco_light.sp
+save v(tkp) v(tkn) i(vvco) i(vbias)
+alter @vtk[pwl] = [ 0 $vtrk_mid ]
+alter @va3[pwl] = [ 0 $amp3_v ]
+alter @va2[pwl] = [ 0 $amp2_v ]
+alter @va1[pwl] = [ 0 $amp1_v ]
+alter @va0[pwl] = [ 0 $amp0_v ]
 
 * ---------------------------------------------------------------- band table
 * Each code starts at a hold-range end, where the varactor is flat and the
@@ -202,7 +258,8 @@ save v(tkp) v(tkn) i(vvco)
 * settles with the drain supply over tens of nanoseconds. Each code is
 * therefore kicked to start at the amplitude that the previous code reached at
 * its hold-range end, scaled by the previous start, so that the tank starts
-* near its own amplitude. At slow, code 31 at 0.25 V read 7 MHz low at 3 ns
+* near its own amplitude. Two unrecorded runs of the first code set the first
+* kick. At slow, code 31 at 0.25 V read 7 MHz low at 3 ns
 * after a 10 mA kick and 1.1 MHz low after 8 mA, which starts it near its own
 * amplitude.
 foreach high 1 0
@@ -216,7 +273,14 @@ foreach high 1 0
     set threshold = $vlo
   end
   set kick = $kick_start
-  foreach band $bands
+  set priming = $primes
+  foreach band $bands[1] $bands[1] $bands
+    set record = 1
+    if $priming > 0
+      set record = 0
+      let left = $priming - 1
+      set priming = "$&left"
+    end
     let code = $band
     let level = $vdd_v * floor(code/16)
     alter vb4 dc = $&level
@@ -244,7 +308,9 @@ foreach high 1 0
     set read_from = "$&start"
     set read_to = "$&stop"
     set read = "$mid_dac $amp_code $&start $&stop $band_windows $band_cycles"
-    echo "band $run $band $hold_end $read" >> vco_schedule.txt
+    if $record = 1
+      echo "band $run $band $hold_end $read" >> vco_schedule.txt
+    end
     set wave = "0 $hold_end"
     set last = $hold_end
     if $high = 0
@@ -261,13 +327,17 @@ foreach high 1 0
       set last = $vc
       let start = stop + $wait_step
       let stop = start + length
-      echo "$kind $run $band $vc $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+      if $record = 1
+        echo "$kind $run $band $vc $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+      end
       set kind = kvco
     end
     alter @vctl[pwl] = [ $wave ]
     alter @ikick[pwl] = [ 0 $kick 20p 0 ]
     tran 1p $&stop 0 3.125p
-    write $run v(tkp) v(tkn) i(vvco)
+    if $record = 1
+      write $run v(tkp) v(tkn) i(vvco) i(vbias)
+    end
 
     * next code's kick
     let tank = v(tkp) - v(tkn)
@@ -285,32 +355,30 @@ foreach high 1 0
 end
 alter @ikick[pwl] = [ 0 $kick_start 20p 0 ]
 
-* ---------------------------------------------------------------- settled points
-* The hold-range ends give the lowest and highest frequencies, and with the
-* window thresholds at the mid code they check the band table. Each runs on
-* until the varactor bias has settled (time constant near 10 ns).
-set holds = ( 0 31 $kvco_band $kvco_band )
-set hold_vctrl = ( 0.95 0.25 $vhi $vlo )
-foreach index 1 2 3 4
-  set band = $holds[$index]
-  let code = $band
-  let level = $vdd_v * floor(code/16)
-  alter vb4 dc = $&level
-  let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
-  alter vb3 dc = $&level
-  let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
-  alter vb2 dc = $&level
-  let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
-  alter vb1 dc = $&level
-  let level = $vdd_v * (code - 2*floor(code/2))
-  alter vb0 dc = $&level
-  set vhold = $hold_vctrl[$index]
+* ---------------------------------------------------------------- settled window thresholds
+* The mid code at vlo and vhi, run on until settled, bounds the settling error
+* of the band table at the window thresholds.
+set band = $kvco_band
+let code = $band
+let level = $vdd_v * floor(code/16)
+alter vb4 dc = $&level
+let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+alter vb3 dc = $&level
+let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+alter vb2 dc = $&level
+let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+alter vb1 dc = $&level
+let level = $vdd_v * (code - 2*floor(code/2))
+alter vb0 dc = $&level
+set settle_vctrl = ( $vhi $vlo )
+foreach index 1 2
+  set vhold = $settle_vctrl[$index]
   let start = $wait_hold
   let stop = start + ($hold_windows * $hold_cycles + 1) * $cycle
-  echo "hold vco_hold$index $band $vhold $mid_dac $amp_code $&start $&stop $hold_windows $hold_cycles" >> vco_schedule.txt
+  echo "settle vco_settle$index $band $vhold $mid_dac $amp_code $&start $&stop $hold_windows $hold_cycles" >> vco_schedule.txt
   alter @vctl[pwl] = [ 0 $vhold ]
   tran 1p $&stop 0 3.125p
-  write vco_hold$index v(tkp) v(tkn) i(vvco)
+  write vco_settle$index v(tkp) v(tkn) i(vvco) i(vbias)
 end
 
 * ---------------------------------------------------------------- DAC and amplitude steps
@@ -395,7 +463,7 @@ foreach band $dac_bands
   alter @va1[pwl] = [ $amp1 ]
   alter @va0[pwl] = [ $amp0 ]
   tran 1p $&stop 0 3.125p
-  write $run v(tkp) v(tkn) i(vvco)
+  write $run v(tkp) v(tkn) i(vvco) i(vbias)
 end
 
 * ---------------------------------------------------------------- CPU

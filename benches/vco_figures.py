@@ -19,7 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import rawfile  # noqa: E402
 
 COLUMNS = ["kind", "run", "code", "vctrl", "dac", "amp", "start", "stop", "windows", "cycles"]
-KINDS = ("band", "hold", "kvco", "dac", "amp")
+KINDS = ("band", "hold", "settle", "kvco", "dac", "amp")
+# Readings on the VCO alone, with the readers as their admittance
+LIGHT_KINDS = ("band", "settle", "kvco", "dac", "amp")
 BANDS = range(32)
 HOLD = (0.25, 0.95)
 KVCO_CODE = 16
@@ -170,9 +172,12 @@ def measure_all(readings, folder):
                 vectors = rawfile.read(Path(folder, reading.run))
             except rawfile.RawFileError as error:
                 raise PointsError(str(error)) from None
-            missing = [name for name in ("time", "v(tkp)", "v(tkn)", "i(vvco)") if name not in vectors]
+            names = ("time", "v(tkp)", "v(tkn)", "i(vvco)") + (("i(vbias)",) if reading.kind in LIGHT_KINDS else ())
+            missing = [name for name in names if name not in vectors]
             if missing:
                 raise PointsError(f"{reading.run}: no vector {', '.join(missing)}")
+            if reading.kind == "hold" and "i(vbias)" in vectors:
+                raise PointsError(f"{reading.run}: a hold reading ran without the real loads")
             runs[reading.run] = (vectors["time"], vectors["v(tkp)"] - vectors["v(tkn)"], vectors["i(vvco)"])
         measure(reading, *runs[reading.run])
     return readings
@@ -254,7 +259,8 @@ def figures(readings, thresholds):
         raise PointsError("the settled hold-range ends (code 0 at 0.95 V, code 31 at 0.25 V) are missing")
     result["f_low_ghz"] = settled(low[0]) / 1e9
     result["f_high_ghz"] = settled(high[0]) / 1e9
-    offset = max(abs(band_frequency(bands, r.code, r.vctrl) - settled(r)) for r in holds.values())
+    checks = list(holds.values()) + list(table(readings, "settle").values())
+    offset = max(abs(band_frequency(bands, r.code, r.vctrl) - settled(r)) for r in checks)
     if offset > BAND_SETTLE_HZ:
         raise PointsError(f"band table reads {offset / 1e6:.2f} MHz from its settled points")
     result["band_settle_mhz"] = offset / 1e6

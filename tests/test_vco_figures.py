@@ -33,8 +33,8 @@ def schedule(frequency=linear, drop=(), vlo=VLO, vhi=VHI):
     readings = []
     for code in range(32):
         readings += [reading("band", code, v, frequency=frequency) for v in (vhi, 0.95, vlo, 0.25)]
-    readings += [reading("hold", code, v, frequency=frequency, windows=3)
-                 for code, v in ((0, 0.95), (31, 0.25), (16, vhi), (16, vlo))]
+    readings += [reading("hold", code, v, frequency=frequency, windows=3) for code, v in ((0, 0.95), (31, 0.25))]
+    readings += [reading("settle", 16, v, frequency=frequency, windows=3) for v in (vhi, vlo)]
     for walk in ((0.95, 0.90, 0.85, 0.80, 0.75), (0.25, 0.30, 0.35, 0.40, 0.45)):
         readings += [reading("kvco", 16, v, frequency=frequency) for v in walk + walk[-2::-1]]
     for code in (0, 16, 31):
@@ -244,18 +244,18 @@ def test_values_are_read_once_each(tmp_path):
         vf.read_values(path, ("vlo",))
 
 
-def write_raw(path, time, tank, current):
-    names = ["time", "v(tkp)", "v(tkn)", "i(vvco)"]
+def write_raw(path, time, tank, current, extra=None):
+    vectors = {"time": time, "v(tkp)": tank / 2, "v(tkn)": -tank / 2, "i(vvco)": current, **(extra or {})}
     header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([time, tank / 2, -tank / 2, current]).astype("<f8")
+              f"No. Variables: {len(vectors)}", f"No. Points: {time.size}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(vectors)]
+    table = np.column_stack(list(vectors.values())).astype("<f8")
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
 
 
 def test_main_reads_the_bench_folder(tmp_path, monkeypatch, capsys):
     time, wave, current = tank(stop=4e-9)
-    write_raw(tmp_path / "run", time, wave, current)
+    write_raw(tmp_path / "run", time, wave, current, {"i(vbias)": current})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "vco_schedule.txt").write_text(HEADER + "band run 3 0.4 32 8 1E-09 3E-09 1 8\n")
     (tmp_path / "vco_thresholds.txt").write_text("vlo = 0.4\nvhi = 0.8\n")
@@ -270,3 +270,37 @@ def test_missing_run_file_fails(tmp_path):
     r = vf.Reading("band", "absent", 3, 0.4, 32, 8, 1e-9, 3e-9, 1, 8)
     with pytest.raises(vf.PointsError):
         vf.measure_all([r], tmp_path)
+
+
+def test_light_reading_needs_the_light_circuit(tmp_path):
+    time, wave, current = tank(stop=4e-9)
+    write_raw(tmp_path / "run", time, wave, current)
+    r = vf.Reading("band", "run", 3, 0.4, 32, 8, 1e-9, 3e-9, 1, 8)
+    with pytest.raises(vf.PointsError, match="i\\(vbias\\)"):
+        vf.measure_all([r], tmp_path)
+    write_raw(tmp_path / "run", time, wave, current, {"i(vbias)": current})
+    (r,) = vf.measure_all([r], tmp_path)
+    assert r.frequency == pytest.approx(6.4e9, rel=1e-5)
+
+
+def test_hold_reading_needs_the_real_loads(tmp_path):
+    time, wave, current = tank(stop=4e-9)
+    write_raw(tmp_path / "run", time, wave, current, {"i(vbias)": current})
+    r = vf.Reading("hold", "run", 0, 0.95, 32, 8, 1e-9, 3e-9, 1, 8)
+    with pytest.raises(vf.PointsError, match="real loads"):
+        vf.measure_all([r], tmp_path)
+
+
+@pytest.mark.parametrize("kind, code, vctrl", [("settle", 16, VLO), ("settle", 16, VHI), ("hold", 31, 0.25)])
+def test_every_settled_point_bounds_the_band_table(kind, code, vctrl):
+    readings = schedule()
+    point = next(r for r in readings if r.kind == kind and r.code == code and r.vctrl == vctrl)
+    point.frequencies = tuple(f - 3.5e6 for f in point.frequencies)
+    with pytest.raises(vf.PointsError, match="settled"):
+        vf.figures(readings, THRESHOLDS)
+
+
+def test_ends_come_from_the_real_loads_only():
+    readings = [r for r in schedule() if not (r.kind == "hold" and r.code == 31)]
+    with pytest.raises(vf.PointsError, match="hold-range ends"):
+        vf.figures(readings, THRESHOLDS)
