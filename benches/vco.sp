@@ -230,8 +230,8 @@ end
 * ---------------------------------------------------------------- VCO alone
 * The rest runs on a second circuit, the VCO with the readers replaced by the
 * mean of their admittances at the two ends, which runs about six times
-* faster. A small-signal admittance at rest does not serve: 71 fF and 5.5 kOhm
-* a side at slow, which stopped code 31 at 0.25 V. vbias only exists in the
+* faster. The admittance is taken at the fundamental of the settled swing,
+* because the readers' inputs are switched by it. vbias only exists in the
 * second circuit, and its current is written with every run so that the
 * figures can tell the two circuits apart.
 shell rm -f vco_light.sp
