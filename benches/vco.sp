@@ -110,6 +110,7 @@ set amp_code = 8
 set cycle        = 175e-12
 set edge         = 20e-12
 set wait_run     = 2.5e-9
+set wait_low     = 10e-9
 set wait_step    = 1e-9
 set overshoot    = 0.05
 set wait_hold    = 30e-9
@@ -245,23 +246,21 @@ alter @va1[pwl] = [ 0 $amp1_v ]
 alter @va0[pwl] = [ 0 $amp0_v ]
 
 * ---------------------------------------------------------------- band table
-* Each code starts at a hold-range end, where the varactor is flat and the
-* tank starts with little rectified offset on its bias, and steps to the
-* window threshold on that side. A step across the varactor's steep region
-* leaves the bias some 40 mV off for tens of nanoseconds, so the two sides run
-* separately. A step up into the steep region still leaves vlo 3 to 4 MHz low
-* after 1 ns, so the low side passes 50 mV above vlo and comes down to it. The mid code then walks its side in 50 mV steps and back, so
-* that each level's two readings share one mean time and the slow drift of
-* the start cancels from the local Kvco.
+* Each code starts at a hold-range end and steps to the window threshold on
+* that side. A step across the varactor's steep region leaves its bias some
+* 40 mV off for tens of nanoseconds, so the two sides run separately. A step
+* up into the steep region still leaves vlo 3 to 4 MHz low after 1 ns, so the
+* low side passes 50 mV above vlo and comes down to it. The mid code then walks
+* its side in 50 mV steps and back, so that each level's two readings share
+* one mean time and the slow drift of the start cancels from the local Kvco.
 *
-* Where the varactor is steep, the frequency follows the amplitude, which
-* settles with the drain supply over tens of nanoseconds. Each code is
-* therefore kicked to start at the amplitude that the previous code reached at
-* its hold-range end, scaled by the previous start, so that the tank starts
-* near its own amplitude. Two unrecorded runs of the first code set the first
-* kick. At slow, code 31 at 0.25 V read 7 MHz low at 3 ns
-* after a 10 mA kick and 1.1 MHz low after 8 mA, which starts it near its own
-* amplitude.
+* Near 0.25 V the low slice is steep and the frequency follows the amplitude,
+* whose tail settles over tens of nanoseconds. At slow, code 31 at 0.25 V read
+* 7 MHz low 3 ns after a 10 mA kick, which starts it at 0.50 V against its
+* settled 0.34 V. Each code is therefore kicked with the previous code's kick
+* scaled by the ratio of its reading's amplitude to its start's, two
+* unrecorded runs of the first code set the first kick, and the low side is
+* read 10 ns after the start.
 foreach high 1 0
   if $high = 1
     set side = high
@@ -304,6 +303,9 @@ foreach high 1 0
     end
     let length = ($band_windows * $band_cycles + 1) * $cycle
     let start = $wait_run
+    if $high = 0
+      let start = $wait_low
+    end
     let stop = start + length
     set read_from = "$&start"
     set read_to = "$&stop"

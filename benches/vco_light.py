@@ -64,11 +64,10 @@ cwtp    tkp     0       24f
 cwtn    tkn     0       24f
 cldp    tkp     0       {cp:.6g}
 cldn    tkn     0       {cn:.6g}
-* The loss is ac-coupled, because the tank nodes carry the core's gate bias
-rldp    tkp     lsp     {rp:.6g}
-rldn    tkn     lsn     {rn:.6g}
-clsp    lsp     0       100p
-clsn    lsn     0       100p
+* The loss goes across the tank. To ground it would pull down the core's gate
+* bias, and through a coupling capacitor it added a slow common-mode pole that
+* stretched the amplitude's settling tail from 0.5 to 2 MHz at code 0.
+rld     tkp     tkn     {rd:.6g}
 
 * ---------------------------------------------------------------- start
 ikick   tkp     tkn     pwl(0 10m 20p 0)
@@ -145,8 +144,7 @@ def loads(values):
             raise PointsError(f"load conductance {g:.4g} S on tk{side} is not between 0 and 0.1 S")
     if not 0 < values["vbn"] < 1.5:
         raise PointsError(f"vbn of {values['vbn']} V is out of range")
-    return {"cp": values["cp"], "cn": values["cn"], "rp": 1 / values["gp"], "rn": 1 / values["gn"],
-            "vbn": values["vbn"]}
+    return {"cp": values["cp"], "cn": values["cn"], "rd": 1 / values["gp"] + 1 / values["gn"], "vbn": values["vbn"]}
 
 
 def deck(head, elements):

@@ -95,7 +95,7 @@ def test_deck_takes_the_corner_from_the_one_bench_deck(tmp_path):
     assert head == ".lib models.lib mos_ss\n.temp 110\n.include cells.spice\n"
     text = vl.deck(head, vl.loads({"cp": 70e-15, "cn": 72e-15, "gp": 0.1e-3, "gn": 0.2e-3, "vbn": 0.74}))
     assert "cldp    tkp     0       7e-14" in text
-    assert "rldn    tkn     lsn     5000" in text
+    assert "rld     tkp     tkn     15000" in text
     assert "vbias   vbn     0       0.74" in text
     (tmp_path / "other.sp").write_text("* other\n.include cells.spice\n")
     with pytest.raises(PointsError, match="2 decks"):

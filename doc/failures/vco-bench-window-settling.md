@@ -8,6 +8,21 @@ With the loop varactor split into three slices, the low slice (gate at 0.55 vdd)
 0.25 V, so the hold-range end is no longer flat on the low side. At slow the band table then read code 31 at 0.25 V
 5.40 MHz below its settled point (6.5088 GHz settled at code 0 and 0.95 V, 5.9342 GHz at code 31 and 0.25 V; VCO
 bench at slow, schematic, ngspice on PATH, 24.2 CPU-minutes), and the bench fails its own bound of 3 MHz there, so the
-four VCO rows read no value at slow. No fix is chosen yet. Reading the low side later from its start costs about 7
-CPU-minutes a corner for each 7 ns of wait over 32 codes, and presetting the varactor gate nodes needs their settled
-values, which only the 30 ns hold runs give.
+four VCO rows read no value at slow.
+
+The error at code 31 comes from the tank amplitude, not from vctrl. Where the low slice is steep, the frequency
+follows the swing, and the 10 mA kick starts code 31 at 0.50 V peak differential while it settles at 0.34 V, with
+a tail of about 10 ns set by the drain supply. Single runs of code 31 at 0.25 V at slow with ampdet in place
+(schematic, ngspice on PATH, vtrk 0.6 V) gave the readings below against 5.9226 GHz after 36 ns.
+
+| Kick (mA) | Start amplitude (V) | Reading at 2.5 to 3.7 ns (GHz) | Error (MHz) |
+|---|---|---|---|
+| 6 | 0.30 | 5.9297 | +7.1 |
+| 8 | 0.40 | 5.9217 | -0.9 |
+| 10 | 0.50 | 5.9155 | -7.1 |
+
+Each band code is therefore kicked so that it starts near its own amplitude. The kick of a code is the previous
+code's kick scaled by the ratio of the amplitude that the previous code reached in its first reading to the one it
+started with, and two unrecorded runs of the first code set the first kick. The settling bound stays at 3 MHz. With
+the real loads this read code 31 at 0.25 V 0.6 MHz and code 0 at 0.95 V 0.4 MHz below their settled points at slow
+(VCO bench at slow, schematic, ngspice on PATH, before the band sweep moved to the VCO alone).
