@@ -342,9 +342,14 @@ foreach high 1 0
     end
 
     * next code's kick
+    * The swing is taken from masked vectors, not meas, whose printed results
+    * the sign-off would read as figures. The tank swings through zero, so the
+    * mask's zeros fall between its extremes.
     let tank = v(tkp) - v(tkn)
-    meas tran swing_start pp tank from=$swing_from to=$swing_to
-    meas tran swing_read pp tank from=$read_from to=$read_to
+    let inside = (time ge $swing_from) and (time le $swing_to)
+    let swing_start = vecmax(tank * inside) - vecmin(tank * inside)
+    let inside = (time ge $read_from) and (time le $read_to)
+    let swing_read = vecmax(tank * inside) - vecmin(tank * inside)
     let next = $kick * swing_read / swing_start
     if next < $kick_least
       let next = $kick_least
