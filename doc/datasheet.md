@@ -336,45 +336,50 @@ pass on the sampler.
 
 ### 6.6 VCO
 
-The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2 and bias.
-vtrk comes from the DAC's own output level at each code, read from operating points of the real DAC, and the
-window thresholds vlo and vhi come from the DAC's string at that corner (0.40 and 0.80 V at typ, 0.38 and 0.76 V
-at slow, 0.42 and 0.84 V at fast). The VCO runs at the calibrated amplitude code, which is the mid code 8 until the
-core current follows amp3..amp0. Every band code runs twice from its own operating point, once from 0.95 V down to
-vhi and once from 0.25 V up to vlo, because a step across the varactor's steep region leaves its bias about 40 mV
-off for tens of nanoseconds, and the low side passes 50 mV above vlo and comes down to it. A current through the tank coil at the operating point starts the tank at its zero
-crossing, and each point is read over 6 VCO cycles, 2.5 ns after the start and 1 ns after the step. Four points
-(code 0 at 0.95 V, code 31 at 0.25 V and code 16 at vlo and vhi) run for 30 ns, give the lowest and highest
-frequencies and bound the band table's settling error. DAC steps are single steps from DAC codes 20, 24, 28, 32, 36
-and 40, across the tracking varactor's steep range, read as A, B, A so that drift cancels, at bank codes 0, 16 and
-31. The amplitude code is stepped by one each way around its calibrated value at code 16. A reading below 0.3 V
-peak differential, or whose amplitude grows by more than 2 % or decays by more than 5 % across it, fails the
-bench. The figures are listed below.
+The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2, ampdet
+(enabled) and bias. vtrk comes from the DAC's own output level at each code, read from operating points of the real
+DAC, and the window thresholds vlo and vhi come from the DAC's string at that corner (0.40 and 0.80 V at typ, 0.38
+and 0.76 V at slow, 0.42 and 0.84 V at fast). The VCO runs at the calibrated amplitude code, which is the mid code 8
+until the core current follows amp3..amp0. A current through the tank coil at the operating point starts the tank
+at its zero crossing.
+
+The two ends of the hold range (code 0 at 0.95 V and code 31 at 0.25 V) run for 30 ns with the real readers and
+give the lowest and highest frequencies. Their settled windows also give the readers' admittance at the
+fundamental on each tank node. The rest of the bench runs on the VCO alone in the same ngspice process, with that
+admittance (the mean of the two ends) in place of the readers, which runs about six times faster. Every band code
+runs twice from its own operating point, once from 0.95 V down to vhi and once from 0.25 V up to vlo, because a step
+across the varactor's steep region leaves its bias about 40 mV off for tens of nanoseconds, and the low side passes
+50 mV above vlo and comes down to it. Each code is kicked to start near its own amplitude, from the previous code's
+start and reading. Each point is read over 6 VCO cycles, 2.5 ns after the start on the high side, 10 ns after it on
+the low side, and 1 ns after each step. The mid code at vlo and vhi also runs for 30 ns. The band table must lie
+within 3 MHz of all four settled points. DAC steps are single steps from DAC codes 20, 24, 28, 32, 36 and 40, across
+the tracking varactor's steep range, read as A, B, A so that drift cancels, at bank codes 0, 16 and 31. The amplitude
+code is stepped by one each way around its calibrated value at code 16. A reading below 0.3 V peak differential, or
+whose amplitude grows by more than 2 % or decays by more than 5 % across it, fails the bench. The figures are listed
+below.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.045 | 5.957 | 6.186 | schematic |
-| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.632 | 6.545 | 6.733 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 74.3 | 68.3 | 76.6 | schematic |
-| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.649, 0.706, 0.689 | 0.562, 0.595, 0.678 | 0.725, 0.680, 0.677 | schematic |
-| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.02 | 0.03 | 0.01 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 21.1 | 21.5 | 20.1 | schematic |
+| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.002 | 5.921 | 6.138 | schematic |
+| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.573 | 6.490 | 6.668 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 73.5 | 67.1 | 77.1 | schematic |
+| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.658, 0.695, 0.681 | 0.532, 0.596, 0.675 | 0.693, 0.629, 0.700 | schematic |
+| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.04 | 0.01 | 0.04 | schematic |
+| Largest code step (MHz) | at most 27 at slow | 20.7 | 20.8 | 19.2 | schematic |
 | Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 153 to 165 | 132 to 149 | 141 to 165 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 21, 81, 90, 27 | 48, 111, 50, 11 | -7, 42, 115, 74 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.63 | 2.02 | 2.91 | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.25 | 2.72 | 2.58 | schematic |
-| Differential amplitude, code 16 (V) | | 0.69 | 0.65 | 0.76 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 7.39 | 7.71 | 8.61 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 22.8 | 25.2 | 22.6 | ngspice on PATH, shared machine |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 109 to 126 | 84 to 112 | 102 to 128 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 107, 105, 112, 51 | 106, 102, 75, 23 | 85, 102, 120, 94 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 2.08 | 1.67 | 2.35 | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.11 | 1.67 | 0.57 | schematic |
+| Reader admittance on each tank node (fF, µS) | | 69.6, 144 | 69.7, 142 | 69.2, 161 | schematic |
+| Differential amplitude, code 16 (V) | | 0.67 | 0.63 | 0.75 | schematic |
+| VCO supply current (mA) | 4.2 (budget) | 7.38 | 7.70 | 8.61 | schematic |
+| Bench CPU (minutes) | 4 (budget) | 8.96 | 9.26 | 8.88 | ngspice on PATH, shared machine |
 
-The slow column comes from the run before the low side was changed to come down to vlo from 50 mV above it;
-there vlo was read 1 ns after the step up from 0.25 V, 2.7 MHz low. With the change the band table lies within 1.25
-and 2.58 MHz of its settled points at typ and fast, where the first run read vlo 2.9 and 4.4 MHz low and failed the
-bench's bound at fast (doc/failures/vco-bench-window-settling.md). The Kvco walk reads 0.30 to 0.40 V up to 1.6 MHz
-apart going up and coming down, and each level's mean is used; at fast the varactor is flat near 0.25 V and the
-walk reads -7 MHz/V there. The amplitude code does not yet reach the core, so the amplitude-step figure is the
-bench's reading noise.
+Placing ampdet on the tank lowered the settled ends by 16 to 23 MHz, so the highest frequency at slow is now 6.490
+GHz, 70 MHz short of its row. The Kvco walk reads each level going up and coming down, and each level's mean is
+used. The amplitude code does not yet reach the core, so the amplitude-step figure is the bench's reading noise. The
+band table's settling is described in doc/failures/vco-bench-window-settling.md.
 
 The start-up testbench (benches/blocks/vco_startup.sp) starts the VCO with the same loads from a 1 mV kick at the
 slow corner and reads the growth rate of the tank between 2 and 10 mV peak differential. Its figures at codes 24 to
@@ -385,9 +390,9 @@ slow corner and reads the growth rate of the tank between 2 and 10 mV peak diffe
 | Growth rate (1/ns) | 0.368 | 0.342 | 0.309 | 0.290 | 0.258 | 0.233 | 0.199 | 0.203 |
 | Time from the kick to 10 mV (ns) | 6.8 | 7.3 | 8.0 | 8.5 | 9.7 | 10.6 | 12.2 | 12.6 |
 
-The bench takes about 229,000 transient steps a corner, 22.6 to 25.2 CPU-minutes on a machine shared by several
-workers (151 to 169 steps a CPU-second), against a budget of 4. The reasons and the attempts are in
-doc/failures/vco-bench-cpu-budget.md.
+The bench takes 8.9 to 9.3 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
+Most of it is the VCO alone (about 950 ns of transient at about 940 steps a CPU-second) and the two ends with the
+real readers (about 2.6 CPU-minutes). The reasons and the attempts are in doc/failures/vco-bench-cpu-budget.md.
 
 ### 6.7 Blocks at the corner crossings
 

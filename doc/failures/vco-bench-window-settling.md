@@ -12,8 +12,8 @@ four VCO rows read no value at slow.
 
 The error at code 31 comes from the tank amplitude, not from vctrl. Where the low slice is steep, the frequency
 follows the swing, and the 10 mA kick starts code 31 at 0.50 V peak differential while it settles at 0.34 V, with
-a tail of about 10 ns set by the drain supply. Single runs of code 31 at 0.25 V at slow with ampdet in place
-(schematic, ngspice on PATH, vtrk 0.6 V) gave the readings below against 5.9226 GHz after 36 ns.
+a tail of about 10 ns. Single runs of code 31 at 0.25 V at slow with ampdet in place (schematic, ngspice on PATH,
+vtrk 0.6 V, real loads) gave the readings below against 5.9226 GHz after 36 ns.
 
 | Kick (mA) | Start amplitude (V) | Reading at 2.5 to 3.7 ns (GHz) | Error (MHz) |
 |---|---|---|---|
@@ -22,7 +22,19 @@ a tail of about 10 ns set by the drain supply. Single runs of code 31 at 0.25 V 
 | 10 | 0.50 | 5.9155 | -7.1 |
 
 Each band code is therefore kicked so that it starts near its own amplitude. The kick of a code is the previous
-code's kick scaled by the ratio of the amplitude that the previous code reached in its first reading to the one it
-started with, and two unrecorded runs of the first code set the first kick. The settling bound stays at 3 MHz. With
-the real loads this read code 31 at 0.25 V 0.6 MHz and code 0 at 0.95 V 0.4 MHz below their settled points at slow
-(VCO bench at slow, schematic, ngspice on PATH, before the band sweep moved to the VCO alone).
+code's kick scaled by the ratio of the amplitude in its reading to the one it started with, and two unrecorded runs
+of the first code set the first kick. With the real loads this alone read code 31 at 0.25 V 0.6 MHz and code 0 at
+0.95 V 0.4 MHz below their settled points at slow (VCO bench at slow, schematic, ngspice on PATH, run stopped after
+the band table).
+
+The band table now runs on the VCO alone with its readers' admittance (doc/failures/vco-bench-cpu-budget.md), and
+there the amplitude's tail is longer: read 2.5 ns after the start, code 31 at 0.25 V came 3.35 MHz below its
+settled point at slow and the bench failed its bound again. The low side is now read 10 ns after the start. The bound
+stays at 3 MHz, and it is checked against the two ends run with the real loads and against the mid code at vlo and
+vhi run on the VCO alone for 30 ns. The largest differences are listed below (VCO bench, schematic, ngspice on PATH).
+
+| Corner | Band table against settled points (MHz) |
+|---|---|
+| typ | 1.11 |
+| slow | 1.67 |
+| fast | 0.57 |
