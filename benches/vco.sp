@@ -137,7 +137,6 @@ set swing_from   = 50e-12
 set swing_to     = 400e-12
 set mid_dac      = 32
 set mid_vctrl    = 0.6
-set load_freq    = 6.4e9
 
 echo "kind run code vctrl dac amp start stop windows cycles" > vco_schedule.txt
 
