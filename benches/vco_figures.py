@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Reads the VCO bench's schedule (vco_schedule.txt), window thresholds (vco_thresholds.txt), run files and
 CPU seconds (vco_cpu.txt) from $SIGNOFF_DIR and prints the VCO bench figures. Any reading that is missing,
-too short, below the amplitude floor, still growing or decaying, or unsettled fails the bench."""
+too short, below the amplitude floor, still growing or decaying, or unsettled fails the bench, and so does a hold
+reading that did not run with the real readers or another reading that did."""
 
 import math
 import os
