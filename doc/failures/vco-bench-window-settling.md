@@ -17,15 +17,15 @@ vtrk 0.6 V, real loads) gave the readings below against 5.9226 GHz after 36 ns.
 
 | Kick (mA) | Start amplitude (V) | Reading at 2.5 to 3.7 ns (GHz) | Error (MHz) |
 |---|---|---|---|
-| 6 | 0.30 | 5.9297 | +7.1 |
-| 8 | 0.40 | 5.9217 | -0.9 |
-| 10 | 0.50 | 5.9155 | -7.1 |
+| 6 | 0.30 | 5.9303 | +7.7 (amplitude still growing, rejected) |
+| 8 | 0.40 | 5.9222 | -0.4 |
+| 10 | 0.50 | 5.9156 | -7.0 |
 
 Each band code is therefore kicked so that it starts near its own amplitude. The kick of a code is the previous
 code's kick scaled by the ratio of the amplitude in its reading to the one it started with, and two unrecorded runs
-of the first code set the first kick. With the real loads this alone read code 31 at 0.25 V 0.6 MHz and code 0 at
-0.95 V 0.4 MHz below their settled points at slow (VCO bench at slow, schematic, ngspice on PATH, run stopped after
-the band table).
+of the first code set the first kick. With the real loads, and before the priming runs were added, this alone read
+code 31 at 0.25 V 0.6 MHz and code 0 at 0.95 V 0.4 MHz below their settled points at slow (VCO bench at slow,
+schematic, ngspice on PATH, run stopped after the band table).
 
 The band table now runs on the VCO alone with its readers' admittance (doc/failures/vco-bench-cpu-budget.md), and
 there the amplitude's tail is longer: read 2.5 ns after the start, code 31 at 0.25 V came 3.35 MHz below its
