@@ -2,13 +2,18 @@
 # fit_ampdet.py    Amplitude detector trip amplitudes
 # ----------------------------------------------------------------------------
 """Trip amplitudes of the transistor amplitude detector at the corner, from the circuit of its block testbench
-(benches/blocks/ampdet.sp) run on the corner's header and netlist. The testbench ramps the tank amplitude at
-0.2 mV/ns through each threshold in both directions; the mean of the two crossings cancels the detector's lag
-and gives the static threshold, and their difference is kept as the hysteresis."""
+(benches/blocks/ampdet.sp) run on the corner's header and netlist. The tank amplitude ramps at 0.2 mV/ns
+through each threshold in both directions, as in the testbench; the mean of the two crossings cancels the
+detector's lag and gives the static threshold, and their difference is kept as the hysteresis. The fit runs
+in one paused ngspice run that turns each ramp a fixed time after its output trips, instead of at the far
+end of the testbench's span."""
+
+import resource
 
 import numpy as np
 
 import fit_deck
+import ngspice_session
 
 # Design trip amplitudes, for runs that hold the codes and never read the detector
 DESIGN = {"alo_v": 0.576, "ahi_v": 0.624}
@@ -16,14 +21,30 @@ DESIGN = {"alo_v": 0.576, "ahi_v": 0.624}
 BLOCK_DECK = fit_deck.ROOT / "benches/blocks/ampdet.sp"
 CIRCUIT_FROM = "* ---------------------------------------------------------------- supplies"
 CIRCUIT_TO = ".control"
+DRIVE = "vamp"
 STEP = 7.8e-12
-STOP = 680e-9
-TRIPS = {
-    "ahi_rise_v": "v(ahi)=$vhalf rise=1 from=110n to=250n",
-    "ahi_fall_v": "v(ahi)=$vhalf fall=1 from=250n to=390n",
-    "alo_rise_v": "v(alo)=$vhalf rise=1 from=400n to=540n",
-    "alo_fall_v": "v(alo)=$vhalf fall=1 from=540n to=680n",
-}
+
+# ---------------------------------------------------------------- amplitude schedule
+# Levels and spans are the testbench's. The amplitude node is a 1 nF capacitor charged by a current source,
+# so a rate change is one alter and the amplitude stays continuous.
+HOLD_LEVEL = 0.60
+HOLD_TIME = 100e-9
+RATE = 0.2e6
+SLEW = 2.0e6
+AMP_CAP = 1e-9
+TURN = 20e-9
+
+# Last time the run may reach, past the longest schedule: every ramp to its end and every turn
+STOP = 1e-6
+RAMPS = (
+    # trip          output  edge  amplitude  start   end    after the trip
+    ("ahi_rise_v", "ahi", "rise", +1, 0.610, 0.638, "turn"),
+    ("ahi_fall_v", "ahi", "fall", -1, None, 0.610, "finish"),
+    ("alo_rise_v", "alo", "rise", -1, 0.590, 0.562, "turn"),
+    ("alo_fall_v", "alo", "fall", +1, None, 0.590, "stop"),
+)
+TRIPS = tuple(ramp[0] for ramp in RAMPS)
+SAVE = ["v(amp)", "v(ahi)", "v(alo)"]
 
 # Both trips of one output must lie within this of each other; more is a detector that did not follow the ramp
 MAX_HYSTERESIS = 0.02
@@ -41,25 +62,50 @@ def block_circuit(text):
     return text[begin:end]
 
 
+def without_drive(circuit):
+    """The circuit with the testbench's amplitude source and its continuation lines taken out."""
+    lines, kept, dropping, found = circuit.splitlines(), [], False, False
+    for line in lines:
+        if line.split()[:1] == [DRIVE]:
+            dropping = found = True
+            continue
+        if dropping and line.startswith("+"):
+            continue
+        dropping = False
+        kept.append(line)
+    if not found:
+        raise AmpdetError(f"{BLOCK_DECK.name} has no amplitude source {DRIVE}")
+    return "\n".join(kept) + "\n"
+
+
 def ampdet_deck(corner, temp=None):
     if not BLOCK_DECK.is_file():
         raise AmpdetError(f"{BLOCK_DECK} is missing")
-    measures = "\n".join(f"meas tran {name} find v(amp) when {when}\necho \"{name} = $&{name}\""
-                         for name, when in TRIPS.items())
     return fit_deck.head(corner, "ampdet", temp) + f"""
 .param f0={fit_deck.F_TARGET:.6g}
-{block_circuit(BLOCK_DECK.read_text())}
+{without_drive(block_circuit(BLOCK_DECK.read_text()))}
+* ---------------------------------------------------------------- amplitude, set by its rate
+camp    amp    0      {AMP_CAP:g}
+iamp    0      amp    dc 0
+.ic v(amp)={HOLD_LEVEL}
 .options method=trap
-.control
-set num_threads=1
-save v(amp) v(ahi) v(alo)
-tran {STEP:.4e} {STOP:.4e} 0 {STEP:.4e}
-let vhalf = {corner.vdd / 2:.6g}
-set vhalf = $&vhalf
-{measures}
-.endc
 .end
 """
+
+
+# ---------------------------------------------------------------- readout
+
+def trip(time, amplitude, output, threshold, start, edge):
+    """Amplitude at the first crossing of output through threshold in the edge's direction after start."""
+    time, amplitude, output = (np.asarray(vector, float) for vector in (time, amplitude, output))
+    above = output > threshold
+    change = np.flatnonzero((above[1:] != above[:-1]) & (time[1:] > start))
+    change = change[above[change + 1] == (edge == "rise")]
+    if change.size == 0:
+        raise AmpdetError(f"no {edge} through {threshold:.3f} V after {start * 1e9:.1f} ns")
+    k = change[0]
+    share = (threshold - output[k]) / (output[k + 1] - output[k])
+    return float(amplitude[k] + share * (amplitude[k + 1] - amplitude[k]))
 
 
 def trip_amplitudes(trips):
@@ -81,9 +127,85 @@ def trip_amplitudes(trips):
     return result
 
 
+# ---------------------------------------------------------------- paused run
+
+class Ramps:
+    """The ngspice run of the fit, paused at each trip to turn the amplitude."""
+
+    def __init__(self, corner, temp):
+        self.vhalf = corner.vdd / 2
+        self.session = ngspice_session.Session({"dir": corner.folder}, "fit_ampdet", ampdet_deck(corner, temp), SAVE)
+        self.rate = 0.0
+
+    def set_rate(self, rate):
+        if rate != self.rate:
+            self.session.command(f"alter iamp dc = {rate * AMP_CAP:.6e}")
+            self.rate = rate
+
+    def advance(self, time):
+        self.session.run_to(time, STOP, STEP)
+        return self.session.vectors()
+
+    def move_to(self, vectors, level):
+        """Slews the amplitude to level and returns the vectors there."""
+        now, amplitude = vectors["time"][-1], vectors["v(amp)"][-1]
+        self.set_rate(SLEW * np.sign(level - amplitude))
+        return self.advance(now + abs(level - amplitude) / SLEW)
+
+    def ramp_until(self, vectors, output, edge, sign, end):
+        """Ramps toward end until output passes the half-supply level in the edge's direction."""
+        now, amplitude = vectors["time"][-1], vectors["v(amp)"][-1]
+        before = vectors[f"v({output})"][-1] > self.vhalf
+        if before == (edge == "rise"):
+            raise AmpdetError(f"{output} already {'high' if before else 'low'} at {amplitude:.4f} V, "
+                              f"before its {edge} ramp")
+        self.set_rate(sign * RATE)
+        limit = now + abs(end - amplitude) / RATE
+        self.session.command(f"stop when v({output}) {'>' if edge == 'rise' else '<'} {self.vhalf:.6g}")
+        self.session.command(f"stop when time > {limit:.6e}")
+        output_text = self.session.command("resume")
+        self.session.command("delete all")
+        if "condition met" not in output_text:
+            raise AmpdetError(f"the run ended before {limit * 1e9:.1f} ns")
+        vectors = self.session.vectors()
+        if (vectors[f"v({output})"][-1] > self.vhalf) != (edge == "rise"):
+            raise AmpdetError(f"no {output} {edge} on the ramp from {amplitude:.4f} V to {end:.4f} V")
+        return vectors, now
+
+    def run(self):
+        vectors = self.advance(HOLD_TIME)
+        starts = {}
+        for name, output, edge, sign, start, end, after in RAMPS:
+            if start is not None:
+                vectors = self.move_to(vectors, start)
+            vectors, starts[name] = self.ramp_until(vectors, output, edge, sign, end)
+            now = vectors["time"][-1]
+            if after == "turn":
+                vectors = self.advance(now + TURN)
+            elif after == "finish":
+                vectors = self.advance(now + abs(end - vectors["v(amp)"][-1]) / RATE)
+            else:
+                vectors = self.advance(now + 20 * STEP)
+        return vectors, starts
+
+
 def fit_ampdet(corner, temp=None):
     if not corner.defines("ampdet"):
         raise AmpdetError("the netlist defines no ampdet; the bench's cell list must hold it")
-    log = fit_deck.run(corner, "fit_ampdet", ampdet_deck(corner, temp), raw=False)
-    trips = {name: fit_deck.printed(log, name) for name in TRIPS}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ramps = Ramps(corner, temp)
+    try:
+        vectors, starts = ramps.run()
+        status = ramps.session.close()
+    except BaseException:
+        ramps.session.abort()
+        raise
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        corner.ledger.book("ngspice", "fit_ampdet",
+                           (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+    if status != 0:
+        raise AmpdetError(f"fit_ampdet: ngspice exited with {status}")
+    trips = {name: trip(vectors["time"], vectors["v(amp)"], vectors[f"v({output})"], ramps.vhalf, starts[name], edge)
+             for name, output, edge, *_ in RAMPS}
     return dict(trip_amplitudes(trips), fitted=True)

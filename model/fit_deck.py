@@ -51,11 +51,15 @@ class Ledger:
                                     stdin=subprocess.DEVNULL)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.book(kind, label, cpu)
+        return result.returncode, cpu
+
+    def book(self, kind, label, cpu):
+        """Enters the CPU seconds of a child that ran outside child(), such as a paused ngspice run."""
         self.entries.append((kind, label, cpu))
         if self.path is not None:
             with open(self.path, "a") as stream:
                 stream.write(self.lines()[-1] + "\n")
-        return result.returncode, cpu
 
     def total(self, kind=None):
         return sum(cpu for entry_kind, _, cpu in self.entries if kind is None or entry_kind == kind)

@@ -71,7 +71,7 @@ def run(print_figure):
     corner = fit_deck.Corner.from_environment()
     fits, fit, params = fit_plant.fit_corner(corner)
     folder = corner.folder
-    executable = verilate.build(folder, "bench_top", corner.ledger)
+    executable = verilate.build_single(folder, "bench_top", corner.ledger)
 
     # cold start alone, to find the lock point
     first = plant_file.write(folder / "model_params0.txt", params, ["model bench, fitted at the corner"])

@@ -162,7 +162,8 @@ def run(print_figure):
     code, by_temp = fit_temperatures(fits)
     sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
     folder = corner.folder
-    executable = verilate.build(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS}, long_runs=True)
+    executable = verilate.build_single(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS},
+                                      long_runs=True)
 
     results = []
     for start, end, edge in RUNS:

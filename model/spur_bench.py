@@ -19,6 +19,10 @@ from ngspice_session import BenchError  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
 
+# Static logic inputs are driven through the output resistance of a kit buffer. The 18 buffers themselves
+# cost 16 % of every step and carry no signal.
+DRIVE = 200
+
 F_TARGET   = spurmeter.VCO_FREQUENCY
 REF_PERIOD = 1 / spurmeter.REF_FREQUENCY
 VCO_PERIOD = 1 / F_TARGET
@@ -118,10 +122,10 @@ def deck(env, name, code, reference, hold, ic, save):
     logic += [f"vamp{bit}   amp{bit}_in 0 {vdd * (AMP_CODE >> bit & 1):.4g}" for bit in range(4)]
     logic += [f"vd{bit}     d{bit}_in 0 {vdd * (DAC_CODE >> bit & 1):.4g}" for bit in range(6)]
     logic += [f"ven     en_in 0 {vdd:.4g}", "vpd     pd_in 0 0", "vpre    pre_in 0 0"]
-    buffers = []
+    drives = []
     for line in logic:
         node = line.split()[1]
-        buffers.append(f"xb{node.removesuffix('_in'):7s}{node.removesuffix('_in')} {node} vdd 0 sg13g2_buf_1")
+        drives.append(f"r{node.removesuffix('_in'):8s}{node} {node.removesuffix('_in')} {DRIVE}")
 
     if hold is None:
         control = f"""xlpf    vdd 0 vctrl pre lpf
@@ -138,9 +142,9 @@ rhold   held vctrl 1m"""
 * ---------------------------------------------------------------- supply
 vdd     vdd 0 {vdd}
 
-* ---------------------------------------------------------------- logic levels through kit buffers
+* ---------------------------------------------------------------- logic levels through a buffer's output resistance
 {chr(10).join(logic)}
-{chr(10).join(buffers)}
+{chr(10).join(drives)}
 
 * ---------------------------------------------------------------- reference, 50 ohm source
 {reference}

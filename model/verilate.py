@@ -21,6 +21,12 @@ FLAGS = ["--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-
          "--unroll-count", "1", "--unroll-stmts", "1"]
 OPTIMISED = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
 QUICK = "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O1"
+
+# Single builds compile the model as one translation unit. Split builds pay for two precompiled headers and
+# a compiler start per file, 5 to 8 CPU-seconds a build on this design, to save wall time that one job never
+# sees. Their short runs also leave the runtime library unoptimised, which costs under a second of run time.
+SINGLE_OPTIMISED = f"VM_PARALLEL_BUILDS=0 {OPTIMISED}"
+SINGLE_QUICK = "VM_PARALLEL_BUILDS=0 OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -47,10 +53,19 @@ def sources(top):
 
 def build(folder, top, ledger, parameters=None, long_runs=False):
     """Compiles the top, with its parameters set, into folder/obj_TOP and returns the executable."""
+    return compile_top(folder, top, ledger, parameters, OPTIMISED if long_runs else QUICK)
+
+
+def build_single(folder, top, ledger, parameters=None, long_runs=False):
+    """As build, in one translation unit."""
+    return compile_top(folder, top, ledger, parameters, SINGLE_OPTIMISED if long_runs else SINGLE_QUICK)
+
+
+def compile_top(folder, top, ledger, parameters, make_flags):
     folder = Path(folder)
     objects = folder / f"obj_{top}"
     settings = [f"-G{name}={value}" for name, value in (parameters or {}).items()]
-    command = ["verilator", *FLAGS, "-MAKEFLAGS", OPTIMISED if long_runs else QUICK, *settings,
+    command = ["verilator", *FLAGS, "-MAKEFLAGS", make_flags, *settings,
                "--top-module", top, "--Mdir", str(objects), "-o", top, *[str(path) for path in sources(top)]]
     code, _ = ledger.child("verilator", f"build {top}", command, folder, folder / f"build_{top}.log")
     executable = objects / top

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import fit_ampdet
+import fit_deck
 import fit_divider
 import fit_filter
 import fit_helper
@@ -142,6 +143,57 @@ def test_missing_trip_fails():
     del trips["alo_fall_v"]
     with pytest.raises(fit_ampdet.AmpdetError):
         fit_ampdet.trip_amplitudes(trips)
+
+
+def ramp_and_output(threshold_up=0.628, threshold_down=0.621):
+    """Amplitude up from 0.610 to 0.640 and back, and an output that rises and falls at the given amplitudes."""
+    time = np.linspace(0, 300e-9, 3001)
+    amplitude = np.where(time < 150e-9, 0.610 + 0.2e6 * time, 0.640 - 0.2e6 * (time - 150e-9))
+    high = np.where(time < 150e-9, amplitude > threshold_up, amplitude > threshold_down)
+    return time, amplitude, np.where(high, 1.2, 0.0)
+
+
+def test_trip_reads_the_amplitude_at_each_edge():
+    time, amplitude, output = ramp_and_output()
+    assert fit_ampdet.trip(time, amplitude, output, 0.6, 0.0, "rise") == pytest.approx(0.628, abs=1e-4)
+    assert fit_ampdet.trip(time, amplitude, output, 0.6, 150e-9, "fall") == pytest.approx(0.621, abs=1e-4)
+
+
+def test_trip_takes_the_first_edge_after_its_start():
+    time, amplitude, output = ramp_and_output()
+    doubled = np.concatenate([output, output])
+    later = np.concatenate([time, time + 300e-9])
+    swept = np.concatenate([amplitude, amplitude + 0.01])
+    assert fit_ampdet.trip(later, swept, doubled, 0.6, 300e-9, "rise") == pytest.approx(0.638, abs=1e-4)
+    assert fit_ampdet.trip(later, swept, doubled, 0.6, 0.0, "rise") == pytest.approx(0.628, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, edge", [(0.0, "fall"), (200e-9, "rise"), (290e-9, "fall")])
+def test_missing_edge_fails(start, edge):
+    time, amplitude, output = ramp_and_output()
+    if edge == "fall" and start == 0.0:
+        output = np.where(time < 150e-9, output, 1.2)
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.trip(time, amplitude, output, 0.6, start, edge)
+
+
+def test_drive_is_taken_out_with_its_continuation_lines():
+    circuit = "vdd vdd 0 1.2\nvamp amp 0 pwl(0 0.6\n+ 100n 0.6 110n 0.61)\nbtp sp 0 v = v(amp)\n+ * 1\n"
+    kept = fit_ampdet.without_drive(circuit)
+    assert "vamp" not in kept and "110n" not in kept
+    assert "vdd vdd 0 1.2" in kept and "btp sp 0 v = v(amp)\n+ * 1" in kept
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.without_drive("vdd vdd 0 1.2\nvamps amp 0 0.6\n")
+
+
+def test_fit_deck_drives_the_amplitude_by_its_rate(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text(".subckt ampdet vdd vss tkp tkn en ahi alo\n.ends\n")
+    corner = fit_deck.Corner("typ", header, netlist, tmp_path, 1.2, 27.0, cells=tmp_path / "kit.spice")
+    deck = fit_ampdet.ampdet_deck(corner)
+    assert "\nvamp " not in deck and "\niamp    0      amp    dc 0" in deck
+    assert ".ic v(amp)=0.6" in deck and "method=trap" in deck and "xdut" in deck
 
 
 def test_fit_deck_takes_the_block_circuit_alone():

@@ -108,3 +108,15 @@ def test_missing_plant_or_logic_sources_fail(tmp_path, monkeypatch):
     with pytest.raises(verilate.VerilatorError):
         verilate.sources("bench_top")
     assert verilate.sources("plant_top")[-1].name == "plant_top.sv"
+
+
+def test_ledger_books_runs_from_outside_by_kind(tmp_path):
+    from fit_deck import Ledger
+    ledger = Ledger(tmp_path / "cpu.txt")
+    ledger.book("ngspice", "fit_ampdet", 40.0)
+    ledger.child("verilator", "true", ["true"], tmp_path, tmp_path / "true.log")
+    ledger.book("ngspice", "vco_lock", 2.5)
+    assert ledger.total("ngspice") == pytest.approx(42.5)
+    assert ledger.total() == pytest.approx(42.5, abs=0.5)
+    lines = (tmp_path / "cpu.txt").read_text().splitlines()
+    assert len(lines) == 3 and lines[0].split() == ["ngspice", "fit_ampdet", "40.00"]

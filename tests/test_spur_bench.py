@@ -79,3 +79,15 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert spur_bench.main() == 1
     assert "cells.spice is missing" in capsys.readouterr().err
+
+
+def test_static_logic_is_driven_through_resistors(tmp_path):
+    env = {"vdd": VDD, "corner": "typ", "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
+           "kit": tmp_path / "k.spice"}
+    text = spur_bench.deck(env, "fit", 21, "vref ref_src 0 0", 0.6, {"tkp": 0.6}, ["v(tkp)"])
+    lines = text.splitlines()
+    assert "vband0  band0_in 0 1.2" in lines and "vband1  band1_in 0 0" in lines and "vband4  band4_in 0 1.2" in lines
+    for node in ("band0", "band4", "amp3", "d5", "en", "pd", "pre"):
+        assert any(line.split()[1:] == [f"{node}_in", node, str(spur_bench.DRIVE)] for line in lines), node
+    buffers = [line for line in lines if line.endswith("sg13g2_buf_1")]
+    assert [line.split()[0] for line in buffers] == ["xsync", "xsynch", "xsyncl"]
