@@ -175,9 +175,10 @@ cwn1    outn 0 30f
 rwn     outn outn_far 30
 cwn2    outn_far 0 30f
 cnn     outn_far 0 60f
-xsync   sync_far far vdd 0 sg13g2_buf_1
-xsynch  sync_ahi ahi vdd 0 sg13g2_buf_1
-xsyncl  sync_alo alo vdd 0 sg13g2_buf_1
+* Synchronizer inputs on far, ahi and alo, which hold still in lock: the input capacitance of a kit buffer
+csync   far 0 2.3f
+csynch  ahi 0 2.3f
+csyncl  alo 0 2.3f
 cw_tkp  tkp 0 28f
 cw_tkn  tkn 0 28f
 cw_d2p  div2p 0 10f

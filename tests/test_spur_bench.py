@@ -89,5 +89,6 @@ def test_static_logic_is_driven_through_resistors(tmp_path):
     assert "vband0  band0_in 0 1.2" in lines and "vband1  band1_in 0 0" in lines and "vband4  band4_in 0 1.2" in lines
     for node in ("band0", "band4", "amp3", "d5", "en", "pd", "pre"):
         assert any(line.split()[1:] == [f"{node}_in", node, str(spur_bench.DRIVE)] for line in lines), node
-    buffers = [line for line in lines if line.endswith("sg13g2_buf_1")]
-    assert [line.split()[0] for line in buffers] == ["xsync", "xsynch", "xsyncl"]
+    assert not [line for line in lines if line.endswith("sg13g2_buf_1")]
+    assert {tuple(line.split()[1:]) for line in lines if line.startswith("csync")} == {
+        ("far", "0", "2.3f"), ("ahi", "0", "2.3f"), ("alo", "0", "2.3f")}
