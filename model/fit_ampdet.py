@@ -180,6 +180,9 @@ class Ramps:
                 vectors = self.move_to(vectors, start)
             vectors, starts[name] = self.ramp_until(vectors, output, edge, sign, end)
             now = vectors["time"][-1]
+
+            # The detector remembers the last few hundred nanoseconds, so the falling ahi ramp runs on to its
+            # end as in the testbench before alo is approached.
             if after == "turn":
                 vectors = self.advance(now + TURN)
             elif after == "finish":
@@ -193,14 +196,16 @@ def fit_ampdet(corner, temp=None):
     if not corner.defines("ampdet"):
         raise AmpdetError("the netlist defines no ampdet; the bench's cell list must hold it")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ramps = Ramps(corner, temp)
+    ramps = None
     try:
+        ramps = Ramps(corner, temp)
         vectors, starts = ramps.run()
         status = ramps.session.close()
-    except BaseException:
-        ramps.session.abort()
-        raise
+    except ngspice_session.BenchError as error:
+        raise AmpdetError(str(error)) from None
     finally:
+        if ramps is not None:
+            ramps.session.abort()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         corner.ledger.book("ngspice", "fit_ampdet",
                            (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))

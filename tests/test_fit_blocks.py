@@ -203,3 +203,12 @@ def test_fit_deck_takes_the_block_circuit_alone():
     assert ".include" not in circuit and ".control" not in circuit and "cornerHBT" not in circuit
     with pytest.raises(fit_ampdet.AmpdetError):
         fit_ampdet.block_circuit(text.replace(fit_ampdet.CIRCUIT_FROM, "* supplies"))
+
+
+def test_netlist_without_the_detector_fails(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text(".subckt vco vdd vss tkp tkn\n.ends\n")
+    corner = fit_deck.Corner("typ", header, netlist, tmp_path, 1.2, 27.0, cells=tmp_path / "kit.spice")
+    with pytest.raises(fit_ampdet.AmpdetError):
+        fit_ampdet.fit_ampdet(corner)

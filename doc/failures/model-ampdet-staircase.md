@@ -11,3 +11,8 @@ With the block built, the fit runs the circuit of its testbench (benches/blocks/
 and netlist: 0.2 mV/ns ramps through each threshold in both directions to 680 ns. At typ it gave ahi at 0.6246 V
 and alo at 0.5768 V with 7.4 and 2.8 mV of hysteresis, in 128 CPU-seconds (fit deck at typ outside signoff,
 schematic). That cost comes out of the model and ramp budgets.
+
+The fit now turns each ramp 20 ns after its output trips, in one paused run, and reads ahi 0.15 mV lower and alo
+2.5 mV higher at typ for 79 CPU-seconds against 141 (fit deck at typ, schematic). The thresholds still drift by
+about 5 mV over the first 400 ns of a run, so each reading carries a few millivolts of its own timing. The figures
+are in the note on the model and ramp benches over their CPU budget.
