@@ -13,6 +13,7 @@ and alo at 0.5768 V with 7.4 and 2.8 mV of hysteresis, in 128 CPU-seconds (fit d
 schematic). That cost comes out of the model and ramp budgets.
 
 The fit now turns each ramp 20 ns after its output trips, in one paused run, and reads ahi 0.15 mV lower and alo
-2.5 mV higher at typ for 79 CPU-seconds against 141 (fit deck at typ, schematic). The thresholds still drift by
-about 5 mV over the first 400 ns of a run, so each reading carries a few millivolts of its own timing. The figures
-are in the note on the model and ramp benches over their CPU budget.
+2.5 mV higher at typ in 59,077 steps against 87,207, 96 CPU-seconds against 129 with both decks run side by side
+(fit deck at typ, schematic). The thresholds still drift by about 5 mV over the first 400 ns of a run, so each
+reading carries a few millivolts of its own timing. The figures are in the note on the model and ramp benches
+over their CPU budget.

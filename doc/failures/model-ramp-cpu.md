@@ -43,7 +43,8 @@ alo trips 70 to 160 ns earlier than the testbench schedule, and alo comes out hi
 first version that stepped from the ahi trip straight down to 0.590 V read alo 4.1 mV high, and running the falling
 ramp on to 0.610 V halved that.
 
-The trip amplitudes of both schedules at typ are listed below (fit deck at typ, schematic, ngspice on PATH).
+The trip amplitudes of both schedules at typ are listed below (fit deck at typ, schematic, ngspice on PATH, both
+decks run side by side).
 
 | Figure | Testbench schedule | Turned at the trip |
 |---|---|---|
@@ -51,7 +52,8 @@ The trip amplitudes of both schedules at typ are listed below (fit deck at typ, 
 | alo_v (V) | 0.57680 | 0.57926 |
 | ahi hysteresis (mV) | 7.41 | 7.70 |
 | alo hysteresis (mV) | 2.81 | 3.85 |
-| CPU-seconds | 141 | 79 |
+| Steps | 87,207 | 59,077 |
+| CPU-seconds | 129 | 96 |
 
 ## 3 Verilator build
 
@@ -73,16 +75,24 @@ typ the model bench's build took 8.8 CPU-seconds against 19.1, and the ramp benc
 
 ## 5 Result
 
-Every figure of the rows came out unchanged. The runs below were made with `signoff sim` (schematic, ngspice on
-PATH) on a machine shared by several workers, and the before runs at slow and fast are those of CI.
+Every figure of the rows came out unchanged to the last printed digit at all three corners: lock_time_us,
+bandwidth_mhz and peaking_db of the model bench, and slips, lol_flags, peak_phase_ps and dac_steps of the ramp
+bench. The trip amplitudes moved by -0.9 to +0.7 mV (ahi) and -0.3 to +2.7 mV (alo), within the few millivolts
+that their timing alone gives (section 2). The fit now takes 57,000 to 65,000 steps against 87,207.
 
-| Bench | Corner | Before (CPU-seconds) | After (CPU-seconds) |
-|---|---|---|---|
-| model | typ | 457 (381 in CI) | 351 |
-| model | slow | 378 in CI | |
-| model | fast | 389 in CI | |
-| ramp | typ | 516 (454 in CI) | |
-| ramp | slow | 451 in CI | |
-| ramp | fast | 474 in CI | |
+The CPU-seconds of each bench are listed below. The runs were made with `signoff sim` (schematic, ngspice on
+PATH) on a machine shared by several workers at a load of 4 to 8, and the before runs at slow and fast are those
+of CI. The unchanged VCO runs took 1.08 to 1.34 times their CPU in CI, so the last column estimates each total at
+CI's load: CI's total less 25 % of its ampdet fit and less the build saving scaled by that ratio.
 
-Both benches are still over their budget, mainly from the VCO runs of section 1.
+| Bench | Corner | Before in CI | Before here | After here | After at CI's load |
+|---|---|---|---|---|---|
+| model | typ | 381 | 457 | 351 | 343 |
+| model | slow | 378 | | 388 | 338 |
+| model | fast | 389 | | 431 | 354 |
+| ramp | typ | 454 | 516 | 466 | 416 |
+| ramp | slow | 451 | | 532 | 413 |
+| ramp | fast | 474 | | 545 | 430 |
+
+Both benches are still over their budget, mainly from the VCO runs of section 1, which alone take 221 to 230
+CPU-seconds in the model bench and 256 to 279 in the ramp bench in CI.
