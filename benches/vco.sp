@@ -110,10 +110,10 @@ set amp_code = 8
 set cycle        = 175e-12
 set edge         = 20e-12
 set wait_run     = 2.5e-9
-set wait_low     = 10e-9
+set wait_low     = 5e-9
 set wait_step    = 1e-9
 set overshoot    = 0.05
-set wait_hold    = 30e-9
+set wait_hold    = 20e-9
 set wait_dac     = 4e-9
 set wait_jump    = 0.8e-9
 set wait_lsb     = 0.3e-9
@@ -141,8 +141,6 @@ set mid_vctrl    = 0.6
 echo "kind run code vctrl dac amp start stop windows cycles" > vco_schedule.txt
 
 * ---------------------------------------------------------------- window thresholds and DAC levels
-setplot const
-let vtrk_level = vector(64)
 op
 let level = v(vdd)
 set vdd_v = "$&level"
@@ -152,33 +150,13 @@ let level = v(vhi)
 set vhi = "$&level"
 let level = v(vbn)
 set vbn_v = "$&level"
+let level = v(vtrkdac)
+set vtrk_mid = "$&level"
 echo "vdd = $vdd_v" > vco_thresholds.txt
 echo "vlo = $vlo" >> vco_thresholds.txt
 echo "vhi = $vhi" >> vco_thresholds.txt
 echo "vbn = $vbn_v" >> vco_thresholds.txt
 
-foreach pair $dac_pairs $mid_dac
-  let upper = $pair + 1
-  foreach dac $pair $&upper
-    let code = $dac
-    let level = $vdd_v * floor(code/32)
-    alter vd5 dc = $&level
-    let level = $vdd_v * (floor(code/16) - 2*floor(code/32))
-    alter vd4 dc = $&level
-    let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
-    alter vd3 dc = $&level
-    let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
-    alter vd2 dc = $&level
-    let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
-    alter vd1 dc = $&level
-    let level = $vdd_v * (code - 2*floor(code/2))
-    alter vd0 dc = $&level
-    op
-    let vtrk_level[$dac] = v(vtrkdac)
-  end
-end
-let level = vtrk_level[$mid_dac]
-set vtrk_mid = "$&level"
 alter @vtk[pwl] = [ 0 $vtrk_mid ]
 
 * ---------------------------------------------------------------- amplitude code
@@ -200,9 +178,10 @@ save v(tkp) v(tkn) i(vvco) i(vldp) i(vldn)
 
 * ---------------------------------------------------------------- settled ends with the real loads
 * The hold-range ends give the lowest and highest frequencies and check the
-* band table, which runs with the loads' admittance in their place. Each runs
-* on until the varactor bias has settled (time constant near 10 ns). The
-* readers' currents give their admittance at the oscillation's fundamental.
+* band table, which runs with the loads' admittance in their place. Each is
+* read from 20 ns, where its windows agree within the drift allowed at every
+* corner and lie within 0.35 MHz of a reading from 30 ns. The readers'
+* currents give their admittance at the oscillation's fundamental.
 set holds = ( 0 31 )
 set hold_vctrl = ( 0.95 0.25 )
 foreach index 1 2
@@ -234,8 +213,37 @@ end
 * because the readers' inputs are switched by it. vbias only exists in the
 * second circuit, and its current is written with every run so that the
 * figures can tell the two circuits apart.
-shell rm -f vco_light.sp
+shell rm -f vco_light.sp vco_dac.sp
 shell python3 $ROOT/benches/vco_light.py vco_schedule.txt vco_light.sp
+
+* ---------------------------------------------------------------- DAC levels
+* The DAC has no other input than its codes and supply, so its levels come
+* from operating points of the DAC alone (vco_dac.sp, written beside the
+* light deck), which take a small part of the full circuit's time.
+source vco_dac.sp
+setplot const
+let vtrk_level = vector(64)
+foreach pair $dac_pairs
+  let upper = $pair + 1
+  foreach dac $pair $&upper
+    let code = $dac
+    let level = $vdd_v * floor(code/32)
+    alter vd5 dc = $&level
+    let level = $vdd_v * (floor(code/16) - 2*floor(code/32))
+    alter vd4 dc = $&level
+    let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+    alter vd3 dc = $&level
+    let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+    alter vd2 dc = $&level
+    let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+    alter vd1 dc = $&level
+    let level = $vdd_v * (code - 2*floor(code/2))
+    alter vd0 dc = $&level
+    op
+    let vtrk_level[$dac] = v(vtrkdac)
+  end
+end
+
 source vco_light.sp
 save v(tkp) v(tkn) i(vvco) i(vbias)
 alter @vtk[pwl] = [ 0 $vtrk_mid ]
@@ -259,7 +267,8 @@ alter @va0[pwl] = [ 0 $amp0_v ]
 * settled 0.34 V. Each code is therefore kicked with the previous code's kick
 * scaled by the ratio of its reading's amplitude to its start's, two
 * unrecorded runs of the first code set the first kick, and the low side is
-* read 10 ns after the start.
+* read 5 ns after the start. With the kick matched, a reading from 5 ns lies
+* within 0.75 MHz of one from 10 ns at every corner.
 foreach high 1 0
   if $high = 1
     set side = high
@@ -314,24 +323,25 @@ foreach high 1 0
     end
     set wave = "0 $hold_end"
     set last = $hold_end
-    if $high = 0
-      let edge1 = stop + $edge
-      let over = $threshold + $overshoot
-      set wave = "$wave $&stop $last $&edge1 $&over"
-      set last = "$&over"
-      let stop = stop + $wait_step
-    end
-    set kind = band
-    foreach vc $threshold $tail
-      let edge1 = stop + $edge
-      set wave = "$wave $&stop $last $&edge1 $vc"
-      set last = $vc
-      let start = stop + $wait_step
-      let stop = start + length
-      if $record = 1
-        echo "$kind $run $band $vc $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+    * A priming run ends with its first reading, whose swing is all it gives
+    if $record = 1
+      if $high = 0
+        let edge1 = stop + $edge
+        let over = $threshold + $overshoot
+        set wave = "$wave $&stop $last $&edge1 $&over"
+        set last = "$&over"
+        let stop = stop + $wait_step
       end
-      set kind = kvco
+      set kind = band
+      foreach vc $threshold $tail
+        let edge1 = stop + $edge
+        set wave = "$wave $&stop $last $&edge1 $vc"
+        set last = $vc
+        let start = stop + $wait_step
+        let stop = start + length
+        echo "$kind $run $band $vc $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
+        set kind = kvco
+      end
     end
     alter @vctl[pwl] = [ $wave ]
     alter @ikick[pwl] = [ 0 $kick 20p 0 ]
@@ -428,17 +438,18 @@ foreach band $dac_bands
       echo "dac $run $band $mid_vctrl $dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
     end
   end
-  let edge1 = stop + $edge
-  set wave = "$wave $&stop $last $&edge1 $vtrk_mid"
-  let start = stop + $wait_dac
-  let stop = start + length
-  echo "dac $run $band $mid_vctrl $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
 
+  * The amplitude steps start from the mid DAC code
   set amp3 = "0 $amp3_v"
   set amp2 = "0 $amp2_v"
   set amp1 = "0 $amp1_v"
   set amp0 = "0 $amp0_v"
   if $band = $kvco_band
+    let edge1 = stop + $edge
+    set wave = "$wave $&stop $last $&edge1 $vtrk_mid"
+    let start = stop + $wait_dac
+    let stop = start + length
+    echo "dac $run $band $mid_vctrl $mid_dac $amp_code $&start $&stop $band_windows $band_cycles" >> vco_schedule.txt
     set last3 = $amp3_v
     set last2 = $amp2_v
     set last1 = $amp1_v

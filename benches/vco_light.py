@@ -6,7 +6,8 @@
 
 Writes OUT, a deck of the VCO alone for the VCO bench's band sweep, with its readers replaced by the mean of the
 admittances that they showed at the oscillation's fundamental in the bench's settled runs with the real loads
-(the hold readings of SCHEDULE). Also writes vco_loads.txt beside OUT. The models, corner and cells are taken from
+(the hold readings of SCHEDULE). Also writes vco_loads.txt and vco_dac.sp, a deck of the DAC alone for its levels,
+beside OUT. The models, corner and cells are taken from
 the one deck in the working folder that includes cells.spice, so that both circuits run at the same corner."""
 
 import re
@@ -74,12 +75,32 @@ ikick   tkp     tkn     pwl(0 10m 20p 0)
 .end
 """
 
+DAC_BODY = """\
+vsup    vdd     0       {vdd}
+vd5     g5      0       {vdd}
+vd4     g4      0       0
+vd3     g3      0       0
+vd2     g2      0       0
+vd1     g1      0       0
+vd0     g0      0       0
+rd5     g5      d5      200
+rd4     g4      d4      200
+rd3     g3      d3      200
+rd2     g2      d2      200
+rd1     g1      d1      200
+rd0     g0      d0      200
+xdac    vdd     0  d5 d4 d3 d2 d1 d0  vtrkdac  vlo  vhi                       dac
+.end
+"""
+DAC_DECK = "vco_dac.sp"
+
 
 def header(folder, skip):
-    """The lines before and including '.include cells.spice' of the one bench deck in folder."""
+    """The lines before and including '.include cells.spice' of the one bench deck in folder, besides the decks
+    named in skip."""
     found = []
     for path in sorted(Path(folder).glob("*.sp")):
-        if path.name == skip:
+        if path.name in skip:
             continue
         text = path.read_text(errors="replace")
         match = CELLS.search(text)
@@ -152,6 +173,10 @@ def deck(head, elements):
     return title + head + BODY.format(**elements)
 
 
+def dac_deck(head):
+    return "vco dac: DAC alone for its output levels\n" + head + DAC_BODY
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -161,12 +186,14 @@ def main(argv):
     try:
         values = measured_loads(read_schedule(argv[1]), folder)
         values["vbn"] = read_values(folder / "vco_thresholds.txt", ("vbn",))["vbn"]
-        text = deck(header(folder, out.name), loads(values))
+        head = header(folder, (out.name, DAC_DECK))
+        text = deck(head, loads(values))
     except PointsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     (folder / "vco_loads.txt").write_text("".join(f"{name} = {values[name]:.6g}\n" for name in ("cp", "cn", "gp", "gn")))
     out.write_text(text)
+    (folder / DAC_DECK).write_text(dac_deck(head))
     return 0
 
 

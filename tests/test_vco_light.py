@@ -91,7 +91,7 @@ def test_one_hold_is_not_enough(tmp_path):
 def test_deck_takes_the_corner_from_the_one_bench_deck(tmp_path):
     (tmp_path / "run.sp").write_text("* corner\n.lib models.lib mos_ss\n.temp 110\n.include cells.spice\n"
                                      ".options method=trap\nvsup vdd 0 1\n")
-    head = vl.header(tmp_path, "vco_light.sp")
+    head = vl.header(tmp_path, ("vco_light.sp", "vco_dac.sp"))
     assert head == ".lib models.lib mos_ss\n.temp 110\n.include cells.spice\n"
     text = vl.deck(head, vl.loads({"cp": 70e-15, "cn": 72e-15, "gp": 0.1e-3, "gn": 0.2e-3, "vbn": 0.74}))
     assert "cldp    tkp     0       7e-14" in text
@@ -99,15 +99,34 @@ def test_deck_takes_the_corner_from_the_one_bench_deck(tmp_path):
     assert "vbias   vbn     0       0.74" in text
     (tmp_path / "other.sp").write_text("* other\n.include cells.spice\n")
     with pytest.raises(PointsError, match="2 decks"):
-        vl.header(tmp_path, "vco_light.sp")
+        vl.header(tmp_path, ("vco_light.sp", "vco_dac.sp"))
+
+
+def test_written_decks_do_not_count_as_the_bench_deck(tmp_path):
+    (tmp_path / "run.sp").write_text("* corner\n.lib models.lib mos_ff\n.include cells.spice\n")
+    for name in ("vco_light.sp", "vco_dac.sp"):
+        (tmp_path / name).write_text("* written\n.lib models.lib mos_tt\n.include cells.spice\n")
+    head = vl.header(tmp_path, ("vco_light.sp", "vco_dac.sp"))
+    assert "mos_ff" in head and "mos_tt" not in head
+
+
+def test_dac_deck_holds_the_dac_at_the_mid_code_and_no_vco(tmp_path):
+    text = vl.dac_deck(".temp 110\n.include cells.spice\n")
+    lines = text.splitlines()
+    assert lines[1] == ".temp 110"
+    sources = {line.split()[0]: line.split()[3] for line in lines if line.startswith("vd")}
+    assert sources == {"vd5": "{vdd}", "vd4": "0", "vd3": "0", "vd2": "0", "vd1": "0", "vd0": "0"}
+    assert any(line.startswith("xdac") and line.split()[-1] == "dac" for line in lines)
+    assert not any(line.startswith(("xvco", "xsspd", "xbias")) for line in lines)
 
 
 def test_deck_without_cells_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* corner\n.temp 110\n")
     with pytest.raises(PointsError, match="0 decks"):
-        vl.header(tmp_path, "vco_light.sp")
+        vl.header(tmp_path, ("vco_light.sp", "vco_dac.sp"))
 
 
 def test_main_without_a_schedule_fails(tmp_path):
     assert vl.main(["vco_light.py", str(tmp_path / "absent.txt"), str(tmp_path / "vco_light.sp")]) == 1
     assert not (tmp_path / "vco_light.sp").exists()
+    assert not (tmp_path / "vco_dac.sp").exists()
