@@ -343,15 +343,15 @@ and 0.76 V at slow, 0.42 and 0.84 V at fast). The VCO runs at the calibrated amp
 until the core current follows amp3..amp0. A current through the tank coil at the operating point starts the tank
 at its zero crossing.
 
-The two ends of the hold range (code 0 at 0.95 V and code 31 at 0.25 V) run for 30 ns with the real readers and
-give the lowest and highest frequencies. Their settled windows also give the readers' admittance at the
+The two ends of the hold range (code 0 at 0.95 V and code 31 at 0.25 V) run with the real readers, are read from
+20 ns and give the lowest and highest frequencies. Their settled windows also give the readers' admittance at the
 fundamental on each tank node. The rest of the bench runs on the VCO alone in the same ngspice process, with that
 admittance (the mean of the two ends) in place of the readers, which runs about six times faster. Every band code
 runs twice from its own operating point, once from 0.95 V down to vhi and once from 0.25 V up to vlo, because a step
 across the varactor's steep region leaves its bias about 40 mV off for tens of nanoseconds, and the low side passes
 50 mV above vlo and comes down to it. Each code is kicked to start near its own amplitude, from the previous code's
-start and reading. Each point is read over 6 VCO cycles, 2.5 ns after the start on the high side, 10 ns after it on
-the low side, and 1 ns after each step. The mid code at vlo and vhi also runs for 30 ns. The band table must lie
+start and reading. Each point is read over 6 VCO cycles, 2.5 ns after the start on the high side, 5 ns after it on
+the low side, and 1 ns after each step. The mid code at vlo and vhi is also read from 20 ns. The band table must lie
 within 3 MHz of all four settled points. DAC steps are single steps from DAC codes 20, 24, 28, 32, 36 and 40, across
 the tracking varactor's steep range, read as A, B, A so that drift cancels, at bank codes 0, 16 and 31. The amplitude
 code is stepped by one each way around its calibrated value at code 16. A reading below 0.3 V peak differential, or
@@ -362,19 +362,19 @@ below.
 |---|---|---|---|---|---|
 | Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.002 | 5.921 | 6.138 | schematic |
 | Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.573 | 6.490 | 6.668 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 73.5 | 67.1 | 77.1 | schematic |
-| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.658, 0.695, 0.681 | 0.532, 0.596, 0.675 | 0.693, 0.629, 0.700 | schematic |
-| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.04 | 0.01 | 0.04 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 73.3 | 67.2 | 76.9 | schematic |
+| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.670, 0.695, 0.682 | 0.535, 0.594, 0.674 | 0.661, 0.678, 0.693 | schematic |
+| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.004 | 0.01 | 0.04 | schematic |
 | Largest code step (MHz) | at most 27 at slow | 20.7 | 20.8 | 19.2 | schematic |
 | Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 109 to 126 | 84 to 112 | 102 to 128 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 107, 105, 112, 51 | 106, 102, 75, 23 | 85, 102, 120, 94 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.08 | 1.67 | 2.35 | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.11 | 1.67 | 0.57 | schematic |
-| Reader admittance on each tank node (fF, µS) | | 69.6, 144 | 69.7, 142 | 69.2, 161 | schematic |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 109 to 126 | 86 to 112 | 102 to 128 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 106, 105, 112, 51 | 105, 103, 75, 23 | 87, 102, 121, 94 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 2.07 | 1.68 | 2.33 | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.15 | 1.92 | 0.53 | schematic |
+| Reader admittance on each tank node (fF, µS) | | 69.6, 144 | 69.7, 142 | 69.1, 161 | schematic |
 | Differential amplitude, code 16 (V) | | 0.67 | 0.63 | 0.75 | schematic |
 | VCO supply current (mA) | 4.2 (budget) | 7.38 | 7.70 | 8.61 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 8.96 | 9.26 | 8.88 | ngspice on PATH, shared machine |
+| Bench CPU (minutes) | 4 (budget) | 6.24 | 6.01 | 6.15 | ngspice on PATH, shared machine |
 
 Placing ampdet on the tank lowered the settled ends by 16 to 23 MHz, so the highest frequency at slow is now 6.490
 GHz, 70 MHz short of its row. The Kvco walk reads each level going up and coming down, and each level's mean is
@@ -390,9 +390,11 @@ slow corner and reads the growth rate of the tank between 2 and 10 mV peak diffe
 | Growth rate (1/ns) | 0.368 | 0.342 | 0.309 | 0.290 | 0.258 | 0.233 | 0.199 | 0.203 |
 | Time from the kick to 10 mV (ns) | 6.8 | 7.3 | 8.0 | 8.5 | 9.7 | 10.6 | 12.2 | 12.6 |
 
-The bench takes 8.9 to 9.3 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
-Most of it is the VCO alone (about 950 ns of transient at about 940 steps a CPU-second) and the two ends with the
-real readers (about 2.6 CPU-minutes). The reasons and the attempts are in doc/failures/vco-bench-cpu-budget.md.
+The bench takes 6.0 to 6.3 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
+The two ends with the real readers take about 1.9 CPU-minutes at 141 steps a CPU-second, and the VCO alone runs
+about 740 ns of transient at about 940 steps a CPU-second, of which the band table takes about 550 ns. The DAC
+levels come from operating points of the DAC alone. The reasons and the attempts are in
+doc/failures/vco-bench-cpu-budget.md.
 
 ### 6.7 Blocks at the corner crossings
 

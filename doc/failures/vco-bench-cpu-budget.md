@@ -52,3 +52,62 @@ code's two 34 ns runs and 150 ns of DAC and amplitude steps. The real ends need 
 sets their settling (0.15 MHz across the reading), and the low side needs its 10 ns on the VCO alone. Placing ampdet
 lowered the settled ends by 16 to 23 MHz against the last CI run without it (6.5088 to 6.4899 GHz at code 0 and
 0.95 V at slow).
+
+## Shorter settled runs and low-side start
+
+A profile of the last runs, from the number of time points in each run file at the two circuits' step rates, put
+the holds with the real readers at about 156 CPU-seconds, the low side of the band table at 166, the high side at 73,
+the DAC and amplitude steps at 51, the mid code's settled runs at 24 and the operating points at about 18. The
+readings below were taken again from the same run files over earlier windows, with the bench's own checks (VCO bench
+at typ, slow and fast, schematic, ngspice on PATH).
+
+| Reading moved | Largest change at typ, slow, fast (MHz) | Checks |
+|---|---|---|
+| Holds read from 20 ns instead of 30 ns | 0.09, 0.13, 0.31 | drift at most 0.085 MHz against 0.15 |
+| Mid code at vlo and vhi read from 20 ns instead of 30 ns | 0.07, 0.32, 0.05 | drift at most 0.10 MHz |
+| Reader admittance read from 20 ns instead of 30 ns | at most 0.12 fF and 0.5 µS on a node | |
+| Low side of every code read at 5 ns instead of 10 ns | 0.55, 0.44, 0.73 | every reading passes |
+| Low side read at 4 ns | 0.73, 0.44, 0.88 | every reading passes |
+| High side read at 2 ns instead of 2.5 ns | 0.15, 0.20, 0.24 | every reading passes |
+
+The holds and the mid code's settled runs are now read from 20 ns and the low side from 5 ns, with a tolerance of
+0.35 MHz on a settled point and 0.75 MHz on a low-side reading. The high side stays at 2.5 ns, because its readings
+from 1.5 ns are still up to 0.9 MHz from those at 2.5 ns and fall off by about a third every 0.5 ns. The DAC levels for the 12 codes of the steps come from operating points
+of the DAC alone, a third circuit written beside the light deck, since the DAC has no input besides its codes and
+supply. Its levels at codes 20, 21, 33, 40 and 41 at slow equal those of the full circuit to 1 µV. The priming runs
+end with their first reading, and the DAC runs at codes 0 and 31 no longer return to the mid code, whose reading
+only the amplitude steps at code 16 use.
+
+A hold kicked to its own amplitude does not settle sooner. Code 31 at 0.25 V at slow with the real readers and an
+8 mA kick still read 0.21 MHz below its point from 30 ns at 20 ns, against 0.13 MHz with the 10 mA kick, and code 0
+at 0.95 V at fast with a 12 mA kick read 0.21 MHz above it, against 0.31 MHz. The tail is therefore not set by the
+start.
+
+The bench then gave the figures below (VCO bench, schematic, ngspice on PATH, machine shared by several workers),
+against the runs before the change.
+
+| Figure | typ before | typ | slow before | slow | fast before | fast |
+|---|---|---|---|---|---|---|
+| f_low (GHz) | 6.0022 | 6.0021 | 5.9210 | 5.9209 | 6.1385 | 6.1384 |
+| f_high (GHz) | 6.5730 | 6.5729 | 6.4899 | 6.4899 | 6.6681 | 6.6684 |
+| Least overlap (%) | 73.53 | 73.34 | 67.14 | 67.19 | 77.10 | 76.89 |
+| Band table against settled points (MHz) | 1.11 | 1.15 | 1.67 | 1.92 | 0.57 | 0.53 |
+| Largest single DAC step (MHz) | 0.695 | 0.695 | 0.675 | 0.674 | 0.700 | 0.693 |
+| Window Kvco, least (MHz/V) | 108.6 | 109.1 | 84.3 | 86.4 | 101.8 | 102.2 |
+| Least window-coverage ratio | 2.076 | 2.067 | 1.669 | 1.676 | 2.347 | 2.328 |
+| Largest code step (MHz) | 20.66 | 20.66 | 20.84 | 20.84 | 19.16 | 19.21 |
+| CPU (seconds) | 537 | 374 | 555 | 361 | 533 | 369 |
+
+The tolerance set for the change was 0.35 MHz on a settled point, 0.75 MHz on the band table's worst difference,
+0.05 MHz on a DAC step and 3 % on a Kvco or ratio figure. The settled ends moved by at most 0.32 MHz (code 0 at
+0.95 V at fast), the band table's worst difference by at most 0.25 MHz, every DAC step by at most 0.049 MHz (code 16
+at fast) and every Kvco and ratio figure by at most 2.5 %. The amplitude-step figure is the bench's reading noise
+and moved from 0.043 to 0.004 MHz at typ, which puts the DAC step's reading noise near 0.05 MHz.
+
+The bench now takes 6.0 to 6.3 CPU-minutes a corner, still 50 % over its budget. Of the 6.0 minutes at slow, the
+holds with the real readers take about 1.85 (49 ns at 141 steps a CPU-second), the band table about 3.2 (550 ns on
+the VCO alone with its priming runs), the DAC and amplitude steps about 0.8 and the mid code's settled runs about
+0.3. The holds cannot be read much earlier, because code 31 at 0.25 V at slow already drifts 0.13 MHz across a
+reading from 18 ns against the 0.15 MHz allowed. The band table is limited by its 64 starts from an operating point,
+each of which must settle for 2.5 or 5 ns. Shorter reading windows would save about 0.3 CPU-minutes but would weaken the
+growth check, which compares the first and last cycle of a window, so the windows stay at 6 cycles.
