@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # loop_bench.py    Whole transistor loop against the model
 # ----------------------------------------------------------------------------
-"""`pll.py loop`: the whole transistor deck at the signoff corner, started with a phase and a frequency error
-from presets that short VCO and open-loop runs measure, then the fitted model from the same start state.
-With COATRAP_LOOP_MODE=control the same start runs with the sampling path off (ss_en low) and the helper
-tracking, and no model is run."""
+"""`pll.py loop`: the loop at the signoff corner, started with a phase and a frequency error from presets that
+short VCO and open-loop runs measure. A settling run, with the fitted oscillator and divider in place of the
+VCO and its dividers, carries the loop from that start to lock; the whole transistor deck then runs on from
+the settling run's end state, and the fitted model runs from the same start as the settling run. With
+COATRAP_LOOP_MODE=control the same start runs with the sampling path off (ss_en low) and the helper tracking,
+and the model is not compared."""
 
 import os
 
@@ -17,6 +19,7 @@ import numpy as np
 import divstate
 import fit_deck
 import lockmeter
+import loop_split
 from ngspice_session import BenchError, Session, check_log, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,10 +79,16 @@ KVCO_STEP   = 0.03
 TAIL        = 0.3e-9
 TAU_GRID    = np.geomspace(5e-9, 200e-9, 400)
 
-# ---------------------------------------------------------------- loop run
+# ---------------------------------------------------------------- settling and transistor runs
 MIN_RUN       = 500e-9
 MAX_RUN       = 1.2e-6
 SETTLE_FACTOR = 1.5
+
+# The transistor run starts from the settling run's end state and lasts this many reference cycles, more
+# in steps of TRANSISTOR_STEP up to TRANSISTOR_MAX while it does not meet the lock test
+TRANSISTOR_CYCLES = 20
+TRANSISTOR_STEP   = 4
+TRANSISTOR_MAX    = 36
 
 # ---------------------------------------------------------------- pure steps, tested alone
 
@@ -312,10 +321,11 @@ def vco_save():
     return ["v(tkp)", "v(tkn)"] + [f"v(xvco.{node})" for node in SLOW_NODES]
 
 
-def top_deck(env, name, start, stop=None, save=()):
+def top_deck(env, name, start, stop=None, save=(), osc=None):
     """The whole Coatrap deck with bench logic levels from tie cells. start holds code, vctrl, state, ref_delay,
-    the VCO presets and the enables (ss_en, fll_en, trk). Without stop the control section is left to a
-    session."""
+    the VCO presets and the enables (ss_en, fll_en, trk), and may hold c1 apart from vctrl. With osc the
+    fitted oscillator and divider of those parameters replace the VCO and its dividers. Without stop the
+    control section is left to a session."""
     vdd = env["vdd"]
     high, low = "tie_hi", "tie_lo"
     level = lambda bit: high if bit else low
@@ -327,10 +337,19 @@ def top_deck(env, name, start, stop=None, save=()):
                 "hi", "lo", "far", "act", "ahi", "alo"])
     release = start["ref_delay"] - RESET_LEAD
 
-    ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start["vctrl"]}
-    ic |= {f"xpll.{net}": value for net, value in tank_kick(start["nodes"]).items()}
-    ic |= {f"xpll.xvco.{node}": value for node, value in start["nodes"].items()}
-    ic |= divstate.preset(start["state"], vdd, start.get("vclock", env["vclock"]), KICK)
+    ic = {"xpll.vctrl": start["vctrl"], "xpll.xlpf.c1top": start.get("c1", start["vctrl"])}
+    if osc is None:
+        top, cell = f".include {ROOT}/circuits/coatrap.sp", "coatrap"
+        ic |= {f"xpll.{net}": value for net, value in tank_kick(start["nodes"]).items()}
+        ic |= {f"xpll.xvco.{node}": value for node, value in start["nodes"].items()}
+        ic |= divstate.preset(start["state"], vdd, start.get("vclock", env["vclock"]), KICK)
+    else:
+        path = env["dir"] / f"{name}_top.sp"
+        path.write_text(loop_split.settle_top((ROOT / "circuits" / "coatrap.sp").read_text(), osc))
+        top, cell = f".include {ROOT}/model/osc_fit.sp\n.include {path}", "coatrap_settle"
+
+        # Without it the operating point leaves the integrator at its leak resistance times any vctrl offset
+        ic["xpll.xosc.excess"] = 0.0
 
     control = batch_control(name, stop, save) if stop is not None else ""
 
@@ -338,7 +357,7 @@ def top_deck(env, name, start, stop=None, save=()):
 .include {env['header']}
 .include {env['netlist']}
 .include {env['kit']}
-.include {ROOT}/circuits/coatrap.sp
+{top}
 
 * ---------------------------------------------------------------- supplies
 vdda    vdd_ip  0  {vdd}
@@ -357,7 +376,7 @@ vrst    rst_in  0  pwl(0 {vdd} {release:.6e} {vdd} {release + 50e-12:.6e} 0)
 xrst    rst     rst_in vdd_lg 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- PLL
-xpll    vdd_ip 0 {' '.join(ports)} coatrap
+xpll    vdd_ip 0 {' '.join(ports)} {cell}
 
 * ---------------------------------------------------------------- next stages
 * Output-buffer load: 300 um of wire as a pi of 30 ohm and 2 x 30 fF, then 60 fF
@@ -453,7 +472,8 @@ def open_loop(env, start, label):
     if abs(drift) > 2e-3:
         raise BenchError(f"{name}: vctrl drifted {drift * 1e3:.1f} mV with both pumps off")
     return {"f": frequency, "sample_delay": sample_delay, "vco_offset": vco_offset, "fbk_error": fbk_error,
-            "vctrl": start["vctrl"]}
+            "vctrl": start["vctrl"], "first_sample": first_sample, "rising": rising, "fbk_edges": fbk, "time": time,
+            "tkp": vectors["v(xpll.tkp)"], "tkn": vectors["v(xpll.tkn)"]}
 
 
 # ---------------------------------------------------------------- start state
@@ -464,8 +484,11 @@ def drift_at(run, start):
     return run["f"] - window_frequencies(run["rising"], [start], OPEN_SPAN)[0]
 
 
-def find_start(env):
-    """Band code, presets, vctrl for the aimed settled frequency error, phase and reference delay."""
+def find_start(env, lock_error=None):
+    """Band code, presets, vctrl for the aimed settled frequency error, phase and reference delay, and the
+    fitted oscillator of the settling run. lock_error(code, vctrl) gives the phase error at which the loop
+    will lock, so that the start lies START_OFFSET from it; without it the start is placed from the
+    sampling instant."""
     first = vco_run(env, f"vco_c{START_CODE}", START_CODE, START_VCTRL, FIRST_NODES, kvco=True)
     nodes = first["nodes"]
     runs = {START_CODE: first}
@@ -500,9 +523,14 @@ def find_start(env):
     first_open["f"] += drift
     vctrl = aim(first_open["f"], vctrl, kvco, target)
 
-    # Start phase: VCO crossing START_OFFSET from the first sampling instant, on the side the drift carries
-    # the phase away from, and the reference moved on by whole VCO periods to meet the feedback edge
-    offset = -START_OFFSET if drift > 0 else START_OFFSET
+    # Start phase: VCO crossing START_OFFSET from the lock point, on the side the drift carries the phase
+    # away from, and the reference moved on by whole VCO periods to meet the feedback edge. The loop locks
+    # 20 to 40 ps before the sampling instant read at trk's mid-swing, so a start placed from that instant
+    # alone lay up to half a VCO period from lock.
+    lock_offset = 0.0
+    if lock_error is not None:
+        lock_offset = around(lock_error(code, vctrl) - first_open["sample_delay"])
+    offset = (-START_OFFSET if drift > 0 else START_OFFSET) + lock_offset
     shift = (first_open["vco_offset"] - offset) % VCO_PERIOD
     periods, _ = reference_periods(first_open["fbk_error"] - shift)
     start = dict(start, vctrl=vctrl, ref_delay=REF_DELAY + shift + periods * VCO_PERIOD)
@@ -519,6 +547,7 @@ def find_start(env):
         final["f"] += drift
         opens += 1
     settled = final["f"]
+    gain = gain_between(first_open, final, kvco)
 
     # The last run's own phase trims the reference by the few picoseconds that its vctrl moved the VCO
     trim = around(final["vco_offset"] - offset)
@@ -526,6 +555,12 @@ def find_start(env):
     if abs(predicted) > VCO_PERIOD:
         raise BenchError(f"the feedback edge starts {predicted * 1e12:.1f} ps from the reference")
     start.update(ref_delay=start["ref_delay"] + trim, vclock=env["vclock"])
+
+    # Fitted oscillator: the last open-loop run's tank and feedback edge, its crossing by the first
+    # sampling instant placed where the trimmed reference expects it
+    osc = loop_split.fit_oscillator(final["time"], final["tkp"], final["tkn"], final["rising"], final["fbk_edges"],
+                                    final["first_sample"], settled, REF_PERIOD / 2)
+    osc.update(v0=vctrl, kvco=gain, high=env["vdd"])
     details = {
         "band_code": code, "codes_tried": len(seen), "open_runs": opens, "vctrl_preset_v": vctrl,
         "kvco_mhz_per_v": kvco / 1e6,
@@ -533,32 +568,42 @@ def find_start(env):
         "start_freq_error_ppm": abs(settled / F_TARGET - 1) * 1e6, "start_freq_side": side,
         "sample_delay_ps": final["sample_delay"] * 1e12, "divider_state": start["state"],
         "reference_periods": periods, "fbk_predicted_error_ps": predicted * 1e12,
-        "full_less_vco_mhz": (first_open["f"] - here["f"]) / 1e6,
+        "full_less_vco_mhz": (first_open["f"] - here["f"]) / 1e6, "lock_offset_ps": lock_offset * 1e12,
+        "osc_kvco_mhz_per_v": gain / 1e6, "osc_amplitude_v": osc["amp"], "osc_count": osc["count"],
     }
-    return start, details
+    return start, details, osc
 
 
-# ---------------------------------------------------------------- loop run
+# ---------------------------------------------------------------- settling run
 
-LOOP_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.vctrl)", "v(xpll.fbk)", "v(act)", "v(far)", "i(vdda)"]
+SETTLE_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.vctrl)", "v(xpll.xlpf.c1top)", "v(xpll.fbk)", "v(act)",
+               "v(far)"]
+TRANSISTOR_SAVE = ["v(xpll.tkp)", "v(xpll.tkn)", "v(ref)", "v(xpll.vctrl)", "v(xpll.fbk)", "v(act)", "v(far)",
+                   "i(vdda)"]
 
 
-def lock_figures(env, vectors, start):
+def lock_figures(env, vectors):
     time = vectors["time"]
     tank = vectors["v(xpll.tkp)"] - vectors["v(xpll.tkn)"]
     return lockmeter.lock_state(time, tank, vectors["v(ref)"], env["vdd"], vectors["v(act)"], vectors["v(far)"])
 
 
-def run_loop(env, start, name="loop"):
-    """The closed loop from start, run to MIN_RUN and on to SETTLE_FACTOR times its settling time where that
-    is longer; returns the vectors and the lock figures."""
-    session = Session(env, name, top_deck(env, name, start), LOOP_SAVE)
+def finish(session, name):
+    status = session.close()
+    if status != 0:
+        raise BenchError(f"{name}: ngspice exited with {status}")
+
+
+def settle_run(env, start, osc, name="settle"):
+    """The loop with the fitted oscillator from start, run to MIN_RUN and on to SETTLE_FACTOR times its
+    settling time where that is longer; returns the vectors and the lock figures."""
+    session = Session(env, name, top_deck(env, name, start, osc=osc), SETTLE_SAVE)
     try:
         stop = MIN_RUN
         while True:
             session.run_to(stop, MAX_RUN, MAX_STEP)
             vectors = session.vectors()
-            state = lock_figures(env, vectors, start)
+            state = lock_figures(env, vectors)
             needed = start["ref_delay"] + SETTLE_FACTOR * state["settle_s"]
             if not (state["locked"] and np.isfinite(needed)) or needed <= vectors["time"][-1] \
                     or stop >= MAX_RUN - REF_PERIOD:
@@ -567,16 +612,60 @@ def run_loop(env, start, name="loop"):
     except BaseException:
         session.abort()
         raise
-    status = session.close()
-    if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status}")
+    finish(session, name)
+    env["steps"] += vectors["time"].size - 1
+    return vectors, state
+
+
+def handover(env, start, vectors, state, gain):
+    """Start of the transistor run from the settling run's end: vctrl and C1 a reference lead before one of
+    its last reference edges, and the reference delay that reproduces its settled phase and feedback edge on
+    the transistor tank."""
+    time, vdd = vectors["time"], env["vdd"]
+    errors = state["errors"]
+    final_error = errors[-lockmeter.LOCK_CYCLES:].mean()
+    edges = state["edges"]
+    start_fbk = lockmeter.feedback_error(time, vectors["v(xpll.fbk)"], vectors["v(ref)"], vdd,
+                                         start["ref_delay"] - RESET_LEAD)
+    final_fbk = lockmeter.feedback_error(time, vectors["v(xpll.fbk)"], vectors["v(ref)"], vdd,
+                                         edges[-3] + REF_PERIOD / 2)
+    last = time >= edges[-lockmeter.LOCK_CYCLES]
+    step = gain * (vectors["v(xpll.vctrl)"][last].mean() - start["vctrl"])
+    delay = loop_split.handover_delay(start["ref_delay"], errors[0], final_error, start_fbk, final_fbk, step,
+                                      F_TARGET)
+    point = loop_split.handover_point(edges, delay, time[-1])
+    vctrl = float(np.interp(point, time, vectors["v(xpll.vctrl)"]))
+    c1 = float(np.interp(point, time, vectors["v(xpll.xlpf.c1top)"]))
+    figures = {"handover_ns": point * 1e9, "handover_vctrl_v": vctrl, "handover_c1_v": c1,
+               "handover_ref_delay_ns": delay * 1e9, "settle_run_final_fbk_ps": final_fbk * 1e12}
+    return dict(start, vctrl=vctrl, c1=c1, ref_delay=delay), figures
+
+
+def transistor_run(env, start, name="transistor"):
+    """The whole transistor deck from the handover for TRANSISTOR_CYCLES reference cycles, more while it
+    does not meet the lock test, up to TRANSISTOR_MAX."""
+    session = Session(env, name, top_deck(env, name, start), TRANSISTOR_SAVE)
+    end = lambda cycles: start["ref_delay"] + cycles * REF_PERIOD + VCO_PERIOD
+    try:
+        cycles = TRANSISTOR_CYCLES
+        while True:
+            session.run_to(end(cycles), end(TRANSISTOR_MAX) + REF_PERIOD, MAX_STEP)
+            vectors = session.vectors()
+            state = lock_figures(env, vectors)
+            if state["locked"] or cycles >= TRANSISTOR_MAX:
+                break
+            cycles += TRANSISTOR_STEP
+    except BaseException:
+        session.abort()
+        raise
+    finish(session, name)
     env["steps"] += vectors["time"].size - 1
     return vectors, state
 
 
 def write_compare_files(folder, start, state, settled):
-    """Start state and phase-error response of the transistor loop, for the model comparison."""
-    lines = ["# start state of the transistor loop run, written by model/loop_bench.py",
+    """Start state and phase-error response of the settling run, for the model comparison."""
+    lines = ["# start state of the loop's settling run, written by model/loop_bench.py",
              f"band {start['code']}", f"dac {MID_DAC}", f"amp {MID_AMP}", f"vctrl_v {start['vctrl']:.6f}",
              f"c1_v {start['vctrl']:.6f}", f"start_error_s {state['start_error_ps'] * 1e-12:.6e}",
              f"f_open_hz {settled:.1f}", f"trk {start['trk']}", f"ss_en {start['ss_en']}"]
@@ -586,19 +675,21 @@ def write_compare_files(folder, start, state, settled):
                header="reference edge (s), phase error (s), written by model/loop_bench.py")
 
 
-def plot_lock(path, state, vectors, corner, control):
+def plot_lock(path, runs, corner, control):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
-    upper.plot(state["edges"] * 1e9, state["errors"] * 1e12, ".-", markersize=3)
+    for label, (state, vectors, offset) in runs.items():
+        upper.plot((state["edges"] + offset) * 1e9, state["errors"] * 1e12, ".-", markersize=3, label=label)
+        lower.plot((vectors["time"] + offset) * 1e9, vectors["v(xpll.vctrl)"] * 1e3, linewidth=0.8, label=label)
     upper.set_ylabel("phase error (ps)")
-    title = "sampling path off" if control else "transistor loop"
+    title = "sampling path off" if control else "loop"
     upper.set_title(f"{title.capitalize()}, {corner} corner (schematic)")
     upper.grid(True, alpha=0.3)
-    lower.plot(vectors["time"] * 1e9, vectors["v(xpll.vctrl)"] * 1e3, linewidth=0.8)
+    upper.legend(fontsize=7)
     lower.set_ylabel("vctrl (mV)")
     lower.set_xlabel("time (ns)")
     lower.grid(True, alpha=0.3)
@@ -613,65 +704,110 @@ def cpu_now():
     return children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime
 
 
-def run(print_figure, control=False):
-    """The loop bench; control runs the same start with the sampling path off and no model."""
-    children0, own0 = cpu_now()
-    env = corner_environment()
-    start, details = find_start(env)
-    start.update(ss_en=0 if control else 1, fll_en=1, trk=1)
-    preset_cpu = cpu_now()[0] - children0
+def cpu_total(start):
+    children, own = cpu_now()
+    return children - start[0] + own - start[1]
 
-    vectors, state = run_loop(env, start)
-    loop_cpu = cpu_now()[0] - children0 - preset_cpu
+
+def run_figures(prefix, state, run_length):
+    return {
+        f"{prefix}_locked": state["locked"], f"{prefix}_span_ps": state["span_ps"],
+        f"{prefix}_period_ppm": state["period_ppm"], f"{prefix}_act_set": state["act"],
+        f"{prefix}_far_set": state["far"], f"{prefix}_start_error_ps": state["start_error_ps"],
+        f"{prefix}_final_error_ps": state["final_error_ps"], f"{prefix}_ns": run_length * 1e9,
+    }
+
+
+def run(print_figure, control=False):
+    """The loop bench; control runs the same start with the sampling path off and compares no model."""
+    begin = cpu_now()
+    env = corner_environment()
+    corner = fit_deck.Corner.from_environment()
+
+    # The model's fit at the loop's codes places the start from the lock point and serves the comparison
+    import model_compare
+
+    fitted = {}
+
+    def lock_error(code, vctrl):
+        fitted["fit"], error = model_compare.lock_point(corner, code, MID_DAC, MID_AMP, vctrl)
+        fitted["lock_error_ps"] = error * 1e12
+        return error
+
+    fit_cpu = corner.ledger.total
+    start, details, osc = find_start(env, lock_error)
+    start.update(ss_en=0 if control else 1, fll_en=1, trk=1)
+    compare_cpu = fit_cpu()
+    preset_cpu = cpu_total(begin) - compare_cpu
+
+    mark = cpu_total(begin)
+    settle_vectors, settle = settle_run(env, start, osc)
+    settle_cpu = cpu_total(begin) - mark
+    settle_length = settle_vectors["time"][-1] - start["ref_delay"]
+    settled = settle["locked"] and settle_length >= SETTLE_FACTOR * settle["settle_s"] \
+        and settle_vectors["time"][-1] >= MIN_RUN
+
+    mark = cpu_total(begin)
+    handed, handover_figures = handover(env, start, settle_vectors, settle, osc["kvco"])
+    vectors, state = transistor_run(env, handed)
+    transistor_cpu = cpu_total(begin) - mark
+
     time = vectors["time"]
     edges = state["edges"]
-    last = (time >= edges[-lockmeter.LOCK_CYCLES]) & (time <= edges[-1])
     power = lockmeter.mean_power(time, -vectors["i(vdda)"], env["vdd"], edges[-lockmeter.LOCK_CYCLES], edges[-1])
+    last = (time >= edges[-lockmeter.LOCK_CYCLES]) & (time <= edges[-1])
     vctrl_final = float(vectors["v(xpll.vctrl)"][last].mean())
-    fbk_error = lockmeter.feedback_error(time, vectors["v(xpll.fbk)"], vectors["v(ref)"], env["vdd"],
-                                         start["ref_delay"] - RESET_LEAD)
-    plot_lock(env["dir"] / "lock_transient.png", state, vectors, env["corner"], control)
-    run_length = time[-1] - start["ref_delay"]
+    fbk_error = lockmeter.feedback_error(settle_vectors["time"], settle_vectors["v(xpll.fbk)"],
+                                         settle_vectors["v(ref)"], env["vdd"], start["ref_delay"] - RESET_LEAD)
+    runs = {"settling run": (settle, settle_vectors, 0.0),
+            "transistor run": (state, vectors, handover_figures["handover_ns"] * 1e-9)}
+    plot_lock(env["dir"] / "lock_transient.png", runs, env["corner"], control)
 
-    # Lock needs the run to last SETTLE_FACTOR times the settling time; a shorter run is no evidence
-    locked = state["locked"] and run_length >= SETTLE_FACTOR * state["settle_s"] and time[-1] >= MIN_RUN
+    # Lock needs the settling run to settle and last SETTLE_FACTOR times its settling time, and the
+    # transistor run from its end state to meet the lock test
+    locked = settled and state["locked"]
 
+    print("note: locked is the transistor run's lock test after a settled settling run; start_error_ps and "
+          "model_error_pct are the settling run's, start_freq_error_ppm the open-loop runs', power_mw the "
+          "transistor run's")
     print_figure("locked", int(locked))
-    print_figure("start_error_ps", state["start_error_ps"])
+    print_figure("start_error_ps", settle["start_error_ps"])
     print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])
     print_figure("power_mw", power * 1e3)
 
-    figures = {
-        "sampling_path": start["ss_en"], "span_ps": state["span_ps"], "period_ppm": state["period_ppm"],
-        "act_set": state["act"], "far_set": state["far"], "final_error_ps": state["final_error_ps"],
-        "settle_ns": state["settle_s"] * 1e9, "run_ns": run_length * 1e9,
-        "run_to_settle": run_length / state["settle_s"] if state["settle_s"] > 0 else np.inf,
-        "vctrl_final_v": vctrl_final, "vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
+    figures = {"sampling_path": start["ss_en"]}
+    figures |= run_figures("settle_run", settle, settle_length)
+    figures |= {
+        "settle_run_settled": int(settled), "settle_run_settle_ns": settle["settle_s"] * 1e9,
+        "settle_run_to_settle": settle_length / settle["settle_s"] if settle["settle_s"] > 0 else np.inf,
+        "settle_run_fbk_start_error_ps": fbk_error * 1e12,
+    }
+    figures |= handover_figures | {"model_lock_error_ps": fitted["lock_error_ps"]}
+    figures |= run_figures("transistor_run", state, time[-1] - handed["ref_delay"])
+    figures |= {
+        "transistor_run_vctrl_final_v": vctrl_final,
+        "transistor_run_vctrl_moved_mv": (vctrl_final - start["vctrl"]) * 1e3,
         "vctrl_expected_mv": (F_TARGET - details["f_open_settled_hz"]) / (details["kvco_mhz_per_v"] * 1e6) * 1e3,
-        "fbk_start_error_ps": fbk_error * 1e12,
     } | {key: value for key, value in details.items() if key != "start_freq_error_ppm"}
     for key, value in figures.items():
         print_figure(key, value)
 
     # The model runs last, so a failed comparison leaves the loop's own figures in the log
-    compare_cpu = 0.0
     if not control:
-        import model_compare
-
-        write_compare_files(env["dir"], start, state, details["f_open_settled_hz"])
-        before = cpu_now()[0]
-        result = model_compare.compare(env["dir"], fit_deck.Corner.from_environment())
-        compare_cpu = cpu_now()[0] - before
+        write_compare_files(env["dir"], start, settle, details["f_open_settled_hz"])
+        result = model_compare.compare(env["dir"], corner, fitted.get("fit"))
+        compare_cpu = fit_cpu()
+        print("note: model_error_pct compares the model with the settling run")
         print_figure("model_error_pct", result.pop("model_error_pct"))
         for key, value in result.items():
             print_figure(key, value)
 
     print_figure("steps", env["steps"])
     print_figure("preset_cpu_s", preset_cpu)
-    print_figure("loop_cpu_s", loop_cpu)
+    print_figure("settle_cpu_s", settle_cpu)
+    print_figure("transistor_cpu_s", transistor_cpu)
     print_figure("compare_cpu_s", compare_cpu)
-    children, own = cpu_now()
-    print_figure("cpu_s", children - children0 + own - own0)
-    if details["start_freq_error_ppm"] < MIN_PPM or state["start_error_ps"] < MIN_START_PS:
+    print_figure("cpu_s", cpu_total(begin))
+    if details["start_freq_error_ppm"] < MIN_PPM or settle["start_error_ps"] < MIN_START_PS:
         print("note: the start errors are below the evidence the lock test needs")
     return 0

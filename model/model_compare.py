@@ -100,28 +100,50 @@ def model_error_pct(model, transistors):
 
 # ---------------------------------------------------------------- model
 
-def fit(corner, start):
-    """The corner's fits with the VCO run at the loop's own codes around its preset vctrl."""
+def fit_sampling(corner, band, dac, amp, centre):
+    """The corner's block fits and the VCO, sampler and divider fitted at one band code around centre."""
     # Codes are held, so the amplitude detector is not read and keeps its design trip points
     fits = fit_plant.Fits(corner, detector=False)
-    centre = start["vctrl_v"]
     shape = tuple(float(np.clip(centre + step, 0.2, 1.0)) for step in SPAN)
-    vtrk = fits.vtrk(start["dac"])
-    run = fit_vco.lock_run(start["band"], None, shape=shape, amp_codes=(), end=False, amp=start["amp"],
-                           centre=centre, name="vco_compare")
+    vtrk = fits.vtrk(dac)
+    run = fit_vco.lock_run(band, None, shape=shape, amp_codes=(), end=False, amp=amp, centre=centre,
+                           name="vco_compare")
     fit_vco.simulate(corner, run, vtrk, corner.vdd)
     vco = fit_vco.fit_runs([], run)
     sampler = fit_sampler.fit(run.samples, vco["amplitude"])
     divider = fit_divider.fit_divider(corner, vco["amplitude"])
-    result = fit_plant.VcoFit(vco, sampler, divider, [run], None)
-    params = fit_plant.params(fits, result, corner.temp)
+    return fits, fit_plant.VcoFit(vco, sampler, divider, [run], None)
 
-    # the table moves so that the preset codes and vctrl give the loop's settled open-loop frequency
-    model = model_bench.table_frequency(params, start["band"], centre)
+
+def lock_error(result):
+    """The sampling instant plus the pump curve's zero, folded into one VCO period: the phase error at which
+    the model's sampling pump alone is balanced."""
+    sampler = result.sampler
+    return (sampler["tsample_s"] + sampler["zero_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
+
+
+def lock_point(corner, band, dac, amp, vctrl):
+    """The fits at one code and the phase error (VCO crossing less reference edge) at which the sampling
+    pump balances there, the loop's lock point."""
+    fits, result = fit_sampling(corner, band, dac, amp, vctrl)
+    return {"fits": fits, "result": result}, lock_error(result)
+
+
+def plant(fits, result, start):
+    """Plant parameters whose table gives the loop's settled open-loop frequency at the preset codes and
+    vctrl."""
+    params = fit_plant.params(fits, result, fits.corner.temp)
+    model = model_bench.table_frequency(params, start["band"], start["vctrl_v"])
     model += params["fdac_hz"][start["band"]] * (start["dac"] - fit_vco.MID_DAC)
     params = plant_file.shifted(params, start["f_open_hz"] - model, temp_c=TEMP)
-    params["pre_v"] = centre
-    return fits, result, params
+    params["pre_v"] = start["vctrl_v"]
+    return params
+
+
+def fit(corner, start):
+    """The corner's fits with the VCO run at the loop's own codes around its preset vctrl."""
+    fits, result = fit_sampling(corner, start["band"], start["dac"], start["amp"], start["vctrl_v"])
+    return fits, result, plant(fits, result, start)
 
 
 def run_plant(executable, folder, ledger, params_path, start, cycles, shift, label):
@@ -144,13 +166,18 @@ def slips(errors, period=VCO_PERIOD):
     return int(np.count_nonzero(np.abs(np.diff(deviation(errors, period))) > period / 2))
 
 
-def compare(folder, corner=None):
-    """model_error_pct and its details from the loop bench's files in folder."""
+def compare(folder, corner=None, fitted=None):
+    """model_error_pct and its details from the loop bench's files in folder. fitted holds the fits and
+    result of lock_point where the bench has already fitted the corner at the same codes."""
     folder = Path(folder)
     start = read_start(folder / "loop_start.txt")
     times, transistors = read_errors(folder / "loop_errors.txt")
     corner = corner or fit_deck.Corner.from_environment()
-    fits, result, params = fit(corner, start)
+    if fitted is None:
+        fits, result, params = fit(corner, start)
+    else:
+        fits, result = fitted["fits"], fitted["result"]
+        params = plant(fits, result, start)
     path = plant_file.write(corner.folder / "compare_params.txt", params, ["model against the transistor loop"])
     executable = verilate.build(corner.folder, "plant_top", corner.ledger)
 
@@ -161,7 +188,7 @@ def compare(folder, corner=None):
     cycles = transistors.size
     wanted = deviation(transistors)[0]
     probe = run_plant(executable, corner.folder, corner.ledger, path, start, cycles, 0.0, "compare_probe")
-    final = (result.sampler["tsample_s"] + result.sampler["zero_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
+    final = lock_error(result)
     shift = probe["errors"][0] - (final + wanted)
     chosen = None
     for whole in sorted(range(-8, 24), key=abs):
