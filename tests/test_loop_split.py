@@ -186,3 +186,61 @@ def test_model_lock_error_is_folded_sampling_instant_plus_zero(tsample, zero, ex
 def test_model_lock_error_without_a_sampler_fit_fails():
     with pytest.raises(KeyError):
         model_compare.lock_error(SimpleNamespace(sampler={"tsample_s": 1e-10}))
+
+
+# ---------------------------------------------------------------- handover from a settling record
+
+def settling_record(ref_delay, frequency=6.4e9, before=-0.2, after=0.1, count=3.3, vctrl=(0.60, 0.602), stop=200e-9):
+    """A settling run whose tank phase moves from before to after cycles between 60 and 100 ns and whose
+    vctrl steps at the same time; the feedback edge rises where the count less count passes a multiple of
+    32."""
+    time = np.arange(0, stop, T_VCO / 50)
+    share = np.clip((time - 60e-9) / 40e-9, 0, 1)
+    cycles = frequency * time + before + (after - before) * share * share * (3 - 2 * share)
+    tank = 0.3 * np.sin(2 * np.pi * cycles)
+    since = time - ref_delay
+    phase = since % 5e-9
+    ref = np.where(since >= 0, 1.2 * np.clip(np.minimum(phase, 2.53e-9 - phase) / 30e-12, 0, 1), 0.0)
+    fbk = 1.2 * (0.5 + 0.5 * np.tanh(50 * np.sin(2 * np.pi * (cycles - count) / 32)))
+    control = vctrl[0] + (vctrl[1] - vctrl[0]) * share
+    zero = np.zeros_like(time)
+    return {"time": time, "v(xpll.tkp)": 0.6 + tank / 2, "v(xpll.tkn)": 0.6 - tank / 2, "v(ref)": ref,
+            "v(xpll.fbk)": fbk, "v(xpll.vctrl)": control, "v(xpll.xlpf.c1top)": control - 1e-3, "v(act)": zero,
+            "v(far)": zero}
+
+
+@pytest.mark.parametrize("gain", [0.0, 150e6])
+def test_transistor_start_reproduces_the_settled_phase_from_a_record(gain):
+    import loop_bench
+
+    frequency, ref_delay = 6.4e9, 9.3e-9
+    env = {"vdd": 1.2}
+    vectors = settling_record(ref_delay)
+    state = loop_bench.lock_figures(env, vectors)
+    assert state["locked"] == 1
+    start = {"ref_delay": ref_delay, "vctrl": 0.60}
+    handed, figures = loop_bench.handover(env, start, vectors, state, gain)
+    assert handed["vctrl"] == pytest.approx(0.602, abs=1e-6)
+    assert handed["c1"] == pytest.approx(0.601, abs=1e-6)
+    assert figures["handover_ns"] * 1e-9 == pytest.approx(state["edges"][-1] - handed["ref_delay"], abs=1e-12)
+
+    # A transistor tank that starts as the settling run did but runs at the settled vctrl; the reference
+    # reads its edge mid-ramp, 15 ps after its delay
+    faster = frequency + gain * 0.002
+    delay = handed["ref_delay"] + 15e-12
+    error = error_at(delay, -0.2, faster)
+    assert error == pytest.approx(ls.around(state["errors"][-16:].mean()), abs=0.2e-12)
+    settled_fbk = figures["settle_run_final_fbk_ps"] * 1e-12
+    fbk_time = (np.ceil((faster * delay - 0.2 - 3.3) / 32) * 32 + 3.3 + 0.2) / faster
+    assert ((fbk_time - delay + 2.5e-9) % 5e-9 - 2.5e-9) == pytest.approx(settled_fbk, abs=T_VCO / 2)
+
+
+def test_handover_without_feedback_edges_fails():
+    import loop_bench
+
+    env = {"vdd": 1.2}
+    vectors = settling_record(9.3e-9)
+    state = loop_bench.lock_figures(env, vectors)
+    vectors["v(xpll.fbk)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(lockmeter.MeasureError):
+        loop_bench.handover(env, {"ref_delay": 9.3e-9, "vctrl": 0.6}, vectors, state, 1e8)

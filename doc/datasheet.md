@@ -420,15 +420,23 @@ have not been run at the crossings yet.
 
 ## 7 Loop
 
-The whole loop runs as one transistor deck (model/pll.py loop, run by signoff at each corner): every block of
-circuits/ in circuits/coatrap.sp, the reference from a 50 Ω source with 30 ps edges, logic levels from kit tie
-cells, the PFD reset from a kit buffer, and the output buffer into its modelled next stage. Before the loop
-transient the bench measures the VCO in the same deck with both pumps off, picks the band code, presets vctrl and
-C1 to the vctrl that gives 6.4 GHz once the VCO has settled, starts the divider chain at count 0, and places the
-reference so that the VCO starts 40 ps from its first sampling instant and the feedback edge lies inside the
-tracking dead zone. The helper runs in tracking mode, the sampling path and the amplitude detector are enabled, and
-ahi and alo drive the logic's synchroniser inputs. The run uses trap integration with
-steps of at most 3.125 ps (T/50) for 500 ns.
+The loop bench (model/pll.py loop, run by signoff at each corner) closes the loop in two runs of the top-level
+deck, circuits/coatrap.sp, with the reference from a 50 Ω source with 30 ps edges, logic levels from kit tie cells,
+the PFD reset from a kit buffer, and the output buffer into its modelled next stage. Before them the bench
+measures the VCO in the same deck with both pumps off, picks the band code, presets vctrl and C1 to the vctrl that
+gives a settled frequency at least 100 ppm from 6.4 GHz against the VCO's own settling drift, starts the divider
+chain at count 0, and places the reference so that the VCO starts 40 ps from the lock point that the fitted
+sampler gives and the feedback edge lies inside the tracking dead zone. The helper runs in tracking mode and the
+sampling path is enabled.
+
+The settling run replaces vco, buf, ampdet and the dividers with a fitted oscillator and divider (model/osc_fit.sp):
+frequency against vctrl, tank amplitude and common mode, start phase and feedback-edge delay, all taken from the
+bench's own open-loop runs at that corner. sspd, lpf, pfd, dzcp, vwin, dac and bias stay transistors. It runs for
+at least 500 ns and 1.5 times its settling time, and gives the start errors, the settling time and the response
+that the model is compared with. The transistor run is the whole transistor deck, ampdet enabled, started from the
+settling run's end state (vctrl and C1, with the settled phase and feedback edge reproduced by the reference
+delay), for at least 20 reference cycles. It gives the lock test and the power. Both runs use trap integration
+with steps of at most 3.125 ps (T/50).
 
 Lock is declared when, over the last 16 reference cycles, the reference-to-VCO phase error spans under 2 ps and the
 mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (schematic, first transistor loop).
