@@ -8,5 +8,5 @@ with six digits, and the fitted v0, written with nine: some 33,000 cycles. The i
 count and the fraction moved the tank. The settling deck now sets the integrator to zero in its .ic line.
 
 The same shortened run showed how closely the fitted oscillator follows the transistor tank: over the first
-90 ns its phase error fell from 49.5 to 7.7 ps against 52.2 to 10.8 ps in the whole transistor loop from the
-same start in CI (loop bench at typ, schematic), and vctrl moved alike.
+90 ns its phase error fell from 49.5 to 7.7 ps against 52.2 to 10.8 ps in the whole transistor loop of CI from
+nearly the same start (loop bench at typ, schematic), and vctrl moved alike.
