@@ -12,7 +12,7 @@ longest run within the CPU budget, or raise the slow corner's loop gain through 
 re-biased core brings.
 
 The model comparison failed for a reason of its own. The start was placed 40 ps from the sampling instant read
-at trk's mid-swing, but the loop locks 20 to 40 ps before that instant (final errors -14.1, -20.2 and -38.8 ps
+at trk's mid-swing, but the loop locks 20 to 40 ps before that instant (final errors -26.2, -20.2 and -38.8 ps
 from it at typ, fast and slow in the same CI run), so at slow the start lay 78.9 ps from lock, just past half a VCO
 period (78.1 ps). The comparison folds each response into one VCO period about its final value, so the model was
 started on the other side of the sampler's characteristic, where it slips and its helper fires. The bench now
