@@ -438,19 +438,24 @@ settling run's end state (vctrl and C1, with the settled phase and feedback edge
 delay), for at least 20 reference cycles. It gives the lock test and the power. Both runs use trap integration
 with steps of at most 3.125 ps (T/50).
 
-Lock is declared when, over the last 16 reference cycles, the reference-to-VCO phase error spans under 2 ps and the
-mean VCO period is within 50 ppm of 156.25 ps. The results are listed below (schematic, first transistor loop).
+Lock is declared when, over the last 16 reference cycles of the transistor run, the reference-to-VCO phase error
+spans under 2 ps, the mean VCO period is within 50 ppm of 156.25 ps and neither act nor far is set, and the settling
+run has settled and lasted 1.5 times its settling time. The results are listed below (loop bench, schematic, ngspice
+on PATH). Each figure names the run that made it.
 
-| Figure | typ | slow | fast |
+| Figure | Run | typ | slow |
 |---|---|---|---|
-| Locked | 1 | 1 | 1 |
-| Start phase error against the final phase (ps) | 35.4 | 43.2 | 41.0 |
-| Phase-error span, last 16 cycles (ps) | 0.36 | 1.00 | 1.10 |
-| Mean VCO period error (ppm) | 5.4 | -12.8 | 15.3 |
-| Supply power (mW) | 22.1 | 20.4 | 27.4 |
+| Locked | transistor run after a settled settling run | 1 | 1 |
+| Start phase error against the final phase (ps) | settling run | 42.0 | 55.2 |
+| Start frequency error, settled open loop (ppm) | open-loop runs | 153.9 | 115.6 |
+| Settling time (ns) | settling run | 415 | 425 |
+| Phase-error span, last 16 cycles (ps) | transistor run | 1.68 | 1.96 |
+| Mean VCO period error (ppm) | transistor run | 22.6 | 26.5 |
+| Supply power (mW) | transistor run | 23.2 | 21.7 |
+| Model error, share of the start error (%) | settling run against the model | 7.7 | 13.7 |
 
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
-error of the last 16 cycles, which also holds the sampler's static offset (30 to 65 ps from the reference pin).
+error of the last 16 cycles, which also holds the sampler's static offset.
 
 ## 8 CPU of the sign-off run
 
@@ -462,7 +467,7 @@ in a sign-off run.
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
 | vco | typ, slow, fast | 12 (4 a corner) | 24.1, 24.4, 25.5 |
-| loop | typ, slow, fast | 72 (24 a corner) | 77.0 at typ and 83.3 at fast (both ran on to 1.5 times their settling time); slow failed without printing its CPU |
+| loop | typ, slow, fast | 72 (24 a corner) | 77.0 at typ and 83.3 at fast (both ran on to 1.5 times their settling time); slow failed without printing its CPU. The split run took 58.2 at typ and 51.6 at slow outside CI |
 | spur | typ, slow, fast | 12 (4 a corner) | 5.5, 5.9, 5.7 |
 | model | typ, slow, fast | 9 (3 a corner) | 6.4, 6.3, 6.5 |
 | ramp | typ, slow, fast | 9 (3 a corner) | 7.6, 7.5, 7.9 |

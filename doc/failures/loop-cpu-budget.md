@@ -20,3 +20,23 @@ so part of the rise is contention. The start runs hold to about 4 CPU-minutes; t
 24 CPU-minute budget, and no cut of the start runs brings the bench within it.
 At slow the same bench took 58.1 CPU-minutes under the same load: 5.9 in the start runs (three open-loop runs),
 50.2 in a transient that settled in 405 ns and so ran to 618 ns, and 1.9 in the model comparison.
+
+The loop bench now splits the loop as the architecture allows beyond 30 CPU-minutes: a settling run with a fitted
+oscillator and divider (model/osc_fit.sp) in place of vco, buf, ampdet and the dividers, then the whole transistor
+deck from the settling run's end state for 20 reference cycles and more, in steps of 4 up to 36, while the lock test
+fails. The settling deck runs at about 97 steps a CPU-second against 69 for the whole deck, because sspd alone costs
+about half of every step that is left (a 10 ns run of the settling deck took 32.6 CPU-seconds with sspd and 16.1
+without). The split run therefore misses the budget too. The figures of the loop bench (schematic, ngspice on PATH,
+on a machine shared with other benches) are listed below in CPU-seconds.
+
+| Corner | Start runs | Settling run | Transistor run | Model fit and comparison | Total |
+|---|---|---|---|---|---|
+| typ | 247 | 2253 (632.5 ns) | 870 (36 cycles, 180 ns) | 124 | 3495 (58.2 minutes) |
+| slow | 238 | 2197 (647.5 ns) | 549 (20 cycles, 100 ns) | 110 | 3096 (51.6 minutes) |
+
+At typ the transistor run needed 36 cycles, because the fitted oscillator runs about 0.2 MHz from the transistor
+VCO at the same vctrl once the sampler is enabled (the open-loop runs that fit it hold ss_en low). The settling run
+therefore settles 1.9 mV of C1 away from the transistor loop's own point, and the transistor run drifted by up to
+0.19 ps a cycle after the handover (span 2.11 ps over 16 cycles at 32 cycles, 1.68 ps at 36). A fit of the
+oscillator's frequency with the sampler enabled would bring the transistor run back to 20 cycles, about 540
+CPU-seconds. The settling run alone, 500 ns and more at T/50, still needs about 2200 CPU-seconds at this speed.
