@@ -42,5 +42,5 @@ oscillator's frequency with the sampler enabled would bring the transistor run b
 CPU-seconds. The settling run alone, 500 ns and more at T/50, still needs about 2200 CPU-seconds at this speed.
 
 At fast the settling run read settled at 500 ns (loop bench at fast, schematic, ngspice on PATH): start error
-47.1 ps, settling time 400 ns, span 1.28 ps and 17.0 ppm over the last 16 cycles, after 1711 CPU-seconds for
+47.1 ps, settling time 400 ns, span 1.28 ps and 17.0 ppm over the last 16 cycles, after about 1400 CPU-seconds for
 161,192 steps. The run was stopped on its way to 620 ns, so fast has no transistor run, lock figure or CPU total yet.
