@@ -107,7 +107,7 @@ its fix and the test that covers it, with its present state.
        1.14 V), held slope 10.8 to 14.0 mV/ps, and the sampler bench drove 0.90 V where the VCO gives 0.57 to 0.73 V.
      - Degenerated PMOS pair on rppd (Gm·R a resistor ratio), 30 fF MIM hold capacitor, dummies clocked one
        inverter after the switches, sampler benches at 0.6 V peak differential, amplitude calibration (R10).
-     - sspd block bench at seven corners (benches/blocks/sspd.sp, schematic): Kd 5.72 uA/rad at typ, Gm·R 0.355 to 0.386, held slope 4.76 to 5.30 mV/ps, Kd·R 0.891 to 1.023 of typ, so slow_bcs and slow_cold miss ±8 % (listed). Model bandwidth at slow still missed in CI (listed).
+     - sspd block bench at seven corners (benches/blocks/sspd.sp, schematic): Kd 5.72 uA/rad at typ, Gm·R 0.355 to 0.386, held slope 4.76 to 5.30 mV/ps, Kd·R 0.891 to 1.023 of typ, so slow_bcs and slow_cold miss ±8 % (listed). Model bench in CI: loop gain 0.93, 0.83 and 0.93 of nominal at the lock point, bandwidth 4.03 to 4.26, 3.11 to 3.75 and 4.19 to 5.49 MHz at typ, slow and fast. Met.
    * - R10
      - The core drain supply sat at 0.25 to 0.29 V with the gate near 0.5 V, so the core entered triode at each
        gate peak, and the amplitude (0.57 to 0.73 V) was set by drain sag. The VCO drew 7.4 to 9.0 mA.
@@ -121,7 +121,7 @@ its fix and the test that covers it, with its present state.
      - The top of the range missed at fast transistors with wcs passives, 1.14 V and 110 °C (6.5115 GHz), and the
        bottom had 8.7 MHz at slow transistors with bcs passives, 1.14 V and 0 °C.
      - Bank span grown by at least 80 MHz with its centre 30 MHz higher, at least 20 MHz of margin at each end.
-     - VCO bench in CI: 6.5347 GHz at slow, missed; bank growth not built yet (listed).
+     - VCO bench in CI with ampdet on the tank: highest frequency 6.573, 6.490 and 6.668 GHz at typ, slow and fast, so slow misses (listed); lowest 6.002, 5.921 and 6.138 GHz. Bank growth not built yet.
    * - R13
      - The trap node carries 322.7 fF, so L1 resonated at 6.26 GHz at typical instead of 6.4.
      - Ct sized against the node's whole capacitance.
@@ -131,17 +131,17 @@ its fix and the test that covers it, with its present state.
        high), kept decaying points, and measured the DAC step as an eight-code chord at code 16.
      - Frequency read after the bias nodes settle, points with low or growing amplitude rejected, single DAC steps
        at codes 0, 16 and 31, window thresholds of the corner.
-     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step over codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz at typ, slow and fast. The band table reads 1.25, 2.72 and 2.58 MHz from its settled points against the bench's 3 MHz bound (slow from the run before the low side came down to vlo from above). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met.
+     - VCO bench at typ, slow and fast (schematic): each code runs from its own start at both hold-range ends, the lowest and highest frequencies come from points settled for 30 ns (6.045, 5.957, 6.186 and 6.632, 6.545, 6.733 GHz), readings below 0.3 V or growing or decaying fail the bench, and the largest single DAC step over codes 0, 16 and 31 is 0.706, 0.678 and 0.725 MHz at typ, slow and fast. The band table reads 1.25, 2.72 and 2.58 MHz from its settled points against the bench's 3 MHz bound (slow from the run before the low side came down to vlo from above). Start-up from a 1 mV kick at slow, codes 24 to 31: growth 0.368 to 0.199 per ns (benches/blocks/vco_startup.sp). Window thresholds of each corner: met. The bench now reads the band table on the VCO alone with its readers' measured admittance and checks it against four points settled for 20 ns with the real readers, ampdet among them; in CI the table read 1.15, 1.92 and 0.53 MHz from its settled points and the largest single DAC step was 0.695, 0.674 and 0.693 MHz at typ, slow and fast (schematic). Met.
    * - R15
      - The loop bench with ss_en low read locked, because the preset aimed vctrl at the settled lock frequency.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
        far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
        zero span and a lone early feedback edge.
-     - Loop bench at typ, slow and fast: locked from 64.8, 72.8 and 60.1 ps and 150, 148 and 166 ppm with act and far clear (schematic); with ampdet placed, typ and slow locked from 66.0 and 74.5 ps and 133 and 137 ppm. make loop-control at typ reads unlocked (span 8.6 ps, 111 ppm fast, from 52.2 ps and 133 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+     - Loop bench in CI, split run (settling run with the fitted oscillator and divider, then the transistor deck from its end state): locked at typ, slow and fast from 42.0, 55.2 and 45.5 ps and 153.9, 115.6 and 149.5 ppm, with act and far clear and spans of 1.68, 1.96 and 1.44 ps (schematic). make loop-control at typ on the same commit reads unlocked (spans of 11.6 ps in the settling run and 10.6 ps in the transistor run, 154 ppm off, from 68.9 ps and 153.9 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
-     - Every bench prints its CPU and .ci/run prints the total; the loop (47.9 CPU-minutes at typ and 58.1 at slow with ampdet placed, loop bench on a loaded machine, of which 4.4 and 5.9 in start runs) and VCO (22.6 to 25.2 CPU-minutes a corner) benches are over budget (listed).
+     - Every bench prints its CPU and .ci/run prints the total. The loop bench runs the split of the architecture, a settling run with a fitted oscillator and divider and then the transistor deck from its end state, and the VCO bench reads its band table on the VCO alone; both are still over budget, with the model, ramp and spur benches (CI figures in the datasheet, section 8; listed).
 
 3 Review of the revised plan
 ----------------------------
@@ -159,11 +159,11 @@ The revised plan was reviewed once more by reading and hand calculation with a s
    * - R17
      - A 200 ppm start puts vctrl 9 to 12 mV off and needs about 415 ns to meet the lock test at loop gain 0.72.
      - A 100 ppm start, and a run of at least 500 ns and 1.5 times the settling time measured at the corner.
-     - Loop bench start 148 to 166 ppm, runs of 1.52 to 1.62 times the settling time (schematic). Met.
+     - Loop bench in CI: starts of 115.6 to 153.9 ppm, settling runs of 610 to 647.5 ns, 1.52 to 1.53 times their settling time (schematic). Met.
    * - R18
      - Three closed spur loops a corner cost about 9 CPU-minutes.
      - One spur run a corner with the reference duty stepped inside it.
-     - Spur bench, one run a corner, 5.5 to 5.9 CPU-minutes in CI with ampdet placed, against 4 (listed with the other CPU figures in the datasheet); ref_spur met at every corner.
+     - Spur bench, one run a corner, over its 4 CPU-minutes in CI (listed, figures in the datasheet, section 8); ref_spur met at every corner (-57.8, -56.3 and -57.9 dBc, schematic).
    * - R19
      - A fixed amplitude code cannot hold ±8 %: a vdd-ratio target moves ±5 %, calibration at band 16 sits far
        from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
@@ -178,7 +178,7 @@ The revised plan was reviewed once more by reading and hand calculation with a s
      - Kvco and bandwidth were checked at 0.40 and 0.80 V, while the window edges move from 0.38 to 0.84 V with the
        supply, and 60 MHz of bank growth left 1 MHz at the top crossing.
      - Kvco, bandwidth and peaking at each corner's own window edges; the bank grows by at least 80 MHz.
-     - Model bench at each corner's own window edges: run; bandwidth and peaking missed at slow and fast (listed). Bank growth not built yet.
+     - Model bench at each corner's own window edges in CI: bandwidth 3.11 to 5.49 MHz and peaking at most 1.20 dB over the three corners, met. Bank growth not built yet.
 
 4 Second reading of the plan
 ----------------------------

@@ -52,53 +52,55 @@ The rows of the specification are listed below per corner.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 6.24 | 6.018 | no value | 6.155 | schematic |
-| Highest frequency (GHz) | at least 6.56 | 6.594 | no value | 6.691 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 73.1 | no value | 76.6 | schematic |
-| Largest DAC step (MHz) | at most 1 | 0.680 | no value | 0.699 | schematic |
+| Lowest frequency (GHz) | at most 6.24 | 6.002 | 5.921 | 6.138 | schematic |
+| Highest frequency (GHz) | at least 6.56 | 6.573 | 6.490 | 6.668 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 73.3 | 67.2 | 76.9 | schematic |
+| Largest DAC step (MHz) | at most 1 | 0.695 | 0.674 | 0.693 | schematic |
 | Lock time (µs) | at most 20 | 8.92 | 12.92 | 12.92 | model |
 | Bandwidth, lock point and window edges (MHz) | 3 to 6 | 4.03 to 4.26 | 3.11 to 3.75 | 4.19 to 5.49 | model |
 | Peaking (dB) | at most 1.5 | 1.06 | 1.09 | 1.20 | model |
 | Ramp slips | 0 | 191 | 183 | 175 | model |
 | Ramp loss-of-lock flags | 0 | 1 | 1 | 1 | model |
 | Ramp peak phase (ps) | at most 20 | 90.7 | 121.3 | 124.2 | model |
-| Reference spur (dBc) | at most -42 | -57.8 | -56.4 | -57.9 | schematic |
+| Reference spur (dBc) | at most -42 | -57.8 | -56.3 | -57.9 | schematic |
 | Locked, typical corner | 1 | 1 | | | schematic |
-| Locked at every corner | 1 | 1 | no value | 1 | schematic |
-| Start phase error (ps) | at least 20 | 66.3 | no value | 60.3 | schematic |
-| Start frequency error (ppm) | at least 100 | 147.3 | no value | 148.6 | schematic |
-| Model against transistors (% of start) | at most 20 | 5.7 | no value | 7.4 | model and schematic |
+| Locked at every corner | 1 | 1 | 1 | 1 | schematic |
+| Start phase error (ps) | at least 20 | 42.0 | 55.2 | 45.5 | schematic, settling run |
+| Start frequency error (ppm) | at least 100 | 153.9 | 115.6 | 149.5 | schematic |
+| Model against transistors (% of start) | at most 20 | 7.7 | 13.7 | 5.1 | model and schematic, settling run |
 | Supply power of the IP (mW) | at most 35 | 23.2 | | | schematic |
 
-At slow the VCO bench fails its own bound on how far its band table may read from the settled points (5.40 MHz at
-code 31 and 0.25 V against 3 MHz) since the loop varactor was split into three slices, so its four rows give no value
-there; a separate run of the same bench read 6.5088 GHz settled at code 0 and 0.95 V, short of the 6.56 GHz row. The
-ramp rows miss because the VCO drifts 48 to 85 MHz over 0 to 110 °C at its lock code, more than the DAC can follow.
-Every row not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+The highest frequency misses at slow: placing ampdet on the tank lowered the settled ends of the range by 16 to 23
+MHz. The ramp rows miss because the VCO drifts 48 to 85 MHz over 0 to 110 °C at its lock code, more than the DAC can
+follow. Every row not met, and every part not built yet, is listed with its reason in signoff/pending, which CI
+prints.
 
-The loop bench (model/loop_bench.py through model/pll.py loop) starts the whole transistor deck at least 20 ps and
-100 ppm from lock on the side opposite to the VCO's own settling drift, runs at least 500 ns and 1.5 times its
-measured settling time, and counts it as locked only with act and far clear over the last 16 reference cycles. At typ
-it settled in 475 ns and ran 722.5 ns, ending with a phase-error span of 0.73 ps, and at fast 480 ns, 730 ns and
-0.56 ps. At slow the loop had not met the
-lock test at 489 ns (span 2.21 ps), the model comparison then failed, and the bench gave no value
-(doc/failures/loop-slow-varactor-split.md). With the sampling path off (`make loop-control`, typ, run outside CI on
-the deck before the varactor split) the loop reads unlocked, with an 8.6 ps span and the VCO 111 ppm fast.
+The loop bench (model/loop_bench.py through model/pll.py loop) starts at least 20 ps and 100 ppm from lock on the
+side opposite to the VCO's own settling drift. Its settling run keeps the sampler, filter, pumps, PFD, window
+comparators, DAC and bias as transistors and replaces the VCO, buffer, ampdet and dividers with an oscillator and
+divider fitted at that corner; it runs at least 500 ns and 1.5 times its settling time. The whole transistor deck
+then runs from the settling run's end state for at least 20 reference cycles, and the loop counts as locked only
+when both runs pass the lock test, with act and far clear over the last 16 reference cycles. The settling runs
+settled in 415, 425 and 400 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of 1.68,
+1.96 and 1.44 ps. With the sampling path off (`make loop-control`, typ, run outside CI on the same commit) the loop
+reads unlocked, with spans of 11.6 ps in the settling run and 10.6 ps in the transistor run and the VCO 154 ppm off.
 
-The VCO figures below come from the VCO bench (benches/vco.sp with its post script benches/vco_figures.py), with the
-real sspd, buf, div2 and bias as loads and vtrk at the DAC's own levels, the amplitude code held at 8.
+The VCO figures below come from the VCO bench (benches/vco.sp with benches/vco_light.py and its post script
+benches/vco_figures.py). Its two ends of the range run with the real sspd, buf, ampdet, div2 and bias as loads, and
+the band table, Kvco and DAC steps run on the VCO alone with the loads' measured admittance, checked against points
+settled with the real loads. The amplitude code is held at 8.
 
-| Figure | typ | fast | Source |
-|---|---|---|---|
-| Window thresholds vlo, vhi (V) | 0.40, 0.80 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 111 to 127 | 104 to 130 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 105, 106, 113, 52 | 89, 102, 120, 96 | schematic |
-| Largest code step (MHz) | 20.9 | 19.5 | schematic |
-| Least window-coverage ratio | 2.07 | 2.34 | schematic |
-| DAC step at codes 0, 16, 31 (MHz) | 0.680, 0.660, 0.666 | 0.699, 0.637, 0.676 | schematic |
-| Frequency step of one amplitude code (MHz) | 0.04 | 0.05 | schematic |
-| Differential amplitude, code 16 (V) | 0.67 | 0.76 | schematic |
-| VCO supply current (mA) | 7.39 | 8.61 | schematic |
+| Figure | typ | slow | fast | Source |
+|---|---|---|---|---|
+| Window thresholds vlo, vhi (V) | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
+| Kvco over the window, all codes (MHz/V) | 109 to 126 | 86 to 112 | 102 to 128 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 106, 105, 112, 51 | 105, 103, 75, 23 | 87, 102, 121, 94 | schematic |
+| Largest code step (MHz) | 20.7 | 20.8 | 19.2 | schematic |
+| Least window-coverage ratio | 2.07 | 1.68 | 2.33 | schematic |
+| DAC step at codes 0, 16, 31 (MHz) | 0.670, 0.695, 0.682 | 0.535, 0.594, 0.674 | 0.661, 0.678, 0.693 | schematic |
+| Frequency step of one amplitude code (MHz) | 0.004 | 0.01 | 0.04 | schematic |
+| Differential amplitude, code 16 (V) | 0.67 | 0.63 | 0.75 | schematic |
+| VCO supply current (mA) | 7.38 | 7.70 | 8.61 | schematic |
 
 The amplitude step reads only noise, because amp3..amp0 do not reach the core current yet. A re-biased core with
 the 4-bit current code and a larger bank was measured on the core testbench and is described with its figures in

@@ -450,19 +450,53 @@ spans under 2 ps, the mean VCO period is within 50 ppm of 156.25 ps and neither 
 run has settled and lasted 1.5 times its settling time. The results are listed below (loop bench, schematic, ngspice
 on PATH). Each figure names the run that made it.
 
-| Figure | Run | typ | slow |
-|---|---|---|---|
-| Locked | transistor run after a settled settling run | 1 | 1 |
-| Start phase error against the final phase (ps) | settling run | 42.0 | 55.2 |
-| Start frequency error, settled open loop (ppm) | open-loop runs | 153.9 | 115.6 |
-| Settling time (ns) | settling run | 415 | 425 |
-| Phase-error span, last 16 cycles (ps) | transistor run | 1.68 | 1.96 |
-| Mean VCO period error (ppm) | transistor run | 22.6 | 26.5 |
-| Supply power (mW) | transistor run | 23.2 | 21.7 |
-| Model error, share of the start error (%) | settling run against the model | 7.7 | 13.7 |
+| Figure | Run | typ | slow | fast |
+|---|---|---|---|---|
+| Locked | transistor run after a settled settling run | 1 | 1 | 1 |
+| Start phase error against the final phase (ps) | settling run | 42.0 | 55.2 | 45.5 |
+| Start frequency error, settled open loop (ppm) | open-loop runs | 153.9 | 115.6 | 149.5 |
+| Settling time (ns) | settling run | 415 | 425 | 400 |
+| Settling run length (ns) | settling run | 632.5 | 647.5 | 610 |
+| Transistor run length (ns) | transistor run | 180 | 100 | 100 |
+| Phase-error span, last 16 cycles (ps) | transistor run | 1.68 | 1.96 | 1.44 |
+| Supply power (mW) | transistor run | 23.2 | 21.7 | 28.6 |
+| Model error, share of the start error (%) | settling run against the model | 7.7 | 13.7 | 5.1 |
+
+The figures come from CI's loop bench runs (build/signoff/coatrap/spec/loop/CORNER/command.log). With the sampling
+path off (`make loop-control`, typ, same commit, outside CI) the loop reads unlocked: from 68.9 ps and 153.9 ppm the
+settling run ends with an 11.6 ps span and the VCO 154 ppm off, and the transistor run with a 10.6 ps span.
 
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
 error of the last 16 cycles, which also holds the sampler's static offset.
+
+### 7.1 Fitted model parameters
+
+The model bench fits the real-number models at each corner from block testbenches that it runs in the same bench
+run, at the lock point that its cold start finds. The parameters below come from CI's model bench run
+(build/signoff/coatrap/spec/model/CORNER/command.log, fitted from the schematic, ngspice on PATH).
+
+| Parameter | typ | slow | fast |
+|---|---|---|---|
+| Lock band code, vctrl at lock (V) | 8, 0.734 | 2, 0.418 | 14, 0.680 |
+| Kvco at the lock point (MHz/V) | 106.1 | 105.6 | 96.2 |
+| Kd at the lock point (µA/rad) | 6.55 | 5.26 | 8.10 |
+| Loop gain Kd·Kvco·R against nominal | 0.93 | 0.83 | 0.93 |
+| R (kΩ), C1 (pF), C2 (pF) | 4.23, 90.6, 4.01 | 4.71, 99.6, 4.41 | 3.76, 80.9, 3.61 |
+| Window thresholds vlo, vhi (V) | 0.394, 0.801 | 0.371, 0.762 | 0.415, 0.840 |
+| Helper current in search and in tracking (µA) | 444, 102 | 504, 113 | 517, 121 |
+| Tracking dead zone (ps) | 599 | 999 | 492 |
+| PFD minimum pulse (ps) | 374 | 551 | 285 |
+| Sampling instant after the reference edge (ps) | 145.9 | 43.0 | 111.1 |
+| far threshold (ps) | 24.7 | 30.5 | 26.9 |
+| Static offset of the sampling path (ps) | -0.93 | 0.15 | -1.77 |
+| ampdet trip amplitudes ahi, alo (V) | 0.624, 0.579 | 0.620, 0.580 | 0.625, 0.571 |
+| Tank amplitude at the lock code (V) | 0.677 | 0.671 | 0.727 |
+| DAC step, amplitude-code step (MHz) | 0.745, -0.108 | 0.582, -0.065 | 0.726, -0.129 |
+| Divider delay (ps) | 376 | 268 | 238 |
+
+The far threshold fitted at slow (30.5 ps) lies outside the 20 to 26 ps that the sampler is designed to. The fit
+reads it from the pump's samples at the lock code's amplitude (0.671 V), while the sampler's block testbench drives
+0.6 V, and the difference has not been traced yet.
 
 ## 8 CPU of the sign-off run
 
@@ -473,20 +507,22 @@ in a sign-off run.
 
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
-| vco | typ, slow, fast | 12 (4 a corner) | 24.1, 24.4, 25.5 |
-| loop | typ, slow, fast | 72 (24 a corner) | 77.0 at typ and 83.3 at fast (both ran on to 1.5 times their settling time); slow failed without printing its CPU. The split run took 58.2 at typ and 51.6 at slow outside CI |
-| spur | typ, slow, fast | 12 (4 a corner) | 5.5, 5.9, 5.7 |
-| model | typ, slow, fast | 9 (3 a corner) | 6.4, 6.3, 6.5 |
-| ramp | typ, slow, fast | 9 (3 a corner) | 7.6, 7.5, 7.9 |
-| logic | one, no corner | 10, shared with reset and the logic's flow | 2.4 |
+| vco | typ, slow, fast | 12 (4 a corner) | 6.04, 6.00, 6.14 |
+| loop | typ, slow, fast | 72 (24 a corner) | 58.5, 52.5, 51.9 |
+| spur | typ, slow, fast | 12 (4 a corner) | 5.87, 6.23, 5.41 |
+| model | typ, slow, fast | 9 (3 a corner) | 6.32, 6.05, 6.93 |
+| ramp | typ, slow, fast | 9 (3 a corner) | 8.17, 8.32, 8.29 |
+| logic | one, no corner | 10, shared with reset and the logic's flow | 2.45 |
 | reset | one, no corner | within the 10 of the logic row | 0.002 |
-| Total | | 210 | over 300 |
+| faults | pump_mirror_ratio (model, three corners), band_search_direction (logic) | 23 | 20.7 |
+| Total | | 210 | 265.9 |
 
 The measured figures come from one CI run of `signoff run signoff/coatrap.toml` (build/signoff/coatrap/, ngspice on
-PATH), which is well over its budget. The loop bench runs its 500 ns transient and more on the whole deck, the VCO
-bench reads 128 band points of 6 cycles from their own starts, and the model and ramp benches each fit ampdet from its
-block circuit (about 2 CPU-minutes). The VCO figure at slow is the wall time of its one ngspice process, whose post
-script failed. The planted faults rerun their rows on top of these figures.
+PATH, benches/cpu_report.py), which is over its budget. The loop bench's settling run keeps the sampler as
+transistors, which take about half of each step, so it ran at about 97 steps a CPU-second (loop bench outside CI) over 610 to 650 ns. The
+VCO bench still runs its two ends with the real readers and 64 band-table starts on the VCO alone. The model and
+ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler fit takes
+its samples from them.
 
 ## 9 Verification status
 
