@@ -21,7 +21,7 @@ The driven sinks were therefore not taken into the product, and the sampler stay
 
 ## Sink drive from the opposite follower output
 
-To keep the driven sinks off the tank, each sink gate was driven from the opposite follower output (fn for the fp sink) instead of the opposite tank side. The tank-side capacitance was read from the first harmonic of the current into tkp on a 4.7 ns deck that drives the sampler with 0.6 V peak differential through 50 Ω per side and holds the reference low (schematic, ngspice on PATH). It reads 25.47 fF at typ with the sampler of main, whose sinks sit at 40 times ibp on vbn, and 37.59 fF with the sinks driven from the tank. The same deck gives the follower swing, the peak of fp − fn, which tracks the held slope within 2 % at typ, slow_cold and fast_hot. The held slope and Kd·R figures below come from the shortened sampler testbench (schematic, ngspice on PATH).
+To keep the driven sinks off the tank, each sink gate was driven from the opposite follower output (fn for the fp sink) instead of the opposite tank side. The tank-side capacitance was read from the first harmonic of the current into tkp on a 4.7 ns deck that drives the sampler with 0.6 V peak differential through 50 Ω per side and holds the reference low (schematic, ngspice on PATH). It reads 25.47 fF at typ with the product's sampler, whose sinks sit at 40 times ibp on vbn, and 37.59 fF with the sinks driven from the tank. The same deck gives the follower swing, the peak of fp − fn, which tracks the held slope within 2 % at typ, slow_cold and fast_hot. The held slope and Kd·R figures below come from the shortened sampler testbench (schematic, ngspice on PATH).
 
 | Attempt | Figure | Outcome |
 |---|---|---|
@@ -33,7 +33,7 @@ To keep the driven sinks off the tank, each sink gate was driven from the opposi
 | as above, with the sink diode fed from vdd through a 69 um rppd | follower swing at slow_cold 0.853 of typ, at fast_hot 1.04 | no better at slow_cold, less current at typ |
 | as above with ibp, 4 and 6.5 um MIM | follower swing at slow_cold 0.857 and 0.864 of typ, at fast_hot 1.094 and 1.116 | the spread does not follow the drive |
 
-The follower output lags the tank by about 20 ps, so a sink driven from it adds a negative conductance across the followers but little of the current that the follower load draws ahead of the swing, which the tank drive supplied. The follower swing then spreads with the sink current as a plain sink does, from 0.86 of typical at slow_cold to 1.11 at fast_hot, against 0.94 and 1.01 with the tank drive and 0.91 and 1.02 with main's 40 times ibp sinks. The cross-coupled drive also shows each tank side 0.08 mS more negative conductance than main's sampler at typ, about 3 % of the loss of the tank at a Q of 11.
+The follower output lags the tank by about 20 ps, so a sink driven from it adds a negative conductance across the followers but little of the current that the follower load draws ahead of the swing, which the tank drive supplied. The follower swing then spreads with the sink current as a plain sink does, from 0.86 of typical at slow_cold to 1.11 at fast_hot, against 0.94 and 1.01 with the tank drive and 0.91 and 1.02 with the product's 40 times ibp sinks. The cross-coupled drive also shows each tank side 0.08 mS more negative conductance than main's sampler at typ, about 3 % of the loss of the tank at a Q of 11.
 
 The sampler of the last row, with the far copy's coupling capacitors brought from 5.22 to 4.9 um because the threshold had risen to 26.2 ps at typ, reads the figures below (full sampler testbench, schematic, ngspice on PATH). The runs at slow, fast, slow_bcs and fast_wcs, and the VCO, spur and model runs, still carried a spare ibp mirror and diode that were then dropped, which adds about 0.03 mW to their power and leaves the other figures as they are (typ, slow_cold and fast_hot were run again without them).
 
