@@ -33,7 +33,7 @@ To keep the driven sinks off the tank, each sink gate was driven from the opposi
 | as above, with the sink diode fed from vdd through a 69 um rppd | follower swing at slow_cold 0.853 of typ, at fast_hot 1.04 | no better at slow_cold, less current at typ |
 | as above with ibp, 4 and 6.5 um MIM | follower swing at slow_cold 0.857 and 0.864 of typ, at fast_hot 1.094 and 1.116 | the spread does not follow the drive |
 
-The follower output lags the tank by about 20 ps, so a sink driven from it adds a negative conductance across the followers but little of the current that the follower load draws ahead of the swing, which the tank drive supplied. The follower swing then spreads with the sink current as a plain sink does, from 0.86 of typical at slow_cold to 1.11 at fast_hot, against 0.94 and 1.01 with the tank drive and 0.91 and 1.02 with the product's 40 times ibp sinks. The cross-coupled drive also shows each tank side 0.08 mS more negative conductance than main's sampler at typ, about 3 % of the loss of the tank at a Q of 11.
+The follower output lags the tank by about 20 ps, so a sink driven from it adds a negative conductance across the followers but little of the current that the follower load draws ahead of the swing, which the tank drive supplied. The follower swing then spreads with the sink current as a plain sink does, from 0.86 of typical at slow_cold to 1.11 at fast_hot, against 0.94 and 1.01 with the tank drive and 0.91 and 1.02 with the product's 40 times ibp sinks. The cross-coupled drive also shows each tank side 0.08 mS more negative conductance than the product's sampler at typ, about 3 % of the loss of the tank at a Q of 11.
 
 The sampler of the last row, with the far copy's coupling capacitors brought from 5.22 to 4.9 um because the threshold had risen to 26.2 ps at typ, reads the figures below (full sampler testbench, schematic, ngspice on PATH). The runs at slow, fast, slow_bcs and fast_wcs, and the VCO, spur and model runs, still carried a spare ibp mirror and diode that were then dropped, which adds about 0.03 mW to their power and leaves the other figures as they are (typ, slow_cold and fast_hot were run again without them).
 
