@@ -20,6 +20,7 @@ import divstate
 import fit_deck
 import lockmeter
 import loop_split
+from loop_split import around
 from ngspice_session import BenchError, Session, check_log, read_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -187,11 +188,6 @@ def reference_periods(error):
     error at the unmoved reference; returns the periods and the error left."""
     periods = int(np.round(wrap(error) / VCO_PERIOD)) % 32
     return periods, wrap(error - periods * VCO_PERIOD)
-
-
-def around(value, period=VCO_PERIOD):
-    """value folded into one period centred on zero."""
-    return (value + period / 2) % period - period / 2
 
 
 def gain_between(first, second, kvco, span=SECANT_SPAN):

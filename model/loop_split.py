@@ -6,10 +6,8 @@ div2, div2 and div8, then the whole transistor deck from the settling run's end 
 
 import numpy as np
 
+from lockmeter import DIVIDE, VCO_PERIOD
 from ngspice_session import BenchError
-
-VCO_PERIOD = 5e-9 / 32
-DIVIDE     = 32
 
 # Blocks and wire loads that the fitted oscillator replaces. ampdet reads only the tank and drives only the
 # logic's synchronisers, whose codes the bench holds, so it goes with them.
@@ -108,6 +106,7 @@ def fit_oscillator(time, tkp, tkn, rising, fbk, anchor, frequency, span):
 # ---------------------------------------------------------------- handover
 
 def around(value, period=VCO_PERIOD):
+    """value folded into one period centred on zero."""
     return (value + period / 2) % period - period / 2
 
 
