@@ -7,25 +7,54 @@
 .subckt vco vdd vss tkp tkn vctrl vtrk band4 band3 band2 band1 band0 amp3 amp2 amp1 amp0 vbn
 
 * ---------------------------------------------------------------- tank
-xltank  tkp   tkn   vss   coil   l=1.505n
-xrgp    vg    tkp   vss   rppd   w=0.5u  l=40u   b=0
-xrgn    vg    tkn   vss   rppd   w=0.5u  l=40u   b=0
+* The tank coil is centre-tapped. The tap vg carries the core gate bias.
+xltp    tkp   vg    vss   coil   l=0.7475n
+xltn    vg    tkn   vss   coil   l=0.7475n
 
-* ---------------------------------------------------------------- core bias and supply
-* The core drains are fed from a PMOS current source, not from vdd. With a
-* dc-shorted tail and a fixed gate bias nothing else limits the amplitude,
-* which then grows until the core reaches triode near 1.7 V differential.
-xmb     pb    vbn   vss   vss    sg13_lv_nmos w=2u    l=0.13u ng=1   ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xpd     pb    pb    vdd   vdd    sg13_lv_pmos w=4u    l=0.26u ng=1   ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xpg     vg    pb    vdd   vdd    sg13_lv_pmos w=4u    l=0.26u ng=1   ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xng     vg    vg    vss   vss    sg13_lv_nmos w=4.7u  l=0.13u ng=1   ad=1.6p   as=1.6p   pd=10.08u ps=10.08u
-xpt     vdc   pb    vdd   vdd    sg13_lv_pmos w=320u  l=0.26u ng=80  ad=54.4p  as=54.4p  pd=374u   ps=374u
+* ---------------------------------------------------------------- core current reference
+* The unit is 1.67 times the constant-gm current of vbn, about 0.17 mA at typ.
+xmb     pb    vbn   vss   vss    sg13_lv_nmos w=3.35u  l=0.13u ng=1   ad=1.14p   as=1.14p   pd=5.35u   ps=5.35u
+xsr     sr    vss   vdd   vdd    sg13_lv_pmos w=16u    l=0.13u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
+xpd     pb    pb    sr    vdd    sg13_lv_pmos w=16u    l=0.26u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
+cwsr    sr    vss   2f
+
+* ---------------------------------------------------------------- core current code
+* 17 fixed units and amp3..amp0 weighted 8, 4, 2, 1. Each source has a series
+* switch like the reference's own (xsr), so the copy ratio holds.
+xia3    a3n   amp3  vdd   vss    sg13g2_inv_1
+xia2    a2n   amp2  vdd   vss    sg13g2_inv_1
+xia1    a1n   amp1  vdd   vss    sg13g2_inv_1
+xia0    a0n   amp0  vdd   vss    sg13g2_inv_1
+
+xpf     vdc   pb    sf    vdd    sg13_lv_pmos w=272u   l=0.26u ng=68  ad=46.24p  as=46.24p  pd=326.4u  ps=326.4u
+xsf     sf    vss   vdd   vdd    sg13_lv_pmos w=272u   l=0.13u ng=68  ad=46.24p  as=46.24p  pd=326.4u  ps=326.4u
+xp3     vdc   pb    s3    vdd    sg13_lv_pmos w=128u   l=0.26u ng=32  ad=21.76p  as=21.76p  pd=153.6u  ps=153.6u
+xs3     s3    a3n   vdd   vdd    sg13_lv_pmos w=128u   l=0.13u ng=32  ad=21.76p  as=21.76p  pd=153.6u  ps=153.6u
+xp2     vdc   pb    s2    vdd    sg13_lv_pmos w=64u    l=0.26u ng=16  ad=10.88p  as=10.88p  pd=76.8u   ps=76.8u
+xs2     s2    a2n   vdd   vdd    sg13_lv_pmos w=64u    l=0.13u ng=16  ad=10.88p  as=10.88p  pd=76.8u   ps=76.8u
+xp1     vdc   pb    s1    vdd    sg13_lv_pmos w=32u    l=0.26u ng=8   ad=5.44p   as=5.44p   pd=38.4u   ps=38.4u
+xs1     s1    a1n   vdd   vdd    sg13_lv_pmos w=32u    l=0.13u ng=8   ad=5.44p   as=5.44p   pd=38.4u   ps=38.4u
+xp0     vdc   pb    s0    vdd    sg13_lv_pmos w=16u    l=0.26u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
+xs0     s0    a0n   vdd   vdd    sg13_lv_pmos w=16u    l=0.13u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
+cwsf    sf    vss   2f
+cws3    s3    vss   2f
+cws2    s2    vss   2f
+cws1    s1    vss   2f
+cws0    s0    vss   2f
+
+* ---------------------------------------------------------------- drain supply and gate bias
+* The tap is tied to the drains, so the pair is diode-connected at dc and its
+* mean current is the code's. With the gates centred on the drain level the
+* core stays in saturation until a gate swings one Vt (about 0.4 V) above it.
+* A drain supply below the gate level put the core in triode at every peak.
+xrtap   vdc   vg    vss   rppd   w=2u    l=1u    b=0
 xcdc    vdc   vss   cap_cmim     w=36u   l=36u
 cwdc    vdc   vss   10f
+cwvg    vg    vss   5f
 
 * ---------------------------------------------------------------- core
 * The Colpitts core gives at most gm/4 of negative conductance, so the pair
-* is wide and runs at low current density (about 7 uA per um).
+* is wide and runs at low current density (about 5 uA per um).
 xmp     vdc   tkp   sp    vss    sg13_lv_nmos w=480u  l=0.13u ng=240 ad=81.6p  as=81.6p  pd=643u   ps=643u
 xmn     vdc   tkn   sn    vss    sg13_lv_nmos w=480u  l=0.13u ng=240 ad=81.6p  as=81.6p  pd=643u   ps=643u
 xc1p    tkp   sp    cap_cmim     w=14.14u l=14.14u
@@ -117,49 +146,49 @@ cw3n    v3n   vss   2f
 
 * ---------------------------------------------------------------- capacitor bank
 * An off switch has both ends pulled to vdd, so the tank swing never turns it on.
-* The unit capacitors are trimmed from binary (10.0, 18.9, 34.7, 66.0, 126 fF)
-* so that every carry step of the VCO bench matches the LSB step.
+* The unit capacitors are trimmed from binary so that the steps at slow, where
+* they are largest, stay near the LSB step.
 xi4     b4n   band4 vdd   vss    sg13g2_inv_1
 xi3     b3n   band3 vdd   vss    sg13g2_inv_1
 xi2     b2n   band2 vdd   vss    sg13g2_inv_1
 xi1     b1n   band1 vdd   vss    sg13g2_inv_1
 xi0     b0n   band0 vdd   vss    sg13g2_inv_1
 
-xb0p    tkp   x0p   cap_cmim     w=2.58u l=2.58u
-xb0n    tkn   x0n   cap_cmim     w=2.58u l=2.58u
-xs0     x0p   band0 x0n   vss    sg13_lv_nmos w=6u    l=0.13u ng=1   ad=2.04p  as=2.04p  pd=12.68u ps=12.68u
+xb0p    tkp   x0p   cap_cmim     w=2.52u l=2.52u
+xb0n    tkn   x0n   cap_cmim     w=2.52u l=2.52u
+xs0     x0p   band0 x0n   vss    sg13_lv_nmos w=5.9u  l=0.13u ng=1   ad=2.01p  as=2.01p  pd=12.48u ps=12.48u
 xrx0p   b0n   x0p   vss   rppd   w=0.5u  l=40u   b=0
 xrx0n   b0n   x0n   vss   rppd   w=0.5u  l=40u   b=0
 cwx0p   x0p   vss   2f
 cwx0n   x0n   vss   2f
 
-xb1p    tkp   x1p   cap_cmim     w=3.55u l=3.55u
-xb1n    tkn   x1n   cap_cmim     w=3.55u l=3.55u
-xs1     x1p   band1 x1n   vss    sg13_lv_nmos w=12u   l=0.13u ng=1   ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
+xb1p    tkp   x1p   cap_cmim     w=3.36u l=3.36u
+xb1n    tkn   x1n   cap_cmim     w=3.36u l=3.36u
+xs1     x1p   band1 x1n   vss    sg13_lv_nmos w=11.8u l=0.13u ng=2   ad=2.01p  as=4.01p  pd=12.48u ps=24.96u
 xrx1p   b1n   x1p   vss   rppd   w=0.5u  l=40u   b=0
 xrx1n   b1n   x1n   vss   rppd   w=0.5u  l=40u   b=0
 cwx1p   x1p   vss   2f
 cwx1n   x1n   vss   2f
 
-xb2p    tkp   x2p   cap_cmim     w=4.81u l=4.81u
-xb2n    tkn   x2n   cap_cmim     w=4.81u l=4.81u
-xs2     x2p   band2 x2n   vss    sg13_lv_nmos w=24u   l=0.13u ng=3   ad=4.08p  as=4.08p  pd=25.02u ps=25.02u
+xb2p    tkp   x2p   cap_cmim     w=4.61u l=4.61u
+xb2n    tkn   x2n   cap_cmim     w=4.61u l=4.61u
+xs2     x2p   band2 x2n   vss    sg13_lv_nmos w=23.6u l=0.13u ng=4   ad=4.01p  as=4.01p  pd=24.96u ps=24.96u
 xrx2p   b2n   x2p   vss   rppd   w=0.5u  l=40u   b=0
 xrx2n   b2n   x2n   vss   rppd   w=0.5u  l=40u   b=0
 cwx2p   x2p   vss   2f
 cwx2n   x2n   vss   2f
 
-xb3p    tkp   x3p   cap_cmim     w=6.63u l=6.63u
-xb3n    tkn   x3n   cap_cmim     w=6.63u l=6.63u
-xs3     x3p   band3 x3n   vss    sg13_lv_nmos w=48u   l=0.13u ng=6   ad=8.16p  as=8.16p  pd=50.04u ps=50.04u
+xb3p    tkp   x3p   cap_cmim     w=6.48u l=6.48u
+xb3n    tkn   x3n   cap_cmim     w=6.48u l=6.48u
+xs3     x3p   band3 x3n   vss    sg13_lv_nmos w=47.2u l=0.13u ng=8   ad=8.02p  as=8.02p  pd=49.9u  ps=49.9u
 xrx3p   b3n   x3p   vss   rppd   w=0.5u  l=40u   b=0
 xrx3n   b3n   x3n   vss   rppd   w=0.5u  l=40u   b=0
 cwx3p   x3p   vss   2f
 cwx3n   x3n   vss   2f
 
-xb4p    tkp   x4p   cap_cmim     w=9.17u l=9.17u
-xb4n    tkn   x4n   cap_cmim     w=9.17u l=9.17u
-xs4     x4p   band4 x4n   vss    sg13_lv_nmos w=96u   l=0.13u ng=12  ad=16.32p as=16.32p pd=100.08u ps=100.08u
+xb4p    tkp   x4p   cap_cmim     w=9.27u l=9.27u
+xb4n    tkn   x4n   cap_cmim     w=9.27u l=9.27u
+xs4     x4p   band4 x4n   vss    sg13_lv_nmos w=100.3u l=0.13u ng=17 ad=17.1p  as=17.1p  pd=106.5u ps=106.5u
 xrx4p   b4n   x4p   vss   rppd   w=0.5u  l=40u   b=0
 xrx4n   b4n   x4n   vss   rppd   w=0.5u  l=40u   b=0
 cwx4p   x4p   vss   2f

@@ -1,23 +1,30 @@
-vco core with stand-in loads
+vco core with stand-in loads: amplitude, current and frequency per amp code
 * ----------------------------------------------------------------------------
-* vco_core.sp    VCO alone with stand-in tank loads
+* vco_core.sp    VCO alone over its amp code
 * ----------------------------------------------------------------------------
 
 .include corner.spice
 .include circuits/coil.sp
 .include circuits/vco.sp
+.include circuits/bias.sp
 .options method=trap
 
 * ---------------------------------------------------------------- operating point
-.param bcode=16 vc=0.6
+.param bcode=16 vc=0.6 acode=8
 .param b4={floor(bcode/16)}     b3={floor(bcode/8)-2*floor(bcode/16)}  b2={floor(bcode/4)-2*floor(bcode/8)}
 .param b1={floor(bcode/2)-2*floor(bcode/4)}  b0={bcode-2*floor(bcode/2)}
+.param a3={floor(acode/8)}      a2={floor(acode/4)-2*floor(acode/8)}
+.param a1={floor(acode/2)-2*floor(acode/4)}  a0={acode-2*floor(acode/2)}
 
 * ---------------------------------------------------------------- supplies and bias
 vsup    vdd     0       {vdd}
 vvco    vddvco  0       {vdd}
-ibn     vdd     vbn     100u
-xdiode  vbn     vbn     0    0  sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vpd     pd      0       0
+xbias   vdd     0       pd   vbn  ibp_ss ibp_dz ibn_div ibn_buf  bias
+vss     ibp_ss  0       0.6
+vdz     ibp_dz  0       0.6
+vdiv    ibn_div 0       0.6
+vbuf    ibn_buf 0       0.6
 
 * ---------------------------------------------------------------- control and tracking
 vctl    ctl     0       {vc}
@@ -25,21 +32,25 @@ rctl    ctl     vctrl   1k
 cctl    vctrl   0       4p
 vtrk    vtrk    0       {vdd/2}
 
-* ---------------------------------------------------------------- band bits
-vb4     a4      0       {vdd*b4}
-vb3     a3      0       {vdd*b3}
-vb2     a2      0       {vdd*b2}
-vb1     a1      0       {vdd*b1}
-vb0     a0      0       {vdd*b0}
-xbb4    band4   a4      vdd  0  sg13g2_buf_1
-xbb3    band3   a3      vdd  0  sg13g2_buf_1
-xbb2    band2   a2      vdd  0  sg13g2_buf_1
-xbb1    band1   a1      vdd  0  sg13g2_buf_1
-xbb0    band0   a0      vdd  0  sg13g2_buf_1
-xba3    amp3    vdd     vdd  0  sg13g2_buf_1
-xba2    amp2    0       vdd  0  sg13g2_buf_1
-xba1    amp1    0       vdd  0  sg13g2_buf_1
-xba0    amp0    0       vdd  0  sg13g2_buf_1
+* ---------------------------------------------------------------- band and amp bits
+vb4     e4      0       {vdd*b4}
+vb3     e3      0       {vdd*b3}
+vb2     e2      0       {vdd*b2}
+vb1     e1      0       {vdd*b1}
+vb0     e0      0       {vdd*b0}
+xbb4    band4   e4      vdd  0  sg13g2_buf_1
+xbb3    band3   e3      vdd  0  sg13g2_buf_1
+xbb2    band2   e2      vdd  0  sg13g2_buf_1
+xbb1    band1   e1      vdd  0  sg13g2_buf_1
+xbb0    band0   e0      vdd  0  sg13g2_buf_1
+va3     q3      0       {vdd*a3}
+va2     q2      0       {vdd*a2}
+va1     q1      0       {vdd*a1}
+va0     q0      0       {vdd*a0}
+xba3    amp3    q3      vdd  0  sg13g2_buf_1
+xba2    amp2    q2      vdd  0  sg13g2_buf_1
+xba1    amp1    q1      vdd  0  sg13g2_buf_1
+xba0    amp0    q0      vdd  0  sg13g2_buf_1
 
 * ---------------------------------------------------------------- oscillator
 xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 amp2 amp1 amp0  vbn   vco
@@ -48,62 +59,49 @@ xvco    vddvco  0  tkp  tkn  vctrl  vtrk  band4 band3 band2 band1 band0  amp3 am
 cldp    tkp     0       99f
 cldn    tkn     0       99f
 
-.ic v(tkp)=0.51 v(tkn)=0.39
+.save v(tkp) v(tkn) v(xvco.vdc) vvco#branch
+.ic v(tkp)=0.55 v(tkn)=0.35
 
 .control
 set num_threads=1
 
-* ---------------------------------------------------------------- mid code, window ends and centre
-foreach vc 0.40 0.60 0.80
-  alterparam bcode = 16
-  alterparam vc = $vc
+* ---------------------------------------------------------------- amp code sweep
+* The tank common mode follows the drain node through the coil tap within a
+* few ns, so 15 ns reaches the steady amplitude. The frequency and amplitude are
+* read over the last 5 ns. The gate peak above the drain must stay below Vt
+* (about 0.4 V) to keep the core out of triode.
+set fprev = 0
+set step_max = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam acode = $code
   reset
-  tran 3.1p 6.5n 0 3.1p
+  tran 1p 15n 0 3.1p
   let vd = v(tkp) - v(tkn)
-  meas tran ta when vd=0 rise=6
-  meas tran tb when vd=0 rise=36
-  meas tran amp max vd from=4.5n to=6.5n
-  meas tran idd avg i(vvco) from=4.5n to=6.5n
+  meas tran ta when vd=0 rise=1 td=9.5n
+  meas tran tb when vd=0 rise=31 td=9.5n
+  meas tran amp max vd from=10n to=15n
+  meas tran idd avg vvco#branch from=10n to=15n
+  meas tran vdrain avg v(xvco.vdc) from=10n to=15n
+  meas tran gate max v(tkp) from=10n to=15n
   let f = 30/(tb - ta)
-  let ia = -idd
-  set f_$vc = "$&f"
-  set amp_$vc = "$&amp"
-  set idd_$vc = "$&ia"
+  let idd_ma = -idd*1e3
+  let f_ghz = f/1e9
+  let rise = gate - vdrain
+  echo "amp_v_a$code = $&amp"
+  echo "idd_ma_a$code = $&idd_ma"
+  echo "f_ghz_a$code = $&f_ghz"
+  echo "gate_over_drain_v_a$code = $&rise"
+  if $code > 0
+    let step = abs(f - $fprev)/1e6
+    if step > $step_max
+      set step_max = "$&step"
+    end
+  end
+  set fprev = "$&f"
+  destroy all
 end
 
-* ---------------------------------------------------------------- bank ends
-alterparam bcode = 0
-alterparam vc = 0.95
-reset
-tran 3.1p 6.5n 0 3.1p
-let vd = v(tkp) - v(tkn)
-meas tran ta when vd=0 rise=6
-meas tran tb when vd=0 rise=36
-let fhigh = 30/(tb - ta)
-set fhigh = "$&fhigh"
-
-alterparam bcode = 31
-alterparam vc = 0.25
-reset
-tran 3.1p 6.5n 0 3.1p
-let vd = v(tkp) - v(tkn)
-meas tran ta when vd=0 rise=6
-meas tran tb when vd=0 rise=36
-let flow = 30/(tb - ta)
-set flow = "$&flow"
-
 * ---------------------------------------------------------------- figures
-let f_mid_ghz = $f_0.60/1e9
-let f_high_ghz = $fhigh/1e9
-let f_low_ghz = $flow/1e9
-let kvco_mhz_per_v = ($f_0.80 - $f_0.40)/0.4/1e6
-let amp_v = $amp_0.60
-let idd_ma = $idd_0.60*1e3
-echo "f_mid_ghz = $&f_mid_ghz"
-echo "f_high_ghz = $&f_high_ghz"
-echo "f_low_ghz = $&f_low_ghz"
-echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
-echo "amp_v = $&amp_v"
-echo "idd_ma = $&idd_ma"
+echo "amp_step_mhz = $step_max"
 .endc
 .end
