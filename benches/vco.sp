@@ -100,9 +100,17 @@ ikick   tkp     tkn     pwl(0 10m 20p 0)
 set num_threads=1
 set filetype=binary
 
-* ---------------------------------------------------------------- calibrated amplitude code
-* Mid code until the core current follows amp3..amp0
-set amp_code = 8
+* ---------------------------------------------------------------- amplitude calibration
+* The amp code is searched at the mid bank code and vctrl like the logic's
+* own calibration, but on the tank swing of short runs, because ampdet's peak
+* holders settle far slower than these runs. The first code and the code a
+* typical slope predicts give a secant, and its code nearest the target is
+* taken. Each run starts from the kick near the target, so 8 ns suffice.
+set amp_target   = 0.6
+set amp_first    = 8
+set amp_slope    = 0.035
+set wait_cal     = 8e-9
+set read_cal     = 2e-9
 
 * ---------------------------------------------------------------- schedule
 * Times in seconds. A reading is a number of windows of a fixed number of VCO
@@ -158,6 +166,76 @@ echo "vhi = $vhi" >> vco_thresholds.txt
 echo "vbn = $vbn_v" >> vco_thresholds.txt
 
 alter @vtk[pwl] = [ 0 $vtrk_mid ]
+
+* ---------------------------------------------------------------- amplitude calibration runs
+save v(tkp) v(tkn)
+let code = $kvco_band
+let level = $vdd_v * floor(code/16)
+alter vb4 dc = $&level
+let level = $vdd_v * (floor(code/8) - 2*floor(code/16))
+alter vb3 dc = $&level
+let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+alter vb2 dc = $&level
+let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+alter vb1 dc = $&level
+let level = $vdd_v * (code - 2*floor(code/2))
+alter vb0 dc = $&level
+alter @vctl[pwl] = [ 0 $mid_vctrl ]
+echo "trial code amplitude" > vco_amp_cal.txt
+set amp_code = $amp_first
+foreach trial 1 2
+  let code = $amp_code
+  let level = $vdd_v * floor(code/8)
+  alter @va3[pwl] = [ 0 $&level ]
+  let level = $vdd_v * (floor(code/4) - 2*floor(code/8))
+  alter @va2[pwl] = [ 0 $&level ]
+  let level = $vdd_v * (floor(code/2) - 2*floor(code/4))
+  alter @va1[pwl] = [ 0 $&level ]
+  let level = $vdd_v * (code - 2*floor(code/2))
+  alter @va0[pwl] = [ 0 $&level ]
+  tran 1p $wait_cal 0 3.125p
+  let tank = v(tkp) - v(tkn)
+  let inside = time ge ($wait_cal - $read_cal)
+  let swing = (vecmax(tank * inside) - vecmin(tank * inside)) / 2
+  echo "$trial $amp_code $&swing" >> vco_amp_cal.txt
+  if $trial = 1
+    set first_code = $amp_code
+    set first_swing = "$&swing"
+    let next = floor($amp_code + ($amp_target - swing) / $amp_slope + 0.5)
+  else
+    * A second swing no larger than the first is no secant; the second code stays
+    let next = $amp_code
+    let rise = (swing - $first_swing) / ($amp_code - $first_code)
+    if rise > 0
+      let next = floor($first_code + ($amp_target - $first_swing) / rise + 0.5)
+    end
+  end
+  if next > 15
+    let next = 15
+  end
+  if next < 0
+    let next = 0
+  end
+  if $trial = 1
+    if next = $amp_code
+      if swing < $amp_target
+        let next = next + 1
+      else
+        let next = next - 1
+      end
+    end
+  end
+  set amp_code = "$&next"
+end
+echo "final $amp_code" >> vco_amp_cal.txt
+
+* At either end of the code the amplitude steps go inward only
+if $amp_code = 15
+  set amp_steps = ( -1 0 -1 0 )
+end
+if $amp_code = 0
+  set amp_steps = ( 1 0 1 0 )
+end
 
 * ---------------------------------------------------------------- amplitude code
 let code = $amp_code

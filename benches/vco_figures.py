@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------------
 # vco_figures.py    VCO bench figures from its runs and schedule
 # ----------------------------------------------------------------------------
-"""Reads the VCO bench's schedule (vco_schedule.txt), window thresholds (vco_thresholds.txt), run files and
-CPU seconds (vco_cpu.txt) from $SIGNOFF_DIR and prints the VCO bench figures. Any reading that is missing,
+"""Reads the VCO bench's schedule (vco_schedule.txt), window thresholds (vco_thresholds.txt), amplitude
+calibration (vco_amp_cal.txt), run files and CPU seconds (vco_cpu.txt) from $SIGNOFF_DIR and prints the VCO bench
+figures. Any reading that is missing,
 too short, below the amplitude floor, still growing or decaying, or unsettled fails the bench, and so does a hold
 reading that did not run with the real readers or another reading that did."""
 
@@ -29,6 +30,7 @@ KVCO_CODE = 16
 KVCO_POINTS = (0.25, 0.40, 0.80, 0.95)
 DAC_BANDS = (0, 16, 31)
 MID_DAC = 32
+AMP_CODES = range(16)
 
 # The run's last time point may fall a rounding short of its stop time
 END_SLACK = 1e-12
@@ -117,6 +119,44 @@ def read_values(path, names):
         if not math.isfinite(values[name]):
             raise PointsError(f"{path}: '{name}' is not finite")
     return values
+
+
+def read_calibration(path):
+    """Trials of the amplitude calibration as (code, amplitude) in run order, and the code it left."""
+    path = Path(path)
+    if not path.is_file():
+        raise PointsError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["trial", "code", "amplitude"]:
+        raise PointsError(f"{path}: header is not 'trial code amplitude'")
+    trials, final = [], None
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            if words[0] == "final" and len(words) == 2 and final is None:
+                final = int(words[1])
+                code = final
+            elif len(words) == 3 and final is None and int(words[0]) == len(trials) + 1:
+                code, amplitude = int(words[1]), float(words[2])
+                if not math.isfinite(amplitude) or amplitude < 0:
+                    raise ValueError
+                trials.append((code, amplitude))
+            else:
+                raise ValueError
+        except ValueError:
+            raise PointsError(f"{path}:{number}: cannot read '{' '.join(words)}'") from None
+        if code not in AMP_CODES:
+            raise PointsError(f"{path}:{number}: amp code {code} is outside 0 to {AMP_CODES[-1]}")
+    if not trials or final is None:
+        raise PointsError(f"{path}: the calibration needs its trials and a final code")
+    return trials, final
+
+
+def calibrated_code(readings, final):
+    """The amp code of every reading but the amplitude steps, which must be the calibration's own."""
+    codes = sorted({r.amp for r in readings if r.kind != "amp"})
+    if codes != [final]:
+        raise PointsError(f"readings ran at amp codes {codes}, the calibration left {final}")
+    return final
 
 
 # ---------------------------------------------------------------- one reading
@@ -330,6 +370,9 @@ def main(argv):
     try:
         readings = measure_all(read_schedule(folder / name), folder)
         values = figures(readings, read_values(folder / "vco_thresholds.txt", ("vlo", "vhi")))
+        trials, final = read_calibration(folder / "vco_amp_cal.txt")
+        values["amp_code"] = calibrated_code(readings, final)
+        values["amp_trials"] = len(trials)
         seconds = read_values(folder / "vco_cpu.txt", ("cpu_s",))["cpu_s"]
     except PointsError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -304,3 +304,46 @@ def test_ends_come_from_the_real_loads_only():
     readings = [r for r in schedule() if not (r.kind == "hold" and r.code == 31)]
     with pytest.raises(vf.PointsError, match="hold-range ends"):
         vf.figures(readings, THRESHOLDS)
+
+
+# ---------------------------------------------------------------- amplitude calibration
+
+CAL_HEADER = "trial code amplitude\n"
+
+
+def test_calibration_is_read(tmp_path):
+    path = tmp_path / "c.txt"
+    path.write_text(CAL_HEADER + "1 8 0.552\n2 10 0.621\nfinal 9\n")
+    assert vf.read_calibration(path) == ([(8, 0.552), (10, 0.621)], 9)
+
+
+@pytest.mark.parametrize("body", ["1 8 0.552\n", "final 9\n", "1 8 0.552\nfinal 9\nfinal 9\n",
+                                  "1 8 0.552\nfinal 16\n", "1 8 low\nfinal 8\n", "2 8 0.552\nfinal 8\n",
+                                  "1 8 0.552\nfinal 8\n2 9 0.58\n", "1 8 nan\nfinal 8\n", "1 -1 0.3\nfinal 8\n"])
+def test_garbled_calibration_fails(tmp_path, body):
+    path = tmp_path / "c.txt"
+    path.write_text(CAL_HEADER + body)
+    with pytest.raises(vf.PointsError):
+        vf.read_calibration(path)
+
+
+def test_missing_calibration_fails(tmp_path):
+    with pytest.raises(vf.PointsError):
+        vf.read_calibration(tmp_path / "absent.txt")
+    path = tmp_path / "c.txt"
+    path.write_text("1 8 0.552\nfinal 8\n")
+    with pytest.raises(vf.PointsError, match="header"):
+        vf.read_calibration(path)
+
+
+def test_readings_run_at_the_calibrated_code():
+    assert vf.calibrated_code(schedule(), 8) == 8
+    with pytest.raises(vf.PointsError):
+        vf.calibrated_code(schedule(), 9)
+
+
+def test_one_reading_at_another_amp_code_fails():
+    readings = schedule()
+    readings[5].amp = 7
+    with pytest.raises(vf.PointsError, match="amp codes"):
+        vf.calibrated_code(readings, 8)
