@@ -102,9 +102,9 @@ settled with the real loads. The amplitude code is held at 8.
 | Differential amplitude, code 16 (V) | 0.67 | 0.63 | 0.75 | schematic |
 | VCO supply current (mA) | 7.38 | 7.70 | 8.61 | schematic |
 
-The amplitude step reads only noise, because amp3..amp0 do not reach the core current yet. A re-biased core with
-the 4-bit current code and a larger bank was measured on the core testbench and is described with its figures in
-doc/failures/vco-core-rebias.md; it enters the product once the benches calibrate the amplitude at their corner.
+These figures predate the re-biased core, on which amp3..amp0 set the core current and the VCO bench calibrates
+the amp code at its corner. The figures of the re-biased core, from single-corner runs of the VCO bench, are in the
+datasheet, section 6.6.
 
 The CPU of each bench in this run is listed in the datasheet, section 8, with its budget.
 

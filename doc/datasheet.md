@@ -44,10 +44,14 @@ the tail is nearly a short, so second-harmonic device noise is shunted away from
 like the line. What changed against the line is bandwidth: the lumped trap is narrower, so its impedance at f0
 falls faster with coil Q and MIM tolerance (530 to 970 Ω by hand calculation over Q 10 to 12 and ±10 % MIM).
 
-Because the tail is a dc short, the core sources sit at ground and nothing in the core limits the amplitude. The
-drains are therefore fed from a PMOS current source with a MIM bypass, which caps the mean current and sets the
-amplitude through drain sag. The drain supply settles with a time constant of about 50 ns after start-up
-(measured in a VCO start-up run at typ, schematic), so benches preset it.
+Because the tail is a dc short, the core sources sit at ground and nothing in the core itself limits the amplitude.
+The drains are fed from a PMOS current source with a MIM bypass, and the tank coil is centre-tapped to the same
+node, so the pair is diode-connected at dc. The gate bias settles where the mean core current equals the source's,
+and the amplitude follows that current. With the gates centred on the drain level, the core stays in saturation
+until a gate swings one threshold (about 0.4 V) above it, which the 0.6 V peak differential target (0.3 V a side)
+never reaches. The source is 17 fixed units plus the 4-bit code amp3..amp0 (weights 8, 4, 2, 1), each unit 1.67
+times the bias block's constant-gm current. The tap follows the drain node within a few nanoseconds, so a start
+from a kick near the target amplitude settles within about 5 ns.
 
 ## 3 Blocks and ports
 
@@ -339,9 +343,16 @@ pass on the sampler.
 The VCO bench (benches/vco.sp, run by signoff at each corner) loads the VCO with the real sspd, buf, div2, ampdet
 (enabled) and bias. vtrk comes from the DAC's own output level at each code, read from operating points of the real
 DAC, and the window thresholds vlo and vhi come from the DAC's string at that corner (0.40 and 0.80 V at typ, 0.38
-and 0.76 V at slow, 0.42 and 0.84 V at fast). The VCO runs at the calibrated amplitude code, which is the mid code 8
-until the core current follows amp3..amp0. A current through the tank coil at the operating point starts the tank
-at its zero crossing.
+and 0.76 V at slow, 0.42 and 0.84 V at fast). A current through the tank coil at the operating point starts the tank at
+its zero crossing, near 0.6 V peak differential.
+
+The bench first calibrates the amp code at band 16, vctrl 0.6 V and the mid DAC code, with the real readers. It
+runs code 8 for 8 ns, then the code that a slope of 35 mV a code predicts for 0.6 V, and keeps the code where the
+secant through the two amplitudes reaches 0.6 V, rounded. Each amplitude is half the peak-to-peak swing over the
+last 2 ns of its run.
+ampdet stays on the tank as a load, but its peak holders settle far slower than these runs, so its outputs are not
+read. Every later run uses that code, and the post script fails the bench if a reading ran at another code. The
+amplitude figure below is the mid point's reading at the calibrated code.
 
 The two ends of the hold range (code 0 at 0.95 V and code 31 at 0.25 V) run with the real readers, are read from
 20 ns and give the lowest and highest frequencies. Their settled windows also give the readers' admittance at the
@@ -360,26 +371,30 @@ below.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.002 | 5.921 | 6.138 | schematic |
-| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.573 | 6.490 | 6.668 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 73.3 | 67.2 | 76.9 | schematic |
-| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.670, 0.695, 0.682 | 0.535, 0.594, 0.674 | 0.661, 0.678, 0.693 | schematic |
-| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 0.004 | 0.01 | 0.04 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 20.7 | 20.8 | 19.2 | schematic |
+| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.020 | 5.952 | 6.113 | schematic |
+| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.635 | 6.595 | 6.708 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 70.0 | 63.0 | 74.2 | schematic |
+| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.783, 0.773, 0.819 | 0.754, 0.641, 0.772 | 0.894, 0.887, 0.869 | schematic |
+| Calibrated amp code | | 9 | 14 | 2 | schematic |
+| Differential amplitude at the calibrated code, code 16 (V) | 0.6 ±8 % | 0.586 | 0.588 | 0.582 | schematic |
+| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 2.81 | 2.25 | 3.53 | schematic |
+| Largest code step (MHz) | at most 27 at slow | 26.6 | 26.5 | 25.7 | schematic |
 | Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 109 to 126 | 86 to 112 | 102 to 128 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 106, 105, 112, 51 | 105, 103, 75, 23 | 87, 102, 121, 94 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 2.07 | 1.68 | 2.33 | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.15 | 1.92 | 0.53 | schematic |
-| Reader admittance on each tank node (fF, µS) | | 69.6, 144 | 69.7, 142 | 69.1, 161 | schematic |
-| Differential amplitude, code 16 (V) | | 0.67 | 0.63 | 0.75 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 7.38 | 7.70 | 8.61 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 6.24 | 6.01 | 6.15 | ngspice on PATH, shared machine |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 117 to 143 | 93 to 163 | 119 to 145 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 132, 114, 132, 62 | 121, 105, 82, 32 | 134, 136, 151, 127 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 1.72 | 1.45 | 1.90 | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.24 | 1.34 | 1.92 | schematic |
+| VCO supply current (mA) | 4.2 (budget) | 4.62 | 5.76 | 4.01 | schematic |
+| Bench CPU (minutes) | 4 (budget) | 7.72 | 7.41 | 7.31 | ngspice on PATH, shared machine |
 
-Placing ampdet on the tank lowered the settled ends by 16 to 23 MHz, so the highest frequency at slow is now 6.490
-GHz, 70 MHz short of its row. The Kvco walk reads each level going up and coming down, and each level's mean is
-used. The amplitude code does not yet reach the core, so the amplitude-step figure is the bench's reading noise. The
-band table's settling is described in doc/failures/vco-bench-window-settling.md.
+The figures come from `signoff sim signoff/coatrap.toml vco` at each corner on the re-biased core (ngspice-45 on
+PATH). Both range rows hold with at least 35 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
+over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
+(doc/failures/vco-amp-code-span.md). At band 16 and vctrl 0.6 V, with the code nearest 0.6 V taken at each end, the
+core testbench drifts 20.5 MHz from 0 to 110 °C at typ, 24.8 MHz at slow and 29.9 MHz at fast, where the last two
+include the amplitude left off its target (doc/failures/model-ramp-vco-drift.md). The Kvco walk reads each level
+going up and coming down, and each level's mean is used. The band table's settling is described in
+doc/failures/vco-bench-window-settling.md.
 
 The start-up testbench (benches/blocks/vco_startup.sp) starts the VCO with the same loads from a 1 mV kick at the
 slow corner and reads the growth rate of the tank between 2 and 10 mV peak differential. Its figures at codes 24 to
@@ -390,9 +405,9 @@ slow corner and reads the growth rate of the tank between 2 and 10 mV peak diffe
 | Growth rate (1/ns) | 0.368 | 0.342 | 0.309 | 0.290 | 0.258 | 0.233 | 0.199 | 0.203 |
 | Time from the kick to 10 mV (ns) | 6.8 | 7.3 | 8.0 | 8.5 | 9.7 | 10.6 | 12.2 | 12.6 |
 
-The bench takes 6.0 to 6.3 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
-The two ends with the real readers take about 1.9 CPU-minutes at 141 steps a CPU-second, and the VCO alone runs
-about 740 ns of transient at about 940 steps a CPU-second, of which the band table takes about 550 ns. The DAC
+The bench takes 7.3 to 7.7 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
+The two calibration runs take about 0.7 CPU-minutes and the two ends with the real readers about 1.9, and the VCO
+alone runs about 740 ns of transient at about 940 steps a CPU-second, of which the band table takes about 550 ns. The DAC
 levels come from operating points of the DAC alone. The reasons and the attempts are in
 doc/failures/vco-bench-cpu-budget.md.
 

@@ -7,3 +7,20 @@ start with the drift carrying vctrl inward hold lock, with peak phase errors of 
 typ, slow and fast, against the plan's 20 MHz, while 32 DAC steps give 23, 16 and 25 MHz. Once the DAC reaches
 an end, vctrl leaves the window, the sampling path slips and lock is lost. The fix belongs to the VCO's
 temperature drift; the ramp bench will be rerun on the redesigned VCO.
+
+## Re-biased core
+
+The re-biased core was run on the core testbench at 0 and 110 °C (stand-in loads of 99 fF a side, bias block's vbn,
+band 16, vctrl 0.6 V, vtrk vdd/2, schematic), with the amp code taken as the one nearest 0.6 V at each temperature.
+The frequency changes from 0 to 110 °C are listed below.
+
+| Process, supply, passives | Code following the amplitude (MHz) | Code 8 held (MHz) |
+|---|---|---|
+| tt, 1.2 V, typ | 20.5 (codes 10 to 4), 19.6 at 0.6 V exactly | 31.1 |
+| ss, 1.14 V, wcs | 24.8 (codes 15 to 13, 0.418 V at 0 °C) | 27.3 |
+| ff, 1.26 V, bcs | 29.9 (codes 1 to 0, 0.730 V at 110 °C) | 41.7 |
+
+Only typ holds the amplitude at both ends. At slow and fast the code runs out at one end (doc/failures/vco-amp-code-span.md),
+so their figures mix drift with an amplitude off its target. The largest single DAC step is now 0.82, 0.77 and
+0.89 MHz at typ, slow and fast (VCO bench, schematic), close to the 1 MHz row at fast, so the tracking varactor was
+left as it is.

@@ -23,3 +23,25 @@ In the kept design one code moves the amplitude by about 5.5 % at the calibrated
 4, which just keeps four codes of room at each end. The slow corner keeps only two codes of room above its code and the
 fast corner two below. Meeting both would need less conversion of amplitude to frequency or a finer code than four
 binary bits give.
+
+## With the real readers and over temperature
+
+In the VCO bench (real sspd, buf, ampdet, div2 and bias on the tank, schematic, ngspice on PATH) the calibrated
+code is 9 at typ (0.586 V), 14 at slow (0.588 V) and 2 at fast (0.582 V). One code there moves the frequency by
+2.81, 2.25 and 3.53 MHz, against 1 MHz. With the readers the frequency rises by 80 to 90 MHz per volt of
+amplitude, where the stand-in loads gave 50 to 70.
+
+The core testbench was then run at 0 and 110 °C at each process, supply and passive corner (band 16, vctrl 0.6 V,
+schematic). The codes nearest 0.6 V and their amplitudes are listed below.
+
+| Process, supply, passives | 0 °C | 110 °C |
+|---|---|---|
+| tt, 1.2 V, typ | code 10, 0.587 V | code 4, 0.601 V |
+| ss, 1.14 V, wcs | code 15, 0.418 V | code 13, 0.589 V |
+| ff, 1.26 V, bcs | code 1, 0.582 V | code 0, 0.730 V |
+
+The slow process at 0 °C reaches only 0.418 V at code 15, and the fast process at 110 °C gives 0.730 V at code 0,
+so neither keeps the amplitude within 8 % through the ramp. At equal temperature the slow and fast processes lie
+16 to 20 codes apart (by the slope of about 0.03 to 0.04 V a code), and each process needs about 6 codes over 0 to
+110 °C, more than the 16 codes hold. A reference that follows the tank's loss over process and temperature, or a
+finer and longer code, is needed.

@@ -111,3 +111,11 @@ the VCO alone with its priming runs), the DAC and amplitude steps about 0.8 and 
 reading from 18 ns against the 0.15 MHz allowed. The band table is limited by its 64 starts from an operating point,
 each of which must settle for 2.5 or 5 ns. Shorter reading windows would save about 0.3 CPU-minutes but would weaken the
 growth check, which compares the first and last cycle of a window, so the windows stay at 6 cycles.
+
+## Amplitude calibration
+
+With the re-biased core the bench calibrates the amp code first, in two runs of 8 ns at band 16 with the real
+readers, about 0.7 CPU-minutes. The bench then took 7.72, 7.41 and 7.31 CPU-minutes at typ, slow and fast (VCO
+bench, schematic, ngspice on PATH, machine shared by several workers). An amplitude read from 5 ns of each run lies
+within 0.5 % of one from 15 ns at typ, so the runs could be shortened to about 6 ns, which saves about 0.2
+CPU-minutes and was not taken.
