@@ -390,9 +390,10 @@ below.
 The figures come from `signoff sim signoff/coatrap.toml vco` at each corner on the re-biased core (ngspice-45 on
 PATH). Both range rows hold with at least 35 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
 over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
-(doc/failures/vco-amp-code-span.md). At band 16 and vctrl 0.6 V, with the code nearest 0.6 V taken at each end, the
-core testbench drifts 20.5 MHz from 0 to 110 °C at typ, 24.8 MHz at slow and 29.9 MHz at fast, where the last two
-include the amplitude left off its target (doc/failures/model-ramp-vco-drift.md). The Kvco walk reads each level
+(doc/failures/vco-amp-code-span.md). At band 16, vctrl 0.6 V and the mid DAC code, with the bench's calibration
+repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 to 110 °C at typ (codes 12 to 5),
+29.7 MHz at slow and 32.4 MHz at fast, where the last two include the amplitude left off its target at one end
+(doc/failures/model-ramp-vco-drift.md). The Kvco walk reads each level
 going up and coming down, and each level's mean is used. The band table's settling is described in
 doc/failures/vco-bench-window-settling.md.
 

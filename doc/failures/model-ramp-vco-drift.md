@@ -20,6 +20,16 @@ The frequency changes from 0 to 110 °C are listed below.
 | ss, 1.14 V, wcs | 24.8 (codes 15 to 13, 0.418 V at 0 °C) | 27.3 |
 | ff, 1.26 V, bcs | 29.9 (codes 1 to 0, 0.730 V at 110 °C) | 41.7 |
 
+The same was read with the real readers: the VCO bench's netlist and calibration, run at 0 and 110 °C at each
+process, supply and passive corner, then 20 ns at the calibrated code and read over its last 8 ns (band 16, vctrl
+0.6 V, mid DAC code, schematic, ngspice on PATH). Its figures are listed below.
+
+| Process, supply, passives | Codes and amplitudes, 0 and 110 °C | Drift (MHz) |
+|---|---|---|
+| tt, 1.2 V, typ | 12 (0.612 V), 5 (0.592 V) | 22.8 |
+| ss, 1.14 V, wcs | 15 (0.397 V), 14 (0.583 V) | 29.7 |
+| ff, 1.26 V, bcs | 2 (0.580 V), 0 (0.662 V) | 32.4 |
+
 Only typ holds the amplitude at both ends. At slow and fast the code runs out at one end (doc/failures/vco-amp-code-span.md),
 so their figures mix drift with an amplitude off its target. The largest single DAC step is now 0.82, 0.77 and
 0.89 MHz at typ, slow and fast (VCO bench, schematic), close to the 1 MHz row at fast, so the tracking varactor was
