@@ -104,8 +104,9 @@ set filetype=binary
 * The amp code is searched at the mid bank code and vctrl like the logic's
 * own calibration, but on the tank swing of short runs, because ampdet's peak
 * holders settle far slower than these runs. The first code and the code a
-* typical slope predicts give a secant, and its code nearest the target is
-* taken. Each run starts from the kick near the target, so 8 ns suffice.
+* typical slope predicts give a secant, and the code where it reaches the
+* target, rounded, is kept. Each run starts from the kick near the target,
+* so 8 ns suffice.
 set amp_target   = 0.6
 set amp_first    = 8
 set amp_slope    = 0.035
@@ -203,7 +204,7 @@ foreach trial 1 2
     set first_swing = "$&swing"
     let next = floor($amp_code + ($amp_target - swing) / $amp_slope + 0.5)
   else
-    * A second swing no larger than the first is no secant; the second code stays
+    * A second swing no larger than the first gives no secant, so the second code stays
     let next = $amp_code
     let rise = (swing - $first_swing) / ($amp_code - $first_code)
     if rise > 0
