@@ -388,7 +388,7 @@ below.
 | Bench CPU (minutes) | 4 (budget) | 7.72 | 7.41 | 7.31 | ngspice on PATH, shared machine |
 
 The figures come from `signoff sim signoff/coatrap.toml vco` at each corner on the re-biased core (ngspice-45 on
-PATH). Both range rows hold with at least 35 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
+PATH). Both range rows hold with at least 34 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
 over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
 (doc/failures/vco-amp-code-span.md). At band 16, vctrl 0.6 V and the mid DAC code, with the bench's calibration
 repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 to 110 °C at typ (codes 12 to 5),

@@ -8,7 +8,7 @@ drain node. It is now in circuits/vco.sp together with the three-slice loop vara
 On the core testbench (stand-in loads of 99 fF a side, band 16, vctrl 0.6 V, schematic) code 8 gives 0.587 V at
 4.45 mA at typ with the three-slice varactor. With the real readers the same code gives 0.553 V, so the bench's
 calibrated codes sit about one code above the core testbench's: 9 at typ, 14 at slow and 2 at fast. The range rows
-hold at every corner with 35 MHz of margin or more (datasheet, section 6.6), so the bank and coil were not changed.
+hold at every corner with 34 MHz of margin or more (datasheet, section 6.6), so the bank and coil were not changed.
 
 Two misses remain. One amp code moves the frequency by 2.3 to 3.5 MHz at the calibrated code against the plan's
 1 MHz, and the 4-bit code does not span the core current needed over 0 to 110 °C at the slow and fast processes.
