@@ -7,6 +7,7 @@ around the lock code and reuses the rest."""
 
 import numpy as np
 
+import ampcal
 import fit_ampdet
 import fit_deck
 import fit_divider
@@ -38,8 +39,9 @@ class Fits:
 class VcoFit:
     """VCO, sampler and divider at one temperature."""
 
-    def __init__(self, vco, sampler, divider, runs, temp):
+    def __init__(self, vco, sampler, divider, runs, temp, calibration=None):
         self.vco, self.sampler, self.divider, self.runs, self.temp = vco, sampler, divider, runs, temp
+        self.calibration = calibration
 
 
 def run_vco(fits, run):
@@ -52,18 +54,34 @@ def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vc
             for code in codes]
 
 
+def calibrate(fits, code, temp=None, vctrl=fit_vco.V_MID):
+    return calibrate_at(fits.corner, fits.vtrk(fit_vco.MID_DAC), fits.ampdet, code, temp, vctrl)
+
+
+def calibrate_at(corner, vtrk, ampdet, code, temp=None, vctrl=fit_vco.V_MID):
+    """The amp code that the logic's calibration reaches at one band code, vctrl and temperature, from
+    one-point VCO runs read against the detector's trip amplitudes."""
+    def measure(amp):
+        run = fit_vco.simulate(corner, fit_vco.amp_run(code, amp, temp, vctrl), vtrk, corner.vdd)
+        return run.points[-1].readout["amplitude"]
+    return ampcal.calibrate(measure, ampdet["alo_v"], ampdet["ahi_v"])
+
+
 def fit_temperature(fits, code, scans=(), temp=None, shape=fit_vco.SHAPE_VCTRL, known_delay=None,
-                    amp_codes=(fit_vco.AMP_REF + 4,), dac=True, end=True, reference=None):
-    """Lock-code run at one temperature, then the VCO, sampler and divider fits. A fit from another
+                    calibration=None, dac=True, end=True, reference=None):
+    """Amplitude calibration and lock-code run at one temperature, then the VCO, sampler and divider fits.
+    The lock run sits at the calibrated amp code with amp points four codes either side. A fit from another
     temperature (reference) stands in for scan runs, full curves and gains this run does not measure."""
+    calibration = calibration or calibrate(fits, code, temp)
+    amp = calibration.code
     vtrk_step = fits.vtrk(fit_vco.MID_DAC + fit_vco.DAC_STEP_CODES) if dac else None
-    lock = run_vco(fits, fit_vco.lock_run(code, vtrk_step, temp, shape, amp_codes, end))
+    lock = run_vco(fits, fit_vco.lock_run(code, vtrk_step, temp, shape, ampcal.covering(amp), end, amp=amp))
     vco = fit_vco.fit_runs(list(scans), lock, reference=None if reference is None else reference.vco)
     samples = [sample for run in list(scans) + [lock] for sample in run.samples]
     sampler = fit_sampler.fit(samples, vco["amplitude"],
                               reference=None if reference is None else reference.sampler)
     divider = fit_divider.fit_divider(fits.corner, vco["amplitude"], temp, known_delay)
-    return VcoFit(vco, sampler, divider, list(scans) + [lock], temp)
+    return VcoFit(vco, sampler, divider, list(scans) + [lock], temp, calibration)
 
 
 def params(fits, fit, temp_c):
@@ -118,8 +136,17 @@ def report(fits, fit, prefix=""):
         ("vco_held_error_mhz", held / 1e6), ("bank_check_mhz", vco["bank_check_hz"] / 1e6),
         ("div_delay_ps", fit.divider["div_delay_s"] * 1e12),
         ("vco_start_ns", start * 1e9), ("tank_capacitance_pf", capacitance * 1e12),
+        ("amp_ref", vco["amp_ref"]), ("amp_table_code", table_code(fits, fit)),
     ]
+    if fit.calibration is not None:
+        rows += fit.calibration.report()
     return [(prefix + name, value) for name, value in rows]
+
+
+def table_code(fits, fit):
+    """The code the logic's calibration reaches on the fitted amplitude table, -1 where it fails there."""
+    code, failed, _ = ampcal.trials(fit.vco["amp_v"], fits.ampdet["alo_v"], fits.ampdet["ahi_v"])
+    return -1 if failed else code
 
 
 def corner_report(fits):

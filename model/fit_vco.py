@@ -174,11 +174,17 @@ def drift_corrected(points):
 
 # ---------------------------------------------------------------- runs
 
-def scan_run(code, temp=None, held=None, vctrl=SCAN_VCTRL):
-    points = [Point(v) for v in vctrl]
+def scan_run(code, temp=None, held=None, vctrl=SCAN_VCTRL, amp=AMP_REF):
+    points = [Point(v, amp=amp) for v in vctrl]
     if held is not None:
-        points.append(Point(held, role="held"))
+        points.append(Point(held, amp=amp, role="held"))
     return Run(code, points, temp=temp, name=f"vco_scan_c{code}" + ("" if temp is None else f"_t{temp:g}"))
+
+
+def amp_run(code, amp, temp=None, vctrl=V_MID):
+    """One point at one amp code, for the amplitude calibration."""
+    return Run(code, [Point(vctrl, amp=amp, role="ref")], temp=temp,
+               name=f"vco_amp_c{code}_a{amp}" + ("" if temp is None else f"_t{temp:g}"))
 
 
 def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF - 4, AMP_REF + 4), end=True,
@@ -215,13 +221,18 @@ def scaled(gain_at_lock, f_lock, frequencies):
 
 
 def amplitude_table(codes, amplitudes):
-    """Amplitude per amp code: a line through the measured codes (a quadratic with three), kept positive."""
+    """Amplitude per amp code: a line through the measured codes (a quadratic with three), continued along
+    its end tangents beyond them, so that a quadratic cannot turn back outside the measured span; kept
+    positive."""
     codes, amplitudes = np.asarray(codes, float), np.asarray(amplitudes, float)
     degree = min(2, codes.size - 1)
     if degree < 1:
         raise VcoError("amplitude needs at least two amp codes")
     fit = np.polyfit(codes, amplitudes, degree)
-    table = np.polyval(fit, np.arange(AMP_CODES))
+    slope = np.polyder(fit)
+    everything = np.arange(AMP_CODES, dtype=float)
+    inside = np.clip(everything, codes.min(), codes.max())
+    table = np.polyval(fit, inside) + np.polyval(slope, inside) * (everything - inside)
     return np.maximum(table, 0.05 * amplitudes.max())
 
 
@@ -250,12 +261,35 @@ def relative_shape(shape, v, u):
 
 # ---------------------------------------------------------------- the whole fit
 
+def at_amp_ref(scans, amp_gain, f_lock, amp_ref):
+    """Scan frequencies carried to the lock run's amp code (readout f_ref) along the amp gain, scaled as f
+    cubed; a scan at another code would otherwise put the amplitude's pull on the bank offsets."""
+    gain = 0.0 if not np.isfinite(amp_gain) else amp_gain
+    for run in scans:
+        for point in run.points:
+            f = point.readout["f"]
+            point.readout["f_ref"] = f + float(scaled(gain, f_lock, f)) * (amp_ref - point.amp)
+
+
 def fit_runs(scans, lock, offsets=None, reference=None):
     """VCO parameters from scan runs and the lock-code run. A fit from another temperature (reference)
     lends its bank offsets, varactor curve and DAC and amp gains where this run did not measure them: the
     curve is moved by an offset and slope, the gains scale as f cubed and the amplitudes with the
     reference point's amplitude."""
     drift, amplitude_drift = drift_corrected(lock.points)
+    reference_point = [point for point in lock.points if point.role == "ref"][-1]
+    f_lock = reference_point.readout["f_fixed"]
+    amp_ref = reference_point.amp
+    amp_points = [point for point in lock.points if point.role == "amp"]
+    if amp_points:
+        amp_codes = [amp_ref] + [point.amp for point in amp_points]
+        amp_gain = float(np.polyfit(amp_codes, [f_lock] + [p.readout["f_fixed"] for p in amp_points], 1)[0])
+    elif reference is not None:
+        amp_gain = reference["amp_gain_hz"] * (f_lock / reference["f_lock"]) ** 3
+    else:
+        amp_gain = np.nan
+    at_amp_ref(scans, amp_gain, f_lock, amp_ref)
+
     shape_points = [point for point in lock.points if point.role in ("ref", "shape") and point.readout]
     v = [point.readout["vctrl"] for point in shape_points]
     u = u_of([point.readout["f_fixed"] for point in shape_points])
@@ -266,14 +300,14 @@ def fit_runs(scans, lock, offsets=None, reference=None):
     for run in scans:
         fitted = [point for point in run.points if point.role != "held"]
         offsets[run.code] = code_offset(shape, [p.readout["vctrl"] for p in fitted],
-                                        u_of([p.readout["f"] for p in fitted]))
+                                        u_of([p.readout["f_ref"] for p in fitted]))
         checks += [(run.code, point) for point in run.points if point.role == "held"]
     checks += [(lock.code, point) for point in lock.points if point.role == "held"]
 
     tank = Tank(shape, offsets)
     held = []
     for code, point in checks:
-        measured = point.readout["f_fixed"] if "f_fixed" in point.readout else point.readout["f"]
+        measured = point.readout["f_fixed"] if "f_fixed" in point.readout else point.readout["f_ref"]
         held.append(float(tank.frequency(code, point.readout["vctrl"])[0] - measured))
 
     # bank interpolation checked at the lock code before the lock code joins it
@@ -282,8 +316,6 @@ def fit_runs(scans, lock, offsets=None, reference=None):
     if scans and lock.code not in [run.code for run in scans] and len(scan_only) >= 2:
         bank_check = float(Tank(shape, scan_only).frequency(lock.code, V_MID)[0] - tank.frequency(lock.code, V_MID)[0])
 
-    reference_point = [point for point in lock.points if point.role == "ref"][-1]
-    f_lock = reference_point.readout["f_fixed"]
     amplitude = reference_point.readout["amp_fixed"]
     dac_points = [point for point in lock.points if point.role == "dac"]
     if dac_points:
@@ -293,17 +325,12 @@ def fit_runs(scans, lock, offsets=None, reference=None):
     else:
         dac_gain = np.nan
 
-    amp_points = [point for point in lock.points if point.role == "amp"]
-    amp_ref = reference_point.amp
     if amp_points:
-        amp_codes = [amp_ref] + [point.amp for point in amp_points]
-        amp_gain = float(np.polyfit(amp_codes, [f_lock] + [p.readout["f_fixed"] for p in amp_points], 1)[0])
         amp_table = amplitude_table(amp_codes, [amplitude] + [p.readout["amp_fixed"] for p in amp_points])
     elif reference is not None:
-        amp_gain = reference["amp_gain_hz"] * (f_lock / reference["f_lock"]) ** 3
         amp_table = np.asarray(reference["amp_v"], float) * amplitude / reference["amplitude"]
     else:
-        amp_gain, amp_table = np.nan, np.full(AMP_CODES, amplitude)
+        amp_table = np.full(AMP_CODES, amplitude)
 
     mids = np.array([tank.frequency(code, V_MID)[0] for code in range(BANDS)])
     return {

@@ -228,6 +228,7 @@ def corner_environment():
     # Divider clock-gate bias until the first open-loop run measures it
     env["vclock"] = 0.69
     env["steps"] = 0
+    env["amp"] = MID_AMP
     return env
 
 
@@ -268,7 +269,7 @@ def vco_deck(env, name, code, vctrl, nodes, stop, step_at=None):
     capacitance. With step_at, vctrl rises by KVCO_STEP at that time for the gain."""
     vdd = env["vdd"]
     bands = "\n".join(f"vb{bit}     b{bit} 0 {vdd * (code >> bit & 1):.4g}" for bit in (4, 3, 2, 1, 0))
-    amps = "\n".join(f"va{bit}     a{bit} 0 {vdd * (MID_AMP >> bit & 1):.4g}" for bit in (3, 2, 1, 0))
+    amps = "\n".join(f"va{bit}     a{bit} 0 {vdd * (env['amp'] >> bit & 1):.4g}" for bit in (3, 2, 1, 0))
     dacs = "\n".join(f"vd{bit}     d{bit} 0 {vdd * (MID_DAC >> bit & 1):.4g}" for bit in (5, 4, 3, 2, 1, 0))
     if step_at is None:
         control = f"vctl    vctrl 0 {vctrl:.6g}"
@@ -327,7 +328,7 @@ def top_deck(env, name, start, stop=None, save=(), osc=None):
     level = lambda bit: high if bit else low
     bits = [level(start["code"] >> bit & 1) for bit in (4, 3, 2, 1, 0)]
     dac = [level(MID_DAC >> bit & 1) for bit in (5, 4, 3, 2, 1, 0)]
-    amp = [level(MID_AMP >> bit & 1) for bit in (3, 2, 1, 0)]
+    amp = [level(env["amp"] >> bit & 1) for bit in (3, 2, 1, 0)]
     ports = (["ref", "outp", "outn"] + bits + dac + amp
              + [level(start["ss_en"]), level(start["fll_en"]), level(start["trk"]), low, "rst", low, low, high,
                 "hi", "lo", "far", "act", "ahi", "alo"])
@@ -480,11 +481,14 @@ def drift_at(run, start):
     return run["f"] - window_frequencies(run["rising"], [start], OPEN_SPAN)[0]
 
 
-def find_start(env, lock_error=None):
+def find_start(env, lock_error=None, calibrate=None):
     """Band code, presets, vctrl for the aimed settled frequency error, phase and reference delay, and the
     fitted oscillator of the settling run. lock_error(code, vctrl) gives the phase error at which the loop
     will lock, so that the start lies START_OFFSET from it; without it the start is placed from the
-    sampling instant."""
+    sampling instant. calibrate(code, vctrl) gives the calibrated amp code there, which every deck from
+    then on presets: first at the band search's start and again at the band code it finds."""
+    if calibrate is not None:
+        env["amp"] = calibrate(START_CODE, START_VCTRL)
     first = vco_run(env, f"vco_c{START_CODE}", START_CODE, START_VCTRL, FIRST_NODES, kvco=True)
     nodes = first["nodes"]
     runs = {START_CODE: first}
@@ -498,6 +502,8 @@ def find_start(env, lock_error=None):
         return runs[code]["f"], first["kvco"]
 
     code, vctrl, seen = choose_code(measure)
+    if calibrate is not None and code != START_CODE:
+        env["amp"] = calibrate(code, vctrl)
 
     # At the chosen code: settling drift from the loop's own presets, gain, and the aimed frequency
     here = vco_run(env, f"vco_start_c{code}", code, vctrl, nodes, kvco=True, span=SEARCH_SPAN)
@@ -659,10 +665,10 @@ def transistor_run(env, start, name="transistor"):
     return vectors, state
 
 
-def write_compare_files(folder, start, state, settled):
+def write_compare_files(folder, start, state, settled, amp):
     """Start state and phase-error response of the settling run, for the model comparison."""
     lines = ["# start state of the loop's settling run, written by model/loop_bench.py",
-             f"band {start['code']}", f"dac {MID_DAC}", f"amp {MID_AMP}", f"vctrl_v {start['vctrl']:.6f}",
+             f"band {start['code']}", f"dac {MID_DAC}", f"amp {amp}", f"vctrl_v {start['vctrl']:.6f}",
              f"c1_v {start['vctrl']:.6f}", f"start_error_s {state['start_error_ps'] * 1e-12:.6e}",
              f"f_open_hz {settled:.1f}", f"trk {start['trk']}", f"ss_en {start['ss_en']}"]
     (folder / "loop_start.txt").write_text("\n".join(lines) + "\n")
@@ -721,17 +727,26 @@ def run(print_figure, control=False):
     corner = fit_deck.Corner.from_environment()
 
     # The model's fit at the loop's codes places the start from the lock point and serves the comparison
+    import fit_plant
     import model_compare
 
-    fitted = {}
+    fitted, calibrations = {}, []
+    fits = fit_plant.Fits(corner)
 
     def lock_error(code, vctrl):
-        fitted["fit"], error = model_compare.lock_point(corner, code, MID_DAC, MID_AMP, vctrl)
+        fitted["fit"], error = model_compare.lock_point(corner, code, MID_DAC, env["amp"], vctrl, fits)
         fitted["lock_error_ps"] = error * 1e12
         return error
 
-    fit_cpu = corner.ledger.total
-    start, details, osc = find_start(env, lock_error)
+    # The calibration's VCO runs go to the preset's CPU, the other fits to the comparison's
+    def calibrate(code, vctrl):
+        before = corner.ledger.total()
+        calibrations.append(fit_plant.calibrate(fits, code, vctrl=vctrl))
+        fitted["calibration_cpu"] = fitted.get("calibration_cpu", 0.0) + corner.ledger.total() - before
+        return calibrations[-1].code
+
+    fit_cpu = lambda: corner.ledger.total() - fitted.get("calibration_cpu", 0.0)
+    start, details, osc = find_start(env, lock_error, calibrate)
     start.update(ss_en=0 if control else 1, fll_en=1, trk=1)
     compare_cpu = fit_cpu()
     preset_cpu = cpu_total(begin) - compare_cpu
@@ -771,7 +786,10 @@ def run(print_figure, control=False):
     print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])
     print_figure("power_mw", power * 1e3)
 
-    figures = {"sampling_path": start["ss_en"]}
+    figures = {"sampling_path": start["ss_en"], "amp_code": env["amp"],
+               "amp_cal_start_code": calibrations[0].code, "amp_cal_readings": sum(len(c.readings) for c in calibrations),
+               "amp_cal_amplitude_v": calibrations[-1].amplitude, "amp_cal_inert": int(calibrations[-1].inert),
+               "amp_cal_cpu_s": fitted.get("calibration_cpu", 0.0)}
     figures |= run_figures("settle_run", settle, settle_length)
     figures |= {
         "settle_run_settled": int(settled), "settle_run_settle_ns": settle["settle_s"] * 1e9,
@@ -790,7 +808,7 @@ def run(print_figure, control=False):
 
     # The model runs last, so a failed comparison leaves the loop's own figures in the log
     if not control:
-        write_compare_files(env["dir"], start, settle, details["f_open_settled_hz"])
+        write_compare_files(env["dir"], start, settle, details["f_open_settled_hz"], env["amp"])
         result = model_compare.compare(env["dir"], corner, fitted.get("fit"))
         compare_cpu = fit_cpu()
         print("note: model_error_pct compares the model with the settling run")

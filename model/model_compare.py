@@ -100,10 +100,11 @@ def model_error_pct(model, transistors):
 
 # ---------------------------------------------------------------- model
 
-def fit_sampling(corner, band, dac, amp, centre):
-    """The corner's block fits and the VCO, sampler and divider fitted at one band code around centre."""
+def fit_sampling(corner, band, dac, amp, centre, fits=None):
+    """The corner's block fits (or fits given) and the VCO, sampler and divider fitted at one band code
+    around centre."""
     # Codes are held, so the amplitude detector is not read and keeps its design trip points
-    fits = fit_plant.Fits(corner, detector=False)
+    fits = fits or fit_plant.Fits(corner, detector=False)
     shape = tuple(float(np.clip(centre + step, 0.2, 1.0)) for step in SPAN)
     vtrk = fits.vtrk(dac)
     run = fit_vco.lock_run(band, None, shape=shape, amp_codes=(), end=False, amp=amp, centre=centre,
@@ -122,10 +123,10 @@ def lock_error(result):
     return (sampler["tsample_s"] + sampler["zero_s"] + VCO_PERIOD / 2) % VCO_PERIOD - VCO_PERIOD / 2
 
 
-def lock_point(corner, band, dac, amp, vctrl):
+def lock_point(corner, band, dac, amp, vctrl, fits=None):
     """The fits at one code and the phase error (VCO crossing less reference edge) at which the sampling
     pump balances there, the loop's lock point."""
-    fits, result = fit_sampling(corner, band, dac, amp, vctrl)
+    fits, result = fit_sampling(corner, band, dac, amp, vctrl, fits)
     return {"fits": fits, "result": result}, lock_error(result)
 
 

@@ -32,19 +32,19 @@ RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0
 # ---------------------------------------------------------------- fits at three temperatures
 
 def fit_temperatures(fits):
-    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it. The
-    side temperatures measure the curve's offset and slope and the amplitude at the lock code; the DAC and
-    amp gains, the amplitude per code and the bank come from 55 C."""
+    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it. Every
+    temperature has its own calibrated amp code, and its lock run measures the amplitude and amp gain around
+    that code, because the code the logic tracks to moves by several codes over the ramp. The side
+    temperatures measure the curve's offset and slope at the lock code; the DAC gain and the bank come from
+    55 C."""
     scans = fit_plant.scan(fits, codes=SCAN_CODES, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
     code = fit_vco.lock_code(scans)
-    middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE,
-                                       amp_codes=(fit_vco.AMP_REF + 4,), end=False)
+    middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE, end=False)
     result = {MIDDLE: middle}
     for temp in TEMPS:
         if temp != MIDDLE:
-            result[temp] = fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, amp_codes=(),
-                                                     dac=False, reference=middle,
-                                                     known_delay=middle.divider["div_delay_s"])
+            result[temp] = fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, dac=False,
+                                                     reference=middle, known_delay=middle.divider["div_delay_s"])
     return code, result
 
 

@@ -11,7 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fit_ampdet  # noqa: E402
 import fit_deck  # noqa: E402
+import fit_plant  # noqa: E402
+import fit_window  # noqa: E402
 import ngspice_session  # noqa: E402
 import rawfile  # noqa: E402
 import spurmeter  # noqa: E402
@@ -30,7 +33,6 @@ MAX_STEP   = VCO_PERIOD / 50
 EDGE       = 30e-12
 
 # ---------------------------------------------------------------- codes
-AMP_CODE   = 8
 DAC_CODE   = 32
 START_CODE = 16
 CODES      = 32
@@ -119,7 +121,7 @@ def deck(env, name, code, reference, hold, ic, save):
     where the filter is placed and a resistor that the run opens holds vctrl until the loop is released."""
     vdd = env["vdd"]
     logic = [f"{source:8s}{source[1:]}_in 0 {level:.4g}" for source, level in band_levels(code, vdd).items()]
-    logic += [f"vamp{bit}   amp{bit}_in 0 {vdd * (AMP_CODE >> bit & 1):.4g}" for bit in range(4)]
+    logic += [f"vamp{bit}   amp{bit}_in 0 {vdd * (env['amp'] >> bit & 1):.4g}" for bit in range(4)]
     logic += [f"vd{bit}     d{bit}_in 0 {vdd * (DAC_CODE >> bit & 1):.4g}" for bit in range(6)]
     logic += [f"ven     en_in 0 {vdd:.4g}", "vpd     pd_in 0 0", "vpre    pre_in 0 0"]
     drives = []
@@ -235,6 +237,38 @@ def start_state(common_mode, slow):
     ic = {"tkp": common_mode + KICK / 2, "tkn": common_mode - KICK / 2}
     ic |= {f"xvco.{node}": value for node, value in slow.items()}
     return ic
+
+
+# ---------------------------------------------------------------- amplitude calibration
+
+def prepare_calibration(env):
+    """The fit-deck corner, mid-scale vtrk and the detector's trip amplitudes for the amp calibration."""
+    corner = fit_deck.Corner.from_environment()
+    env["fit_corner"] = corner
+    env["vtrk"] = fit_window.vtrk_at(fit_window.fit_dac(corner), DAC_CODE)
+    env["ampdet"] = fit_ampdet.fit_ampdet(corner)
+    env["calibrations"] = []
+
+
+def calibrate(env, code, level):
+    """Calibrated amp code at one band code and vctrl, which every later deck presets; returns whether it
+    moved."""
+    calibration = fit_plant.calibrate_at(env["fit_corner"], env["vtrk"], env["ampdet"], code, vctrl=level)
+    env["calibrations"].append(calibration)
+    moved = calibration.code != env.get("amp")
+    env["amp"] = calibration.code
+    return moved
+
+
+def start(env):
+    """Calibration at the search's code and mid-window, the search, and where the search moves the band
+    code, calibration there and the search again at the new amp code, so the fit run starts from a state of
+    its own amp code."""
+    calibrate(env, START_CODE, env["vdd"] / 2)
+    searched = search(env)
+    if searched["code"] != START_CODE and calibrate(env, searched["code"], searched["level"]):
+        searched = search(env)
+    return searched
 
 
 # ---------------------------------------------------------------- fit run
@@ -357,7 +391,8 @@ def fit(env, searched):
     charges = spurmeter.charges(time, vectors["i(vhold)"], bounds)
     offset, size = spurmeter.lock_offset(offsets, charges)
 
-    return {"code": code, "lock": lock, "gain": gain, "drift": drift, "offset": offset, "charge_size": size,
+    return {"code": code, "amp": env["amp"], "lock": lock, "gain": gain, "drift": drift, "offset": offset,
+            "charge_size": size,
             "state": final_state(vectors, switches[cycle]), "levels": levels, "frequencies": frequencies,
             "offsets": offsets, "charges": charges}
 
@@ -452,6 +487,7 @@ def figures(found, steps, run):
     result |= {
         "kvco_fit_mhz_per_v": found["gain"] / 1e6,
         "band_code": found["code"],
+        "amp_code": found["amp"],
         "vctrl_lock_v": run["lock"],
         "vctrl_fit_v": found["lock"],
         "hold_error_mhz": run["held_mhz"],
@@ -465,13 +501,20 @@ def figures(found, steps, run):
 def main(argv=None):
     try:
         env = environment()
-        found = fit(env, search(env))
+        prepare_calibration(env)
+        found = fit(env, start(env))
         steps, run = loop(env, found)
         result = figures(found, steps, run)
-    except (BenchError, spurmeter.SpurError, rawfile.RawFileError) as error:
+    except (BenchError, spurmeter.SpurError, rawfile.RawFileError, fit_deck.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    result |= {"steps": env["steps"], "steps_per_s": env["steps"] / env["cpu"], "cpu_s": env["cpu"]}
+    calibrations, fitted = env["calibrations"], env["fit_corner"].ledger.total()
+    result |= {"amp_cal_start_code": calibrations[0].code,
+               "amp_cal_readings": sum(len(calibration.readings) for calibration in calibrations),
+               "amp_cal_amplitude_v": calibrations[-1].amplitude, "amp_cal_inert": int(calibrations[-1].inert),
+               "ahi_v": env["ampdet"]["ahi_v"], "alo_v": env["ampdet"]["alo_v"],
+               "steps": env["steps"], "steps_per_s": env["steps"] / env["cpu"],
+               "calibration_cpu_s": fitted, "cpu_s": env["cpu"] + fitted}
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -125,3 +125,28 @@ def test_bend_follows_an_uneven_curve():
     # past the measured range the bend continues along its tangent
     slope = (fit_vco.shape_value(shape, [1.05]) - fit_vco.shape_value(shape, [0.95]))[0] / 0.1
     assert abs(slope) < 0.2
+
+
+def test_amplitude_table_continues_a_quadratic_along_its_end_tangents():
+    # concave through codes 9, 13 and 15: the quadratic itself turns back down below code 2
+    codes, amplitudes = [9, 13, 15], [0.52, 0.60, 0.63]
+    fit = np.polyfit(codes, amplitudes, 2)
+    assert np.polyval(fit, 0) < np.polyval(fit, 2)
+    table = fit_vco.amplitude_table(codes, amplitudes)
+    assert table[codes] == pytest.approx(amplitudes)
+    assert np.all(np.diff(table) > 0)
+    fit = np.polyfit(codes, amplitudes, 2)
+    assert table[0] == pytest.approx(np.polyval(fit, 9) - 9 * np.polyval(np.polyder(fit), 9))
+
+
+def test_scans_are_carried_to_the_lock_runs_amp_code():
+    # scan at code 8, lock run at code 13: 5 codes of 2 MHz at 6.4 GHz, 16 MHz a code at twice the frequency
+    scans = [Run(0, [point(0.6, 6.4e9, amp=8)]), Run(31, [point(0.6, 12.8e9, amp=8)])]
+    fit_vco.at_amp_ref(scans, 2e6, 6.4e9, 13)
+    assert scans[0].points[0].readout["f_ref"] == pytest.approx(6.4e9 + 10e6)
+    assert scans[1].points[0].readout["f_ref"] == pytest.approx(12.8e9 + 80e6)
+    # the other way, and a missing gain leaves the scan as read
+    fit_vco.at_amp_ref(scans, 2e6, 6.4e9, 3)
+    assert scans[0].points[0].readout["f_ref"] == pytest.approx(6.4e9 - 10e6)
+    fit_vco.at_amp_ref(scans, np.nan, 6.4e9, 3)
+    assert scans[0].points[0].readout["f_ref"] == 6.4e9

@@ -163,9 +163,9 @@ def test_compare_files_are_read_back(tmp_path):
     edges = 6e-9 + lb.REF_PERIOD * np.arange(40)
     errors = 40e-12 * np.exp(-np.arange(40) / 8) + 2e-12
     state = {"start_error_ps": 40.0, "edges": edges, "errors": errors}
-    lb.write_compare_files(tmp_path, start, state, 6.399e9)
+    lb.write_compare_files(tmp_path, start, state, 6.399e9, 13)
     read = model_compare.read_start(tmp_path / "loop_start.txt")
-    assert read["band"] == 14 and read["ss_en"] == 1 and read["dac"] == lb.MID_DAC
+    assert read["band"] == 14 and read["ss_en"] == 1 and read["dac"] == lb.MID_DAC and read["amp"] == 13
     assert read["vctrl_v"] == pytest.approx(0.5871) and read["f_open_hz"] == pytest.approx(6.399e9)
     times, values = model_compare.read_errors(tmp_path / "loop_errors.txt")
     assert times == pytest.approx(edges) and values == pytest.approx(errors)

@@ -83,12 +83,46 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
 
 def test_static_logic_is_driven_through_resistors(tmp_path):
     env = {"vdd": VDD, "corner": "typ", "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice",
-           "kit": tmp_path / "k.spice"}
+           "kit": tmp_path / "k.spice", "amp": 13}
     text = spur_bench.deck(env, "fit", 21, "vref ref_src 0 0", 0.6, {"tkp": 0.6}, ["v(tkp)"])
     lines = text.splitlines()
     assert "vband0  band0_in 0 1.2" in lines and "vband1  band1_in 0 0" in lines and "vband4  band4_in 0 1.2" in lines
+    # amp code 13 is 1101
+    assert [line.split()[3] for line in lines if line.startswith("vamp")] == ["1.2", "0", "1.2", "1.2"]
     for node in ("band0", "band4", "amp3", "d5", "en", "pd", "pre"):
         assert any(line.split()[1:] == [f"{node}_in", node, str(spur_bench.DRIVE)] for line in lines), node
     assert not [line for line in lines if line.endswith("sg13g2_buf_1")]
     assert {tuple(line.split()[1:]) for line in lines if line.startswith("csync")} == {
         ("far", "0", "2.3f"), ("ahi", "0", "2.3f"), ("alo", "0", "2.3f")}
+
+
+def test_search_is_repeated_only_where_the_calibration_moves_the_amp_code(monkeypatch):
+    searched, calibrated = [], []
+
+    def run(moves, codes):
+        searched.clear()
+        calibrated.clear()
+        env = {"vdd": VDD}
+        answers = iter(codes)
+
+        def calibrate(env, code, level):
+            calibrated.append(code)
+            amp = next(answers)
+            moved = amp != env.get("amp")
+            env["amp"] = amp
+            return moved
+
+        def search(env):
+            searched.append(env["amp"])
+            return {"code": spur_bench.START_CODE + moves, "level": 0.6}
+
+        monkeypatch.setattr(spur_bench, "calibrate", calibrate)
+        monkeypatch.setattr(spur_bench, "search", search)
+        return spur_bench.start(env), env
+
+    _, env = run(0, [9])
+    assert calibrated == [spur_bench.START_CODE] and searched == [9]
+    _, env = run(2, [9, 9])
+    assert calibrated == [spur_bench.START_CODE, spur_bench.START_CODE + 2] and searched == [9]
+    _, env = run(2, [9, 10])
+    assert searched == [9, 10] and env["amp"] == 10
