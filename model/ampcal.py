@@ -38,6 +38,13 @@ class Calibration:
     readings: dict = field(default_factory=dict)
     inert: bool = False
 
+    def note(self, where=""):
+        """A line for the bench log where the core ignores the code, else None."""
+        if not self.inert:
+            return None
+        read = ", ".join(f"{self.readings[code]:.4f} V at code {code}" for code in sorted(self.readings))
+        return f"note: amp3..amp0 do not move the tank amplitude{where} ({read}); code {self.code} is used"
+
     def report(self, prefix=""):
         rows = [("amp_cal_code", self.code), ("amp_cal_amplitude_v", self.amplitude),
                 ("amp_cal_readings", len(self.readings)), ("amp_cal_inert", int(self.inert))]

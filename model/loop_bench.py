@@ -781,6 +781,9 @@ def run(print_figure, control=False):
     print("note: locked is the transistor run's lock test after a settled settling run; start_error_ps and "
           "model_error_pct are the settling run's, start_freq_error_ppm the open-loop runs', power_mw the "
           "transistor run's")
+    for calibration in calibrations:
+        if calibration.note():
+            print(calibration.note())
     print_figure("locked", int(locked))
     print_figure("start_error_ps", settle["start_error_ps"])
     print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])

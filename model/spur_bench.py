@@ -515,6 +515,9 @@ def main(argv=None):
                "ahi_v": env["ampdet"]["ahi_v"], "alo_v": env["ampdet"]["alo_v"],
                "steps": env["steps"], "steps_per_s": env["steps"] / env["cpu"],
                "calibration_cpu_s": fitted, "cpu_s": env["cpu"] + fitted}
+    for calibration in calibrations:
+        if calibration.note():
+            print(calibration.note())
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -117,3 +117,11 @@ def test_covering_codes_stay_inside_the_code_range():
     assert ampcal.covering(2) == (0, 6)
     assert ampcal.covering(15) == (11,)
     assert ampcal.covering(0) == (4,)
+
+
+def test_note_only_for_an_inert_core():
+    measure, _ = reader(np.full(16, 0.677))
+    note = ampcal.calibrate(measure, ALO, AHI).note(" at 0 C")
+    assert note.startswith("note:") and "0.6770 V at code 8" in note and "at 0 C" in note
+    measure, _ = reader(table(0.6 / 1.055**9))
+    assert ampcal.calibrate(measure, ALO, AHI).note() is None

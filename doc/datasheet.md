@@ -475,6 +475,22 @@ The model bench fits the real-number models at each corner from block testbenche
 run, at the lock point that its cold start finds. The parameters below come from CI's model bench run
 (build/signoff/coatrap/spec/model/CORNER/command.log, fitted from the schematic, ngspice on PATH).
 
+Every VCO fit runs at the amplitude code that the logic's calibration reaches at the fit's band code, vctrl and
+temperature (model/ampcal.py). Short runs of the VCO with its readers read the tank amplitude one code at a time,
+starting at code 8. The logic's binary search is replayed on a table of amplitude against code built from the
+readings (log-linear between them, 5 % a code beyond them), and the next code is read where the replay ends or where
+one of its decisions lies within half a code of a trip. The trips are the amplitude detector's fitted ahi and alo.
+The lock run then measures the amplitude and the frequency step of the amplitude code four codes either side of the
+calibrated code (within 0 to 15), and the scan runs, which run at code 8, are carried to the calibrated code along
+that step. The ramp bench calibrates at 0, 55 and 110 °C separately. The loop bench calibrates at band 16 before its
+band search and again at the band code it finds, and presets the code in every deck it builds. The spur bench does
+the same around its search run.
+
+A VCO whose amplitude moves by less than 1.25 % a code over a span of at least two codes is taken to ignore
+amp3..amp0. It runs at code 8 and the bench prints amp_cal_inert = 1. Readings that cannot reach the window between
+alo and ahi (above ahi at code 0, below alo at code 15, or a step over the window between neighbouring codes) fail the
+bench, as do readings that fall with the code.
+
 | Parameter | typ | slow | fast |
 |---|---|---|---|
 | Lock band code, vctrl at lock (V) | 8, 0.734 | 2, 0.418 | 14, 0.680 |
