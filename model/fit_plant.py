@@ -16,6 +16,7 @@ import fit_helper
 import fit_sampler
 import fit_vco
 import fit_window
+import vco_deck
 
 RAMP_SHAPE = (0.3, 0.45, 0.75, 0.9)
 
@@ -63,7 +64,7 @@ def calibrate_at(corner, vtrk, ampdet, code, temp=None, vctrl=fit_vco.V_MID):
     one-point VCO runs read against the detector's trip amplitudes."""
     def measure(amp):
         run = fit_vco.simulate(corner, fit_vco.amp_run(code, amp, temp, vctrl), vtrk, corner.vdd)
-        return run.points[-1].readout["amplitude"]
+        return vco_deck.late_amplitude(run)
     return ampcal.calibrate(measure, ampdet["alo_v"], ampdet["ahi_v"])
 
 
@@ -131,7 +132,8 @@ def report(fits, fit, prefix=""):
         ("far_ps", sampler["far_s"] * 1e12), ("far_misplaced", sampler["far_misplaced"]),
         ("pump_samples", sampler["samples"]), ("pump_holdout_pct", sampler["holdout_error_pct"]),
         ("static_offset_ps", sampler["zero_s"] * 1e12),
-        ("amplitude_v", vco["amplitude"]), ("dac_gain_mhz", vco["dac_gain_hz"] / 1e6),
+        ("amplitude_v", vco["amplitude"]), ("amplitude_drift_pct", vco["amplitude_drift"] * 100),
+        ("dac_gain_mhz", vco["dac_gain_hz"] / 1e6),
         ("amp_gain_mhz", vco["amp_gain_hz"] / 1e6), ("vco_drift_mhz", vco["drift_hz"] / 1e6),
         ("vco_held_error_mhz", held / 1e6), ("bank_check_mhz", vco["bank_check_hz"] / 1e6),
         ("div_delay_ps", fit.divider["div_delay_s"] * 1e12),

@@ -46,6 +46,7 @@ class Run:
     name: str = "vco"
     samples: list = field(default_factory=list)
     start_up: dict = field(default_factory=dict)
+    cycles: tuple = ()
 
 
 def schedule(points):
@@ -197,7 +198,20 @@ def read_points(vectors, run):
             "vtrk": float(vectors["v(vtrk)"][window].mean()),
         }
     run.start_up = start_up(rising, peaks, run.points[0])
+    run.cycles = (rising, peaks)
     return rising, peaks
+
+
+def late_amplitude(run, share=0.5):
+    """Mean cycle peak over the last share of the run's last window, clear of the tank's start-up, which
+    still lifts the amplitude through the first nanosecond of a first point's window."""
+    rising, peaks = run.cycles
+    middles = 0.5 * (rising[1:] + rising[:-1])
+    stop = run.points[-1].stop
+    inside = (middles >= stop - share * REF_PERIOD) & (middles <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise fit_deck.FitError(f"{run.name}: {np.count_nonzero(inside)} VCO cycles in the amplitude window")
+    return float(peaks[inside].mean())
 
 
 def start_up(rising, peaks, first):

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+import fit_deck
 import fit_vco
 from vco_deck import Point, Run
 
@@ -150,3 +151,19 @@ def test_scans_are_carried_to_the_lock_runs_amp_code():
     assert scans[0].points[0].readout["f_ref"] == pytest.approx(6.4e9 - 10e6)
     fit_vco.at_amp_ref(scans, np.nan, 6.4e9, 3)
     assert scans[0].points[0].readout["f_ref"] == 6.4e9
+
+
+def test_late_amplitude_reads_past_the_start_up():
+    import vco_deck
+
+    run = fit_vco.amp_run(10, 8)
+    stop = vco_deck.schedule(run.points)
+    rising = np.arange(0.0, stop + 1e-9, fit_deck.VCO_PERIOD)
+    middles = 0.5 * (rising[1:] + rising[:-1])
+    # the tank grows to 0.6 V by 6 ns and holds; the whole first window would read low
+    peaks = 0.6 * np.minimum(1.0, middles / 6e-9)
+    run.cycles = (rising, peaks)
+    assert vco_deck.late_amplitude(run) == pytest.approx(0.6)
+    run.cycles = (rising[::4], peaks[::4])
+    with pytest.raises(fit_deck.FitError):
+        vco_deck.late_amplitude(run)
