@@ -194,8 +194,8 @@ def lock_run(code, vtrk_step, temp=None, shape=SHAPE_VCTRL, amp_codes=(AMP_REF -
     end, the reference point a last time."""
     points = [Point(centre, amp=amp, role="ref")]
     if amp_codes:
-        points += [Point(centre, amp=step, role="amp") for step in amp_codes]
-        points.append(Point(centre, amp=amp, role="ref"))
+        points += [Point(centre, amp=step, role="amp", settle=vco_deck.AMP_SETTLE) for step in amp_codes]
+        points.append(Point(centre, amp=amp, role="ref", settle=vco_deck.AMP_SETTLE))
     points += [Point(v, amp=amp, role="held" if v == SHAPE_HELD else "shape") for v in shape]
     if vtrk_step is not None:
         points.append(Point(centre, amp=amp, vtrk=vtrk_step, role="dac"))

@@ -17,6 +17,10 @@ REF_PERIOD = fit_deck.REF_PERIOD
 VCO_PERIOD = fit_deck.VCO_PERIOD
 START = 4e-9
 SETTLE = 1.25e-9
+
+# The core's drain supply carries 2 pF, so a step of the amp code settles the tank amplitude with a time constant
+# of about 1.8 ns on the re-biased core. A point after an amp step waits this long before its window.
+AMP_SETTLE = 6e-9
 EDGE_IN_WINDOW = 1.35e-9
 GOLDEN = 0.6180339887
 TAIL = 0.3e-9
@@ -33,6 +37,7 @@ class Point:
     vtrk: float = None
     periods: int = 1
     role: str = "fit"
+    settle: float = SETTLE
     start: float = 0.0
     stop: float = 0.0
     readout: dict = field(default_factory=dict)
@@ -54,7 +59,7 @@ def schedule(points):
     time = 0.0
     for index, point in enumerate(points):
         point.start = time
-        time += (START if index == 0 else SETTLE) + point.periods * REF_PERIOD
+        time += (START if index == 0 else point.settle) + point.periods * REF_PERIOD
         point.stop = time
     return time
 

@@ -167,3 +167,15 @@ def test_late_amplitude_reads_past_the_start_up():
     run.cycles = (rising[::4], peaks[::4])
     with pytest.raises(fit_deck.FitError):
         vco_deck.late_amplitude(run)
+
+
+def test_points_after_an_amp_step_wait_longer():
+    import vco_deck
+
+    run = fit_vco.lock_run(10, None, shape=(0.45, 0.75), amp_codes=(4, 12), end=False, amp=8)
+    vco_deck.schedule(run.points)
+    gaps = [later.stop - later.start for later in run.points[1:]]
+    roles = [point.role for point in run.points[1:]]
+    assert roles == ["amp", "amp", "ref", "held", "shape"]
+    long, short = vco_deck.AMP_SETTLE + fit_deck.REF_PERIOD, vco_deck.SETTLE + fit_deck.REF_PERIOD
+    assert gaps == pytest.approx([long, long, long, short, short])
