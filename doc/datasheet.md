@@ -482,7 +482,8 @@ readings (log-linear between them, 5 % a code beyond them), and the next code is
 one of its decisions lies within half a code of a trip. The trips are the amplitude detector's fitted ahi and alo.
 The lock run then measures the amplitude and the frequency step of the amplitude code four codes either side of the
 calibrated code (within 0 to 15), and the scan runs, which run at code 8, are carried to the calibrated code along
-that step. The ramp bench calibrates at 0, 55 and 110 °C separately. The loop bench calibrates at band 16 before its
+that step. The amp points and the reference point after them wait 6 ns before their windows, because the amplitude
+follows a step of the code with a time constant of about 1.8 ns. The ramp bench calibrates at 0, 55 and 110 °C separately. The loop bench calibrates at band 16 before its
 band search and again at the band code it finds, and presets the code in every deck it builds. The spur bench does
 the same around its search run.
 
