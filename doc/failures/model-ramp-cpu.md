@@ -189,8 +189,8 @@ The saving is bounded by the samples. The model bench's VCO runs are still 159 t
 take 58 to 66 and the loaded run 76 to 83. Taking the amp step and the DAC step into the loaded run would keep both
 gains on the real readers and add samples at a second amplitude, at about 15 CPU-seconds a step.
 
-With the amplitude calibration on the re-biased core, the ramp bench at typ took 872 CPU-seconds (628 for the fit
-runs before the amp-settle change, 830 after it), of which the fitted ampdet takes about 90, the six calibration runs
-about 140 and the three lock runs with their amp steps 105 to 135 each (ramp bench at typ, schematic, ngspice on
+With the amplitude calibration on the re-biased core, the ramp bench at typ took 872 CPU-seconds, 830 of them in
+ngspice (628 before the amp points were given 6 ns to settle). The fitted ampdet takes about 90, the six calibration
+runs about 140 and each of the three lock runs with its amp steps 105 to 135 (ramp bench at typ, schematic, ngspice on
 PATH). Under signoff's 10-minute limit the bench did not finish on the shared machine, so its figures come from the
 same bench run by signoff with a 40-minute limit in a scratch configuration.
