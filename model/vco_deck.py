@@ -17,6 +17,10 @@ REF_PERIOD = fit_deck.REF_PERIOD
 VCO_PERIOD = fit_deck.VCO_PERIOD
 START = 4e-9
 SETTLE = 1.25e-9
+
+# The core's drain supply carries 2 pF, so a step of the amp code settles the tank amplitude with a time constant
+# of about 1.8 ns on the re-biased core. A point after an amp step waits this long before its window.
+AMP_SETTLE = 6e-9
 EDGE_IN_WINDOW = 1.35e-9
 GOLDEN = 0.6180339887
 TAIL = 0.3e-9
@@ -33,6 +37,7 @@ class Point:
     vtrk: float = None
     periods: int = 1
     role: str = "fit"
+    settle: float = SETTLE
     start: float = 0.0
     stop: float = 0.0
     readout: dict = field(default_factory=dict)
@@ -46,6 +51,7 @@ class Run:
     name: str = "vco"
     samples: list = field(default_factory=list)
     start_up: dict = field(default_factory=dict)
+    cycles: tuple = ()
 
 
 def schedule(points):
@@ -53,7 +59,7 @@ def schedule(points):
     time = 0.0
     for index, point in enumerate(points):
         point.start = time
-        time += (START if index == 0 else SETTLE) + point.periods * REF_PERIOD
+        time += (START if index == 0 else point.settle) + point.periods * REF_PERIOD
         point.stop = time
     return time
 
@@ -197,7 +203,20 @@ def read_points(vectors, run):
             "vtrk": float(vectors["v(vtrk)"][window].mean()),
         }
     run.start_up = start_up(rising, peaks, run.points[0])
+    run.cycles = (rising, peaks)
     return rising, peaks
+
+
+def late_amplitude(run, share=0.5):
+    """Mean cycle peak over the last share of the run's last window, clear of the tank's start-up, which
+    still lifts the amplitude through the first nanosecond of a first point's window."""
+    rising, peaks = run.cycles
+    middles = 0.5 * (rising[1:] + rising[:-1])
+    stop = run.points[-1].stop
+    inside = (middles >= stop - share * REF_PERIOD) & (middles <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise fit_deck.FitError(f"{run.name}: {np.count_nonzero(inside)} VCO cycles in the amplitude window")
+    return float(peaks[inside].mean())
 
 
 def start_up(rising, peaks, first):
