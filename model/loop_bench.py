@@ -85,6 +85,10 @@ MIN_RUN       = 500e-9
 MAX_RUN       = 1.2e-6
 SETTLE_FACTOR = 1.5
 
+# The settling run's tank is the fitted oscillator's ideal source, so its step need not resolve a transistor
+# VCO's cycle. At T/25 the settling run's phase errors at typ stayed within 0.04 ps of those at T/50.
+SETTLE_STEP = VCO_PERIOD / 25
+
 # The transistor run starts from the settling run's end state and lasts this many reference cycles, more
 # in steps of TRANSISTOR_STEP up to TRANSISTOR_MAX while it does not meet the lock test
 TRANSISTOR_CYCLES = 20
@@ -597,7 +601,7 @@ def settle_run(env, start, osc, name="settle"):
     try:
         stop = MIN_RUN
         while True:
-            session.run_to(stop, MAX_RUN, MAX_STEP)
+            session.run_to(stop, MAX_RUN, SETTLE_STEP)
             vectors = session.vectors()
             state = lock_figures(env, vectors)
             needed = start["ref_delay"] + SETTLE_FACTOR * state["settle_s"]
