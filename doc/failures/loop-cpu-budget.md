@@ -44,3 +44,61 @@ CPU-seconds. The settling run alone, 500 ns and more at T/50, still needs about 
 At fast the settling run read settled at 500 ns (loop bench at fast, schematic, ngspice on PATH): start error
 47.1 ps, settling time 400 ns, span 1.28 ps and 17.0 ppm over the last 16 cycles, after about 1400 CPU-seconds for
 161,192 steps. The run was stopped on its way to 620 ns, so fast has no transistor run, lock figure or CPU total yet.
+
+The settling run's maximum step was then taken coarser than T/50, because its tank is the fitted oscillator's ideal
+source. Each row below reruns CI's settling deck of the typ corner (ngspice on PATH, fitted oscillator with the
+schematic sampler, loop and filter) with the bench's own stopping rule, on a machine at a load of about 2 to 4,
+against CI's T/50 run of the same deck. The deviation is the largest difference of the per-cycle phase error from
+the T/50 run's, and model_error_pct is the model against each run from the same start.
+
+| Step | Steps | CPU-seconds | Settling time (ns) | Run (ns) | Span (ps) | Period error (ppm) | Deviation (ps) | model_error_pct |
+|---|---|---|---|---|---|---|---|---|
+| T/50 (CI's run on main) | 207,303 | 2132 | 415 | 632.5 | 0.855 | 11.40 | | 7.67 |
+| T/25 | 104,417 | 1069 | 415 | 632.5 | 0.853 | 11.29 | 0.03 | 7.64 |
+| T/15 | 62,526 | 723 | 410 | 625 | 0.878 | 11.35 | 0.08 | 7.61 |
+| T/12 | 50,918 | 601 | 415 | 632.5 | 0.845 | 11.89 | 0.65 | 7.65 |
+| T/10 | 42,317 | 525 | 410 | 625 | 0.886 | 10.84 | 0.37 | 7.68 |
+
+The deviation does not fall steadily with the step (T/12 lies further from T/50 than T/10), so a step is taken only
+where it has been compared. At slow, CI's settling deck at T/15 deviated by up to 0.29 ps from its T/50 run, and
+that was enough to move the measured settling time from 425 ns to 265 ns. In the T/50 run the 16-cycle windows of
+the tail that start at cycles 60 to 76 span 1.91 to 2.01 ps, so the last window at 2 ps or more (cycle 69) lies on
+the lock test's own limit, and at T/15 the largest of them reached 1.996 ps. The settling time at slow is therefore
+ill-conditioned, and any small change of the run can move it by 150 ns. The bench therefore runs the settling run
+at T/25, where the typ figures moved by 0.04 ps and 0.03 of model_error_pct, and the transistor run keeps T/50.
+
+The fitted oscillator's offset from the transistor VCO is not the sampler's doing. CI's typ open-loop deck with
+ss_en high read 6401.13, 6401.27 and 6401.19 MHz over three reference periods once the pump's move of vctrl was
+taken out along the fitted gain, against 6401.18 MHz with ss_en low, so a fit with the sampler enabled changes f0
+by less than 0.1 MHz. The offset is the whole deck's own slow settling. Against the fitted line at the same mean
+vctrl, CI's typ transistor run started 0.33 MHz fast, crossed the line after 12 cycles and lay 0.12 MHz slow after
+35, and a 100 ns open-loop run of the whole deck from the same presets (ss_en low) went from 0.36 MHz fast to 0.03
+MHz slow over 19 cycles while vdc fell from 257.0 to 254.9 mV and vtrk from 599.3 to 598.6 mV, both still moving.
+The VCO runs fit one settling of 7.5 ns over their 20 to 40 ns, so the fitted frequency misses this slower part,
+and the transistor run has to follow it from the handover. A start of the transistor run's VCO nodes, and of vtrk
+(behind the DAC's 41 ns filter), at their oscillating values in the whole deck would be the fix; it was not tried.
+
+A smaller start would shorten the settling run only where 1.5 times its settling time falls under 500 ns. The
+fitted model of CI's typ corner (Verilator, compare parameters of that run) settled in 295 ns from the bench's
+start (154 ppm, 40.5 ps from its final error), 220 ns from 154 ppm and 20.3 ps, and 175 ns from 110 ppm and 29.1
+ps, while the transistor settling run took 415 ns from the start for which the model gave 295 ns. A start near the
+architecture's minimum start of 100 ppm and 20 ps might therefore bring typ to the 500 ns floor, saving about a
+fifth of the settling run, but the start has landed 2 to 15 ps beyond START_OFFSET at the three corners, a spread
+that an offset near 20 ps would have to absorb, so it was not tried on the transistor deck.
+
+With the settling run at T/25 the loop bench took 38.8 CPU-minutes at typ and 33.3 at slow (loop bench, schematic,
+ngspice-45 on PATH, typ and slow run side by side at a load of about 4). Both locked, and the settling run's
+figures at slow stayed within 0.08 ps of CI's T/50 run, with a settling time of 420 ns against 425. The figures and
+the CPU-seconds of each part are listed below.
+
+| Corner | Start error (ps) | Start error (ppm) | Settling time (ns) | Settling run | Transistor run | Transistor span (ps) | model_error_pct | Start runs | Settling run CPU | Transistor run CPU | Model fit and comparison | Total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 41.98 | 153.9 | 415 | 632.5 ns | 36 cycles, 180 ns | 1.68 | 7.64 | 222 | 996 | 980 | 126 | 2325 (38.8 minutes) |
+| slow | 55.41 | 115.6 | 420 | 640 ns | 24 cycles, 120 ns | 1.48 | 13.44 | 222 | 960 | 690 | 126 | 1999 (33.3 minutes) |
+
+The transistor run is now the largest part. At slow it spanned 2.06 ps over the 16 cycles ending at its 20th (CI's
+run had 1.96 ps there), so it went on to 24, and typ again needed 36; both follow the whole deck's VCO settling
+described above. Were the transistor run to start its VCO settled and lock in 20 cycles (about 550 CPU-seconds),
+with the start runs and comparison near 350, a corner would still need about 1900 CPU-seconds (32 minutes) with
+this settling run, or about 1690 (28 minutes) with the settling run at the 500 ns floor and T/25 (about 790
+CPU-seconds), both over the 24 CPU-minutes while the sampler stays on transistors in the settling run.
