@@ -442,8 +442,9 @@ bench's own open-loop runs at that corner. sspd, lpf, pfd, dzcp, vwin, dac and b
 at least 500 ns and 1.5 times its settling time, and gives the start errors, the settling time and the response
 that the model is compared with. The transistor run is the whole transistor deck, ampdet enabled, started from the
 settling run's end state (vctrl and C1, with the settled phase and feedback edge reproduced by the reference
-delay), for at least 20 reference cycles. It gives the lock test and the power. Both runs use trap integration
-with steps of at most 3.125 ps (T/50).
+delay), for at least 20 reference cycles. It gives the lock test and the power. Both runs use trap integration.
+The transistor run takes steps of at most 3.125 ps (T/50) and the settling run, whose tank is an ideal source, of
+at most 6.25 ps (T/25), which moved its phase errors at typ by under 0.04 ps.
 
 Lock is declared when, over the last 16 reference cycles of the transistor run, the reference-to-VCO phase error
 spans under 2 ps, the mean VCO period is within 50 ppm of 156.25 ps and neither act nor far is set, and the settling
