@@ -86,19 +86,22 @@ architecture's minimum start of 100 ppm and 20 ps might therefore bring typ to t
 fifth of the settling run, but the start has landed 2 to 15 ps beyond START_OFFSET at the three corners, a spread
 that an offset near 20 ps would have to absorb, so it was not tried on the transistor deck.
 
-With the settling run at T/25 the loop bench took 38.8 CPU-minutes at typ and 33.3 at slow (loop bench, schematic,
-ngspice-45 on PATH, typ and slow run side by side at a load of about 4). Both locked, and the settling run's
-figures at slow stayed within 0.08 ps of CI's T/50 run, with a settling time of 420 ns against 425. The figures and
-the CPU-seconds of each part are listed below.
+With the settling run at T/25 the loop bench took 38.8, 33.3 and 37.6 CPU-minutes at typ, slow and fast (loop
+bench, schematic, ngspice-45 on PATH, typ and slow run side by side at a load of about 4, fast afterwards beside
+other benches). All three locked. The settling run's phase errors stayed within 0.08 ps of CI's T/50 run at slow
+and within 0.23 ps at fast, with settling times of 420 ns against 425 and 395 ns against 400. The figures and the
+CPU-seconds of each part are listed below.
 
 | Corner | Start error (ps) | Start error (ppm) | Settling time (ns) | Settling run | Transistor run | Transistor span (ps) | model_error_pct | Start runs | Settling run CPU | Transistor run CPU | Model fit and comparison | Total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typ | 41.98 | 153.9 | 415 | 632.5 ns | 36 cycles, 180 ns | 1.68 | 7.64 | 222 | 996 | 980 | 126 | 2325 (38.8 minutes) |
 | slow | 55.41 | 115.6 | 420 | 640 ns | 24 cycles, 120 ns | 1.48 | 13.44 | 222 | 960 | 690 | 126 | 1999 (33.3 minutes) |
+| fast | 45.41 | 149.5 | 395 | 602.5 ns | 20 cycles, 100 ns | 1.38 | 5.07 | 360 | 1130 | 635 | 131 | 2256 (37.6 minutes) |
 
-The transistor run is now the largest part. At slow it spanned 2.06 ps over the 16 cycles ending at its 20th (CI's
-run had 1.96 ps there), so it went on to 24, and typ again needed 36; both follow the whole deck's VCO settling
-described above. Were the transistor run to start its VCO settled and lock in 20 cycles (about 550 CPU-seconds),
-with the start runs and comparison near 350, a corner would still need about 1900 CPU-seconds (32 minutes) with
-this settling run, or about 1690 (28 minutes) with the settling run at the 500 ns floor and T/25 (about 790
-CPU-seconds), both over the 24 CPU-minutes while the sampler stays on transistors in the settling run.
+The transistor run now costs as much as the settling run at typ. At slow it spanned 2.06 ps over the 16 cycles
+ending at its 20th (CI's run had 1.96 ps there), so it went on to 24, and typ again needed 36; both follow the
+whole deck's VCO settling described above. Were the transistor run to start its VCO settled and lock in 20 cycles
+(about 550 CPU-seconds), with the start runs and comparison near 350, a corner would still need about 1900
+CPU-seconds (32 minutes) with this settling run, or about 1690 (28 minutes) with the settling run at the 500 ns
+floor and T/25 (about 790 CPU-seconds), both over the 24 CPU-minutes while the sampler stays on transistors in the
+settling run.
