@@ -11,10 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
-import fit_deck  # noqa: E402
 import lockmeter  # noqa: E402
 import loop_bench  # noqa: E402
-import rawfile  # noqa: E402
 import spur_bench  # noqa: E402
 
 # `make loop-control` sets this, so signoff runs the loop's start with the sampling path off
@@ -28,19 +26,9 @@ def loop():
         return 1
 
     def run(print_figure):
-        children0, own0 = loop_bench.cpu_now()
-        try:
-            return loop_bench.run(print_figure, control=mode == "control")
-        except BaseException as error:
-            # A failed run still spent its CPU time, and the CPU report needs the figure
-            children, own = loop_bench.cpu_now()
-            print_figure("cpu_s", children - children0 + own - own0)
-            if isinstance(error, (loop_bench.BenchError, fit_deck.FitError, lockmeter.MeasureError,
-                                  rawfile.RawFileError)):
-                raise figures.FigureError(str(error)) from None
-            raise
+        return loop_bench.run(print_figure, control=mode == "control")
 
-    return figures.main(run)
+    return figures.main(run, (loop_bench.BenchError, lockmeter.MeasureError))
 
 
 def main(argv=None):

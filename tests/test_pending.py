@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
-# test_pending.py    Shape of the open-items list and the loop bench's CPU figure on failure
+# test_pending.py    Shape of the open-items list and the benches' CPU figure on failure
 # ----------------------------------------------------------------------------
 import tomllib
 
 import pytest
 
+import figures
 import loop_bench
+import plant_file
 import pll
+import spur_bench
 from conftest import ROOT
 
 
@@ -56,3 +59,37 @@ def test_a_failed_loop_run_still_prints_its_cpu(monkeypatch, capsys):
 def test_a_garbled_control_mode_fails(monkeypatch):
     monkeypatch.setenv(pll.CONTROL, "nokit")
     assert pll.loop() == 1
+
+
+def test_a_failed_model_bench_still_prints_its_cpu(capsys):
+    def fail(print_figure):
+        sum(range(200000))
+        raise plant_file.ParameterError("the fit failed")
+
+    assert figures.main(fail) == 1
+    captured = capsys.readouterr()
+    assert "error: the fit failed" in captured.err
+    lines = [line for line in captured.out.splitlines() if line.startswith("cpu_s = ")]
+    assert len(lines) == 1 and float(lines[0].split("=")[1]) > 0
+
+
+def test_an_unexpected_error_prints_the_cpu_and_is_raised(capsys):
+    def fail(print_figure):
+        raise KeyError("not a bench error")
+
+    with pytest.raises(KeyError):
+        figures.main(fail)
+    assert [line for line in capsys.readouterr().out.splitlines() if line.startswith("cpu_s = ")]
+
+
+def test_a_failed_spur_bench_still_prints_its_cpu(monkeypatch, capsys):
+    def fail():
+        sum(range(200000))
+        raise spur_bench.BenchError("the run failed")
+
+    monkeypatch.setattr(spur_bench, "environment", fail)
+    assert spur_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "error: the run failed" in captured.err
+    lines = [line for line in captured.out.splitlines() if line.startswith("cpu_s = ")]
+    assert len(lines) == 1 and float(lines[0].split("=")[1]) >= 0
