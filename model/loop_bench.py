@@ -68,9 +68,9 @@ SECANT_SPAN = 10e-3
 KICK = 0.06
 
 # ---------------------------------------------------------------- VCO runs
-# The drain supply vdc and the core gate bias vg settle over 100 ns and more after start-up. The first VCO
-# run starts vdc near its oscillating value, because from its operating point the core sits in triode and
-# the tank can die away from the kick; every later deck presets both from the first run's end.
+# The drain supply vdc and the core gate bias vg are read at each run's end and preset in every later deck.
+# The first VCO run starts vdc at 0.26 V, the level of an earlier core whose drains sat below its gates; the
+# re-biased core's drains are tied to the coil's tap and reach their level (about 0.5 V) within 1 ns of it.
 SLOW_NODES  = ["vdc", "vg"]
 FIRST_NODES = {"vdc": 0.26}
 VCO_SPAN    = 8 * REF_PERIOD

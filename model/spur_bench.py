@@ -18,6 +18,7 @@ import fit_window  # noqa: E402
 import ngspice_session  # noqa: E402
 import rawfile  # noqa: E402
 import spurmeter  # noqa: E402
+from figures import cpu_seconds  # noqa: E402
 from ngspice_session import BenchError  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
@@ -37,11 +38,10 @@ DAC_CODE   = 32
 START_CODE = 16
 CODES      = 32
 
-# Slow VCO nodes, carried from the fit run into the loop run. The fit run starts the drain supply near its
-# oscillating value, because from its operating point (0.14 V at fast) the core sits in triode and the tank
-# dies away from the kick.
+# Slow VCO nodes, carried from each run into the next. The search run starts from the operating point: the
+# core's drains are tied to the coil's tap, so the core sits at its own bias there and starts from the kick.
 SLOW_NODES  = ["vdc", "vg"]
-START_NODES = {"vdc": 0.26}
+START_NODES = {}
 MIN_SWING   = 0.3
 
 # Tank kick at t = 0: about the steady amplitude over coil Q, so the tank rings up within a few cycles
@@ -67,8 +67,10 @@ HOLD_CYCLES    = 1
 RELEASE_GAP    = 0.3e-9
 FIRST_GAP      = 0.7e-9
 DUTIES         = (0.45, 0.50, 0.55)
-FIRST_SETTLE   = 2
-SETTLE_CYCLES  = 1
+# Cycles before the first window and between duty steps. With 2 and 1 the spur on the re-biased core moved
+# 1.21 dB across a window at typ, against SETTLED_DB.
+FIRST_SETTLE   = 4
+SETTLE_CYCLES  = 2
 MEASURE_CYCLES = 3
 SETTLED_DB     = 1.0
 
@@ -499,6 +501,7 @@ def figures(found, steps, run):
 
 
 def main(argv=None):
+    start = cpu_seconds()
     try:
         env = environment()
         prepare_calibration(env)
@@ -506,6 +509,8 @@ def main(argv=None):
         steps, run = loop(env, found)
         result = figures(found, steps, run)
     except (BenchError, spurmeter.SpurError, rawfile.RawFileError, fit_deck.FitError) as error:
+        # A failed run still spent its CPU time, and the CPU report needs the figure
+        print(f"cpu_s = {cpu_seconds() - start:.6g}")
         print(f"error: {error}", file=sys.stderr)
         return 1
     calibrations, fitted = env["calibrations"], env["fit_corner"].ledger.total()
