@@ -501,7 +501,7 @@ def figures(found, steps, run):
 
 
 def main(argv=None):
-    start = cpu_seconds()
+    spent_before = cpu_seconds()
     try:
         env = environment()
         prepare_calibration(env)
@@ -510,7 +510,7 @@ def main(argv=None):
         result = figures(found, steps, run)
     except (BenchError, spurmeter.SpurError, rawfile.RawFileError, fit_deck.FitError) as error:
         # A failed run still spent its CPU time, and the CPU report needs the figure
-        print(f"cpu_s = {cpu_seconds() - start:.6g}")
+        print(f"cpu_s = {cpu_seconds() - spent_before:.6g}")
         print(f"error: {error}", file=sys.stderr)
         return 1
     calibrations, fitted = env["calibrations"], env["fit_corner"].ledger.total()

@@ -157,7 +157,6 @@ def test_transistor_reference_meets_the_settled_phase_and_feedback_edge(start_er
 
     # The transistor tank runs step faster from t = 0; its feedback edge keeps its place in the count
     faster = frequency + step
-    moved = phase - step * ref_delay
     assert error_at(delay, phase, faster) == pytest.approx(final_error, abs=0.1e-12)
     fbk_time = ref_delay + start_fbk - step / frequency * ref_delay
     fbk_error = fbk_time - delay

@@ -93,3 +93,18 @@ def test_a_failed_spur_bench_still_prints_its_cpu(monkeypatch, capsys):
     assert "error: the run failed" in captured.err
     lines = [line for line in captured.out.splitlines() if line.startswith("cpu_s = ")]
     assert len(lines) == 1 and float(lines[0].split("=")[1]) >= 0
+
+
+def test_a_spur_run_that_fails_in_its_search_prints_its_cpu(monkeypatch, capsys):
+    def fail(env):
+        sum(range(200000))
+        raise spur_bench.BenchError("the search failed")
+
+    monkeypatch.setattr(spur_bench, "environment", dict)
+    monkeypatch.setattr(spur_bench, "prepare_calibration", lambda env: None)
+    monkeypatch.setattr(spur_bench, "start", fail)
+    assert spur_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "error: the search failed" in captured.err
+    lines = [line for line in captured.out.splitlines() if line.startswith("cpu_s = ")]
+    assert len(lines) == 1 and float(lines[0].split("=")[1]) > 0
