@@ -6,7 +6,7 @@ The logic tries codes bit by bit from code 8 and stops at the first code whose a
 amplitude detector's alo and ahi trips. Here each reading extends a table of amplitude against code
 (log-linear between the codes read, about 5 % a code beyond them), the logic's trials are replayed on that
 table, and a code is read where the replay stops or where one of its decisions lies within half a code of a
-trip. A VCO whose amplitude does not follow the code gets the first code, marked inert."""
+trip. A VCO whose amplitude does not follow the code fails, like one that no code brings into the window."""
 
 from dataclasses import dataclass, field
 
@@ -36,18 +36,10 @@ class Calibration:
     code: int
     amplitude: float
     readings: dict = field(default_factory=dict)
-    inert: bool = False
-
-    def note(self, where=""):
-        """A line for the bench log where the core ignores the code, else None."""
-        if not self.inert:
-            return None
-        read = ", ".join(f"{self.readings[code]:.4f} V at code {code}" for code in sorted(self.readings))
-        return f"note: amp3..amp0 do not move the tank amplitude{where} ({read}); code {self.code} is used"
 
     def report(self, prefix=""):
         rows = [("amp_cal_code", self.code), ("amp_cal_amplitude_v", self.amplitude),
-                ("amp_cal_readings", len(self.readings)), ("amp_cal_inert", int(self.inert))]
+                ("amp_cal_readings", len(self.readings))]
         return [(prefix + name, value) for name, value in rows]
 
 
@@ -177,7 +169,8 @@ def calibrate(measure, alo, ahi, first=FIRST_CODE, readings=None, limit=MAX_READ
         check_monotonic(readings)
         slope = slope_of(readings)
         if slope is not None and max(readings) - min(readings) >= INERT_SPAN and abs(slope) < INERT_SLOPE:
-            return Calibration(first, readings.get(first, readings[code]), readings, inert=True)
+            read = ", ".join(f"{readings[c]:.4f} V at code {c}" for c in sorted(readings))
+            raise AmpcalError(f"amp3..amp0 do not move the tank amplitude ({read})")
         reason = certain_failure(readings, alo, ahi)
         if reason:
             raise AmpcalError(f"no amp code reaches the detector's window: {reason}")

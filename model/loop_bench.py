@@ -785,9 +785,6 @@ def run(print_figure, control=False):
     print("note: locked is the transistor run's lock test after a settled settling run; start_error_ps and "
           "model_error_pct are the settling run's, start_freq_error_ppm the open-loop runs', power_mw the "
           "transistor run's")
-    for calibration in calibrations:
-        if calibration.note():
-            print(calibration.note())
     print_figure("locked", int(locked))
     print_figure("start_error_ps", settle["start_error_ps"])
     print_figure("start_freq_error_ppm", details["start_freq_error_ppm"])
@@ -795,7 +792,7 @@ def run(print_figure, control=False):
 
     figures = {"sampling_path": start["ss_en"], "amp_code": env["amp"],
                "amp_cal_start_code": calibrations[0].code, "amp_cal_readings": sum(len(c.readings) for c in calibrations),
-               "amp_cal_amplitude_v": calibrations[-1].amplitude, "amp_cal_inert": int(calibrations[-1].inert),
+               "amp_cal_amplitude_v": calibrations[-1].amplitude,
                "amp_cal_cpu_s": fitted.get("calibration_cpu", 0.0)}
     figures |= run_figures("settle_run", settle, settle_length)
     figures |= {

@@ -106,9 +106,6 @@ def run(print_figure):
         results[name] = loop_response.figures(cycles, shift, error, plan)
         results[name]["vctrl"] = float(np.mean(vctrl))
 
-    if fit.calibration.note():
-        print(fit.calibration.note())
-
     # figures: the spec rows take every printed value, the labelled copies say which point is which
     print_figure("lock_time_us", cold["lock_time_us"])
     for name in POINTS:

@@ -170,9 +170,6 @@ def run(print_figure):
         label = f"{'up' if end > start else 'down'}_{edge}"
         results.append(ramp(executable, folder, corner.ledger, sets, start, end, edge, label))
 
-    for temp in TEMPS:
-        if by_temp[temp].calibration.note():
-            print(by_temp[temp].calibration.note(f" at {temp:g} C"))
     worst = loop_response.worst
     print_figure("slips", worst([r["slips"] for r in results]))
     print_figure("lol_flags", worst([r["lol_flags"] for r in results]))

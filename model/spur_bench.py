@@ -516,13 +516,10 @@ def main(argv=None):
     calibrations, fitted = env["calibrations"], env["fit_corner"].ledger.total()
     result |= {"amp_cal_start_code": calibrations[0].code,
                "amp_cal_readings": sum(len(calibration.readings) for calibration in calibrations),
-               "amp_cal_amplitude_v": calibrations[-1].amplitude, "amp_cal_inert": int(calibrations[-1].inert),
+               "amp_cal_amplitude_v": calibrations[-1].amplitude,
                "ahi_v": env["ampdet"]["ahi_v"], "alo_v": env["ampdet"]["alo_v"],
                "steps": env["steps"], "steps_per_s": env["steps"] / env["cpu"],
                "calibration_cpu_s": fitted, "cpu_s": env["cpu"] + fitted}
-    for calibration in calibrations:
-        if calibration.note():
-            print(calibration.note())
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -44,7 +44,6 @@ def test_known_code_both_directions(target, expected):
     result = ampcal.calibrate(measure, ALO, AHI)
     assert result.code == expected
     assert ALO <= result.amplitude <= AHI
-    assert not result.inert
     assert read[0] == 8 and len(read) <= 4
     # the same code as the logic replayed on the true table
     assert result.code == ampcal.trials(values, ALO, AHI)[0]
@@ -80,10 +79,10 @@ def test_window_stepped_over_fails():
         ampcal.calibrate(measure, ALO, AHI)
 
 
-def test_core_that_ignores_the_code_keeps_the_first_code():
+def test_core_that_ignores_the_code_fails():
     measure, read = reader(np.full(16, 0.677))
-    result = ampcal.calibrate(measure, ALO, AHI)
-    assert result.inert and result.code == 8 and result.amplitude == pytest.approx(0.677)
+    with pytest.raises(ampcal.AmpcalError, match="do not move"):
+        ampcal.calibrate(measure, ALO, AHI)
     assert len(read) == 2 and abs(read[1] - read[0]) >= 2
 
 
@@ -117,11 +116,3 @@ def test_covering_codes_stay_inside_the_code_range():
     assert ampcal.covering(2) == (0, 6)
     assert ampcal.covering(15) == (11,)
     assert ampcal.covering(0) == (4,)
-
-
-def test_note_only_for_an_inert_core():
-    measure, _ = reader(np.full(16, 0.677))
-    note = ampcal.calibrate(measure, ALO, AHI).note(" at 0 C")
-    assert note.startswith("note:") and "0.6770 V at code 8" in note and "at 0 C" in note
-    measure, _ = reader(table(0.6 / 1.055**9))
-    assert ampcal.calibrate(measure, ALO, AHI).note() is None
