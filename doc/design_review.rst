@@ -107,12 +107,12 @@ its fix and the test that covers it, with its present state.
        1.14 V), held slope 10.8 to 14.0 mV/ps, and the sampler bench drove 0.90 V where the VCO gives 0.57 to 0.73 V.
      - Degenerated PMOS pair on rppd (Gm·R a resistor ratio), 30 fF MIM hold capacitor, dummies clocked one
        inverter after the switches, sampler benches at 0.6 V peak differential, amplitude calibration (R10).
-     - sspd block bench at seven corners (benches/blocks/sspd.sp, schematic): Kd 5.72 uA/rad at typ, Gm·R 0.355 to 0.386, held slope 4.76 to 5.30 mV/ps, Kd·R 0.891 to 1.023 of typ, so slow_bcs and slow_cold miss ±8 % (listed). Model bench in CI: loop gain 0.93, 0.83 and 0.93 of nominal at the lock point, bandwidth 4.03 to 4.26, 3.11 to 3.75 and 4.19 to 5.49 MHz at typ, slow and fast. Met.
+     - sspd block bench at seven corners (benches/blocks/sspd.sp, schematic): Kd 5.72 uA/rad at typ, Gm·R 0.355 to 0.386, held slope 4.76 to 5.30 mV/ps, Kd·R 0.891 to 1.023 of typ, so slow_bcs and slow_cold miss ±8 % (listed). Model bench in CI with the re-biased VCO core: loop gain 1.05, 0.86 and 1.29 of nominal at the lock point, bandwidth 4.20 to 4.81, 3.56 to 3.89 and 4.77 to 5.96 MHz at typ, slow and fast. Met.
    * - R10
      - The core drain supply sat at 0.25 to 0.29 V with the gate near 0.5 V, so the core entered triode at each
        gate peak, and the amplitude (0.57 to 0.73 V) was set by drain sag. The VCO drew 7.4 to 9.0 mA.
      - ampdet block and a 4-bit core current code, calibrated at start-up and tracked in lock.
-     - ampdet block built and measured (benches/blocks/ampdet.sp, schematic) and placed in the top level, where the loop bench runs it enabled; core re-bias and the current code not built yet (listed).
+     - ampdet block built and placed in the top level. Core re-biased (drains tied to the tank coil's centre tap, 17 fixed current units plus amp3..amp0 weighted 8, 4, 2, 1). VCO bench in CI, calibrated at its corner: 0.586, 0.588 and 0.582 V at codes 9, 14 and 2, and 4.62, 5.76 and 4.01 mA at typ, slow and fast (schematic). One amp code moves the frequency by 2.81, 2.25 and 3.53 MHz against the plan's 1 MHz, and the 4-bit code cannot hold 0.6 V over 0 to 110 °C at slow when cold or at fast when hot (listed).
    * - R11
      - The large-error comparator tripped near 10 ps at fast and never at slow.
      - Half-scale replica of the transconductor against a resistor-ratio tap pair, compared by latches.
@@ -121,7 +121,7 @@ its fix and the test that covers it, with its present state.
      - The top of the range missed at fast transistors with wcs passives, 1.14 V and 110 °C (6.5115 GHz), and the
        bottom had 8.7 MHz at slow transistors with bcs passives, 1.14 V and 0 °C.
      - Bank span grown by at least 80 MHz with its centre 30 MHz higher, at least 20 MHz of margin at each end.
-     - VCO bench in CI with ampdet on the tank: highest frequency 6.573, 6.490 and 6.668 GHz at typ, slow and fast, so slow misses (listed); lowest 6.002, 5.921 and 6.138 GHz. Bank growth not built yet.
+     - Bank trimmed to 0.95 of the first bank on the re-biased core with a 1.495 nH coil. VCO bench in CI: highest frequency 6.635, 6.595 and 6.708 GHz, lowest 6.020, 5.952 and 6.113 GHz at typ, slow and fast (schematic), at least 35 MHz of margin at each end; largest code step 26.5 MHz at slow. Met at the corners; the range deck has not been run at the crossings with this core (listed).
    * - R13
      - The trap node carries 322.7 fF, so L1 resonated at 6.26 GHz at typical instead of 6.4.
      - Ct sized against the node's whole capacitance.
@@ -137,7 +137,7 @@ its fix and the test that covers it, with its present state.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
        far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
        zero span and a lone early feedback edge.
-     - Loop bench in CI, split run (settling run with the fitted oscillator and divider, then the transistor deck from its end state): locked at typ, slow and fast from 42.0, 55.2 and 45.5 ps and 153.9, 115.6 and 149.5 ppm, with act and far clear and spans of 1.68, 1.96 and 1.44 ps (schematic). make loop-control at typ on the same commit reads unlocked (spans of 11.6 ps in the settling run and 10.6 ps in the transistor run, 154 ppm off, from 68.9 ps and 153.9 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+     - Loop bench in CI, split run (settling run with the fitted oscillator and divider, then the transistor deck from its end state): locked at typ, slow and fast from 43.5, 43.1 and 41.0 ps and 144.0, 152.9 and 154.2 ppm, with act and far clear and spans of 1.64, 1.96 and 1.72 ps (schematic, re-biased VCO core). make loop-control at typ on the earlier core read unlocked (spans of 11.6 ps in the settling run and 10.6 ps in the transistor run, 154 ppm off, from 68.9 ps and 153.9 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
@@ -159,17 +159,17 @@ The revised plan was reviewed once more by reading and hand calculation with a s
    * - R17
      - A 200 ppm start puts vctrl 9 to 12 mV off and needs about 415 ns to meet the lock test at loop gain 0.72.
      - A 100 ppm start, and a run of at least 500 ns and 1.5 times the settling time measured at the corner.
-     - Loop bench in CI: starts of 115.6 to 153.9 ppm, settling runs of 610 to 647.5 ns, 1.52 to 1.53 times their settling time (schematic). Met.
+     - Loop bench in CI: starts of 144.0 to 154.2 ppm, settling runs of 505 to 670 ns, 1.52 to 1.53 times their settling times of 330 to 440 ns (schematic). Met.
    * - R18
      - Three closed spur loops a corner cost about 9 CPU-minutes.
      - One spur run a corner with the reference duty stepped inside it.
-     - Spur bench, one run a corner, over its 4 CPU-minutes in CI (listed, figures in the datasheet, section 8); ref_spur met at every corner (-57.8, -56.3 and -57.9 dBc, schematic).
+     - Spur bench, one run a corner, over its 4 CPU-minutes in CI (listed, figures in the datasheet, section 8); ref_spur met at every corner in CI (-73.9, -62.5 and -68.7 dBc, schematic, re-biased core).
    * - R19
      - A fixed amplitude code cannot hold ±8 %: a vdd-ratio target moves ±5 %, calibration at band 16 sits far
        from the lock code, and the core current rises 1.44 to 1.59 times from 0 to 110 °C.
      - ampdet against a reference that cancels vdd, with a window (ahi, alo), calibration at the code found,
        amplitude tracking in lock at one code every 4 µs at most.
-     - ampdet in the top level; the model and ramp benches fit its trip amplitudes from its block testbench at the corner (0.6246 and 0.5768 V at typ, fit deck outside signoff, schematic); amplitude tracking is in the logic and its logic-bench case passes (model). Ramp rows missed (listed).
+     - ampdet in the top level; the model, ramp, loop and spur benches fit its trip amplitudes at the corner (0.624 and 0.579 V at typ in CI) and calibrate the amp code from short transistor runs by replaying the logic's search. Model bench in CI: 0.601, 0.611 and 0.602 V at the lock code at typ, slow and fast. Ramp bench in CI at typ: 0 slips, 0 flags, 23.1 ps peak phase with 6 amp steps; at slow and fast no code reaches the window at 55 and 110 °C, so the bench stops (listed).
    * - R20
      - Setting manual drove the reset codes, a jump of 220 to 300 MHz from a locked part.
      - The registers follow the live codes until manual is set; in manual a loss of lock only sets lol and counts.
@@ -178,7 +178,7 @@ The revised plan was reviewed once more by reading and hand calculation with a s
      - Kvco and bandwidth were checked at 0.40 and 0.80 V, while the window edges move from 0.38 to 0.84 V with the
        supply, and 60 MHz of bank growth left 1 MHz at the top crossing.
      - Kvco, bandwidth and peaking at each corner's own window edges; the bank grows by at least 80 MHz.
-     - Model bench at each corner's own window edges in CI: bandwidth 3.11 to 5.49 MHz and peaking at most 1.20 dB over the three corners, met. Bank growth not built yet.
+     - Model bench at each corner's own window edges in CI: bandwidth 3.56 to 5.96 MHz and peaking at most 1.11 dB over the three corners, met. On the re-biased core the range spans 615, 643 and 595 MHz at typ, slow and fast, 44, 74 and 65 MHz more than before and short of the plan's 80; both range rows are met at the corners with at least 35 MHz of margin (VCO bench in CI), and the crossings are not run yet (listed).
 
 4 Second reading of the plan
 ----------------------------

@@ -43,8 +43,9 @@ circuits/, and circuits/coatrap.sp connects them.
 
 ## 2 Results
 
-The figures below come from one run of .ci/run on a clean clone (`signoff run signoff/coatrap.toml`, build folder
-build/signoff/coatrap/, ngspice on PATH). Figures marked schematic come from transistor-level simulation of the
+The figures below come from one run of .ci/run on a clean clone at commit a34a87c (`signoff run
+signoff/coatrap.toml`, build folder build/signoff/coatrap/, ngspice on PATH). That run ended SIGNOFF FAIL only on a
+planted bank-capacitor fault that stopped the VCO bench at slow; the fault has since been taken out and is listed. Figures marked schematic come from transistor-level simulation of the
 hand-written netlists with estimated wire loads, and figures marked model come from the real-number model whose
 parameters the same bench fitted from schematic block runs at that corner. No layout is drawn yet.
 
@@ -52,28 +53,30 @@ The rows of the specification are listed below per corner.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 6.24 | 6.002 | 5.921 | 6.138 | schematic |
-| Highest frequency (GHz) | at least 6.56 | 6.573 | 6.490 | 6.668 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 73.3 | 67.2 | 76.9 | schematic |
-| Largest DAC step (MHz) | at most 1 | 0.695 | 0.674 | 0.693 | schematic |
-| Lock time (µs) | at most 20 | 8.92 | 12.92 | 12.92 | model |
-| Bandwidth, lock point and window edges (MHz) | 3 to 6 | 4.03 to 4.26 | 3.11 to 3.75 | 4.19 to 5.49 | model |
-| Peaking (dB) | at most 1.5 | 1.06 | 1.09 | 1.20 | model |
-| Ramp slips | 0 | 191 | 183 | 175 | model |
-| Ramp loss-of-lock flags | 0 | 1 | 1 | 1 | model |
-| Ramp peak phase (ps) | at most 20 | 90.7 | 121.3 | 124.2 | model |
-| Reference spur (dBc) | at most -42 | -57.8 | -56.3 | -57.9 | schematic |
+| Lowest frequency (GHz) | at most 6.24 | 6.020 | 5.952 | 6.113 | schematic |
+| Highest frequency (GHz) | at least 6.56 | 6.635 | 6.595 | 6.708 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 70.0 | 63.0 | 74.2 | schematic |
+| Largest DAC step (MHz) | at most 1 | 0.819 | 0.772 | 0.894 | schematic |
+| Lock time (µs) | at most 20 | 11.72 | 12.02 | 6.32 | model |
+| Bandwidth, lock point and window edges (MHz) | 3 to 6 | 4.20 to 4.81 | 3.56 to 3.89 | 4.77 to 5.96 | model |
+| Peaking (dB) | at most 1.5 | 1.03 | 1.00 | 1.11 | model |
+| Ramp slips | 0 | 0 | no figure | no figure | model |
+| Ramp loss-of-lock flags | 0 | 0 | no figure | no figure | model |
+| Ramp peak phase (ps) | at most 20 | 23.1 | no figure | no figure | model |
+| Reference spur (dBc) | at most -42 | -73.9 | -62.5 | -68.7 | schematic |
 | Locked, typical corner | 1 | 1 | | | schematic |
 | Locked at every corner | 1 | 1 | 1 | 1 | schematic |
-| Start phase error (ps) | at least 20 | 42.0 | 55.2 | 45.5 | schematic, settling run |
-| Start frequency error (ppm) | at least 100 | 153.9 | 115.6 | 149.5 | schematic |
-| Model against transistors (% of start) | at most 20 | 7.7 | 13.7 | 5.1 | model and schematic, settling run |
-| Supply power of the IP (mW) | at most 35 | 23.2 | | | schematic |
+| Start phase error (ps) | at least 20 | 43.5 | 43.1 | 41.0 | schematic, settling run |
+| Start frequency error (ppm) | at least 100 | 144.0 | 152.9 | 154.2 | schematic |
+| Model against transistors (% of start) | at most 20 | 5.9 | 1.8 | 4.2 | model and schematic, settling run |
+| Supply power of the IP (mW) | at most 35 | 19.6 | | | schematic |
 
-The highest frequency misses at slow: placing ampdet on the tank lowered the settled ends of the range by 16 to 23
-MHz. The ramp rows miss because the VCO drifts 48 to 85 MHz over 0 to 110 °C at its lock code, more than the DAC can
-follow. Every row not met, and every part not built yet, is listed with its reason in signoff/pending, which CI
-prints.
+Both ends of the range hold at every corner with the re-biased VCO core, whose amp3..amp0 set the core current and
+whose amp code each bench calibrates at its corner. The ramp rows miss: at typ the fitted model holds lock without a
+slip or a flag, but each amp step moves the VCO by about 1.9 MHz and the peak phase reaches 23.1 ps; at slow and fast
+the ramp bench stops, because no amp code brings the tank into the amplitude detector's window at 55 °C (slow, 0.5796
+V at code 15) or at 110 °C (fast, 0.6443 V at code 0). Every row not met, and every part not built yet, is listed with
+its reason in signoff/pending, which CI prints.
 
 The loop bench (model/loop_bench.py through model/pll.py loop) starts at least 20 ps and 100 ppm from lock on the
 side opposite to the VCO's own settling drift. Its settling run keeps the sampler, filter, pumps, PFD, window
@@ -81,30 +84,31 @@ comparators, DAC and bias as transistors and replaces the VCO, buffer, ampdet an
 divider fitted at that corner; it runs at least 500 ns and 1.5 times its settling time. The whole transistor deck
 then runs from the settling run's end state for at least 20 reference cycles, and the loop counts as locked only
 when both runs pass the lock test, with act and far clear over the last 16 reference cycles. The settling runs
-settled in 415, 425 and 400 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of 1.68,
-1.96 and 1.44 ps. With the sampling path off (`make loop-control`, typ, run outside CI on the same commit) the loop
-reads unlocked, with spans of 11.6 ps in the settling run and 10.6 ps in the transistor run and the VCO 154 ppm off.
+settled in 360, 330 and 440 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of 1.64,
+1.96 and 1.72 ps. With the sampling path off (`make loop-control`, typ, outside CI) the loop read unlocked on the
+earlier VCO core, with spans of 11.6 ps in the settling run and 10.6 ps in the transistor run and the VCO 154 ppm off.
 
 The VCO figures below come from the VCO bench (benches/vco.sp with benches/vco_light.py and its post script
-benches/vco_figures.py). Its two ends of the range run with the real sspd, buf, ampdet, div2 and bias as loads, and
-the band table, Kvco and DAC steps run on the VCO alone with the loads' measured admittance, checked against points
-settled with the real loads. The amplitude code is held at 8.
+benches/vco_figures.py) in the same run. The bench first calibrates the amp code at band 16 and mid-window with the
+real loads. Its two ends of the range run with the real sspd, buf, ampdet, div2 and bias as loads, and the band
+table, Kvco and DAC steps run on the VCO alone with the loads' measured admittance, checked against points settled
+with the real loads.
 
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
+| Calibrated amp code | 9 | 14 | 2 | schematic |
+| Differential amplitude at that code, code 16 (V) | 0.586 | 0.588 | 0.582 | schematic |
+| Frequency step of one amp code (MHz) | 2.81 | 2.25 | 3.53 | schematic |
+| VCO supply current (mA) | 4.62 | 5.76 | 4.01 | schematic |
 | Window thresholds vlo, vhi (V) | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 109 to 126 | 86 to 112 | 102 to 128 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 106, 105, 112, 51 | 105, 103, 75, 23 | 87, 102, 121, 94 | schematic |
-| Largest code step (MHz) | 20.7 | 20.8 | 19.2 | schematic |
-| Least window-coverage ratio | 2.07 | 1.68 | 2.33 | schematic |
-| DAC step at codes 0, 16, 31 (MHz) | 0.670, 0.695, 0.682 | 0.535, 0.594, 0.674 | 0.661, 0.678, 0.693 | schematic |
-| Frequency step of one amplitude code (MHz) | 0.004 | 0.01 | 0.04 | schematic |
-| Differential amplitude, code 16 (V) | 0.67 | 0.63 | 0.75 | schematic |
-| VCO supply current (mA) | 7.38 | 7.70 | 8.61 | schematic |
+| Kvco over the window, all codes (MHz/V) | 117 to 143 | 93 to 163 | 119 to 145 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 132, 114, 132, 62 | 121, 105, 82, 32 | 134, 136, 151, 127 | schematic |
+| Largest code step (MHz) | 26.6 | 26.5 | 25.7 | schematic |
+| Least window-coverage ratio | 1.72 | 1.45 | 1.90 | schematic |
+| DAC step at codes 0, 16, 31 (MHz) | 0.783, 0.773, 0.819 | 0.754, 0.641, 0.772 | 0.894, 0.887, 0.869 | schematic |
 
-These figures predate the re-biased core, on which amp3..amp0 set the core current and the VCO bench calibrates
-the amp code at its corner. The figures of the re-biased core, from single-corner runs of the VCO bench, are in the
-datasheet, section 6.6.
+One amp code moves the frequency by more than the architecture's 1 MHz, and the 4-bit code cannot hold 0.6 V over
+0 to 110 °C at the slow process when cold or at the fast process when hot; both are listed.
 
 The CPU of each bench in this run is listed in the datasheet, section 8, with its budget.
 

@@ -385,10 +385,10 @@ below.
 | Least window-coverage ratio | at least 1.25 (plan) | 1.72 | 1.45 | 1.90 | schematic |
 | Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.24 | 1.34 | 1.92 | schematic |
 | VCO supply current (mA) | 4.2 (budget) | 4.62 | 5.76 | 4.01 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 7.72 | 7.41 | 7.31 | ngspice on PATH, shared machine |
+| Bench CPU (minutes) | 4 (budget) | 7.81 | 7.91 | 7.81 | CI |
 
-The figures come from `signoff sim signoff/coatrap.toml vco` at each corner on the re-biased core (ngspice-45 on
-PATH). Both range rows hold with at least 34 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
+The figures come from CI's VCO bench runs on the re-biased core (build/signoff/coatrap/spec/vco/CORNER, ngspice on
+PATH); the same figures came from single-corner `signoff sim` runs. Both range rows hold with at least 34 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
 over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
 (doc/failures/vco-amp-code-span.md). At band 16, vctrl 0.6 V and the mid DAC code, with the bench's calibration
 repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 to 110 °C at typ (codes 12 to 5),
@@ -406,7 +406,7 @@ slow corner and reads the growth rate of the tank between 2 and 10 mV peak diffe
 | Growth rate (1/ns) | 0.368 | 0.342 | 0.309 | 0.290 | 0.258 | 0.233 | 0.199 | 0.203 |
 | Time from the kick to 10 mV (ns) | 6.8 | 7.3 | 8.0 | 8.5 | 9.7 | 10.6 | 12.2 | 12.6 |
 
-The bench takes 7.3 to 7.7 CPU-minutes a corner on a machine shared by several workers, against a budget of 4.
+The bench took 7.81 to 7.91 CPU-minutes a corner in CI, against a budget of 4.
 The two calibration runs take about 0.7 CPU-minutes and the two ends with the real readers about 1.9, and the VCO
 alone runs about 740 ns of transient at about 940 steps a CPU-second, of which the band table takes about 550 ns. The DAC
 levels come from operating points of the DAC alone. The reasons and the attempts are in
@@ -470,18 +470,21 @@ on PATH). Each figure names the run that made it.
 | Figure | Run | typ | slow | fast |
 |---|---|---|---|---|
 | Locked | transistor run after a settled settling run | 1 | 1 | 1 |
-| Start phase error against the final phase (ps) | settling run | 42.0 | 55.2 | 45.5 |
-| Start frequency error, settled open loop (ppm) | open-loop runs | 153.9 | 115.6 | 149.5 |
-| Settling time (ns) | settling run | 415 | 425 | 400 |
-| Settling run length (ns) | settling run | 632.5 | 647.5 | 610 |
-| Transistor run length (ns) | transistor run | 180 | 100 | 100 |
-| Phase-error span, last 16 cycles (ps) | transistor run | 1.68 | 1.96 | 1.44 |
-| Supply power (mW) | transistor run | 23.2 | 21.7 | 28.6 |
-| Model error, share of the start error (%) | settling run against the model | 7.7 | 13.7 | 5.1 |
+| Calibrated amp code at the lock code | VCO runs | 8 | 12 | 2 |
+| Start phase error against the final phase (ps) | settling run | 43.5 | 43.1 | 41.0 |
+| Start frequency error, settled open loop (ppm) | open-loop runs | 144.0 | 152.9 | 154.2 |
+| Settling time (ns) | settling run | 360 | 330 | 440 |
+| Settling run length (ns) | settling run | 550 | 505 | 670 |
+| Transistor run length (ns) | transistor run | 140 | 140 | 100 |
+| Phase-error span, last 16 cycles (ps) | transistor run | 1.64 | 1.96 | 1.72 |
+| Supply power (mW) | transistor run | 19.6 | 19.1 | 22.5 |
+| Model error, share of the start error (%) | settling run against the model | 5.9 | 1.8 | 4.2 |
 
-The figures come from CI's loop bench runs (build/signoff/coatrap/spec/loop/CORNER/command.log). With the sampling
-path off (`make loop-control`, typ, same commit, outside CI) the loop reads unlocked: from 68.9 ps and 153.9 ppm the
-settling run ends with an 11.6 ps span and the VCO 154 ppm off, and the transistor run with a 10.6 ps span.
+The figures come from CI's loop bench runs on the re-biased VCO core (build/signoff/coatrap/spec/loop/CORNER/command.log,
+schematic, ngspice on PATH). `make loop-control` was not rerun on this core; on the earlier core (typ, outside CI) the
+loop read unlocked with the sampling path off: from 68.9 ps and 153.9 ppm the settling run ended with an 11.6 ps span
+and the VCO 154 ppm off, and the transistor run with a 10.6 ps span. The span at slow (1.96 ps) lies close to the lock
+test's 2 ps.
 
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
 error of the last 16 cycles, which also holds the sampler's static offset.
@@ -504,33 +507,35 @@ follows a step of the code with a time constant of about 1.8 ns. The ramp bench 
 band search and again at the band code it finds, and presets the code in every deck it builds. The spur bench does
 the same around its search run.
 
-A VCO whose amplitude moves by less than 1.25 % a code over a span of at least two codes is taken to ignore
-amp3..amp0. It runs at code 8 and the bench prints amp_cal_inert = 1. Readings that cannot reach the window between
-alo and ahi (above ahi at code 0, below alo at code 15, or a step over the window between neighbouring codes) fail the
-bench, as do readings that fall with the code.
+Readings that cannot reach the window between alo and ahi (above ahi at code 0, below alo at code 15, or a step over
+the window between neighbouring codes) fail the bench, as do readings that fall with the code and a VCO whose
+amplitude moves by less than 1.25 % a code over a span of at least two codes, which ignores amp3..amp0.
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
-| Lock band code, vctrl at lock (V) | 8, 0.734 | 2, 0.418 | 14, 0.680 |
-| Kvco at the lock point (MHz/V) | 106.1 | 105.6 | 96.2 |
-| Kd at the lock point (µA/rad) | 6.55 | 5.26 | 8.10 |
-| Loop gain Kd·Kvco·R against nominal | 0.93 | 0.83 | 0.93 |
+| Lock band code, vctrl at lock (V) | 10, 0.659 | 6, 0.524 | 16, 0.843 |
+| Calibrated amp code at the lock code | 8 | 12 | 2 |
+| Kvco at the lock point (MHz/V) | 134.5 | 120.7 | 155.7 |
+| Kd at the lock point (µA/rad) | 5.83 | 4.74 | 6.96 |
+| Loop gain Kd·Kvco·R against nominal | 1.05 | 0.86 | 1.29 |
 | R (kΩ), C1 (pF), C2 (pF) | 4.23, 90.6, 4.01 | 4.71, 99.6, 4.41 | 3.76, 80.9, 3.61 |
 | Window thresholds vlo, vhi (V) | 0.394, 0.801 | 0.371, 0.762 | 0.415, 0.840 |
 | Helper current in search and in tracking (µA) | 444, 102 | 504, 113 | 517, 121 |
 | Tracking dead zone (ps) | 599 | 999 | 492 |
 | PFD minimum pulse (ps) | 374 | 551 | 285 |
-| Sampling instant after the reference edge (ps) | 145.9 | 43.0 | 111.1 |
-| far threshold (ps) | 24.7 | 30.5 | 26.9 |
-| Static offset of the sampling path (ps) | -0.93 | 0.15 | -1.77 |
+| Sampling instant after the reference edge (ps) | 146.0 | 198.7 | 111.3 |
+| far threshold (ps) | 17.7 | 26.9 | 22.1 |
+| Static offset of the sampling path (ps) | -0.85 | 0.32 | -1.86 |
 | ampdet trip amplitudes ahi, alo (V) | 0.624, 0.579 | 0.620, 0.580 | 0.625, 0.571 |
-| Tank amplitude at the lock code (V) | 0.677 | 0.671 | 0.727 |
-| DAC step, amplitude-code step (MHz) | 0.745, -0.108 | 0.582, -0.065 | 0.726, -0.129 |
-| Divider delay (ps) | 376 | 268 | 238 |
+| Tank amplitude at the lock code (V) | 0.601 | 0.611 | 0.602 |
+| DAC step, amplitude-code step (MHz) | 0.911, 1.89 | 0.753, 0.84 | 0.996, 2.78 |
+| Divider delay (ps) | 375 | 267 | 237 |
 
-The far threshold fitted at slow (30.5 ps) lies outside the 20 to 26 ps that the sampler is designed to. The fit
-reads it from the pump's samples at the lock code's amplitude (0.671 V), while the sampler's block testbench drives
-0.6 V, and the difference has not been traced yet.
+The far threshold is read from the pump's samples at the lock code's amplitude. At typ the fit reads 17.7 ps and
+flags the threshold as misplaced (far_misplaced = 1), against the 20.4 to 24.4 ps that the sampler's block testbench
+reads at 0.6 V; at slow and fast it reads 26.9 and 22.1 ps. The difference has not been traced yet. The loop gain at
+fast (1.29 of nominal) lies near the top of the review's 0.72 to 1.31, because Kvco at the lock point (vctrl 0.843 V)
+is 155.7 MHz/V.
 
 ## 8 CPU of the sign-off run
 
@@ -541,22 +546,25 @@ in a sign-off run.
 
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
-| vco | typ, slow, fast | 12 (4 a corner) | 6.04, 6.00, 6.14 |
-| loop | typ, slow, fast | 72 (24 a corner) | 58.5, 52.5, 51.9 |
-| spur | typ, slow, fast | 12 (4 a corner) | 5.87, 6.23, 5.41 |
-| model | typ, slow, fast | 9 (3 a corner) | 6.32, 6.05, 6.93 |
-| ramp | typ, slow, fast | 9 (3 a corner) | 8.17, 8.32, 8.29 |
-| logic | one, no corner | 10, shared with reset and the logic's flow | 2.45 |
-| reset | one, no corner | within the 10 of the logic row | 0.002 |
-| faults | pump_mirror_ratio (model, three corners), band_search_direction (logic) | 23 | 20.7 |
-| Total | | 210 | 265.9 |
+| vco | typ, slow, fast | 12 (4 a corner) | 7.81, 7.91, 7.81 |
+| loop | typ, slow, fast | 72 (24 a corner) | 36.41, 34.69, 36.34 |
+| spur | typ, slow, fast | 12 (4 a corner) | 7.94, 8.60, 8.02 |
+| model | typ, slow, fast | 9 (3 a corner) | 7.77, 8.06, 8.43 |
+| ramp | typ, slow, fast | 9 (3 a corner) | 12.69, 3.29 (stopped), 10.22 (stopped) |
+| logic | one, no corner | 10, shared with reset and the logic's flow | 2.39 |
+| reset | one, no corner | within the 10 of the logic row | 0.00 |
+| faults | pump_mirror_ratio (model, three corners), bank_capacitor (vco, three corners), band_search_direction (logic) | 23 | 44.16 |
+| Total | | 210 | 252.56 |
 
-The measured figures come from one CI run of `signoff run signoff/coatrap.toml` (build/signoff/coatrap/, ngspice on
-PATH, benches/cpu_report.py), which is over its budget. The loop bench's settling run keeps the sampler as
-transistors, which take about half of each step, so it ran at about 97 steps a CPU-second (loop bench outside CI) over 610 to 650 ns. The
-VCO bench still runs its two ends with the real readers and 64 band-table starts on the VCO alone. The model and
-ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler fit takes
-its samples from them.
+The measured figures come from one CI run of `signoff run signoff/coatrap.toml` on the re-biased VCO core
+(build/signoff/coatrap/, ngspice on PATH, benches/cpu_report.py), which is over its budget. The ramp bench stopped at
+slow and fast, where no amp code reaches the detector's window. The bank_capacitor rerun at slow stopped on the VCO
+bench's amplitude floor and is counted by its wall time (7.12). The loop bench's settling run takes steps of T/25 and
+keeps the sampler as transistors, which take about half of each step; it took 803 to 1047 CPU-seconds, the
+transistor run 566 to 759, the start runs with the amp calibration 323 to 363 and the model comparison about 200.
+The VCO bench runs its calibration and two ends with the real readers and 64 band-table starts on the VCO alone. The
+model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler
+fit takes its samples from them, and the spur bench about 3 CPU-minutes in the detector fit and the amp calibration.
 
 ## 9 Verification status
 
