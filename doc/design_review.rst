@@ -137,7 +137,7 @@ its fix and the test that covers it, with its present state.
      - A start of at least 20 ps and 100 ppm against the VCO's settling drift (row lock_start_frequency), act and
        far clear over the lock test's 16 cycles, `make loop-control`, lockmeter tests of a wrong harmonic, 60 ppm at
        zero span and a lone early feedback edge.
-     - Loop bench in CI, split run (settling run with the fitted oscillator and divider, then the transistor deck from its end state): locked at typ, slow and fast from 43.5, 43.1 and 41.0 ps and 144.0, 152.9 and 154.2 ppm, with act and far clear and spans of 1.64, 1.96 and 1.72 ps (schematic, re-biased VCO core). make loop-control at typ on the earlier core read unlocked (spans of 11.6 ps in the settling run and 10.6 ps in the transistor run, 154 ppm off, from 68.9 ps and 153.9 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
+     - Loop bench in CI, split run (settling run with the fitted oscillator and divider, then the transistor deck from its end state): locked at typ, slow and fast from 43.5, 43.1 and 41.0 ps and 144.0, 152.9 and 154.2 ppm, with act and far clear and spans of 1.64, 1.96 and 1.72 ps (schematic, re-biased VCO core). make loop-control at typ on the re-biased core (commit a4a4757, outside CI) reads unlocked (spans of 10.8 ps in the settling run and 6.7 ps in the transistor run, 144 and 90 ppm off, from 64.5 ps and 144.0 ppm, schematic). Lockmeter tests of a wrong harmonic, 60 ppm at zero span and a lone early edge: run by the unit tests and met.
    * - R16
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.

@@ -85,8 +85,9 @@ divider fitted at that corner; it runs at least 500 ns and 1.5 times its settlin
 then runs from the settling run's end state for at least 20 reference cycles, and the loop counts as locked only
 when both runs pass the lock test, with act and far clear over the last 16 reference cycles. The settling runs
 settled in 360, 330 and 440 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of 1.64,
-1.96 and 1.72 ps. With the sampling path off (`make loop-control`, typ, outside CI) the loop read unlocked on the
-earlier VCO core, with spans of 11.6 ps in the settling run and 10.6 ps in the transistor run and the VCO 154 ppm off.
+1.96 and 1.72 ps. With the sampling path off (`make loop-control`, typ, outside CI, at commit a4a4757) the loop reads unlocked: from
+64.5 ps and 144.0 ppm, the settling run ends with a 10.8 ps span and the VCO 144 ppm off, and the transistor run with a
+6.7 ps span and 90 ppm off.
 
 The VCO figures below come from the VCO bench (benches/vco.sp with benches/vco_light.py and its post script
 benches/vco_figures.py) in the same run. The bench first calibrates the amp code at band 16 and mid-window with the

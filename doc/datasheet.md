@@ -481,9 +481,9 @@ on PATH). Each figure names the run that made it.
 | Model error, share of the start error (%) | settling run against the model | 5.9 | 1.8 | 4.2 |
 
 The figures come from CI's loop bench runs on the re-biased VCO core (build/signoff/coatrap/spec/loop/CORNER/command.log,
-schematic, ngspice on PATH). `make loop-control` was not rerun on this core; on the earlier core (typ, outside CI) the
-loop read unlocked with the sampling path off: from 68.9 ps and 153.9 ppm the settling run ended with an 11.6 ps span
-and the VCO 154 ppm off, and the transistor run with a 10.6 ps span. The span at slow (1.96 ps) lies close to the lock
+schematic, ngspice on PATH). With the sampling path off (`make loop-control`, typ, outside CI, at commit a4a4757)
+the loop reads unlocked: from 64.5 ps and 144.0 ppm the settling run ends with a 10.8 ps span and the VCO 144 ppm off,
+and the transistor run with a 6.7 ps span and 90 ppm off (schematic). The span at slow (1.96 ps) lies close to the lock
 test's 2 ps.
 
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
