@@ -10,7 +10,6 @@ and the model is not compared."""
 
 import os
 
-import resource
 import subprocess
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import divstate
 import fit_deck
 import lockmeter
 import loop_split
+from figures import cpu_seconds
 from loop_split import around
 from ngspice_session import BenchError, Session, check_log, read_vectors
 
@@ -704,15 +704,8 @@ def plot_lock(path, runs, corner, control):
     plt.close(figure)
 
 
-def cpu_now():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime, own.ru_utime + own.ru_stime
-
-
 def cpu_total(start):
-    children, own = cpu_now()
-    return children - start[0] + own - start[1]
+    return cpu_seconds() - start
 
 
 def run_figures(prefix, state, run_length):
@@ -726,7 +719,7 @@ def run_figures(prefix, state, run_length):
 
 def run(print_figure, control=False):
     """The loop bench; control runs the same start with the sampling path off and compares no model."""
-    begin = cpu_now()
+    begin = cpu_seconds()
     env = corner_environment()
     corner = fit_deck.Corner.from_environment()
 

@@ -16,9 +16,8 @@ import fit_deck  # noqa: E402
 import fit_plant  # noqa: E402
 import fit_window  # noqa: E402
 import ngspice_session  # noqa: E402
-import rawfile  # noqa: E402
 import spurmeter  # noqa: E402
-from figures import cpu_seconds  # noqa: E402
+import figures as bench_figures  # noqa: E402
 from ngspice_session import BenchError  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1"]
@@ -500,19 +499,12 @@ def figures(found, steps, run):
     return result
 
 
-def main(argv=None):
-    spent_before = cpu_seconds()
-    try:
-        env = environment()
-        prepare_calibration(env)
-        found = fit(env, start(env))
-        steps, run = loop(env, found)
-        result = figures(found, steps, run)
-    except (BenchError, spurmeter.SpurError, rawfile.RawFileError, fit_deck.FitError) as error:
-        # A failed run still spent its CPU time, and the CPU report needs the figure
-        print(f"cpu_s = {cpu_seconds() - spent_before:.6g}")
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def run_bench(print_figure):
+    env = environment()
+    prepare_calibration(env)
+    found = fit(env, start(env))
+    steps, run = loop(env, found)
+    result = figures(found, steps, run)
     calibrations, fitted = env["calibrations"], env["fit_corner"].ledger.total()
     result |= {"amp_cal_start_code": calibrations[0].code,
                "amp_cal_readings": sum(len(calibration.readings) for calibration in calibrations),
@@ -521,8 +513,13 @@ def main(argv=None):
                "steps": env["steps"], "steps_per_s": env["steps"] / env["cpu"],
                "calibration_cpu_s": fitted, "cpu_s": env["cpu"] + fitted}
     for key, value in result.items():
-        print(f"{key} = {value:.6g}")
+        print_figure(key, value)
     return 0
+
+
+def main(argv=None):
+    # A failed run still prints the CPU that it spent, which the CPU report needs
+    return bench_figures.main(run_bench, (BenchError, spurmeter.SpurError))
 
 
 if __name__ == "__main__":
