@@ -51,7 +51,7 @@ that covers it with its present state (run and met, run and missed, or not built
      - Sampling transconductor biased at constant gm from the rppd reference, Tp not from a bare gate delay.
      - Model bench bandwidth and peaking at the lock point and at that corner's window edges: run and met in CI
        (bandwidth 3.11 to 5.49 MHz and peaking at most 1.20 dB over typ, slow and fast, model fitted from the
-       schematic, after the loop varactor was split into three slices). At the crossings: not run yet.
+       schematic, after the loop varactor was split into three slices). At slow_cold: failing, bandwidth below 3 MHz.
    * - R5
      - Drift tracking that steps only past 0.25 or 0.95 V parks vctrl where Kvco collapses to about 55 MHz/V,
        giving 2.0 MHz bandwidth and 1.74 dB peaking.

@@ -71,8 +71,8 @@ The rows of the specification are listed below per corner.
 | Model against transistors (% of start) | at most 20 | 5.9 | 1.8 | 4.2 | model and schematic, settling run |
 | Supply power of the IP (mW) | at most 35 | 19.6 | | | schematic |
 
-Both ends of the range hold at every corner with the re-biased VCO core, whose amp3..amp0 set the core current and
-whose amp code each bench calibrates at its corner. The ramp rows miss: at typ the fitted model holds lock without a
+Both ends of the range hold at typ, slow and fast with the re-biased VCO core, and the highest frequency fails at
+slow_cold. The core's amp3..amp0 set its current, and each bench calibrates the amp code at its corner. The ramp rows miss: at typ the fitted model holds lock without a
 slip or a flag, but each amp step moves the VCO by about 1.9 MHz and the peak phase reaches 23.1 ps; at slow and fast
 the ramp bench stops, because no amp code brings the tank into the amplitude detector's window at 55 °C (slow, 0.5796
 V at code 15) or at 110 °C (fast, 0.6443 V at code 0). Every row not met, and every part not built yet, is listed with

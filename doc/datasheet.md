@@ -388,7 +388,7 @@ below.
 | Bench CPU (minutes) | 4 (budget) | 7.81 | 7.91 | 7.81 | CI |
 
 The figures come from CI's VCO bench runs on the re-biased core (build/signoff/coatrap/spec/vco/CORNER, ngspice on
-PATH); the same figures came from single-corner `signoff sim` runs. Both range rows hold with at least 34 MHz of margin. One amp code moves the frequency by 2.3 to 3.5 MHz, and
+PATH); the same figures came from single-corner `signoff sim` runs. Both range rows hold at typ, slow and fast with at least 34 MHz of margin, and the highest frequency fails at slow_cold. One amp code moves the frequency by 2.3 to 3.5 MHz, and
 over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
 (doc/failures/vco-amp-code-span.md). At band 16, vctrl 0.6 V and the mid DAC code, with the bench's calibration
 repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 to 110 °C at typ (codes 12 to 5),
@@ -420,8 +420,9 @@ at 0 °C (slow_cold), fast transistors with bcs passives at 110 °C (fast_hot), 
 schematic, from `benches/crossings.py --only bias dac vwin lpf_preset div2 buf pfd dzcp` with the ngspice on PATH,
 except the div2 and preset rows, which come from `benches/run_block.sh` runs of the mended blocks. The first crossing
 run found div2 not dividing at 6.4 GHz at fast_hot and a preset residual of 13.5 and 15.4 mV at slow_cold, and both
-blocks were mended (section 6.3 and the design failure notes). The sspd, ampdet and VCO range decks and the model bench
-have not been run at the crossings yet.
+blocks were mended (section 6.3 and the design failure notes). At slow_cold the highest frequency misses 6.56 GHz and
+the loop bandwidth misses 3 MHz, both failing. The sspd and ampdet testbenches also ran at the four crossings, and
+the sspd figures that miss there are listed in signoff/pending.
 
 | Block | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
