@@ -6,7 +6,8 @@ The logic tries codes bit by bit from code 8 and stops at the first code whose a
 amplitude detector's alo and ahi trips. Here each reading extends a table of amplitude against code
 (log-linear between the codes read, about 5 % a code beyond them), the logic's trials are replayed on that
 table, and a code is read where the replay stops or where one of its decisions lies within half a code of a
-trip. A VCO whose amplitude does not follow the code fails, like one that no code brings into the window."""
+trip. A reading taken before the detector has settled from its enable reads wrong, as the plant's detector does.
+A VCO whose amplitude does not follow the code fails, like one that no code brings into the window."""
 
 from dataclasses import dataclass, field
 
@@ -25,6 +26,10 @@ INERT_SPAN = 2
 
 # Readings may fall this much with a rising code before the table counts as not monotonic
 NOISE = 0.01
+
+# The logic reads the detector 28 clocks after its enable and every 30 clocks after that
+FIRST_READING_S = 0.28e-6
+TRIAL_S = 0.3e-6
 
 
 class AmpcalError(fit_deck.FitError):
@@ -45,18 +50,28 @@ class Calibration:
 
 # ---------------------------------------------------------------- the logic's trials
 
-def trials(table, alo, ahi, first=FIRST_CODE):
+def reading(amplitude, alo, ahi, time, settle_s):
+    """ahi and alo for an amplitude read time after the detector's enable. Before settle_s each reading is
+    wrong: alo at or above alo's trip, ahi below it."""
+    if time < settle_s:
+        return amplitude < alo, amplitude >= alo
+    return amplitude > ahi, amplitude < alo
+
+
+def trials(table, alo, ahi, first=FIRST_CODE, *, settle_s):
     """Codes tried by the logic's calibration on a table of amplitudes, the code it ends at and its fail
     flag, step for step as coatrap_ampcal: ahi clears the bit under trial, alo keeps it, and after the last
-    bit a cleared bit gets one more trial of the code left."""
+    bit a cleared bit gets one more trial of the code left. settle_s is the detector's settling time from
+    its enable, which the logic raises as the calibration starts."""
     table = np.asarray(table, float)
     if table.shape != (AMP_CODES,):
         raise AmpcalError(f"amplitude table of {table.size} codes, {AMP_CODES} needed")
     code, prefix, bit, check = first, 0, 3, False
     tried = []
     while True:
+        time = FIRST_READING_S + len(tried) * TRIAL_S
         tried.append(code)
-        high, low = table[code] > ahi, table[code] < alo
+        high, low = reading(table[code], alo, ahi, time, settle_s)
         if not high and not low:
             return code, False, tried
         if check:
@@ -113,10 +128,10 @@ def certain_failure(readings, alo, ahi):
     return None
 
 
-def next_code(readings, alo, ahi, first=FIRST_CODE, step=STEP_GUESS):
+def next_code(readings, alo, ahi, first=FIRST_CODE, step=STEP_GUESS, *, settle_s):
     """The code to read next, or None where the replay ends at a code already read inside the window."""
     table = predicted(readings, step)
-    code, failed, tried = trials(table, alo, ahi, first)
+    code, failed, tried = trials(table, alo, ahi, first, settle_s=settle_s)
     margin = step / 2
     for visited in tried:
         if visited in readings:
@@ -151,16 +166,16 @@ def check_monotonic(readings):
                               f"{readings[above]:.4f} V at code {above}")
 
 
-def calibrate(measure, alo, ahi, first=FIRST_CODE, readings=None, limit=MAX_READINGS):
+def calibrate(measure, alo, ahi, first=FIRST_CODE, readings=None, limit=MAX_READINGS, *, settle_s):
     """The calibrated code from measure(code), the tank amplitude at that code. readings holds amplitudes
-    already read at this band, vctrl and temperature. Fails where no code can reach the window or the
-    readings run out."""
+    already read at this band, vctrl and temperature, and settle_s is the detector's settling time from its
+    enable. Fails where no code can reach the window or the readings run out."""
     if not (np.isfinite(alo) and np.isfinite(ahi) and 0 < alo < ahi):
         raise AmpcalError(f"trip amplitudes alo {alo} and ahi {ahi} do not make a window")
     if not 0 <= first < AMP_CODES:
         raise AmpcalError(f"first code {first} is not an amp code")
     readings = {int(code): check_reading(code, value) for code, value in (readings or {}).items()}
-    code = first if first not in readings else next_code(readings, alo, ahi, first)
+    code = first if first not in readings else next_code(readings, alo, ahi, first, settle_s=settle_s)
     while code is not None:
         if len(readings) >= limit:
             raise AmpcalError(f"no calibrated code after {limit} readings: "
@@ -174,8 +189,8 @@ def calibrate(measure, alo, ahi, first=FIRST_CODE, readings=None, limit=MAX_READ
         reason = certain_failure(readings, alo, ahi)
         if reason:
             raise AmpcalError(f"no amp code reaches the detector's window: {reason}")
-        code = next_code(readings, alo, ahi, first)
-    found, failed, _ = trials(predicted(readings), alo, ahi, first)
+        code = next_code(readings, alo, ahi, first, settle_s=settle_s)
+    found, failed, _ = trials(predicted(readings), alo, ahi, first, settle_s=settle_s)
     if failed or found not in readings or not alo <= readings[found] <= ahi:
         raise AmpcalError(f"the logic's trials end outside the window at code {found}")
     return Calibration(found, readings[found], readings)

@@ -56,7 +56,7 @@ module coatrap_plant #(
   bit  loaded;
   real phase;
   real window_v, window_decay, window_step;
-  real on_time;
+  real on_time, det_time;
   real last_error_s;
   bit  have_error;
 
@@ -85,6 +85,7 @@ module coatrap_plant #(
     window_v = 0.0;
     window_step = -1.0;
     on_time = 0.0;
+    det_time = 0.0;
     have_error = 0;
     {next_hi, next_lo, next_far, next_act, next_ahi, next_alo} = '0;
     next_vctrl = 0.0;
@@ -121,6 +122,7 @@ module coatrap_plant #(
 
   function automatic void run_window();
     real period, dt, f_n, reference, amplitude;
+    bit  settled;
     real ta, tb, t, tn, v, fa, fb, slope, cycles, theta, error_s, per_period;
     real next_sampler, next_divider, next_helper;
     bit  reference_pending, sampling;
@@ -150,6 +152,12 @@ module coatrap_plant #(
     else if (on_time < params.vco_start_s) on_time += period;
     vco.running = !pd && on_time >= params.vco_start_s;
     sampling = ss_en && vco.running;
+
+    // Until the detector has settled from its enable every reading is wrong: alo at or above alo_v, ahi below
+    settled = det_time >= params.det_settle_s;
+    if (!det_en) det_time = 0.0;
+    else if (!settled) det_time += period;
+
     helper.control(fll_en && !pd, trk, pfd_rst || pd, clr);
     if (!sampling) sampler.disable_pump();
     amplitude = vco.amplitude();
@@ -240,8 +248,8 @@ module coatrap_plant #(
     next_lo = !pd && window_v < params.vlo_v;
     next_far = sampling && sampler.far;
     next_act = helper.act;
-    next_ahi = det_en && !pd && amplitude > params.ahi_v;
-    next_alo = det_en && !pd && amplitude < params.alo_v;
+    next_ahi = det_en && !pd && (settled ? amplitude > params.ahi_v : amplitude < params.alo_v);
+    next_alo = det_en && !pd && (settled ? amplitude < params.alo_v : amplitude >= params.alo_v);
   endfunction
 
   function automatic void publish();

@@ -15,8 +15,12 @@ import numpy as np
 import fit_deck
 import ngspice_session
 
+# Outputs read wrong for up to this long after the detector's enable. The fit does not measure it, because
+# the enable bench holds the circuit to it at every corner (row ampdet_enable_settle).
+SETTLE_S = 100e-9
+
 # Design trip amplitudes, for runs that hold the codes and never read the detector
-DESIGN = {"alo_v": 0.576, "ahi_v": 0.624}
+DESIGN = {"alo_v": 0.576, "ahi_v": 0.624, "settle_s": SETTLE_S}
 
 BLOCK_DECK = fit_deck.ROOT / "benches/blocks/ampdet.sp"
 CIRCUIT_FROM = "* ---------------------------------------------------------------- supplies"
@@ -213,4 +217,4 @@ def fit_ampdet(corner, temp=None):
         raise AmpdetError(f"fit_ampdet: ngspice exited with {status}")
     trips = {name: trip(vectors["time"], vectors["v(amp)"], vectors[f"v({output})"], ramps.vhalf, starts[name], edge)
              for name, output, edge, *_ in RAMPS}
-    return dict(trip_amplitudes(trips), fitted=True)
+    return dict(trip_amplitudes(trips), settle_s=SETTLE_S, fitted=True)

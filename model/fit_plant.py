@@ -65,7 +65,7 @@ def calibrate_at(corner, vtrk, ampdet, code, temp=None, vctrl=fit_vco.V_MID):
     def measure(amp):
         run = fit_vco.simulate(corner, fit_vco.amp_run(code, amp, temp, vctrl), vtrk, corner.vdd)
         return vco_deck.late_amplitude(run)
-    return ampcal.calibrate(measure, ampdet["alo_v"], ampdet["ahi_v"])
+    return ampcal.calibrate(measure, ampdet["alo_v"], ampdet["ahi_v"], settle_s=ampdet["settle_s"])
 
 
 def fit_temperature(fits, code, scans=(), temp=None, shape=fit_vco.SHAPE_VCTRL, known_delay=None,
@@ -95,7 +95,7 @@ def params(fits, fit, temp_c):
         "win_tau_s": fits.window["win_tau_s"],
         "vgrid_v": fit_vco.GRID, "f_hz": vco["f_hz"], "amp_ref": vco["amp_ref"],
         "fdac_hz": vco["fdac_hz"], "famp_hz": vco["famp_hz"], "amp_v": vco["amp_v"],
-        "ahi_v": fits.ampdet["ahi_v"], "alo_v": fits.ampdet["alo_v"],
+        "ahi_v": fits.ampdet["ahi_v"], "alo_v": fits.ampdet["alo_v"], "det_settle_s": fits.ampdet["settle_s"],
         "isamp_t_s": sampler["isamp_t_s"], "isamp_a": sampler["isamp_a"], "isamp_amp_v": sampler["isamp_amp_v"],
         "tsample_s": sampler["tsample_s"], "tp_s": sampler["tp_s"], "far_s": sampler["far_s"],
         "div_delay_s": fit.divider["div_delay_s"], "pfd_min_s": fits.helper["pfd_min_s"],
@@ -147,7 +147,8 @@ def report(fits, fit, prefix=""):
 
 def table_code(fits, fit):
     """The code the logic's calibration reaches on the fitted amplitude table, -1 where it fails there."""
-    code, failed, _ = ampcal.trials(fit.vco["amp_v"], fits.ampdet["alo_v"], fits.ampdet["ahi_v"])
+    code, failed, _ = ampcal.trials(fit.vco["amp_v"], fits.ampdet["alo_v"], fits.ampdet["ahi_v"],
+                                   settle_s=fits.ampdet["settle_s"])
     return -1 if failed else code
 
 

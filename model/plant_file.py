@@ -14,7 +14,7 @@ BANDS = 32
 AMP_CODES = 16
 SCALARS = ("temp_c", "fref_hz", "duty", "r_ohm", "c1_f", "c2_f", "pre_v", "vlo_v", "vhi_v", "win_tau_s",
            "amp_ref", "ahi_v", "alo_v", "isamp_amp_v", "tsample_s", "tp_s", "far_s", "div_delay_s", "pfd_min_s",
-           "isearch_a", "dz_search_s", "itrack_a", "dz_track_s", "vco_start_s")
+           "isearch_a", "dz_search_s", "itrack_a", "dz_track_s", "vco_start_s", "det_settle_s")
 POSITIVE = ("fref_hz", "r_ohm", "c1_f", "c2_f", "win_tau_s", "isamp_amp_v", "tp_s", "far_s", "pfd_min_s",
             "isearch_a", "itrack_a")
 VECTORS = ("vgrid_v", "fdac_hz", "famp_hz", "amp_v", "isamp_t_s", "isamp_a")
@@ -44,6 +44,8 @@ def check(params):
         raise ParameterError("vhi_v must exceed vlo_v")
     if params["ahi_v"] <= params["alo_v"]:
         raise ParameterError("ahi_v must exceed alo_v")
+    if params["det_settle_s"] < 0:
+        raise ParameterError("det_settle_s must not be negative")
     if params["amp_ref"] != int(params["amp_ref"]) or not 0 <= params["amp_ref"] < AMP_CODES:
         raise ParameterError("amp_ref is not an amp code")
 

@@ -11,13 +11,13 @@ package plant_sizes;
   localparam int MAX_GRID  = 32;
   localparam int MAX_PUMP  = 256;
   localparam int MAX_FILES = 3;
-  localparam int SCALARS   = 24;
+  localparam int SCALARS   = 25;
 
   localparam int TEMP_C    =  0, FREF_HZ     =  1, DUTY        =  2, R_OHM       =  3, C1_F      =  4;
   localparam int C2_F      =  5, PRE_V       =  6, VLO_V       =  7, VHI_V       =  8, WIN_TAU_S =  9;
   localparam int AMP_REF   = 10, AHI_V       = 11, ALO_V       = 12, ISAMP_AMP_V = 13, TSAMPLE_S = 14;
   localparam int TP_S      = 15, FAR_S       = 16, DIV_DELAY_S = 17, PFD_MIN_S   = 18, ISEARCH_A = 19;
-  localparam int DZ_SEARCH_S = 20, ITRACK_A  = 21, DZ_TRACK_S  = 22, VCO_START_S = 23;
+  localparam int DZ_SEARCH_S = 20, ITRACK_A  = 21, DZ_TRACK_S  = 22, VCO_START_S = 23, DET_SETTLE_S = 24;
 
   function automatic string scalar_name(int index);
     case (index)
@@ -45,6 +45,7 @@ package plant_sizes;
       ITRACK_A:    return "itrack_a";
       DZ_TRACK_S:  return "dz_track_s";
       VCO_START_S: return "vco_start_s";
+      DET_SETTLE_S: return "det_settle_s";
       default:     return "";
     endcase
   endfunction
@@ -80,7 +81,7 @@ module plant_params;
   real isamp_amp_v, tsample_s, tp_s, far_s;
   real div_delay_s, pfd_min_s;
   real isearch_a, dz_search_s, itrack_a, dz_track_s;
-  real vco_start_s;
+  real vco_start_s, det_settle_s;
 
   int  grid_points = 0, pump_points = 0;
   real vgrid_v   [MAX_GRID];
@@ -326,6 +327,8 @@ module plant_params;
       $fatal(1, "%sduty must lie between 0 and 0.75", where);
     if (read_scalar(slot, plant_sizes::VHI_V) <= read_scalar(slot, plant_sizes::VLO_V))
       $fatal(1, "%svhi_v must exceed vlo_v", where);
+    if (read_scalar(slot, plant_sizes::DET_SETTLE_S) < 0)
+      $fatal(1, "%sdet_settle_s must not be negative", where);
     if (read_scalar(slot, plant_sizes::AMP_REF) < 0 || read_scalar(slot, plant_sizes::AMP_REF) > AMP_CODES - 1)
       $fatal(1, "%samp_ref is not an amp code", where);
   endfunction
@@ -411,6 +414,7 @@ module plant_params;
     itrack_a    = blend(plant_sizes::ITRACK_A);
     dz_track_s  = blend(plant_sizes::DZ_TRACK_S);
     vco_start_s = blend(plant_sizes::VCO_START_S);
+    det_settle_s = blend(plant_sizes::DET_SETTLE_S);
 
     for (int k = 0; k < grid_points; k++)
       vgrid_v[k] = mix(grid_read[k], grid_read[b * MAX_GRID + k], grid_read[c * MAX_GRID + k]);

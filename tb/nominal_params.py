@@ -35,6 +35,7 @@ NOMINAL = {
     "itrack_a":    100e-6,
     "dz_track_s":  350e-12,
     "vco_start_s": 0.6e-6,
+    "det_settle_s": 100e-9,
 }
 VDD = 1.2
 KVCO = 125e6             # mean over the window, Hz/V

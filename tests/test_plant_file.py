@@ -18,7 +18,7 @@ def complete():
         "pre_v": 0.6, "vlo_v": 0.4, "vhi_v": 0.8, "win_tau_s": 1.2e-7, "amp_ref": 8, "ahi_v": 0.624,
         "alo_v": 0.576, "isamp_amp_v": 0.6, "tsample_s": 45e-12, "tp_s": 2.3e-9, "far_s": 25e-12,
         "div_delay_s": 0.36e-9, "pfd_min_s": 0.37e-9, "isearch_a": 4.4e-4, "dz_search_s": 0.0,
-        "itrack_a": 1.0e-4, "dz_track_s": 0.6e-9, "vco_start_s": 0.2e-6,
+        "itrack_a": 1.0e-4, "dz_track_s": 0.6e-9, "vco_start_s": 0.2e-6, "det_settle_s": 0.1e-6,
         "vgrid_v": grid, "f_hz": np.array([6.6e9 - 20e6 * band + 120e6 * grid for band in range(32)]),
         "fdac_hz": np.full(32, 0.75e6), "famp_hz": np.full(32, -0.2e6), "amp_v": np.linspace(0.4, 0.8, 16),
         "isamp_t_s": np.linspace(-78.125e-12, 78.125e-12, 9), "isamp_a": 8e-6 * np.sin(np.linspace(-np.pi, np.pi, 9)),
@@ -33,7 +33,7 @@ def test_round_trip_keeps_every_value(tmp_path):
     assert back["amp_ref"] == 8 and isinstance(back["amp_ref"], int)
 
 
-@pytest.mark.parametrize("name", ["far_s", "f_hz", "isamp_a", "vco_start_s"])
+@pytest.mark.parametrize("name", ["far_s", "f_hz", "isamp_a", "vco_start_s", "det_settle_s"])
 def test_missing_parameter_is_not_written(tmp_path, name):
     params = complete()
     del params[name]
@@ -43,7 +43,7 @@ def test_missing_parameter_is_not_written(tmp_path, name):
 
 
 @pytest.mark.parametrize("change", [
-    {"vhi_v": 0.3}, {"r_ohm": -1.0}, {"tp_s": float("nan")}, {"amp_ref": 16}, {"duty": 0.9},
+    {"vhi_v": 0.3}, {"r_ohm": -1.0}, {"tp_s": float("nan")}, {"amp_ref": 16}, {"duty": 0.9}, {"det_settle_s": -1e-9},
     {"vgrid_v": np.linspace(0.3, 1.0, 9)}, {"isamp_t_s": np.linspace(1e-12, -1e-12, 9)},
 ])
 def test_values_the_plant_would_refuse_are_refused(tmp_path, change):
