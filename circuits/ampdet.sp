@@ -7,10 +7,9 @@
 .subckt ampdet vdd vss tkp tkn en ahi alo
 
 * ---------------------------------------------------------------- enable
-xien    enb   en    vdd   vss    sg13g2_inv_1
-xoffp   pb    en    vdd   vdd    sg13_lv_pmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xoffn   pn    enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xoffs   pns   enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+* en gates the comparators and the outputs only. The reference, the peak
+* holders and the servo run whenever vdd is up, because the 20 um mirrors on
+* pb need microseconds to form their channels after a power-down.
 
 * ---------------------------------------------------------------- bandgap core
 * The core current is VBE/R2 + dVBE/R1. The window below is that current
@@ -44,10 +43,9 @@ xb2k    vc    pn    vss   vss    sg13_lv_nmos w=1u    l=4u    ad=0.34p  as=0.34p
 xcb2    b2o   vss   cap_cmim     w=26u   l=26u
 
 * start-up: pulls pb down while the core node is low
-xsu1    st    enb   vdd   vdd    sg13_lv_pmos w=0.15u l=20u   ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
+xsu1    st    vss   vdd   vdd    sg13_lv_pmos w=0.15u l=20u   ad=0.05p  as=0.05p  pd=0.98u  ps=0.98u
 xsu2    st    na    vss   vss    sg13_lv_nmos w=2u    l=1u    ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xsu3    pb    st    vss   vss    sg13_lv_nmos w=0.5u  l=1u    ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xsu4    st    enb   vss   vss    sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
 
 * ---------------------------------------------------------------- bias
 xp4     pn    pb    vdd   vdd    sg13_lv_pmos w=40u   l=20u   ng=4 ad=6.8p   as=10.2p  pd=41.4u  ps=62.1u
@@ -97,21 +95,26 @@ xs4m    so    s4d   vss   vss    sg13_lv_nmos w=0.4u  l=0.5u  ad=0.14p  as=0.14p
 xccs    so    ghi   cap_cmim     w=10u   l=10u
 
 * ---------------------------------------------------------------- comparators
-xh1t    h1t   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+* tails and output sinks switched by en
+xh1t    h1t   pn    h1s   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xh1en   h1s   en    vss   vss    sg13_lv_nmos w=2u    l=0.13u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xh1p    h1d   hp    h1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xh1n    h1o   rph   h1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xh1d    h1d   h1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xh1m    h1o   h1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xh2p    ahr   h1o   vdd   vdd    sg13_lv_pmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xh2n    ahr   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xh2n    ahr   pn    h2s   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xh2en   h2s   en    vss   vss    sg13_lv_nmos w=2u    l=0.13u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
-xl1t    l1t   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xl1t    l1t   pn    l1s   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xl1en   l1s   en    vss   vss    sg13_lv_nmos w=2u    l=0.13u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xl1p    l1d   rpl   l1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xl1n    l1o   hp    l1t   vss    sg13_lv_nmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xl1d    l1d   l1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xl1m    l1o   l1d   vdd   vdd    sg13_lv_pmos w=1u    l=0.25u ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xl2p    alr   l1o   vdd   vdd    sg13_lv_pmos w=2u    l=0.25u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xl2n    alr   pn    vss   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xl2n    alr   pn    l2s   vss    sg13_lv_nmos w=8u    l=4u    ng=2 ad=1.36p  as=2.72p  pd=8.68u  ps=17.4u
+xl2en   l2s   en    vss   vss    sg13_lv_nmos w=2u    l=0.13u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 * ---------------------------------------------------------------- outputs
 xgh     ahi   ahr   en    vdd   vss    sg13g2_and2_1

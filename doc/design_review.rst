@@ -217,3 +217,7 @@ the shortest run that shows it.
        common rule for writing a code.
      - Register block of the architecture, section 4 (CTRL, STATUS, BAND, DAC, AMP, LOLCNT), with manual mode.
      - Register block in rtl/coatrap_regs.sv; logic bench cases register_access, manual_mode and lolcnt_saturation (model): met.
+   * - S5
+     - ampdet enabled from off read wrong for over 1.5 µs; calibration reads it after 0.28 µs.
+     - Reference kept running while en is low; en gates the comparators.
+     - Enable bench rows ampdet_enable_readings and ampdet_enable_settle (schematic): met at typ, slow, fast.

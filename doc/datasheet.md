@@ -61,7 +61,7 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 | Block | Ports | Function |
 |---|---|---|
 | vco | vdd vss tkp tkn vctrl vtrk band4..band0 amp3..amp0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, tracking pair, 4-bit amplitude code (not yet connected to the core) |
-| ampdet | vdd vss tkp tkn en ahi alo | Tank peak detectors compared with a bandgap-referred window, ahi above and alo below the target amplitude |
+| ampdet | vdd vss tkp tkn en ahi alo | Tank peak detectors compared with a bandgap-referred window, ahi above and alo below the target amplitude. en gates the comparators and outputs, and the reference runs whenever vdd is up (section 6.7) |
 | sspd | vdd vss ref tkp tkn en vctrl far ibp | Isolation followers, sampler, constant-gm sampling pump, large-error latch |
 | div2 | vdd vss inp inn outp outn ibn | CML divide-by-2, used twice |
 | div8 | vdd vss inp inn fbk | CML-to-CMOS converter and TSPC divide-by-8 |
@@ -168,7 +168,9 @@ and one higher on lo. When that trial also ends outside the window, or the neigh
 code 31 with lo), cal_fail is set (section 5.6). Band search therefore takes one to six trials.
 
 Amplitude calibration then runs at the code that band search found, with the helper still in search mode and ampdet
-enabled. It is a binary search over amp[3:0] that starts at code 8, with trials of 30 clocks (0.3 µs). A trial that
+enabled. It is a binary search over amp[3:0] that starts at code 8, with trials of 30 clocks (0.3 µs). The first
+reading comes 28 clocks after the ampdet enable rises, and the detector's outputs are valid within 0.1 µs of its
+enable because its reference keeps running while en is low (section 6.7). A trial that
 sets neither ahi nor alo ends the calibration at its code. alo (amplitude too small) keeps the bit under trial, ahi
 clears it, and the next lower bit is set for the next trial. If the trial of bit 0 ends with ahi, the code with bit
 0 cleared is tried as a fifth trial. When the trial of bit 0 ends with alo, or the fifth trial also ends outside the
@@ -412,7 +414,44 @@ alone runs about 740 ns of transient at about 940 steps a CPU-second, of which t
 levels come from operating points of the DAC alone. The reasons and the attempts are in
 doc/failures/vco-bench-cpu-budget.md.
 
-### 6.7 Blocks at the corner crossings
+### 6.7 Amplitude detector
+
+The detector compares the tank's positive and negative peaks, held by followers at about 0.4 µA, with a window
+that is a bandgap current times a resistor string, so each trip is a resistor ratio. Its reference (the bandgap
+core and its amplifiers, the replicas, the string and its servo) runs whenever vdd is up, because the 20 µm mirrors
+on pb need microseconds to form their channels after a power-down. en gates the comparators' tails and output sinks
+and the two output gates, so ahi and alo are low while en is low and valid within 0.1 µs of its rising edge. The
+reference starts with the supply through its own start-up circuit.
+
+The figures below come from the block testbench (benches/blocks/ampdet.sp, en high from its operating point,
+ramps at 0.2 mV/ns through each trip, steps of 60 mV for the response) and from the enable bench
+(benches/ampdet_enable.sp, signoff sim ampdet_enable). The enable bench starts from an operating point with en low,
+raises en through a kit buffer, and reads both outputs over the clock cycle before each of the amplitude
+calibration's five readings (0.28 to 1.48 µs after the enable) for a tank at 0.60 V and one at 0.44 V peak
+differential, each fed at 6.4 GHz through 100 Ω a side with 28 fF of route. Both benches take the tank common mode
+from the VCO's gate-bias branch fed from the bias block (0.57, 0.59 and 0.54 V at typ, slow and fast). All figures
+are schematic, ngspice on PATH.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| ahi trip, amplitude rising and falling (V) | 0.628, 0.621 | 0.625, 0.617 | 0.630, 0.619 |
+| alo trip, amplitude falling and rising (V) | 0.575, 0.578 | 0.577, 0.584 | 0.567, 0.570 |
+| Response to a 60 mV step, worst (ns) | 17.7 | 22.4 | 19.7 |
+| Power with en high (µW) | 44.3 | 37.1 | 53.3 |
+| Input capacitance, conductance a side at 0.6 V (fF, µS) | 6.64, 4.09 | 6.51, 3.93 | 6.75, 4.23 |
+| Wrong readings after an enable from off (of 20) | 0 | 0 | 0 |
+| Time from the enable to the last wrong output (ns) | 24.5 | 36.5 | 25.4 |
+| Enable bench CPU (seconds) | 256 | 261 | 283 |
+| Supply current with en low (µA) | 27.5 | 24.2 | 31.0 |
+| Time from the end of a 1 µs supply ramp until pb lies within 1 mV of its final value (µs) | 6.2 | 7.7 | 6.5 |
+
+The last two rows come from runs of the detector alone with en low and its tank inputs at the common mode, outside
+sign-off (benches/run_block.sh). Because the amplitude calibration's first reading comes at least 3.28 µs after
+CTRL.en is set, en must not be set within 4.5 µs of the end of the supply ramp. The enable bench also ran at the
+crossings (section 6.8). The VCO's own tank common mode lies lower than the gate-bias branch gives (about 0.45 V at
+typ), and there the window sits about 3 % high, which is listed in signoff/pending.
+
+### 6.8 Blocks at the corner crossings
 
 Each block's shortest testbench was also run at four crossings outside sign-off: slow transistors with wcs passives
 at 0 °C (slow_cold), fast transistors with bcs passives at 110 °C (fast_hot), slow transistors with bcs passives at
@@ -422,7 +461,9 @@ except the div2 and preset rows, which come from `benches/run_block.sh` runs of 
 run found div2 not dividing at 6.4 GHz at fast_hot and a preset residual of 13.5 and 15.4 mV at slow_cold, and both
 blocks were mended (section 6.3 and the design failure notes). At slow_cold the highest frequency misses 6.56 GHz and
 the loop bandwidth misses 3 MHz, both failing. The sspd and ampdet testbenches also ran at the four crossings, and
-the sspd figures that miss there are listed in signoff/pending.
+the sspd figures that miss there are listed in signoff/pending. The ampdet enable bench ran on the mended detector at
+slow_cold and fast_hot through benches/run_block.sh with the corner file, the cell netlists and the kit's HBT corner
+of the passives included ahead of the deck (tank common mode 0.60 and 0.52 V).
 
 | Block | Figure | slow_cold | fast_hot | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
@@ -441,6 +482,8 @@ the sspd figures that miss there are listed in signoff/pending.
 | dzcp | Tracking dead zone, positive and negative (ps) | 804, 785 | 672, 712 | 806, 798 | 671, 697 |
 | dzcp | Tracking current up, down at 0.6 V (µA) | 98.0, 97.8 | 101.9, 107.1 | 97.9, 97.8 | 102.0, 107.2 |
 | dzcp | Search offset (ps) | 22.1 | −5.7 | 8.6 | 8.9 |
+| ampdet | Wrong readings after an enable from off (of 20) | 0 | 0 | | |
+| ampdet | Time from the enable to the last wrong output (ns) | 26.5 | 36.8 | | |
 
 ## 7 Loop
 
@@ -508,6 +551,10 @@ follows a step of the code with a time constant of about 1.8 ns. The ramp bench 
 band search and again at the band code it finds, and presets the code in every deck it builds. The spur bench does
 the same around its search run.
 
+The model's detector reads wrong for 100 ns after its enable (alo at or above alo's trip, ahi below it), the
+bound that the enable bench's row ampdet_enable_settle holds the circuit to, and the replay of the logic's search
+reads it the same way at the calibration's reading times.
+
 Readings that cannot reach the window between alo and ahi (above ahi at code 0, below alo at code 15, or a step over
 the window between neighbouring codes) fail the bench, as do readings that fall with the code and a VCO whose
 amplitude moves by less than 1.25 % a code over a span of at least two codes, which ignores amp3..amp0.
@@ -566,6 +613,8 @@ transistor run 566 to 759, the start runs with the amp calibration 323 to 363 an
 The VCO bench runs its calibration and two ends with the real readers and 64 band-table starts on the VCO alone. The
 model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler
 fit takes its samples from them, and the spur bench about 3 CPU-minutes in the detector fit and the amp calibration.
+The ampdet enable bench, added after that run, took 256, 261 and 283 CPU-seconds at typ, slow and fast in
+single-corner `signoff sim` runs on the mended detector (ngspice on PATH).
 
 ## 9 Verification status
 
