@@ -22,8 +22,11 @@ def pending_rows():
 
 
 def spec_names():
-    limits = tomllib.loads((ROOT / "signoff" / "coatrap.limits.toml").read_text())
-    return {row["name"] for row in limits["spec"]}
+    names = set()
+    for name in ("coatrap.limits.toml", "coatrap.toml"):
+        table = tomllib.loads((ROOT / "signoff" / name).read_text())
+        names |= {row["name"] for row in table.get("spec", [])}
+    return names
 
 
 def test_every_open_item_has_a_key_and_a_reason():
@@ -39,7 +42,7 @@ def test_spec_keys_name_rows_of_the_limits():
     for number, line in pending_rows():
         key = line.split(None, 1)[0]
         if key.startswith("coatrap:spec:"):
-            assert key.split(":", 2)[2] in names, f"line {number}: {key} names no row of the limits"
+            assert key.split(":", 2)[2] in names, f"line {number}: {key} names no row of the configuration"
 
 
 def test_a_failed_loop_run_still_prints_its_cpu(monkeypatch, capsys):
