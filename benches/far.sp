@@ -51,17 +51,19 @@ let half = vddv/2
 let tref = 5e-9
 let tfirst = 1.015e-9
 let tread = 4e-9
-let quarter = 1e12/(4*6.4e9)
 let probe = 3
-let steps = 4
+let stride = 12
+let reach = 48
+let steps = 3
 
 * ---------------------------------------------------------------- schedule
 * One decision a reference cycle. far and the pump charge of a cycle are read
 * 4 ns after its edge, then the next tank delay is set. Cycles 0 and 1 settle
 * at walk 0, cycles 2 and 3 give the zero-charge point by a secant through
-* walk 0 and probe, and cycle 4 sits on it. Each side then tests the held
-* error's peak, a quarter period out, and bisects toward the lock point in
-* four steps (2.4 ps).
+* walk 0 and probe, and cycle 4 sits on it. Each side then steps out from the
+* lock point by stride until far sets, and bisects the last stride in three
+* steps (1.5 ps). The held error's peak moves with the sampler's offset, so
+* the steps reach past a quarter period.
 echo "cycle walk_ps charge_fc far role" > far_cycles.txt
 let k = 0
 let target = 0
@@ -69,6 +71,7 @@ let zero = 0
 let q0 = 0
 let q1 = 0
 let side = 0
+let out = 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -76,9 +79,9 @@ let step = 0
 set role = settle
 let tstop = tfirst + tread
 stop when time = $&tstop
-tran 2p 100n 0 3.125p
+tran 2p 120n 0 3.125p
 
-while k < 20
+while k < 24
   let edge = tfirst + k*tref
   let ta = edge - 0.5e-9
   let tb = edge + tread
@@ -90,7 +93,7 @@ while k < 20
   echo "$&k $&target $&qfc $&fq $role" >> far_cycles.txt
 
 * next tank delay
-  let next = 0
+  let done = 0
   if k eq 1
     set role = zero
   end
@@ -114,13 +117,19 @@ while k < 20
   end
   if k eq 4
     let side = 1
-    let next = 1
+    let out = stride
   end
   if k gt 4
     if step eq 0
-      let step = 1
-      if fq eq 0
-        let step = steps + 1
+      if fq eq 1
+        let hi = out
+        let lo = out - stride
+        let step = 1
+      else
+        let out = out + stride
+        if out gt reach
+          let done = 1
+        end
       end
     else
       if fq eq 1
@@ -129,24 +138,26 @@ while k < 20
         let lo = mid
       end
       let step = step + 1
-    end
-    if step gt steps
-      if side lt 0
-        break
+      if step gt steps
+        let done = 1
       end
-      let side = -1
-      let next = 1
     end
   end
-  if next eq 1
+  if done eq 1
+    if side lt 0
+      break
+    end
+    let side = -1
+    let out = stride
     let step = 0
-    let lo = 0
-    let hi = quarter
-    let target = zero + side*quarter
   end
-  if (k gt 4) and (next eq 0)
-    let mid = (lo + hi)/2
-    let target = zero + side*mid
+  if k ge 4
+    if step eq 0
+      let target = zero + side*out
+    else
+      let mid = (lo + hi)/2
+      let target = zero + side*mid
+    end
   end
   if side gt 0
     set role = lag

@@ -6,8 +6,8 @@
 far's edge on each side of it. Each record holds the tank delay of one reference cycle (walk_ps), the pump
 charge of that cycle, far after its decision and the cycle's role. The zero-charge point is the zero of a
 line through the zero and lock cycles' charges. On each side the edge lies midway between the nearest cycle
-with far set and the farthest cycle inside it with far clear (the zero-charge point if there is none). A side where far stayed clear at the held error's peak, a quarter
-VCO period out, never sets, and its edge reads as that quarter period."""
+with far set and the farthest cycle inside it with far clear, or the zero-charge point if there is none. A
+side where far stayed clear out to the bench's reach (48 ps) reads as that reach."""
 
 import os
 import sys
@@ -17,7 +17,7 @@ import numpy as np
 
 HEADER = ["cycle", "walk_ps", "charge_fc", "far", "role"]
 ROLES = ("settle", "zero", "lock", "lag", "lead")
-QUARTER_PS = 1e12 / (4 * 6.4e9)
+REACH_PS = 48.0
 
 
 class CyclesError(ValueError):
@@ -69,7 +69,7 @@ def edge(records, zero, side):
     distance = [max(0.0, side * (record["walk"] - zero)) for record in tested]
     set_at = [d for d, record in zip(distance, tested) if record["far"]]
     if not set_at:
-        return QUARTER_PS
+        return REACH_PS
     nearest = min(set_at)
     inside = [d for d, record in zip(distance, tested) if not record["far"] and d < nearest]
     return 0.5 * (max(inside, default=0.0) + nearest)

@@ -7,12 +7,13 @@ import far_figures as ff
 
 SLOPE_FC = 1.2
 PROBE = 3.0
-STEPS = 4
+STRIDE = 12.0
+STEPS = 3
 
 
 def bench(zero, lag, lead, far_at_lock=False, settle_charge=5.0):
     """Records as the far bench writes them: a plant whose charge is linear in the tank delay and whose far
-    sets beyond lag and lead (ps from zero), run through the bench's secant and bisection."""
+    sets beyond lag and lead (ps from zero), run through the bench's secant, outward steps and bisection."""
     lines = ["cycle walk_ps charge_fc far role"]
 
     def flag(walk, role):
@@ -31,25 +32,30 @@ def bench(zero, lag, lead, far_at_lock=False, settle_charge=5.0):
     secant = zero
     add(secant, "lock")
     for side, role in ((1, "lag"), (-1, "lead")):
-        if not add(secant + side * ff.QUARTER_PS, role):
-            continue
-        low, high = 0.0, ff.QUARTER_PS
-        for _ in range(STEPS):
-            middle = 0.5 * (low + high)
-            if add(secant + side * middle, role):
-                high = middle
-            else:
-                low = middle
+        bracket_of(lambda distance: add(secant + side * distance, role))
     return "\n".join(lines) + "\n"
 
 
-def bracket(threshold):
-    """The bisection's bracket around a threshold, as the bench finds it."""
-    low, high = 0.0, ff.QUARTER_PS
+def bracket_of(test):
+    """The bench's search on one side: steps of STRIDE out to the reach, then bisection of the last step."""
+    out = STRIDE
+    while not test(out):
+        out += STRIDE
+        if out > ff.REACH_PS:
+            return None, None
+    low, high = out - STRIDE, out
     for _ in range(STEPS):
         middle = 0.5 * (low + high)
-        low, high = (low, middle) if middle >= threshold else (middle, high)
+        if test(middle):
+            high = middle
+        else:
+            low = middle
     return low, high
+
+
+def bracket(threshold):
+    """The bracket that the bench's search finds around a threshold."""
+    return bracket_of(lambda distance: distance >= threshold)
 
 
 def figures_of(tmp_path, text):
@@ -63,22 +69,22 @@ def test_known_edges_and_zero(tmp_path):
     assert values["zero_walk_ps"] == pytest.approx(-1.3, abs=1e-6)
     assert values["far_lag_ps"] == pytest.approx(sum(bracket(22.0)) / 2, abs=1e-4)
     assert values["far_lead_ps"] == pytest.approx(sum(bracket(25.5)) / 2, abs=1e-4)
-    assert abs(values["far_lag_ps"] - 22.0) <= 1.25
-    assert abs(values["far_lead_ps"] - 25.5) <= 1.25
+    assert abs(values["far_lag_ps"] - 22.0) <= 0.75
+    assert abs(values["far_lead_ps"] - 25.5) <= 0.75
     assert values["far_at_lock"] == 0
 
 
-@pytest.mark.parametrize("lag, lead", [(17.0, 29.0), (29.0, 17.0)])
+@pytest.mark.parametrize("lag, lead", [(17.0, 29.0), (29.0, 17.0), (41.0, 14.0)])
 def test_unequal_sides_in_both_orders(tmp_path, lag, lead):
     values = figures_of(tmp_path, bench(zero=2.0, lag=lag, lead=lead))
-    assert abs(values["far_lag_ps"] - lag) <= 1.25
-    assert abs(values["far_lead_ps"] - lead) <= 1.25
+    assert abs(values["far_lag_ps"] - lag) <= 0.75
+    assert abs(values["far_lead_ps"] - lead) <= 0.75
 
 
-def test_side_that_never_sets_reads_a_quarter_period(tmp_path):
+def test_side_that_never_sets_reads_the_reach(tmp_path):
     values = figures_of(tmp_path, bench(zero=0.5, lag=60.0, lead=20.0))
-    assert values["far_lag_ps"] == pytest.approx(156.25 / 4)
-    assert abs(values["far_lead_ps"] - 20.0) <= 1.25
+    assert values["far_lag_ps"] == pytest.approx(48.0)
+    assert abs(values["far_lead_ps"] - 20.0) <= 0.75
 
 
 def test_far_set_everywhere_reads_zero_edges(tmp_path):
