@@ -10,12 +10,14 @@
 * high phase of the reference delayed by two delay cells, so Tp/Tref stays
 * the reference duty while the pair and mirrors settle before the pump
 * connects. The hold lasts until the delayed window has closed. The latches
-* decide one cell later, after the pump switches have kicked the mirrors.
+* decide two cells later, once the held error and the threshold step have
+* settled at the pairs' sources.
 xiref   refb   ref    vdd    vss    sg13g2_inv_2
 xibuf   rbuf   refb   vdd    vss    sg13g2_inv_4
 xidl1   dl1    rbuf   vdd    vss    sg13g2_dlygate4sd3_1
 xidly   dly    dl1    vdd    vss    sg13g2_dlygate4sd3_1
-xicmp   cmp    dly    vdd    vss    sg13g2_dlygate4sd3_1
+xicmp   cmpd   dly    vdd    vss    sg13g2_dlygate4sd3_1
+xicmq   cmp    cmpd   vdd    vss    sg13g2_dlygate4sd3_1
 xihnor  holdb  rbuf   dly    vdd    vss    sg13g2_nor2_2
 xihold  hold   holdb  vdd    vss    sg13g2_inv_4
 xitrk   trk    hold   vdd    vss    sg13g2_inv_16
@@ -40,11 +42,6 @@ xmbr    gb     ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p
 xmbc    vcn    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
 xmbcd   vcn    vcn    vcy    vss    sg13_lv_nmos  w=4.8u l=0.26u  ng=1  ad=1.63p as=1.63p pd=10.3u ps=10.3u
 xrcy    vcy    vss    vss    rppd      w=0.5u  l=17.3u  b=0
-
-* Summing-node cascode gate bias, a cascode Vgs above 0.3 V
-xmbs    vcc    ibp    vdd    vdd    sg13_lv_pmos  w=32u  l=2u     ng=8  ad=5.44p as=6.8p  pd=34.7u ps=43.4u
-xmbsd   vcc    vcc    vcz    vss    sg13_lv_nmos  w=3u   l=0.26u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xrcz    vcz    vss    vss    rppd      w=0.5u  l=28.8u  b=0
 
 * Follower gate bias: a 1/40 replica of the follower at the same current
 * density sits on vcm, so the follower outputs rest near vcm.
@@ -103,9 +100,11 @@ xmxr    xp     xrst   xn     vss    sg13_lv_nmos  w=2u   l=0.13u  ng=1  ad=0.68p
 * the side b current, which is sourced into vctrl. The bleeds are cascoded
 * because their output resistance shunts the diodes. The tails stay small:
 * their drain capacitance against xrdeg sets how fast the pair settles.
+* The far pairs' gates on ta and tb add charge through the pump window, so
+* xrdeg is 12 % longer than the resistor ratio alone would need.
 xmta    ta     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
 xmtb    tb     ibp    vdd    vdd    sg13_lv_pmos  w=48u  l=1u     ng=12 ad=8.16p as=9.52p pd=52.1u ps=60.8u
-xrdeg   ta     tb     vss    rppd      w=0.5u  l=69u    b=0
+xrdeg   ta     tb     vss    rppd      w=0.5u  l=77.5u  b=0
 xmpa    da     hn     ta     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
 xmpb    db     hp     tb     vdd    sg13_lv_pmos  w=24u  l=0.26u  ng=6  ad=4.08p as=5.44p pd=26u   ps=34.7u
 xmla    da     da     vss    vss    sg13_lv_nmos  w=1u   l=0.5u   ng=2  ad=0.17p as=0.34p pd=1.68u ps=3.36u
@@ -135,14 +134,14 @@ xrd2    vdmp   vss    vss    rppd      w=0.5u  l=77u    b=0
 xcdmp   vdmp   vss           cap_cmim  w=20u   l=20u
 
 * ---------------------------------------------------------------- large-error threshold
-* A half-scale copy of the transconductor is compared with the main pair, so
-* far trips where the held error equals the copy's input step whatever the
-* pair gm. The step is the follower amplitude, taken by a valley detector
-* against a reference at the follower mean, coupled onto the copy's inputs
-* through a scaled copy of the hold divider. The threshold then stays a
-* fixed fraction of the held amplitude, free of vdd and of the MIM corner.
-* Both copy inputs rest at vcm while the sampler tracks and step with the
-* hold, so both pairs settle alike before the latches decide.
+* A half-scale copy of the transconductor carries the threshold, and far
+* compares the two pairs' source nodes, which follow their inputs alike. The
+* step is the follower amplitude, taken by a valley detector against a
+* reference at the follower mean, coupled onto the copy's inputs through a
+* scaled copy of the hold divider. The threshold then stays a fixed fraction
+* of the held amplitude, free of vdd and of the MIM corner. Both copy inputs
+* rest at vcm while the sampler tracks and step with the hold, so both pairs
+* settle alike before the latches decide.
 xrap    fp     fa     vss    rppd      w=0.5u  l=38.5u  b=0
 xran    fn     fa     vss    rppd      w=0.5u  l=38.5u  b=0
 xcfa    fa     vss           cap_cmim  w=8u    l=8u
@@ -161,8 +160,8 @@ xmua    ua     dum    pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p
 xmub    ua     dumb   pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmuc    un     dum    pr     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmud    un     dumb   pv     vdd    sg13_lv_pmos  w=2u   l=0.13u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xcua    ua     rgp           cap_cmim  w=5.1u  l=5.1u
-xcun    un     rgn           cap_cmim  w=5.1u  l=5.1u
+xcua    ua     rgp           cap_cmim  w=5.36u l=5.36u
+xcun    un     rgn           cap_cmim  w=5.36u l=5.36u
 xcga    rgp    vss           cap_cmim  w=3.18u l=3.18u
 xcgn    rgn    vss           cap_cmim  w=3.18u l=3.18u
 xmcrp   rgp    trk    vcm    vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -180,29 +179,26 @@ xmrkb   krb    vbk    vss    vss    sg13_lv_nmos  w=9u   l=1u     ng=2  ad=1.53p
 xmrja   ra     vcn    kra    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xmrjb   rb     vcn    krb    vss    sg13_lv_nmos  w=6u   l=0.26u  ng=1  ad=2.04p as=2.04p pd=12.7u ps=12.7u
 
-* Summing nodes: l1 below l2 flags a lag, l3 below l4 a lead. Every copy is
-* one unit, half a main diode and a whole threshold diode.
+* ---------------------------------------------------------------- far pairs
+* One pair reads the transconductor's sources, the other the threshold
+* copy's, so far compares two voltages of about 0.1 V centred on zero held
+* error. Each device is split in two, one half for each decision, and the
+* halves sum on l1 to l4: l1 below l2 flags a lag, l3 below l4 a lead. The
+* halves stay at 2/0.5 um because their gates load ta and tb.
+xmfa1   l1     ta     fm     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmfa2   l4     ta     fm     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmfb1   l2     tb     fm     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmfb2   l3     tb     fm     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmga1   l2     sa     fr     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmga2   l4     sa     fr     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmgb1   l1     sb     fr     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmgb2   l3     sb     fr     vss    sg13_lv_nmos  w=2u   l=0.5u   ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmtm    fm     vbk    vss    vss    sg13_lv_nmos  w=8u   l=1u     ng=1  ad=2.72p as=2.72p pd=16.7u ps=16.7u
+xmtr    fr     vbk    vss    vss    sg13_lv_nmos  w=8u   l=1u     ng=1  ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xrl1    vdd    l1     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl2    vdd    l2     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl3    vdd    l3     vss    rppd      w=0.5u  l=38.5u   b=0
 xrl4    vdd    l4     vss    rppd      w=0.5u  l=38.5u   b=0
-* The copies are cascoded so the latch kickback does not reach the diodes.
-xmc1b   q1b    db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk1b   l1     vcc    q1b    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc1r   q1r    ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk1r   l1     vcc    q1r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc2a   q2a    da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk2a   l2     vcc    q2a    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc2r   q2r    rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk2r   l2     vcc    q2r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc3a   q3a    da     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk3a   l3     vcc    q3a    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc3r   q3r    ra     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk3r   l3     vcc    q3r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc4b   q4b    db     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk4b   l4     vcc    q4b    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmc4r   q4r    rb     vss    vss    sg13_lv_nmos  w=0.5u l=0.5u   ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmk4r   l4     vcc    q4r    vss    sg13_lv_nmos  w=1u   l=0.26u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ---------------------------------------------------------------- decision latches
 xklag   vdd    vss    cmp    l2     l1     slag   rlag   slatch
@@ -241,6 +237,7 @@ cwpm    pm     vss    2f
 cwdl1   dl1    vss    2f
 cwdly   dly    vss    2f
 cwcmp   cmp    vss    4f
+cwcmpd  cmpd   vss    2f
 cwhold  hold   vss    2f
 cwtrk   trk    vss    8f
 cwdum   dum    vss    4f
@@ -261,24 +258,24 @@ cwl1    l1     vss    2f
 cwl2    l2     vss    2f
 cwl3    l3     vss    2f
 cwl4    l4     vss    2f
-xcl1    l1     vss           cap_cmim  w=2.6u  l=2.6u
-xcl2    l2     vss           cap_cmim  w=2.6u  l=2.6u
-xcl3    l3     vss           cap_cmim  w=2.6u  l=2.6u
-xcl4    l4     vss           cap_cmim  w=2.6u  l=2.6u
+cwfm    fm     vss    2f
+cwfr    fr     vss    2f
 
 .ends sspd
 
 * ---------------------------------------------------------------- strongarm latch
 * Precharged high while clk is low. On the rising clk the output on the side
-* of the larger input falls: outp low for inp above inn.
+* of the larger input falls: outp low for inp above inn. The input and
+* cross-coupled devices are long for matching, since their offset adds to
+* far's threshold.
 .subckt slatch vdd vss clk inp inn outp outn
-xmt     tl     clk    vss    vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm1     x1     inp    tl     vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm2     x2     inn    tl     vss    sg13_lv_nmos  w=1.5u l=0.13u  ng=1  ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xm3     outp   outn   x1     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm4     outn   outp   x2     vss    sg13_lv_nmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm5     outp   outn   vdd    vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm6     outn   outp   vdd    vdd    sg13_lv_pmos  w=1u   l=0.13u  ng=1  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmt     tl     clk    vss    vss    sg13_lv_nmos  w=3u   l=0.13u  ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm1     x1     inp    tl     vss    sg13_lv_nmos  w=3u   l=0.5u   ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm2     x2     inn    tl     vss    sg13_lv_nmos  w=3u   l=0.5u   ng=1  ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm3     outp   outn   x1     vss    sg13_lv_nmos  w=2u   l=0.26u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm4     outn   outp   x2     vss    sg13_lv_nmos  w=2u   l=0.26u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm5     outp   outn   vdd    vdd    sg13_lv_pmos  w=2u   l=0.26u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm6     outn   outp   vdd    vdd    sg13_lv_pmos  w=2u   l=0.26u  ng=1  ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm7     outp   clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm8     outn   clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xm9     x1     clk    vdd    vdd    sg13_lv_pmos  w=0.5u l=0.13u  ng=1  ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -116,7 +116,7 @@ its fix and the test that covers it, with its present state.
    * - R11
      - The large-error comparator tripped near 10 ps at fast and never at slow.
      - Half-scale replica of the transconductor against a resistor-ratio tap pair, compared by latches.
-     - sspd block bench, schematic: far threshold 20.4 to 24.4 ps positive and 20.3 to 24.2 ps negative at all seven corners at 0.6 V. Met.
+     - sspd block bench, schematic: far threshold 20.26 to 25.10 ps with the tank lagging and 20.11 to 25.74 ps leading at all seven corners at 0.6 V. Met.
    * - R12
      - The top of the range missed at fast transistors with wcs passives, 1.14 V and 110 °C (6.5115 GHz), and the
        bottom had 8.7 MHz at slow transistors with bcs passives, 1.14 V and 0 °C.
@@ -142,6 +142,10 @@ its fix and the test that covers it, with its present state.
      - CI's ngspice took 32 to 33 CPU-minutes a corner for the loop bench and 21 to 22 for the VCO bench.
      - CPU budget table of the architecture, section 5, with every bench printing its CPU.
      - Every bench prints its CPU and .ci/run prints the total. The loop bench runs the split of the architecture, a settling run with a fitted oscillator and divider and then the transistor deck from its end state, and the VCO bench reads its band table on the VCO alone; both are still over budget, with the model, ramp and spur benches (CI figures in the datasheet, section 8; listed).
+   * - R22
+     - Under mismatch far was set at lock or never set on 6 of 10 samples.
+     - Voltage comparison at both transconductors' sources; larger latches.
+     - far bench, ten samples: far_lock met; edges outside 16 to 30 ps on 8 (listed).
 
 3 Review of the revised plan
 ----------------------------

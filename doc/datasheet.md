@@ -322,21 +322,58 @@ The PFD and pump were measured together (benches/blocks/pfd.sp, benches/blocks/d
 
 ### 6.5 Sampling path and loop filter
 
-The sampler was driven by a 6.4 GHz sinusoid of 0.45 V peak per side and fed the loop filter with vctrl held at
-0.6 V (benches/blocks/sspd.sp). The preset was run from 0 V and from vdd (benches/blocks/lpf_preset.sp).
+The sampler testbench (benches/blocks/sspd.sp) drives the tank pins with 0.6 V peak differential through 50 Ω a
+side and holds the filter node at 0.6 V. The figures below come from `benches/run_block.sh
+benches/blocks/sspd.sp CORNER` on the schematic with the ngspice on PATH. The preset was run from 0 V and from vdd
+(benches/blocks/lpf_preset.sp).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Kd near lock (µA/rad) | 6.28 | 3.92 | 8.09 |
-| Zero-current point against the track edge (ps) | +0.5 | +7.6 | -0.9 |
-| sspd power (mW) | 1.20 | 0.99 | 1.55 |
+| Kd near lock (µA/rad) | 5.66 | 4.77 | 6.63 |
+| Kd·R (mV/rad) | 23.77 | 22.36 | 25.02 |
+| Gm·R | 0.366 | 0.346 | 0.381 |
+| Held slope (mV/ps) | 5.18 | 5.12 | 5.28 |
+| Zero-current point against the track edge (ps) | −23.4 | −29.5 | −18.5 |
+| far threshold, lag and lead (ps) | 22.63, −21.83 | 20.58, −23.76 | 24.50, −20.11 |
+| sspd power (mW) | 2.24 | 2.31 | 2.70 |
 | C1 residual after a 0.2 µs preset, from 0 V and from vdd (mV) | 0.009, 0.008 | 0.35, 0.29 | under 0.0001, under 0.0001 |
 | Preset value (V) | 0.611 | 0.586 | 0.641 |
 
 The pump runs while the reference is high, so Tp is half the reference period and Kd moves with the reference's
-duty cycle (±10 % for 45 to 55 %). Kd still spreads from 0.62 to 1.29 of its typical value over the corners, which
-is well outside the ±8 % share that the loop-gain window allows, so the bandwidth row is expected to need a second
-pass on the sampler.
+duty cycle (±10 % for 45 to 55 %). The same testbench at the four crossings of section 6.7 gives Kd·R of 0.890
+(slow_cold), 0.944 (fast_hot), 0.874 (slow_bcs) and 1.031 (fast_wcs) of typical, so slow_cold and slow_bcs lie
+outside the ±8 % share of the loop-gain window, and far thresholds between 20.26 and 25.74 ps.
+
+far compares the held error with the threshold in voltage. One NMOS pair reads the transconductor's sources,
+which follow the held error, and a matched pair reads the threshold copy's sources, which follow a step of a fixed
+fraction of the follower amplitude. Their drain halves sum on four rppd loads that two StrongARM latches judge two
+delay cells after the pump window opens, and far is latched once a reference cycle. The window is therefore
+centred on zero held error, while the loop locks at the pump's zero-charge point, and the two differ by the
+sampling path's static offset. The far bench (benches/far.sp) reads far's edges against the zero-charge point over
+ten mismatch samples at typ, with the tank driven through 100 Ω a side with 28 fF loads and vctrl held at vdd/2.
+Its figures are listed below (signoff sim far, schematic, ngspice on PATH), where 48 ps means that far stayed clear
+out to the bench's reach.
+
+| Sample | far at the lock point | Lag edge (ps) | Lead edge (ps) | Zero-charge point against the nominal one (ps) |
+|---|---|---|---|---|
+| 1 | 0 | 28.90 | 11.60 | −2.15 |
+| 2 | 0 | 21.30 | 26.70 | −3.27 |
+| 3 | 0 | 17.50 | 36.50 | +11.25 |
+| 4 | 0 | 21.56 | 15.94 | −0.38 |
+| 5 | 0 | 29.94 | 48 | −9.26 |
+| 6 | 0 | 30.36 | 34.14 | −2.85 |
+| 7 | 0 | 21.72 | 20.28 | +3.44 |
+| 8 | 0 | 14.46 | 36.54 | +12.09 |
+| 9 | 0 | 14.58 | 34.92 | +10.79 |
+| 10 | 0 | 24.59 | 30.91 | −0.03 |
+| no mismatch | 0 | 23.10 | 21.90 | +0.05 |
+
+far stays clear at the lock point on every sample, but only samples 2 and 7 keep both edges between 16 and
+30 ps, and sample 5 never sets far on the lead side. The lag and lead edges move in opposite directions with the
+distance between the zero-charge point and the held error's zero, which the pump copies, diodes and bleeds set
+(about 10 ps on samples 3, 8 and 9). far's own pairs and latches move the sum of the two edges, which ranges from
+37.5 to 64.5 ps on every sample but 5 against 45.0 ps without mismatch. The far_lag and far_lead rows stay
+listed in signoff/pending.
 
 ### 6.6 VCO
 
@@ -532,11 +569,13 @@ amplitude moves by less than 1.25 % a code over a span of at least two codes, wh
 | DAC step, amplitude-code step (MHz) | 0.911, 1.89 | 0.753, 0.84 | 0.996, 2.78 |
 | Divider delay (ps) | 375 | 267 | 237 |
 
-The far threshold is read from the pump's samples at the lock code's amplitude. At typ the fit reads 17.7 ps and
-flags the threshold as misplaced (far_misplaced = 1), against the 20.4 to 24.4 ps that the sampler's block testbench
-reads at 0.6 V; at slow and fast it reads 26.9 and 22.1 ps. The difference has not been traced yet. The loop gain at
-fast (1.29 of nominal) lies near the top of the review's 0.72 to 1.31, because Kvco at the lock point (vctrl 0.843 V)
-is 155.7 MHz/V.
+The far threshold is read from the pump's samples at the lock code's amplitude. The table predates the change of
+far to a voltage comparison (section 6.5). On the present circuit the model bench at typ (`signoff sim
+signoff/coatrap.toml model --corner typ`, fitted from the schematic, ngspice on PATH) reads a far threshold of
+17.9 ps with no misplaced sample, Kd at the lock point of 5.79 µA/rad, a lock time of 11.72 µs, 4.17 to 4.77 MHz
+of bandwidth and at most 1.04 dB of peaking; slow and fast have not been run on it. The sampler's block testbench
+reads 21.8 and 22.6 ps at typ, and the difference has not been traced yet. The loop gain at fast (1.29 of nominal)
+lies near the top of the review's 0.72 to 1.31, because Kvco at the lock point (vctrl 0.843 V) is 155.7 MHz/V.
 
 ## 8 CPU of the sign-off run
 
@@ -566,6 +605,11 @@ transistor run 566 to 759, the start runs with the amp calibration 323 to 363 an
 The VCO bench runs its calibration and two ends with the real readers and 64 band-table starts on the VCO alone. The
 model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler
 fit takes its samples from them, and the spur bench about 3 CPU-minutes in the detector fit and the amp calibration.
+
+The far bench came later and is not in that run. Its ten mismatch samples at typ took 1467 CPU-seconds with
+`signoff sim signoff/coatrap.toml far --samples 10` (ngspice on PATH, two runs at a time), about 2.4 CPU-minutes a
+sample against the 0.3 that the architecture budgets for a mismatch sample, because each sample runs 15 to 19
+reference cycles of sspd at T/50.
 
 ## 9 Verification status
 
