@@ -342,7 +342,7 @@ benches/blocks/sspd.sp CORNER` on the schematic with the ngspice on PATH. The pr
 | Preset value (V) | 0.611 | 0.586 | 0.641 |
 
 The pump runs while the reference is high, so Tp is half the reference period and Kd moves with the reference's
-duty cycle (±10 % for 45 to 55 %). The same testbench at the four crossings of section 6.7 gives Kd·R of 0.890
+duty cycle (±10 % for 45 to 55 %). The same testbench at the four crossings of section 6.8 gives Kd·R of 0.890
 (slow_cold), 0.944 (fast_hot), 0.874 (slow_bcs) and 1.031 (fast_wcs) of typical, so slow_cold and slow_bcs lie
 outside the ±8 % share of the loop-gain window, and far thresholds between 20.26 and 25.74 ps.
 
