@@ -25,13 +25,13 @@ class WindowError(fit_deck.FitError):
 
 # ---------------------------------------------------------------- DAC
 
-def dac_deck(corner, temp=None):
+def dac_deck(corner, temp=None, codes=DAC_CODES):
     vdd = corner.vdd
     lines = []
-    for code in DAC_CODES:
+    for code in codes:
         levels = " ".join("vdd" if code >> bit & 1 else "0" for bit in (5, 4, 3, 2, 1, 0))
         lines.append(f"xdac{code} vdd 0 {levels} vtrk{code} vlo{code} vhi{code} dac")
-    save = [f"v(vtrk{code})" for code in DAC_CODES] + ["v(vlo32)", "v(vhi32)"]
+    save = [f"v(vtrk{code})" for code in codes] + ["v(vlo32)", "v(vhi32)"]
     return fit_deck.head(corner, "dac", temp) + f"""
 vdd     vdd     0  {vdd}
 vstep   dummy   0  0
@@ -43,10 +43,12 @@ cvhi    vhi32   0  20f
 """ + fit_deck.control("dc vstep 0 1 1", save, "fit_dac")
 
 
-def fit_dac(corner, temp=None):
-    vectors = fit_deck.run(corner, "fit_dac", dac_deck(corner, temp))
-    vtrk = {code: float(vectors[f"v(vtrk{code})"][0]) for code in DAC_CODES}
-    values = [vtrk[code] for code in DAC_CODES]
+def fit_dac(corner, temp=None, codes=DAC_CODES):
+    """vtrk at each code and the window thresholds, from operating points of DAC copies; codes must hold 24,
+    32 and 40."""
+    vectors = fit_deck.run(corner, "fit_dac", dac_deck(corner, temp, codes))
+    vtrk = {code: float(vectors[f"v(vtrk{code})"][0]) for code in codes}
+    values = [vtrk[code] for code in sorted(codes)]
     if np.any(np.diff(values) <= 0):
         raise WindowError(f"the DAC output does not rise with its code: {values}")
     return {"vtrk": vtrk, "vlo_dac_v": float(vectors["v(vlo32)"][0]), "vhi_dac_v": float(vectors["v(vhi32)"][0]),
