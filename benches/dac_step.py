@@ -22,13 +22,14 @@ import fit_window  # noqa: E402
 import figures  # noqa: E402
 from vco_deck import Point, Run  # noqa: E402
 
-# Lower code of each step read, over the DAC scale where the tracking
-# varactors' capacitance changes fastest at the three corners.
+# Lower code of each step read: the steepest codes of the two tracking slices
+# over the three corners (about 16 to 24 and 40 to 50) and the middle of the
+# scale between them.
 STEP_CODES = (18, 22, 34, 38, 42, 48)
 MID_DAC = fit_vco.MID_DAC
 
-# A level is held 5 ns before its 5 ns window, so the tracking varactors' gate
-# nodes have settled through their 40 um rppd bias resistors.
+# The slices' gate nodes settle through 20 kohm bias resistors with a time
+# constant of about 1 ns, so a level is held 5 ns before its 5 ns window.
 LEVEL_HOLD = 5e-9
 LOCK_POINTS = 3
 

@@ -124,8 +124,8 @@ set wait_step    = 1e-9
 set overshoot    = 0.05
 set wait_hold    = 20e-9
 set wait_dac     = 4e-9
-set wait_jump    = 0.8e-9
-set wait_lsb     = 0.3e-9
+set wait_jump    = 5e-9
+set wait_lsb     = 5e-9
 set wait_amp     = 3e-9
 set band_windows = 1
 set band_cycles  = 6
@@ -136,7 +136,7 @@ set kvco_band    = 16
 set kvco_high    = ( 0.95 0.90 0.85 0.80 0.75 0.80 0.85 0.90 0.95 )
 set kvco_low     = ( 0.25 0.30 0.35 0.40 0.45 0.40 0.35 0.30 0.25 )
 set dac_bands    = ( 0 16 31 )
-set dac_pairs    = ( 20 24 28 32 36 40 )
+set dac_pairs    = ( 18 22 34 42 48 )
 set amp_steps    = ( 1 0 -1 0 )
 set kick_start   = 10m
 set primes       = 2
@@ -478,8 +478,9 @@ end
 
 * ---------------------------------------------------------------- DAC and amplitude steps
 * Each single DAC step is read as A, B, A, so the slow drift of the run
-* cancels. At the mid code the amplitude code is then stepped by one each way
-* around its calibrated value.
+* cancels. Every level is held 5 ns, so the tracking slices' gate nodes have
+* settled through their bias resistors before it is read. At the mid code the
+* amplitude code is then stepped by one each way around its calibrated value.
 alter @vctl[pwl] = [ 0 $mid_vctrl ]
 foreach band $dac_bands
   let code = $band

@@ -8,12 +8,12 @@
 
 * ---------------------------------------------------------------- tank
 * The tank coil is centre-tapped. The tap vg carries the core gate bias.
-xltp    tkp   vg    vss   coil   l=0.7475n
-xltn    vg    tkn   vss   coil   l=0.7475n
+xltp    tkp   vg    vss   coil   l=0.730n
+xltn    vg    tkn   vss   coil   l=0.730n
 
 * ---------------------------------------------------------------- core current reference
-* The unit is 1.67 times the constant-gm current of vbn, about 0.17 mA at typ.
-xmb     pb    vbn   vss   vss    sg13_lv_nmos w=3.35u  l=0.13u ng=1   ad=1.14p   as=1.14p   pd=5.35u   ps=5.35u
+* The unit is 1.73 times the constant-gm current of vbn, about 0.18 mA at typ.
+xmb     pb    vbn   vss   vss    sg13_lv_nmos w=3.47u  l=0.13u ng=1   ad=1.18p   as=1.18p   pd=5.47u   ps=5.47u
 xsr     sr    vss   vdd   vdd    sg13_lv_pmos w=16u    l=0.13u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
 xpd     pb    pb    sr    vdd    sg13_lv_pmos w=16u    l=0.26u ng=4   ad=2.72p   as=2.72p   pd=19.2u   ps=19.2u
 cwsr    sr    vss   2f
@@ -82,31 +82,60 @@ cwtan   tn    vss   4f
 * and at the top of the vctrl window and their sum keeps Kvco flat across it.
 * No bias above vdd is available, so the top slice gets a small coupling
 * capacitor: the smaller gate swing narrows its step and keeps it high.
+* The string also gives 0.7 vdd (vbt) for the lower tracking slice.
 xrb1    vdd   vb    vss   rppd   w=0.5u  l=9.6u  b=0
-xrb2    vb    vbl   vss   rppd   w=0.5u  l=33.6u b=0
+xrb2    vb    vbt   vss   rppd   w=0.5u  l=19.22u b=0
+xrb2b   vbt   vbl   vss   rppd   w=0.5u  l=14.38u b=0
 xrb3    vbl   vss   vss   rppd   w=0.5u  l=52.9u b=0
 xcvb    vb    vss   cap_cmim     w=12u   l=12u
+xcvbt   vbt   vss   cap_cmim     w=12u   l=12u
 xcvbl   vbl   vss   cap_cmim     w=12u   l=12u
 
-* middle slice, shared with the tracking pair
+* middle slice
+* The fixed MIM keeps the gate node's load, and with it the slice's swing,
+* that a tracking varactor on this node used to give.
 xccp    tkp   vp    cap_cmim     w=9.33u l=9.33u
 xccn    tkn   vn    cap_cmim     w=9.33u l=9.33u
 xrvp    vb    vp    vss   rppd   w=0.5u  l=40u   b=0
 xrvn    vb    vn    vss   rppd   w=0.5u  l=40u   b=0
 xvlp    vctrl vp    vctrl vss    sg13_lv_nmos w=3.2u  l=0.5u  ng=1   rfmode=1 ad=1.09p  as=1.09p  pd=7.08u ps=7.08u
 xvln    vctrl vn    vctrl vss    sg13_lv_nmos w=3.2u  l=0.5u  ng=1   rfmode=1 ad=1.09p  as=1.09p  pd=7.08u ps=7.08u
-xvtp    vtrk  vp    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
-xvtn    vtrk  vn    vtrk  vss    sg13_lv_nmos w=2.5u  l=0.5u  ng=1   rfmode=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
+xcfp    vp    vss   cap_cmim     w=2.5u  l=2.5u
+xcfn    vn    vss   cap_cmim     w=2.5u  l=2.5u
 cwvp    vp    vss   3f
 cwvn    vn    vss   3f
 
+* tracking slices
+* Two slices with gates at vdd and 0.7 vdd put their capacitance steps in the
+* upper and lower halves of the DAC scale, so the step per code stays flat.
+* Their own small coupling capacitors keep each slice's share of the range.
+xcthp   tkp   vthp  cap_cmim     w=4.85u l=4.85u
+xcthn   tkn   vthn  cap_cmim     w=4.85u l=4.85u
+xrthp   vdd   vthp  vss   rppd   w=0.5u  l=40u   b=0
+xrthn   vdd   vthn  vss   rppd   w=0.5u  l=40u   b=0
+xvthp   vtrk  vthp  vtrk  vss    sg13_lv_nmos w=4.17u l=0.3u  ng=1   rfmode=1 ad=1.42p  as=1.42p  pd=9.02u ps=9.02u
+xvthn   vtrk  vthn  vtrk  vss    sg13_lv_nmos w=4.17u l=0.3u  ng=1   rfmode=1 ad=1.42p  as=1.42p  pd=9.02u ps=9.02u
+cwvthp  vthp  vss   3f
+cwvthn  vthn  vss   3f
+
+xctlp   tkp   vtlp  cap_cmim     w=4.6u  l=4.6u
+xctln   tkn   vtln  cap_cmim     w=4.6u  l=4.6u
+xrtlp   vbt   vtlp  vss   rppd   w=0.5u  l=40u   b=0
+xrtln   vbt   vtln  vss   rppd   w=0.5u  l=40u   b=0
+xvtlp   vtrk  vtlp  vtrk  vss    sg13_lv_nmos w=4.17u l=0.3u  ng=1   rfmode=1 ad=1.42p  as=1.42p  pd=9.02u ps=9.02u
+xvtln   vtrk  vtln  vtrk  vss    sg13_lv_nmos w=4.17u l=0.3u  ng=1   rfmode=1 ad=1.42p  as=1.42p  pd=9.02u ps=9.02u
+cwvtlp  vtlp  vss   3f
+cwvtln  vtln  vss   3f
+
 * low slice
+* The short channel lowers the slice's series resistance, whose loss held
+* the slow corner's amplitude at the lowest codes and vctrl below 0.3 V.
 xcclp   tkp   vlp   cap_cmim     w=9.71u l=9.71u
 xccln   tkn   vln   cap_cmim     w=9.71u l=9.71u
 xrvlp   vbl   vlp   vss   rppd   w=0.5u  l=40u   b=0
 xrvln   vbl   vln   vss   rppd   w=0.5u  l=40u   b=0
-xvllp   vctrl vlp   vctrl vss    sg13_lv_nmos w=4.4u  l=0.5u  ng=2   rfmode=1 ad=0.75p  as=0.75p  pd=5.76u ps=5.76u
-xvlln   vctrl vln   vctrl vss    sg13_lv_nmos w=4.4u  l=0.5u  ng=2   rfmode=1 ad=0.75p  as=0.75p  pd=5.76u ps=5.76u
+xvllp   vctrl vlp   vctrl vss    sg13_lv_nmos w=7.33u l=0.3u  ng=2   rfmode=1 ad=1.25p  as=1.25p  pd=8.69u ps=8.69u
+xvlln   vctrl vln   vctrl vss    sg13_lv_nmos w=7.33u l=0.3u  ng=2   rfmode=1 ad=1.25p  as=1.25p  pd=8.69u ps=8.69u
 cwvlp   vlp   vss   3f
 cwvln   vln   vss   3f
 

@@ -225,3 +225,7 @@ the shortest run that shows it.
      - ampdet enabled from off read wrong for over 1.5 µs; calibration reads it after 0.28 µs.
      - Reference kept running while en is low; en gates the comparators.
      - Enable bench rows ampdet_enable_readings and ampdet_enable_settle (schematic): met at typ, slow, fast.
+   * - S6
+     - VCO bench read DAC steps before the tracking varactor settled; settled, a step reached 1.115 MHz at fast.
+     - Tracking slices at vdd and 0.7 vdd spread the step.
+     - Row dac_step_settled (schematic): met at typ, slow, fast.

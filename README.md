@@ -45,7 +45,10 @@ circuits/, and circuits/coatrap.sp connects them.
 
 The figures below come from one run of .ci/run on a clean clone at commit a34a87c (`signoff run
 signoff/coatrap.toml`, build folder build/signoff/coatrap/, ngspice on PATH). That run ended SIGNOFF FAIL only on a
-planted bank-capacitor fault that stopped the VCO bench at slow; the fault has since been taken out and is listed. Figures marked schematic come from transistor-level simulation of the
+planted bank-capacitor fault that stopped the VCO bench at slow; the fault has since been taken out and is listed.
+The rows of the VCO bench, the settled DAC-step bench, the model bench and the ramp bench come instead from
+single-corner `signoff sim signoff/coatrap.toml BENCH --corner CORNER` runs on the present circuit, with its two
+tracking varactor slices. Figures marked schematic come from transistor-level simulation of the
 hand-written netlists with estimated wire loads, and figures marked model come from the real-number model whose
 parameters the same bench fitted from schematic block runs at that corner. No layout is drawn yet.
 
@@ -53,16 +56,17 @@ The rows of the specification are listed below per corner.
 
 | Row | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 6.24 | 6.020 | 5.952 | 6.113 | schematic |
-| Highest frequency (GHz) | at least 6.56 | 6.635 | 6.595 | 6.708 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 70.0 | 63.0 | 74.2 | schematic |
-| Largest DAC step (MHz) | at most 1 | 0.819 | 0.772 | 0.894 | schematic |
+| Lowest frequency (GHz) | at most 6.24 | 6.033 | 5.961 | 6.130 | schematic |
+| Highest frequency (GHz) | at least 6.56 | 6.628 | 6.583 | 6.705 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 69.0 | 62.5 | 73.4 | schematic |
+| Largest DAC step, VCO bench (MHz) | at most 1 | 0.755 | 0.884 | 0.785 | schematic |
+| Largest settled DAC step at the lock point (MHz) | at most 1 | 0.685 | 0.676 | 0.746 | schematic |
 | Lock time (µs) | at most 20 | 11.72 | 12.02 | 6.32 | model |
-| Bandwidth, lock point and window edges (MHz) | 3 to 6 | 4.20 to 4.81 | 3.56 to 3.89 | 4.77 to 5.96 | model |
-| Peaking (dB) | at most 1.5 | 1.03 | 1.00 | 1.11 | model |
+| Bandwidth, lock point and window edges (MHz) | 3 to 6 | 3.82 to 4.75 | 3.36 to 3.85 | 4.18 to 5.80 | model |
+| Peaking (dB) | at most 1.5 | 1.09 | 1.04 | 1.21 | model |
 | Ramp slips | 0 | 0 | no figure | no figure | model |
 | Ramp loss-of-lock flags | 0 | 0 | no figure | no figure | model |
-| Ramp peak phase (ps) | at most 20 | 23.1 | no figure | no figure | model |
+| Ramp peak phase (ps) | at most 20 | 21.7 | no figure | no figure | model |
 | Reference spur (dBc) | at most -42 | -73.9 | -62.5 | -68.7 | schematic |
 | Locked, typical corner | 1 | 1 | | | schematic |
 | Locked at every corner | 1 | 1 | 1 | 1 | schematic |
@@ -73,7 +77,7 @@ The rows of the specification are listed below per corner.
 
 Both ends of the range hold at typ, slow and fast with the re-biased VCO core, and the highest frequency fails at
 slow_cold. The core's amp3..amp0 set its current, and each bench calibrates the amp code at its corner. The ramp rows miss: at typ the fitted model holds lock without a
-slip or a flag, but each amp step moves the VCO by about 1.9 MHz and the peak phase reaches 23.1 ps; at slow and fast
+slip or a flag, but each amp step moves the VCO by about 1.6 MHz and the peak phase reaches 21.7 ps; at slow and fast
 the ramp bench stops, because no amp code brings the tank into the amplitude detector's window at 55 °C (slow, 0.5796
 V at code 15) or at 110 °C (fast, 0.6443 V at code 0). Every row not met, and every part not built yet, is listed with
 its reason in signoff/pending, which CI prints.
@@ -90,7 +94,7 @@ settled in 360, 330 and 440 ns at typ, slow and fast, and the transistor runs en
 6.7 ps span and 90 ppm off.
 
 The VCO figures below come from the VCO bench (benches/vco.sp with benches/vco_light.py and its post script
-benches/vco_figures.py) in the same run. The bench first calibrates the amp code at band 16 and mid-window with the
+benches/vco_figures.py) at each corner. The bench first calibrates the amp code at band 16 and mid-window with the
 real loads. Its two ends of the range run with the real sspd, buf, ampdet, div2 and bias as loads, and the band
 table, Kvco and DAC steps run on the VCO alone with the loads' measured admittance, checked against points settled
 with the real loads.
@@ -98,17 +102,19 @@ with the real loads.
 | Figure | typ | slow | fast | Source |
 |---|---|---|---|---|
 | Calibrated amp code | 9 | 14 | 2 | schematic |
-| Differential amplitude at that code, code 16 (V) | 0.586 | 0.588 | 0.582 | schematic |
-| Frequency step of one amp code (MHz) | 2.81 | 2.25 | 3.53 | schematic |
-| VCO supply current (mA) | 4.62 | 5.76 | 4.01 | schematic |
+| Differential amplitude at that code, code 16 (V) | 0.591 | 0.591 | 0.588 | schematic |
+| Frequency step of one amp code (MHz) | 2.77 | 2.21 | 3.26 | schematic |
+| VCO supply current (mA) | 4.80 | 5.97 | 4.16 | schematic |
 | Window thresholds vlo, vhi (V) | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 117 to 143 | 93 to 163 | 119 to 145 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 132, 114, 132, 62 | 121, 105, 82, 32 | 134, 136, 151, 127 | schematic |
-| Largest code step (MHz) | 26.6 | 26.5 | 25.7 | schematic |
-| Least window-coverage ratio | 1.72 | 1.45 | 1.90 | schematic |
-| DAC step at codes 0, 16, 31 (MHz) | 0.783, 0.773, 0.819 | 0.754, 0.641, 0.772 | 0.894, 0.887, 0.869 | schematic |
+| Kvco over the window, all codes (MHz/V) | 112 to 130 | 93 to 150 | 114 to 133 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | 113, 103, 128, 62 | 107, 102, 78, 32 | 118, 117, 151, 127 | schematic |
+| Largest code step (MHz) | 25.6 | 25.5 | 24.8 | schematic |
+| Least window-coverage ratio | 1.66 | 1.42 | 1.84 | schematic |
+| DAC step at codes 0, 16, 31 (MHz) | 0.755, 0.659, 0.624 | 0.884, 0.576, 0.830 | 0.785, 0.730, 0.709 | schematic |
 
-One amp code moves the frequency by more than the architecture's 1 MHz, and the 4-bit code cannot hold 0.6 V over
+The settled DAC-step bench (benches/dac_step.py) reads single DAC steps at the lock code, the calibrated amp code
+and the lock point, each level held until the tracking slices have settled; the datasheet, section 6.6, gives its
+steps. One amp code moves the frequency by more than the architecture's 1 MHz, and the 4-bit code cannot hold 0.6 V over
 0 to 110 °C at the slow process when cold or at the fast process when hot; both are listed.
 
 The CPU of each bench in this run is listed in the datasheet, section 8, with its budget.

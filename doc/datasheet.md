@@ -49,7 +49,7 @@ The drains are fed from a PMOS current source with a MIM bypass, and the tank co
 node, so the pair is diode-connected at dc. The gate bias settles where the mean core current equals the source's,
 and the amplitude follows that current. With the gates centred on the drain level, the core stays in saturation
 until a gate swings one threshold (about 0.4 V) above it, which the 0.6 V peak differential target (0.3 V a side)
-never reaches. The source is 17 fixed units plus the 4-bit code amp3..amp0 (weights 8, 4, 2, 1), each unit 1.67
+never reaches. The source is 17 fixed units plus the 4-bit code amp3..amp0 (weights 8, 4, 2, 1), each unit 1.73
 times the bias block's constant-gm current. The tap follows the drain node within a few nanoseconds, so a start
 from a kick near the target amplitude settles within about 5 ns.
 
@@ -60,7 +60,7 @@ block's ibp_ss and ibp_dz outputs need a port to reach them.
 
 | Block | Ports | Function |
 |---|---|---|
-| vco | vdd vss tkp tkn vctrl vtrk band4..band0 amp3..amp0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, tracking pair, 4-bit amplitude code (not yet connected to the core) |
+| vco | vdd vss tkp tkn vctrl vtrk band4..band0 amp3..amp0 vbn | Trap-tail Colpitts core, 5-bit MIM bank, loop varactors, two tracking varactor slices, 4-bit amplitude code |
 | ampdet | vdd vss tkp tkn en ahi alo | Tank peak detectors compared with a bandgap-referred window, ahi above and alo below the target amplitude. en gates the comparators and outputs, and the reference runs whenever vdd is up (section 6.7) |
 | sspd | vdd vss ref tkp tkn en vctrl far ibp | Isolation followers, sampler, constant-gm sampling pump, large-error latch |
 | div2 | vdd vss inp inn outp outn ibn | CML divide-by-2, used twice |
@@ -402,32 +402,36 @@ across the varactor's steep region leaves its bias about 40 mV off for tens of n
 50 mV above vlo and comes down to it. Each code is kicked to start near its own amplitude, from the previous code's
 start and reading. Each point is read over 6 VCO cycles, 2.5 ns after the start on the high side, 5 ns after it on
 the low side, and 1 ns after each step. The mid code at vlo and vhi is also read from 20 ns. The band table must lie
-within 3 MHz of all four settled points. DAC steps are single steps from DAC codes 20, 24, 28, 32, 36 and 40, across
-the tracking varactor's steep range, read as A, B, A so that drift cancels, at bank codes 0, 16 and 31. The amplitude
+within 3 MHz of all four settled points. DAC steps are single steps from DAC codes 18, 22, 34, 42 and 48, over the
+steep ranges of both tracking slices, read as A, B, A so that drift cancels, at bank codes 0, 16 and 31. Each DAC
+level is held 5 ns, so the slices' gate nodes have settled before it is read. The amplitude
 code is stepped by one each way around its calibrated value at code 16. A reading below 0.3 V peak differential, or
 whose amplitude grows by more than 2 % or decays by more than 5 % across it, fails the bench. The figures are listed
 below.
 
 | Figure | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.020 | 5.952 | 6.113 | schematic |
-| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.635 | 6.595 | 6.708 | schematic |
-| Least overlap of adjacent codes (%) | at least 30 | 70.0 | 63.0 | 74.2 | schematic |
-| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.783, 0.773, 0.819 | 0.754, 0.641, 0.772 | 0.894, 0.887, 0.869 | schematic |
+| Lowest frequency, code 31 at 0.25 V, settled (GHz) | at most 6.24 | 6.033 | 5.961 | 6.130 | schematic |
+| Highest frequency, code 0 at 0.95 V, settled (GHz) | at least 6.56 | 6.628 | 6.583 | 6.705 | schematic |
+| Least overlap of adjacent codes (%) | at least 30 | 69.0 | 62.5 | 73.4 | schematic |
+| Largest single DAC step at codes 0, 16, 31 (MHz) | at most 1 | 0.755, 0.659, 0.624 | 0.884, 0.576, 0.830 | 0.785, 0.730, 0.709 | schematic |
 | Calibrated amp code | | 9 | 14 | 2 | schematic |
-| Differential amplitude at the calibrated code, code 16 (V) | 0.6 ±8 % | 0.586 | 0.588 | 0.582 | schematic |
-| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 2.81 | 2.25 | 3.53 | schematic |
-| Largest code step (MHz) | at most 27 at slow | 26.6 | 26.5 | 25.7 | schematic |
+| Differential amplitude at the calibrated code, code 16 (V) | 0.6 ±8 % | 0.591 | 0.591 | 0.588 | schematic |
+| Frequency step of one amplitude code (MHz) | at most 1 (plan) | 2.77 | 2.21 | 3.26 | schematic |
+| Largest code step (MHz) | at most 27 at slow | 25.6 | 25.5 | 24.8 | schematic |
 | Window thresholds vlo, vhi (V) | | 0.40, 0.80 | 0.38, 0.76 | 0.42, 0.84 | schematic |
-| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 117 to 143 | 93 to 163 | 119 to 145 | schematic |
-| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 132, 114, 132, 62 | 121, 105, 82, 32 | 134, 136, 151, 127 | schematic |
-| Least window-coverage ratio | at least 1.25 (plan) | 1.72 | 1.45 | 1.90 | schematic |
-| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.24 | 1.34 | 1.92 | schematic |
-| VCO supply current (mA) | 4.2 (budget) | 4.62 | 5.76 | 4.01 | schematic |
-| Bench CPU (minutes) | 4 (budget) | 7.81 | 7.91 | 7.81 | CI |
+| Kvco over the window, all codes (MHz/V) | 110 to 140 (plan) | 112 to 130 | 93 to 150 | 114 to 133 | schematic |
+| Kvco at 0.25, 0.40, 0.80, 0.95 V, code 16 (MHz/V) | | 113, 103, 128, 62 | 107, 102, 78, 32 | 118, 117, 151, 127 | schematic |
+| Least window-coverage ratio | at least 1.25 (plan) | 1.66 | 1.42 | 1.84 | schematic |
+| Band table against its settled points, largest difference (MHz) | at most 3 (bench) | 1.04 | 0.96 | 0.93 | schematic |
+| VCO supply current (mA) | 4.2 (budget) | 4.80 | 5.97 | 4.16 | schematic |
+| Bench CPU (minutes) | 4 (budget) | 21.9 | 22.0 | 22.3 | signoff sim, shared cores |
 
-The figures come from CI's VCO bench runs on the re-biased core (build/signoff/coatrap/spec/vco/CORNER, ngspice on
-PATH); the same figures came from single-corner `signoff sim` runs. Both range rows hold at typ, slow and fast with at least 34 MHz of margin, and the highest frequency fails at slow_cold. One amp code moves the frequency by 2.3 to 3.5 MHz, and
+The figures come from single-corner `signoff sim signoff/coatrap.toml vco --corner CORNER` runs on the present
+circuit (schematic, ngspice on PATH). Those runs shared the machine's eight cores with six to seven other runs, so
+their CPU reads higher than a CI run's; CI's last figures, before the tracking slices and the 5 ns DAC holds, were 7.81,
+7.91 and 7.81 CPU-minutes. Both range rows hold at typ, slow and fast with at least 23 MHz of margin, and the highest
+frequency fails at slow_cold. One amp code moves the frequency by 2.2 to 3.3 MHz, and
 over 0 to 110 °C the 4-bit code cannot hold 0.6 V at the slow process when cold or at the fast process when hot
 (doc/failures/vco-amp-code-span.md). At band 16, vctrl 0.6 V and the mid DAC code, with the bench's calibration
 repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 to 110 °C at typ (codes 12 to 5),
@@ -435,6 +439,31 @@ repeated at 0 and 110 °C and the real readers, the VCO drifts 22.8 MHz from 0 t
 (doc/failures/model-ramp-vco-drift.md). The Kvco walk reads each level
 going up and coming down, and each level's mean is used. The band table's settling is described in
 doc/failures/vco-bench-window-settling.md.
+
+The settled DAC-step bench (benches/dac_step.py, run by signoff at each corner) reads single DAC steps where drift
+tracking uses them. It loads the VCO with every tank reader of the top level (sspd clocked by the reference, buf,
+div2, ampdet enabled, bias and the loop filter), finds the band code for 6.4 GHz from scans at codes 0, 16 and 31,
+calibrates the amp code there the way the model bench does, and finds the lock point from three points across the
+window. vtrk takes the DAC's own output levels from operating points of the DAC. The slices' gate nodes settle
+through their 20 kΩ bias resistors with a time constant of about 1 ns, and each level is held 5 ns before its 5 ns
+window. Each step is read as A, B, A so that drift cancels. The steps start at codes 18, 22, 34, 38, 42 and 48, over the steepest codes of both slices at the three
+corners and the middle of the scale. The figures are listed below.
+
+| Figure | Limit | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lock band code, amp code, vctrl at lock (V) | | 10, 8, 0.655 | 6, 12, 0.575 | 15, 2, 0.632 | schematic |
+| Steps from codes 18, 22, 34, 38, 42, 48 (MHz) | | 0.535, 0.675, 0.676, 0.677, 0.685, 0.671 | 0.472, 0.595, 0.676, 0.638, 0.618, 0.574 | 0.553, 0.719, 0.603, 0.597, 0.689, 0.746 | schematic |
+| Largest settled DAC step (MHz) | at most 1 | 0.685 | 0.676 | 0.746 | schematic |
+| Bench CPU (minutes) | | 27.4 | 28.6 | 29.7 | signoff sim, shared cores |
+
+The figures come from single-corner `signoff sim signoff/coatrap.toml dacstep --corner CORNER` runs on the present
+circuit (schematic, ngspice on PATH). On the circuit before the tracking slices, with one tracking pair on the
+middle loop slice's gate node, the same bench at fast read 1.115 MHz from code 34 to 35 (lock band 15, amp code 2,
+vctrl 0.683 V). The two slices, biased at vdd and 0.7 vdd, spread the tracking capacitance over the whole scale, so
+no code carries the whole step. In the model bench the fitted DAC gain at the lock code is 0.689, 0.714 and 0.641
+MHz a code at typ, slow and fast (section 7). The ramp bench at typ (`signoff sim signoff/coatrap.toml ramp --corner
+typ`, model) reads 0 slips, 0 loss-of-lock flags and 21.66 ps of peak phase, and its up ramp from vlo takes the DAC
+from code 32 to code 1. The fault and its attempts are described in doc/failures/vco-dac-step-settled.md.
 
 The start-up testbench (benches/blocks/vco_startup.sp) starts the VCO with the same loads from a 1 mV kick at the
 slow corner and reads the growth rate of the tank between 2 and 10 mV peak differential. Its figures at codes 24 to
@@ -617,12 +646,25 @@ amplitude moves by less than 1.25 % a code over a span of at least two codes, wh
 | Divider delay (ps) | 375 | 267 | 237 |
 
 The far threshold is read from the pump's samples at the lock code's amplitude. The table predates the change of
-far to a voltage comparison (section 6.5). On the present circuit the model bench at typ (`signoff sim
-signoff/coatrap.toml model --corner typ`, fitted from the schematic, ngspice on PATH) reads a far threshold of
-17.9 ps with no misplaced sample, Kd at the lock point of 5.79 µA/rad, a lock time of 11.72 µs, 4.17 to 4.77 MHz
-of bandwidth and at most 1.04 dB of peaking; slow and fast have not been run on it. The sampler's block testbench
-reads 21.8 and 22.6 ps at typ, and the difference has not been traced yet. The loop gain at fast (1.29 of nominal)
-lies near the top of the review's 0.72 to 1.31, because Kvco at the lock point (vctrl 0.843 V) is 155.7 MHz/V.
+far to a voltage comparison (section 6.5) and the two tracking slices (section 6.6). On the present circuit the
+model bench (`signoff sim signoff/coatrap.toml model --corner CORNER`, fitted from the schematic, ngspice on PATH)
+reads the figures below.
+
+| Parameter | typ | slow | fast |
+|---|---|---|---|
+| Lock band code, vctrl at lock (V) | 10, 0.657 | 6, 0.574 | 16, 0.807 |
+| Calibrated amp code at the lock code | 8 | 12 | 2 |
+| Kvco at the lock point (MHz/V) | 132.9 | 122.3 | 143.1 |
+| Kd at the lock point (µA/rad) | 5.83 | 4.64 | 6.99 |
+| Loop gain Kd·Kvco·R against nominal | 1.04 | 0.85 | 1.19 |
+| Lock time (µs) | 11.72 | 12.02 | 6.32 |
+| Bandwidth over the lock point and window edges (MHz) | 3.82 to 4.75 | 3.36 to 3.85 | 4.18 to 5.80 |
+| Peaking (dB) | at most 1.09 | at most 1.04 | at most 1.21 |
+| far threshold (ps), misplaced samples | 19.9, 0 | 21.8, 1 | 16.5, 1 |
+| DAC step, amplitude-code step (MHz) | 0.689, 1.61 | 0.714, 0.67 | 0.641, 2.45 |
+
+The sampler's block testbench reads far thresholds of 20.11 to 25.74 ps at all seven corners and crossings, and
+the fit's lower figures at typ and fast have not been traced yet.
 
 ## 8 CPU of the sign-off run
 
@@ -653,7 +695,10 @@ The VCO bench runs its calibration and two ends with the real readers and 64 ban
 model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler
 fit takes its samples from them, and the spur bench about 3 CPU-minutes in the detector fit and the amp calibration.
 The ampdet enable bench, added after that run, took 256, 261 and 283 CPU-seconds at typ, slow and fast in
-single-corner `signoff sim` runs on the mended detector (ngspice on PATH).
+single-corner `signoff sim` runs on the mended detector (ngspice on PATH). The settled DAC-step bench, also added after it, took 27.4, 28.6 and
+29.7 CPU-minutes at typ, slow and fast in single-corner `signoff sim` runs that shared the eight cores with other
+runs; its six steps of 10 ns a level with the real readers take about two thirds of that, and the detector fit, scans, amp
+calibration and lock-point run the rest. The architecture's budget has no share for it.
 
 The far bench came later and is not in that run. Its ten mismatch samples at typ took 1467 CPU-seconds with
 `signoff sim signoff/coatrap.toml far --samples 10` (ngspice on PATH, two runs at a time), about 2.4 CPU-minutes a
