@@ -78,8 +78,8 @@ The rows of the specification are listed below per corner.
 Both ends of the range hold at typ, slow and fast with the re-biased VCO core, and the highest frequency fails at
 slow_cold. The core's amp3..amp0 set its current, and each bench calibrates the amp code at its corner. The ramp rows miss: at typ the fitted model holds lock without a
 slip or a flag, but each amp step moves the VCO by about 1.6 MHz and the peak phase reaches 21.7 ps; at slow and fast
-the ramp bench stops, because no amp code brings the tank into the amplitude detector's window at 55 °C (slow, 0.5796
-V at code 15) or at 110 °C (fast, 0.6443 V at code 0). Every row not met, and every part not built yet, is listed with
+the ramp bench stops, because no amp code brings the tank into the amplitude detector's window at 0 °C (slow, 0.467
+V at code 15) or at 110 °C (fast, 0.642 V at code 0) in CI's run on the present circuit. Every row not met, and every part not built yet, is listed with
 its reason in signoff/pending, which CI prints.
 
 The loop bench (model/loop_bench.py through model/pll.py loop) starts at least 20 ps and 100 ppm from lock on the
