@@ -110,11 +110,13 @@ def measure(corner, steps=STEP_CODES):
     """Lock code, amp code, the lock point's vctrl and every single step read."""
     dac = fit_window.fit_dac(corner, codes=dac_codes(steps))
     levels, vlo, vhi = dac["vtrk"], dac["vlo_dac_v"], dac["vhi_dac_v"]
-    ampdet = fit_ampdet.fit_ampdet(corner)
 
-    # band search and amp calibration, as the model bench's fit reaches them
-    scans = [fit_vco.simulate(corner, fit_vco.scan_run(code), levels[MID_DAC], corner.vdd)
-             for code in fit_vco.SCAN_CODES]
+    # band search and amp calibration, as the model bench's fit reaches them; the detector's fit and the
+    # scans run side by side
+    ampdet, *scans = fit_deck.together(
+        lambda: fit_ampdet.fit_ampdet(corner),
+        *[lambda code=code: fit_vco.simulate(corner, fit_vco.scan_run(code), levels[MID_DAC], corner.vdd)
+          for code in fit_vco.SCAN_CODES])
     code = fit_vco.lock_code(scans)
     amp = fit_plant.calibrate_at(corner, levels[MID_DAC], ampdet, code).code
 

@@ -8,7 +8,6 @@ detector's lag and gives the static threshold, and their difference is kept as t
 in one paused ngspice run that turns each ramp a fixed time after its output trips, instead of at the far
 end of the testbench's span."""
 
-import resource
 
 import numpy as np
 
@@ -199,7 +198,6 @@ class Ramps:
 def fit_ampdet(corner, temp=None):
     if not corner.defines("ampdet"):
         raise AmpdetError("the netlist defines no ampdet; the bench's cell list must hold it")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     ramps = None
     try:
         ramps = Ramps(corner, temp)
@@ -210,9 +208,7 @@ def fit_ampdet(corner, temp=None):
     finally:
         if ramps is not None:
             ramps.session.abort()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        corner.ledger.book("ngspice", "fit_ampdet",
-                           (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime))
+            corner.ledger.book("ngspice", "fit_ampdet", ramps.session.cpu or 0.0)
     if status != 0:
         raise AmpdetError(f"fit_ampdet: ngspice exited with {status}")
     trips = {name: trip(vectors["time"], vectors["v(amp)"], vectors[f"v({output})"], ramps.vhalf, starts[name], edge)

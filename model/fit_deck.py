@@ -6,8 +6,9 @@ bench folder, and the CPU of every child process."""
 
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -36,30 +37,38 @@ class FitError(RuntimeError):
 # ---------------------------------------------------------------- CPU ledger
 
 class Ledger:
-    """CPU seconds of every child process, by kind (ngspice, verilator, ...), also kept in a file as they come."""
+    """CPU seconds of every child process, by kind (ngspice, verilator, ...), also kept in a file as they come.
+    Each child's own CPU is read when it is reaped, so children that run side by side are booked apart."""
 
     def __init__(self, path=None):
         self.entries = []
         self.path = path
+        self.lock = threading.Lock()
         if path is not None:
             Path(path).write_text("")
 
     def child(self, kind, label, command, cwd, log):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            process = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL)
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            except BaseException:
+                process.kill()
+                process.wait()
+                raise
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
         self.book(kind, label, cpu)
-        return result.returncode, cpu
+        return process.returncode, cpu
 
     def book(self, kind, label, cpu):
         """Enters the CPU seconds of a child that ran outside child(), such as a paused ngspice run."""
-        self.entries.append((kind, label, cpu))
-        if self.path is not None:
-            with open(self.path, "a") as stream:
-                stream.write(self.lines()[-1] + "\n")
+        with self.lock:
+            self.entries.append((kind, label, cpu))
+            if self.path is not None:
+                with open(self.path, "a") as stream:
+                    stream.write(self.lines()[-1] + "\n")
 
     def total(self, kind=None):
         return sum(cpu for entry_kind, _, cpu in self.entries if kind is None or entry_kind == kind)
@@ -69,6 +78,9 @@ class Ledger:
 
 
 # ---------------------------------------------------------------- corner
+
+CELLS_LOCK = threading.Lock()
+
 
 @dataclass
 class Corner:
@@ -106,10 +118,23 @@ class Corner:
 
     def bench_cells(self):
         """Kit cells the fit decks use that the signoff netlist does not already define."""
-        if self.cells is None:
-            self.cells = self.folder / "fit_cells.spice"
-            self.cells.write_text(kit_cells(defined_subcircuits(self.netlist)))
+        with CELLS_LOCK:
+            if self.cells is None:
+                cells = self.folder / "fit_cells.spice"
+                cells.write_text(kit_cells(defined_subcircuits(self.netlist)))
+                self.cells = cells
         return self.cells
+
+
+def together(*calls, workers=None):
+    """Results of calls (functions of no argument) run side by side, in order. Each fit deck is its own
+    ngspice process with one thread, so calls that share no files need no other care. Every call runs to its
+    end, and then the first error is raised."""
+    if len(calls) < 2:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(workers or len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 def defined_subcircuits(path):

@@ -22,16 +22,21 @@ RAMP_SHAPE = (0.3, 0.45, 0.75, 0.9)
 
 
 class Fits:
-    """Fits of one corner that do not move with the ramp's temperature."""
+    """Fits of one corner that do not move with the ramp's temperature. The DAC's levels come first; then the
+    other fits run side by side, with any calls of alongside (functions of these fits, such as scan runs),
+    whose results are kept in that list."""
 
-    def __init__(self, corner, detector=True):
+    def __init__(self, corner, detector=True, alongside=()):
         self.corner = corner
-        self.filter = fit_filter.fit_filter(corner)
         self.dac = fit_window.fit_dac(corner)
-        self.window = fit_window.fit_window(corner, self.dac)
-        self.bias = fit_helper.fit_bias_start(corner)
-        self.helper = fit_helper.fit_helper(corner)
-        self.ampdet = fit_ampdet.fit_ampdet(corner) if detector else dict(fit_ampdet.DESIGN, fitted=False)
+        ampdet = (lambda: fit_ampdet.fit_ampdet(corner)) if detector else \
+            (lambda: dict(fit_ampdet.DESIGN, fitted=False))
+        results = fit_deck.together(ampdet, lambda: fit_filter.fit_filter(corner),
+                                    lambda: fit_window.fit_window(corner, self.dac),
+                                    lambda: fit_helper.fit_bias_start(corner), lambda: fit_helper.fit_helper(corner),
+                                    *[lambda call=call: call(self) for call in alongside])
+        self.ampdet, self.filter, self.window, self.bias, self.helper = results[:5]
+        self.alongside = results[5:]
 
     def vtrk(self, code):
         return fit_window.vtrk_at(self.dac, code)
@@ -49,10 +54,15 @@ def run_vco(fits, run):
     return fit_vco.simulate(fits.corner, run, fits.vtrk(fit_vco.MID_DAC), fits.corner.vdd)
 
 
-def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vco.SCAN_VCTRL):
-    return [run_vco(fits, fit_vco.scan_run(code, temp, held=fit_vco.V_MID if code == held_code else None,
-                                           vctrl=vctrl))
+def scan_calls(codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vco.SCAN_VCTRL):
+    """One function of the fits for each scan run, so that the scans can run side by side."""
+    return [lambda fits, code=code: run_vco(fits, fit_vco.scan_run(code, temp, vctrl=vctrl,
+                                                                   held=fit_vco.V_MID if code == held_code else None))
             for code in codes]
+
+
+def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vco.SCAN_VCTRL):
+    return fit_deck.together(*[lambda call=call: call(fits) for call in scan_calls(codes, temp, held_code, vctrl)])
 
 
 def calibrate(fits, code, temp=None, vctrl=fit_vco.V_MID):
@@ -107,8 +117,8 @@ def params(fits, fit, temp_c):
 
 def fit_corner(corner):
     """The model bench's fit: everything at the corner's own temperature."""
-    fits = Fits(corner)
-    scans = scan(fits)
+    fits = Fits(corner, alongside=scan_calls())
+    scans = fits.alongside
     code = fit_vco.lock_code(scans)
     fit = fit_temperature(fits, code, scans)
     return fits, fit, params(fits, fit, corner.temp)

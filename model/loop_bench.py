@@ -86,8 +86,9 @@ MAX_RUN       = 1.2e-6
 SETTLE_FACTOR = 1.5
 
 # The settling run's tank is the fitted oscillator's ideal source, so its step need not resolve a transistor
-# VCO's cycle. At T/25 the settling run's phase errors at typ stayed within 0.04 ps of those at T/50.
-SETTLE_STEP = VCO_PERIOD / 25
+# VCO's cycle. At T/25 the settling run's phase errors at typ stayed within 0.04 ps of those at T/50, and at
+# T/16 within 0.09 ps of those at T/25, with the same settling time, for 0.74 of the CPU.
+SETTLE_STEP = VCO_PERIOD / 16
 
 # The transistor run starts from the settling run's end state and lasts this many reference cycles, more
 # in steps of TRANSISTOR_STEP up to TRANSISTOR_MAX while it does not meet the lock test

@@ -4,6 +4,7 @@
 """One ngspice process in pipe mode, paused at chosen times so that a bench can measure the run, alter its
 sources and extend it. Shared by the loop and spur benches."""
 
+import os
 import re
 import subprocess
 
@@ -44,6 +45,7 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.started = False
+        self.cpu = None
         for line in ("set num_threads=1", "set filetype=binary", "save " + " ".join(save)):
             self.command(line)
 
@@ -91,13 +93,21 @@ class Session:
         except BrokenPipeError:
             pass
         self.process.stdout.read()
-        status = self.process.wait()
+        status = self._reap()
         self.log.close()
         return status
 
     def abort(self):
-        if self.process.poll() is None:
+        if self.process.returncode is None:
             self.process.kill()
-            self.process.wait()
+            self._reap()
         if not self.log.closed:
             self.log.close()
+
+    def _reap(self):
+        """Waits for ngspice and keeps its own CPU seconds in cpu, apart from any other child's."""
+        if self.process.returncode is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+        return self.process.returncode

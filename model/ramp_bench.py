@@ -31,21 +31,29 @@ RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0
 
 # ---------------------------------------------------------------- fits at three temperatures
 
-def fit_temperatures(fits):
-    """VCO, sampler and divider at 55 C (with a scan for the lock code) and at 0 and 110 C around it. Every
-    temperature has its own calibrated amp code, and its lock run measures the amplitude and amp gain around
-    that code, because the code the logic tracks to moves by several codes over the ramp. The side
-    temperatures measure the curve's offset and slope at the lock code; the DAC gain and the bank come from
-    55 C."""
-    scans = fit_plant.scan(fits, codes=SCAN_CODES, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
+def scan_calls():
+    return fit_plant.scan_calls(codes=SCAN_CODES, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
+
+
+def fit_temperatures(fits, scans):
+    """VCO, sampler and divider at 55 C (with scans for the lock code) and at 0 and 110 C around it, the two
+    side temperatures side by side. Every temperature has its own calibrated amp code, and its lock run
+    measures the amplitude and amp gain around that code, because the code the logic tracks to moves by
+    several codes over the ramp. The side temperatures measure the curve's offset and slope at the lock code;
+    the DAC gain and the bank come from 55 C."""
     code = fit_vco.lock_code(scans)
-    middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE, end=False)
-    result = {MIDDLE: middle}
-    for temp in TEMPS:
-        if temp != MIDDLE:
-            result[temp] = fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, dac=False,
-                                                     reference=middle, known_delay=middle.divider["div_delay_s"])
-    return code, result
+    # The side calibrations run beside the 55 C fit and end before either side's lock run starts, so a
+    # temperature where no amp code reaches the detector's window stops the bench before those runs
+    sides = [temp for temp in TEMPS if temp != MIDDLE]
+    middle, *calibrations = fit_deck.together(
+        lambda: fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE, end=False),
+        *[lambda temp=temp: fit_plant.calibrate(fits, code, temp) for temp in sides])
+    fitted = fit_deck.together(*[
+        lambda temp=temp, calibration=calibration:
+            fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, dac=False, calibration=calibration,
+                                      reference=middle, known_delay=middle.divider["div_delay_s"])
+        for temp, calibration in zip(sides, calibrations)])
+    return code, {MIDDLE: middle} | dict(zip(sides, fitted))
 
 
 def interpolated(tables, temps, temp):
@@ -158,8 +166,8 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
 
 def run(print_figure):
     corner = fit_deck.Corner.from_environment()
-    fits = fit_plant.Fits(corner)
-    code, by_temp = fit_temperatures(fits)
+    fits = fit_plant.Fits(corner, alongside=scan_calls())
+    code, by_temp = fit_temperatures(fits, fits.alongside)
     sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
     folder = corner.folder
     executable = verilate.build_single(folder, "bench_top", corner.ledger, {"SUBSTEPS": SUBSTEPS},

@@ -120,3 +120,59 @@ def test_ledger_books_runs_from_outside_by_kind(tmp_path):
     assert ledger.total() == pytest.approx(42.5, abs=0.5)
     lines = (tmp_path / "cpu.txt").read_text().splitlines()
     assert len(lines) == 3 and lines[0].split() == ["ngspice", "fit_ampdet", "40.00"]
+
+
+# ---------------------------------------------------------------- fits side by side
+
+BURN = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end:\n    pass\n"
+
+
+def test_ledger_books_children_that_run_side_by_side_apart(tmp_path):
+    import sys
+    from fit_deck import Ledger, together
+    ledger = Ledger(tmp_path / "cpu.txt")
+    burn = lambda label, seconds: ledger.child("python", label, [sys.executable, "-c", BURN.format(seconds=seconds)],
+                                               tmp_path, tmp_path / f"{label}.log")
+    # The short child ends while the long one runs, so a delta of the parent's child time would give the
+    # long one both
+    long, short = together(lambda: burn("long", 0.9), lambda: burn("short", 0.3))
+    booked = {label: cpu for _, label, cpu in ledger.entries}
+    assert long[0] == short[0] == 0
+    assert booked["long"] == pytest.approx(0.9, abs=0.2)
+    assert booked["short"] == pytest.approx(0.3, abs=0.2)
+    assert ledger.total() == pytest.approx(1.2, abs=0.3)
+
+
+def test_ledger_gives_a_childs_exit_status(tmp_path):
+    from fit_deck import Ledger
+    code, _ = Ledger().child("sh", "fails", ["sh", "-c", "exit 3"], tmp_path, tmp_path / "fails.log")
+    assert code == 3
+
+
+def test_together_keeps_the_order_of_the_calls():
+    from fit_deck import together
+    import time
+    calls = [lambda k=k, wait=wait: (time.sleep(wait), k)[1] for k, wait in enumerate((0.2, 0.0, 0.1))]
+    assert together(*calls) == [0, 1, 2]
+    assert together(lambda: 5) == [5]
+    assert together() == []
+
+
+def test_together_runs_every_call_before_it_raises_the_first_error():
+    from fit_deck import FitError, together
+    import time
+    finished = []
+
+    def fails(message, wait):
+        time.sleep(wait)
+        finished.append(message)
+        raise FitError(message)
+
+    def slow():
+        time.sleep(0.2)
+        finished.append("slow")
+        return 1
+
+    with pytest.raises(FitError, match="first"):
+        together(lambda: fails("first", 0.05), slow, lambda: fails("second", 0.0))
+    assert sorted(finished) == ["first", "second", "slow"]

@@ -90,6 +90,7 @@ def test_paused_run_reads_an_rc_step(tmp_path):
         session.abort()
         raise
     assert session.close() == 0
+    assert session.cpu is not None and 0 <= session.cpu < 60
     assert first["time"][-1] == pytest.approx(1e-9, abs=20e-12)
     assert first["v(out)"][-1] == pytest.approx(1 - 2.718281828 ** -1, abs=0.02)
     assert second["time"][-1] == pytest.approx(3e-9, abs=20e-12)
@@ -103,3 +104,11 @@ def test_run_past_its_stop_fails(tmp_path):
             session.run_to(6e-9, 5e-9, 10e-12)
     finally:
         session.abort()
+
+
+def test_aborted_session_keeps_its_cpu_and_status(tmp_path):
+    session = Session({"dir": tmp_path}, "rc", DECK, ["v(out)"])
+    session.abort()
+    assert session.process.returncode != 0
+    assert session.cpu is not None and session.cpu >= 0
+    session.abort()
