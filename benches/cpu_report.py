@@ -16,11 +16,12 @@ from pathlib import Path
 
 CPU_FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$", re.M)
 
-# Minutes a run (a corner or a mismatch sample); logic, reset and flow share 10 and fault reruns 23
-BUDGET = {"loop": 24, "vco": 4, "model": 3, "ramp": 3, "spur": 4, "noise": 5, "offset": 0.3, "buf": 0.2}
+# Minutes a run (a corner or a mismatch sample); logic, reset and flow share 10 and fault reruns 23; all of CI
+# is held under 240
+BUDGET = {"loop": 36, "vco": 4, "model": 3, "ramp": 3, "spur": 4, "noise": 5, "offset": 0.3, "buf": 0.2}
 SHARED = {"logic": "digital", "reset": "digital", "flow": "digital"}
 SHARED_BUDGET = {"digital": 10, "faults": 23}
-TOTAL_BUDGET = 210
+TOTAL_BUDGET = 240
 
 
 class ReportError(ValueError):

@@ -126,13 +126,22 @@ class Corner:
         return self.cells
 
 
+def free_cores():
+    """Cores that the machine's load leaves idle, at least one."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, cores - int(round(os.getloadavg()[0])))
+
+
 def together(*calls, workers=None):
-    """Results of calls (functions of no argument) run side by side, in order. Each fit deck is its own
-    ngspice process with one thread, so calls that share no files need no other care. Every call runs to its
-    end, and then the first error is raised."""
-    if len(calls) < 2:
+    """Results of calls (functions of no argument), in order. They run side by side on the cores that the
+    load leaves idle, so a bench among as many others as there are cores runs them one after another. Each
+    fit deck is its own ngspice process with one thread, so calls that share no files need no other care, and
+    the results do not depend on the order. The first error in the calls' order is raised: one after another
+    at once, side by side once every call has ended."""
+    workers = min(len(calls), workers or free_cores())
+    if workers < 2:
         return [call() for call in calls]
-    with ThreadPoolExecutor(workers or len(calls)) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(call) for call in calls]
     return [future.result() for future in futures]
 

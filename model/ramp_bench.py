@@ -36,23 +36,23 @@ def scan_calls():
 
 
 def fit_temperatures(fits, scans):
-    """VCO, sampler and divider at 55 C (with scans for the lock code) and at 0 and 110 C around it, the two
-    side temperatures side by side. Every temperature has its own calibrated amp code, and its lock run
-    measures the amplitude and amp gain around that code, because the code the logic tracks to moves by
-    several codes over the ramp. The side temperatures measure the curve's offset and slope at the lock code;
-    the DAC gain and the bank come from 55 C."""
+    """VCO, sampler and divider at 55 C (with scans for the lock code) and at 0 and 110 C around it. Every
+    temperature has its own calibrated amp code, and its lock run measures the amplitude and amp gain around
+    that code, because the code the logic tracks to moves by several codes over the ramp. The side
+    temperatures measure the curve's offset and slope at the lock code; the DAC gain and the bank come from
+    55 C. The three calibrations come first, so a temperature where no amp code reaches the detector's window
+    stops the bench before any lock run; the two side lock runs may run side by side."""
     code = fit_vco.lock_code(scans)
-    # The side calibrations run beside the 55 C fit and end before either side's lock run starts, so a
-    # temperature where no amp code reaches the detector's window stops the bench before those runs
+    calibrations = dict(zip(TEMPS, fit_deck.together(
+        *[lambda temp=temp: fit_plant.calibrate(fits, code, temp) for temp in TEMPS])))
+    middle = fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE, end=False,
+                                       calibration=calibrations[MIDDLE])
     sides = [temp for temp in TEMPS if temp != MIDDLE]
-    middle, *calibrations = fit_deck.together(
-        lambda: fit_plant.fit_temperature(fits, code, scans, temp=MIDDLE, shape=fit_plant.RAMP_SHAPE, end=False),
-        *[lambda temp=temp: fit_plant.calibrate(fits, code, temp) for temp in sides])
     fitted = fit_deck.together(*[
-        lambda temp=temp, calibration=calibration:
-            fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, dac=False, calibration=calibration,
-                                      reference=middle, known_delay=middle.divider["div_delay_s"])
-        for temp, calibration in zip(sides, calibrations)])
+        lambda temp=temp: fit_plant.fit_temperature(fits, code, temp=temp, shape=SIDE_SHAPE, dac=False,
+                                                    calibration=calibrations[temp], reference=middle,
+                                                    known_delay=middle.divider["div_delay_s"])
+        for temp in sides])
     return code, {MIDDLE: middle} | dict(zip(sides, fitted))
 
 

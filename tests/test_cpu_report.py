@@ -56,12 +56,14 @@ def test_deck_run_whose_post_prints_no_cpu_uses_wall_time(tmp_path):
 
 
 def test_over_budget_run_is_flagged(tmp_path):
-    command_run(tmp_path, "loop", "slow", "cpu_s = 1800\n")
+    command_run(tmp_path, "loop", "slow", "cpu_s = 2400\n")
+    command_run(tmp_path, "loop", "fast", "cpu_s = 2100\n")
     command_run(tmp_path, "model", "slow", "cpu_s = 60\n")
+    command_run(tmp_path, "model", "fast", "cpu_s = 240\n")
     lines, _, _ = cpu_report.report(tmp_path)
-    loop = next(line for line in lines if "loop" in line)
-    model = next(line for line in lines if "model" in line)
-    assert loop.endswith("OVER") and not model.endswith("OVER")
+    flagged = {tuple(line.split()[:2]): line.endswith("OVER") for line in lines if line.startswith("  ")}
+    assert flagged[("loop", "slow")] and not flagged[("loop", "fast")]
+    assert flagged[("model", "fast")] and not flagged[("model", "slow")]
 
 
 def test_fault_reruns_count_against_their_share(tmp_path):
@@ -78,10 +80,18 @@ def test_fault_reruns_count_against_their_share(tmp_path):
 
 def test_total_over_budget_is_flagged(tmp_path):
     for corner in ("typ", "slow", "fast"):
+        command_run(tmp_path, "loop", corner, "cpu_s = 5000\n")
+    lines, _, total = cpu_report.report(tmp_path)
+    assert total == pytest.approx(250.0)
+    assert lines[-1].endswith("OVER")
+
+
+def test_total_within_budget_is_not_flagged(tmp_path):
+    for corner in ("typ", "slow", "fast"):
         command_run(tmp_path, "loop", corner, "cpu_s = 4500\n")
     lines, _, total = cpu_report.report(tmp_path)
     assert total == pytest.approx(225.0)
-    assert lines[-1].endswith("OVER")
+    assert not lines[-1].endswith("OVER")
 
 
 def test_command_log_without_cpu_is_an_error(tmp_path):

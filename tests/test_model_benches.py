@@ -135,7 +135,7 @@ def test_ledger_books_children_that_run_side_by_side_apart(tmp_path):
                                                tmp_path, tmp_path / f"{label}.log")
     # The short child ends while the long one runs, so a delta of the parent's child time would give the
     # long one both
-    long, short = together(lambda: burn("long", 0.9), lambda: burn("short", 0.3))
+    long, short = together(lambda: burn("long", 0.9), lambda: burn("short", 0.3), workers=2)
     booked = {label: cpu for _, label, cpu in ledger.entries}
     assert long[0] == short[0] == 0
     assert booked["long"] == pytest.approx(0.9, abs=0.2)
@@ -153,7 +153,8 @@ def test_together_keeps_the_order_of_the_calls():
     from fit_deck import together
     import time
     calls = [lambda k=k, wait=wait: (time.sleep(wait), k)[1] for k, wait in enumerate((0.2, 0.0, 0.1))]
-    assert together(*calls) == [0, 1, 2]
+    assert together(*calls, workers=3) == [0, 1, 2]
+    assert together(*calls, workers=1) == [0, 1, 2]
     assert together(lambda: 5) == [5]
     assert together() == []
 
@@ -174,5 +175,41 @@ def test_together_runs_every_call_before_it_raises_the_first_error():
         return 1
 
     with pytest.raises(FitError, match="first"):
-        together(lambda: fails("first", 0.05), slow, lambda: fails("second", 0.0))
+        together(lambda: fails("first", 0.05), slow, lambda: fails("second", 0.0), workers=3)
     assert sorted(finished) == ["first", "second", "slow"]
+
+
+def test_together_one_after_another_stops_at_the_first_error():
+    from fit_deck import FitError, together
+    finished = []
+
+    def call(name, fail):
+        finished.append(name)
+        if fail:
+            raise FitError(name)
+        return name
+
+    with pytest.raises(FitError, match="second"):
+        together(lambda: call("first", False), lambda: call("second", True), lambda: call("third", True), workers=1)
+    assert finished == ["first", "second"]
+
+
+def test_together_runs_side_by_side_only_on_idle_cores(monkeypatch):
+    import os
+    import threading
+    import fit_deck
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(range(8)))
+    seen = []
+    call = lambda: seen.append(threading.current_thread() is threading.main_thread())
+    monkeypatch.setattr(os, "getloadavg", lambda: (8.4, 8.0, 8.0))
+    assert fit_deck.free_cores() == 1
+    fit_deck.together(call, call, call)
+    monkeypatch.setattr(os, "getloadavg", lambda: (9.6, 8.0, 8.0))
+    assert fit_deck.free_cores() == 1
+    fit_deck.together(call, call)
+    assert seen == [True] * 5
+    monkeypatch.setattr(os, "getloadavg", lambda: (3.2, 3.0, 3.0))
+    assert fit_deck.free_cores() == 5
+    seen.clear()
+    fit_deck.together(call, call)
+    assert seen == [False, False]

@@ -570,7 +570,8 @@ that the model is compared with. The transistor run is the whole transistor deck
 settling run's end state (vctrl and C1, with the settled phase and feedback edge reproduced by the reference
 delay), for at least 20 reference cycles. It gives the lock test and the power. Both runs use trap integration.
 The transistor run takes steps of at most 3.125 ps (T/50) and the settling run, whose tank is an ideal source, of
-at most 6.25 ps (T/25), which moved its phase errors at typ by under 0.04 ps.
+at most 9.77 ps (T/16). On CI's settling deck at typ, T/25 moved the phase errors by under 0.04 ps from T/50, and
+T/16 by under 0.09 ps from T/25 with the same settling time (doc/failures/ci-time-out.md).
 
 Lock is declared when, over the last 16 reference cycles of the transistor run, the reference-to-VCO phase error
 spans under 2 ps, the mean VCO period is within 50 ppm of 156.25 ps and neither act nor far is set, and the settling
