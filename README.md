@@ -87,9 +87,9 @@ side opposite to the VCO's own settling drift. Its settling run keeps the sample
 comparators, DAC and bias as transistors and replaces the VCO, buffer, ampdet and dividers with an oscillator and
 divider fitted at that corner; it runs at least 500 ns and 1.5 times its settling time. The whole transistor deck
 then runs from the settling run's end state for at least 20 reference cycles, and the loop counts as locked only
-when both runs pass the lock test, with act and far clear over the last 16 reference cycles. The settling runs
-settled in 360, 330 and 440 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of 1.64,
-1.96 and 1.72 ps. With the sampling path off (`make loop-control`, typ, outside CI, at commit a4a4757) the loop reads unlocked: from
+when both runs pass the lock test, with act and far clear over the last 16 reference cycles. In CI's run the settling
+runs settled in 370, 225 and 475 ns at typ, slow and fast, and the transistor runs ended with phase-error spans of
+1.59, 1.95 and 1.31 ps (schematic, tracking-slice VCO, settling run at T/16). With the sampling path off (`make loop-control`, typ, outside CI, at commit a4a4757) the loop reads unlocked: from
 64.5 ps and 144.0 ppm, the settling run ends with a 10.8 ps span and the VCO 144 ppm off, and the transistor run with a
 6.7 ps span and 90 ppm off.
 

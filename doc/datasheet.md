@@ -582,20 +582,21 @@ on PATH). Each figure names the run that made it.
 |---|---|---|---|---|
 | Locked | transistor run after a settled settling run | 1 | 1 | 1 |
 | Calibrated amp code at the lock code | VCO runs | 8 | 12 | 2 |
-| Start phase error against the final phase (ps) | settling run | 43.5 | 43.1 | 41.0 |
-| Start frequency error, settled open loop (ppm) | open-loop runs | 144.0 | 152.9 | 154.2 |
-| Settling time (ns) | settling run | 360 | 330 | 440 |
-| Settling run length (ns) | settling run | 550 | 505 | 670 |
+| Start phase error against the final phase (ps) | settling run | 43.0 | 42.7 | 41.3 |
+| Start frequency error, settled open loop (ppm) | open-loop runs | 144.1 | 119.1 | 150.7 |
+| Settling time (ns) | settling run | 370 | 225 | 475 |
+| Settling run length from the first reference edge (ns) | settling run | 565 | 489 | 722.5 |
 | Transistor run length (ns) | transistor run | 140 | 140 | 100 |
-| Phase-error span, last 16 cycles (ps) | transistor run | 1.64 | 1.96 | 1.72 |
-| Supply power (mW) | transistor run | 19.6 | 19.1 | 22.5 |
-| Model error, share of the start error (%) | settling run against the model | 5.9 | 1.8 | 4.2 |
+| Phase-error span, last 16 cycles (ps) | transistor run | 1.59 | 1.95 | 1.31 |
+| Supply power (mW) | transistor run | 19.8 | 19.3 | 22.7 |
+| Model error, share of the start error (%) | settling run against the model | 7.3 | 2.2 | 1.3 |
 
-The figures come from CI's loop bench runs on the re-biased VCO core (build/signoff/coatrap/spec/loop/CORNER/command.log,
-schematic, ngspice on PATH). With the sampling path off (`make loop-control`, typ, outside CI, at commit a4a4757)
-the loop reads unlocked: from 64.5 ps and 144.0 ppm the settling run ends with a 10.8 ps span and the VCO 144 ppm off,
-and the transistor run with a 6.7 ps span and 90 ppm off (schematic). The span at slow (1.96 ps) lies close to the lock
-test's 2 ps.
+The figures come from CI's loop bench runs on the tracking-slice VCO with the settling run at T/16
+(build/signoff/coatrap/spec/loop/CORNER/command.log, schematic, ngspice on PATH). At slow the settling run settles
+before 333 ns, so it runs to the 500 ns floor (489 ns from the first reference edge). With the sampling path off
+(`make loop-control`, typ, outside CI, at commit a4a4757, on the earlier VCO core) the loop reads unlocked: from
+64.5 ps and 144.0 ppm the settling run ends with a 10.8 ps span and the VCO 144 ppm off, and the transistor run with
+a 6.7 ps span and 90 ppm off (schematic). The span at slow (1.95 ps) lies close to the lock test's 2 ps.
 
 The lock transient at typ is shown in doc/plots/lock_typ.png. The start error is measured against the mean phase
 error of the last 16 cycles, which also holds the sampler's static offset.
@@ -670,41 +671,42 @@ the fit's lower figures at typ and fast have not been traced yet.
 ## 8 CPU of the sign-off run
 
 The sign-off run is `signoff run` over every configuration in CI. Its CPU time is counted in CPU-minutes on CI's
-machine at one thread a simulation, and the whole run is budgeted at 210 CPU-minutes, which keeps CI near 30
-minutes on 8 cores and under 120 minutes on 2. The budget of each bench is listed below with the CPU time that CI reports for it
-in a sign-off run.
+machine at one thread a simulation. The architecture budgets all of CI at about 230 CPU-minutes, held under 240, so
+that CI stays under 60 minutes on 8 cores of the 120 it is allowed. The budget of each bench is listed below with the
+CPU time that CI reports for it in a sign-off run.
 
 | Bench | Runs | Budget (CPU-minutes) | Measured (CPU-minutes) |
 |---|---|---|---|
-| vco | typ, slow, fast | 12 (4 a corner) | 7.81, 7.91, 7.81 |
-| loop | typ, slow, fast | 72 (24 a corner) | 36.41, 34.69, 36.34 |
-| spur | typ, slow, fast | 12 (4 a corner) | 7.94, 8.60, 8.02 |
-| model | typ, slow, fast | 9 (3 a corner) | 7.77, 8.06, 8.43 |
-| ramp | typ, slow, fast | 9 (3 a corner) | 12.69, 3.29 (stopped), 10.22 (stopped) |
-| logic | one, no corner | 10, shared with reset and the logic's flow | 2.39 |
-| reset | one, no corner | within the 10 of the logic row | 0.00 |
-| faults | pump_mirror_ratio (model, three corners), bank_capacitor (vco, three corners), band_search_direction (logic) | 23 | 44.16 |
-| Total | | 210 | 252.56 |
+| vco | typ, slow, fast | 12 (4 a corner) | 23.03, 22.83, 22.81 |
+| loop | typ, slow, fast | 108 (36 a corner) | 74.23, 68.51, 72.72 |
+| spur | typ, slow, fast | 12 (4 a corner) | 20.41, 23.39, 21.21 |
+| model | typ, slow, fast | 9 (3 a corner) | 19.43, 19.85, 21.00 |
+| ramp | typ, slow, fast | 9 (3 a corner) | 33.34, 8.32 (stopped), 13.43 (stopped) |
+| dacstep | typ, slow, fast | none | 25.68, 26.63, 26.93 |
+| ampdet_enable | typ, slow, fast | none | 10.28, 9.99, 10.22 (wall) |
+| far | ten mismatch samples at typ | none | 2.80 to 4.79 a sample, 37.1 in all (wall) |
+| logic | one, no corner | 10, shared with reset and the logic's flow | 4.40 |
+| reset | one, no corner | within the 10 of the logic row | 0.01 |
+| faults | pump_mirror_ratio (model, three corners), band_search_direction (logic) | 23 | 46.64 |
+| Total | | 240 | 663.36 |
 
-The measured figures come from one CI run of `signoff run signoff/coatrap.toml` on the re-biased VCO core
-(build/signoff/coatrap/, ngspice on PATH, benches/cpu_report.py), which is over its budget. The ramp bench stopped at
-slow and fast, where no amp code reaches the detector's window. The bank_capacitor rerun at slow stopped on the VCO
-bench's amplitude floor and is counted by its wall time (7.12). The loop bench's settling run takes steps of T/25 and
-keeps the sampler as transistors, which take about half of each step; it took 803 to 1047 CPU-seconds, the
-transistor run 566 to 759, the start runs with the amp calibration 323 to 363 and the model comparison about 200.
-The VCO bench runs its calibration and two ends with the real readers and 64 band-table starts on the VCO alone. The
-model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the sampler
-fit takes its samples from them, and the spur bench about 3 CPU-minutes in the detector fit and the amp calibration.
-The ampdet enable bench, added after that run, took 256, 261 and 283 CPU-seconds at typ, slow and fast in
-single-corner `signoff sim` runs on the mended detector (ngspice on PATH). The settled DAC-step bench, also added after it, took 27.4, 28.6 and
-29.7 CPU-minutes at typ, slow and fast in single-corner `signoff sim` runs that shared the eight cores with other
-runs; its six steps of 10 ns a level with the real readers take about two thirds of that, and the detector fit, scans, amp
-calibration and lock-point run the rest. The architecture's budget has no share for it.
+The measured figures come from one run of .ci/run on a clean clone of the tracking-slice VCO with the settling run
+at T/16 (build/signoff/coatrap/, ngspice on PATH, benches/cpu_report.py), which took 111.7 minutes of wall time on 8
+cores: the unit tests and the preset check 1, the benches 98 and the faults 13. Every run costs about twice the CPU
+that the budget was drawn from, and runs 1.5 to 1.7 times slower beside seven others than alone
+(doc/failures/ci-time-out.md). The ramp bench stopped at slow and fast, where no amp code reaches the detector's
+window, after its calibrations. Deck benches without a CPU figure of their own are counted by their wall time. The
+benches of the first rows run first, and the loop's three corners start once five of them have ended, 22 to 26
+minutes in; the loop at fast, the longest chain, then took 73 minutes of wall time: start runs and model fits 25, settling
+run 30.5 (722.5 ns), transistor run and model comparison 17.5 (100 ns), ending 99 minutes in. The planted faults run after every bench.
 
-The far bench came later and is not in that run. Its ten mismatch samples at typ took 1467 CPU-seconds with
-`signoff sim signoff/coatrap.toml far --samples 10` (ngspice on PATH, two runs at a time), about 2.4 CPU-minutes a
-sample against the 0.3 that the architecture budgets for a mismatch sample, because each sample runs 15 to 19
-reference cycles of sspd at T/50.
+The loop bench's settling run keeps the sampler as transistors, which take about half of each step. The VCO bench
+runs its calibration and two ends with the real readers and 64 band-table starts and its DAC holds on the VCO alone.
+The model and ramp benches spend most of their time in the VCO fit runs, which keep the real readers because the
+sampler fit takes its samples from them; their independent fits run side by side where cores are idle. The settled
+DAC-step bench spends about two thirds of its time in its six steps of 10 ns a level with the real readers, and the
+rest in the detector fit, scans, amp calibration and lock-point run. The far bench runs 15 to 19 reference cycles of
+sspd at T/50 for each mismatch sample.
 
 ## 9 Verification status
 
