@@ -8,7 +8,6 @@ detector's lag and gives the static threshold, and their difference is kept as t
 in one paused ngspice run that turns each ramp a fixed time after its output trips, instead of at the far
 end of the testbench's span."""
 
-
 import numpy as np
 
 import fit_deck

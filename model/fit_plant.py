@@ -23,8 +23,8 @@ RAMP_SHAPE = (0.3, 0.45, 0.75, 0.9)
 
 class Fits:
     """Fits of one corner that do not move with the ramp's temperature. The DAC's levels come first; then the
-    other fits run side by side, with any calls of alongside (functions of these fits, such as scan runs),
-    whose results are kept in that list."""
+    other fits and any calls of alongside (functions of these fits, such as scan runs, whose results are kept
+    in that list) run side by side where cores are idle (fit_deck.together)."""
 
     def __init__(self, corner, detector=True, alongside=()):
         self.corner = corner
