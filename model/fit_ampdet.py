@@ -207,7 +207,7 @@ def fit_ampdet(corner, temp=None):
     finally:
         if ramps is not None:
             ramps.session.abort()
-            corner.ledger.book("ngspice", "fit_ampdet", ramps.session.cpu or 0.0)
+            corner.ledger.book("ngspice", "fit_ampdet", ramps.session.cpu)
     if status != 0:
         raise AmpdetError(f"fit_ampdet: ngspice exited with {status}")
     trips = {name: trip(vectors["time"], vectors["v(amp)"], vectors[f"v({output})"], ramps.vhalf, starts[name], edge)

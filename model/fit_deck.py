@@ -36,6 +36,14 @@ class FitError(RuntimeError):
 
 # ---------------------------------------------------------------- CPU ledger
 
+def reap(process):
+    """Waits for a child process and returns its exit code and its own CPU seconds, which wait4 gives apart
+    from any other child's; the process's returncode is set as wait() would set it."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 class Ledger:
     """CPU seconds of every child process, by kind (ngspice, verilator, ...), also kept in a file as they come.
     Each child's own CPU is read when it is reaped, so children that run side by side are booked apart."""
@@ -52,15 +60,13 @@ class Ledger:
             process = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT,
                                        stdin=subprocess.DEVNULL)
             try:
-                _, status, usage = os.wait4(process.pid, 0)
+                code, cpu = reap(process)
             except BaseException:
                 process.kill()
                 process.wait()
                 raise
-        process.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
         self.book(kind, label, cpu)
-        return process.returncode, cpu
+        return code, cpu
 
     def book(self, kind, label, cpu):
         """Enters the CPU seconds of a child that ran outside child(), such as a paused ngspice run."""

@@ -61,10 +61,6 @@ def scan_calls(codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vc
             for code in codes]
 
 
-def scan(fits, codes=fit_vco.SCAN_CODES, temp=None, held_code=None, vctrl=fit_vco.SCAN_VCTRL):
-    return fit_deck.together(*[lambda call=call: call(fits) for call in scan_calls(codes, temp, held_code, vctrl)])
-
-
 def calibrate(fits, code, temp=None, vctrl=fit_vco.V_MID):
     return calibrate_at(fits.corner, fits.vtrk(fit_vco.MID_DAC), fits.ampdet, code, temp, vctrl)
 

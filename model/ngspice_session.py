@@ -4,10 +4,10 @@
 """One ngspice process in pipe mode, paused at chosen times so that a bench can measure the run, alter its
 sources and extend it. Shared by the loop and spur benches."""
 
-import os
 import re
 import subprocess
 
+import fit_deck
 import rawfile
 
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
@@ -107,7 +107,5 @@ class Session:
     def _reap(self):
         """Waits for ngspice and keeps its own CPU seconds in cpu, apart from any other child's."""
         if self.process.returncode is None:
-            _, status, usage = os.wait4(self.process.pid, 0)
-            self.process.returncode = os.waitstatus_to_exitcode(status)
-            self.cpu = usage.ru_utime + usage.ru_stime
+            _, self.cpu = fit_deck.reap(self.process)
         return self.process.returncode

@@ -31,10 +31,6 @@ RUNS = ((0.0, 110.0, "vlo"), (0.0, 110.0, "vhi"), (110.0, 0.0, "vlo"), (110.0, 0
 
 # ---------------------------------------------------------------- fits at three temperatures
 
-def scan_calls():
-    return fit_plant.scan_calls(codes=SCAN_CODES, temp=MIDDLE, held_code=None, vctrl=SCAN_VCTRL)
-
-
 def fit_temperatures(fits, scans):
     """VCO, sampler and divider at 55 C (with scans for the lock code) and at 0 and 110 C around it. Every
     temperature has its own calibrated amp code, and its lock run measures the amplitude and amp gain around
@@ -166,7 +162,7 @@ def ramp(executable, folder, ledger, sets, start, end, edge, label):
 
 def run(print_figure):
     corner = fit_deck.Corner.from_environment()
-    fits = fit_plant.Fits(corner, alongside=scan_calls())
+    fits = fit_plant.Fits(corner, alongside=fit_plant.scan_calls(codes=SCAN_CODES, temp=MIDDLE, vctrl=SCAN_VCTRL))
     code, by_temp = fit_temperatures(fits, fits.alongside)
     sets = [fit_plant.params(fits, by_temp[temp], temp) for temp in TEMPS]
     folder = corner.folder

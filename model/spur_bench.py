@@ -4,7 +4,6 @@
 """`pll.py spur`: the transistor VCO, sspd and lpf as a closed sampling loop at the signoff corner."""
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -201,18 +200,13 @@ cw_vhi  vhi 0 10f
 class Session(ngspice_session.Session):
     """A session that books its CPU and steps to the bench when it closes."""
 
-    def __init__(self, env, name, text, save):
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        super().__init__(env, name, text, save)
-
     def run_to(self, time, stop):
         super().run_to(time, stop, MAX_STEP)
 
     def close(self):
         vectors = self.vectors()
         status = super().close()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.env["cpu"] += (after.ru_utime - self.before.ru_utime) + (after.ru_stime - self.before.ru_stime)
+        self.env["cpu"] += self.cpu
         self.env["steps"] += vectors["time"].size - 1
         if status != 0:
             raise BenchError(f"{self.name}: ngspice exited with {status}")
